@@ -1,0 +1,33 @@
+PYTHON ?= python3
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SIZES = design/ota1/sizes.toml
+
+.PHONY: design netlist layout signoff test clean
+
+design: netlist layout signoff
+
+netlist: cells/ota1.spice
+
+cells/ota1.spice: $(SIZES) spuds/netlist.py spuds/sizes.py
+	$(PYTHON) -m spuds netlist ota1
+
+build/layout/ota1_sizes.tcl: $(SIZES) spuds/tcl.py spuds/sizes.py
+	$(PYTHON) -m spuds tcl ota1
+
+layout: build/gds/ota1.gds
+
+build/gds/ota1.gds: build/layout/ota1_sizes.tcl $(wildcard layout/*.tcl)
+	mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl </dev/null
+
+signoff: netlist layout
+	signoff run signoff/ota1.toml
+
+test: netlist layout
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ota1.toml
+
+clean:
+	rm -rf build

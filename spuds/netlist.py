@@ -1,0 +1,112 @@
+from pathlib import Path
+
+from . import sizes as sizing
+
+PORTS = "vdd vss inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc".split()
+PREFIX = "sky130_fd_pr__"
+RESISTOR_CELLS = {"res_xhigh_po": "res_xhigh_po_0p35", "res_generic_nd": "res_generic_nd"}
+
+# (instance, role, drain, gate, source, bulk)
+TRANSISTORS = [
+    # CONSTANT-GM REFERENCE
+    ("xrefn", "ref_n", "nb", "nb", "vss", "vss"),
+    ("xrefk", "ref_nk", "pb", "nb", "rs", "vss"),
+    ("xrefp1", "ref_p", "pb", "pb", "vdd", "vdd"),
+    ("xrefp2", "ref_p", "nb", "pb", "vdd", "vdd"),
+    # START-UP
+    ("xsup1", "start_pull", "su", "nb", "sm", "vdd"),
+    ("xsup2", "start_pull", "sm", "nb", "vdd", "vdd"),
+    ("xsus", "start_sense", "su", "nb", "vss", "vss"),
+    ("xsuk", "start_kick", "pb", "su", "nb", "vss"),
+    # SIGNAL PATH
+    ("xtail", "tail", "tail", "pb", "vdd", "vdd"),
+    ("xinp", "pair", "dn", "inp", "tail", "tail"),
+    ("xinn", "pair", "dp", "inn", "tail", "tail"),
+    ("xpcn", "pcas", "outn", "vbpc", "dn", "vdd"),
+    ("xpcp", "pcas", "outp", "vbpc", "dp", "vdd"),
+    ("xncn", "ncas", "outn", "vbnc", "sn", "vss"),
+    ("xncp", "ncas", "outp", "vbnc", "sp", "vss"),
+    ("xskn", "sink", "sn", "cmc", "vss", "vss"),
+    ("xskp", "sink", "sp", "cmc", "vss", "vss"),
+    # REPLICA FOR VICM AND VBPC
+    ("xrpair", "rep_pair", "vicm", "vicm", "sr", "sr"),
+    ("xrsk1", "rep_sink", "vicm", "nb", "vss", "vss"),
+    ("xrpcas", "rep_pcas", "vbpc", "vbpc", "pr", "vdd"),
+    ("xrsk2", "rep_sink", "vbpc", "nb", "vss", "vss"),
+    # NMOS CASCODE AND SINK BIAS
+    ("xncsrc", "ncas_src", "vbnc", "pb", "vdd", "vdd"),
+    ("xsinkb", "sink_bias", "vbcm", "vbcm", "vss", "vss"),
+]
+
+# (name, first end, last end)
+RESISTORS = [
+    ("ref_po", "rs", "rm"),
+    ("ref_nd", "rm", "vss"),
+    ("shift_tail", "vdd", "sr"),
+    ("shift_pair", "sr", "pr"),
+    ("shift_ncas", "vbnc", "vbcm"),
+]
+
+# (instance, role, top plate, bottom plate)
+CAPACITORS = [
+    ("xccp", "cc", "cmc", "outp"),
+    ("xccn", "cc", "cmc", "outn"),
+    ("xcrp", "cr", "rbp", "rap"),
+    ("xcrn", "cr", "rbn", "ran"),
+]
+
+# (instance, plate, phase, other end)
+SWITCHES = [
+    ("xs1p", "rap", "phi1", "vcm"),
+    ("xs1n", "ran", "phi1", "vcm"),
+    ("xs2p", "rbp", "phi1", "vbcm"),
+    ("xs2n", "rbn", "phi1", "vbcm"),
+    ("xs3p", "rap", "phi2", "outp"),
+    ("xs3n", "ran", "phi2", "outn"),
+    ("xs4p", "rbp", "phi2", "cmc"),
+    ("xs4n", "rbn", "phi2", "cmc"),
+]
+
+
+def _um(value):
+    return f"{value:.4g}"
+
+
+def lines(sizes, name="ota1"):
+    out = [f".subckt {name} " + " ".join(PORTS)]
+
+    for instance, role, drain, gate, source, bulk in TRANSISTORS:
+        entry = sizes["device"][role]
+        out.append(f"{instance} {drain} {gate} {source} {bulk} {PREFIX}{entry['model']} "
+                   f"w={_um(sizing.width(sizes, role))} l={_um(entry['l'])} nf={entry['fingers']}")
+
+    for role, first, last in RESISTORS:
+        entry = sizes["resistor"][role]
+        count = entry["segments"]
+        nodes = [first] + [f"{role}_{index}" for index in range(1, count)] + [last]
+        cell = PREFIX + RESISTOR_CELLS[entry["model"]]
+        for index in range(count):
+            size = f"l={_um(entry['l'])}" if entry["model"] == "res_xhigh_po" else f"w={_um(entry['w'])} l={_um(entry['l'])}"
+            out.append(f"xr{role}{index + 1} {nodes[index]} {nodes[index + 1]} vss {cell} {size}")
+
+    for instance, role, top, bottom in CAPACITORS:
+        entry = sizes["capacitor"][role]
+        for unit in range(entry["units"]):
+            suffix = "" if entry["units"] == 1 else f"_{unit + 1}"
+            out.append(f"{instance}{suffix} {top} {bottom} {PREFIX}cap_mim_m3_1 w={_um(entry['w'])} l={_um(entry['l'])}")
+
+    switch = sizes["switch"]
+    for instance, plate, phase, other in SWITCHES:
+        out.append(f"{instance}n {plate} {phase} {other} vss {PREFIX}nfet_01v8 w={_um(switch['nfet_w'])} l={_um(switch['l'])}")
+        out.append(f"{instance}p {plate} {phase}b {other} vdd {PREFIX}pfet_01v8 w={_um(switch['pfet_w'])} l={_um(switch['l'])}")
+
+    out.append(f".ends {name}")
+    return out
+
+
+def write(sizes_path, out_path, command="spuds netlist ota1"):
+    sizes = sizing.load(sizes_path)
+    text = "\n".join([f"* Written by {command} from {Path(sizes_path).as_posix()}", *lines(sizes)]) + "\n"
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text(text)
+    return text

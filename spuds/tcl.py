@@ -1,0 +1,30 @@
+from pathlib import Path
+
+from . import sizes as sizing
+
+
+def lines(sizes):
+    out = []
+    for model in sizing.MODELS:
+        out.append(f"set finger({model}) {sizes['finger'][model]:g}")
+    for name in sizing.DEVICES:
+        entry = sizes["device"][name]
+        out.append(f"set device({name}) {{model {entry['model']} fingers {entry['fingers']} l {entry['l']:g} "
+                   f"w {sizes['finger'][entry['model']]:g}}}")
+    switch = sizes["switch"]
+    out.append(f"set switch {{nfet_w {switch['nfet_w']:g} pfet_w {switch['pfet_w']:g} l {switch['l']:g}}}")
+    for name in sizing.RESISTOR_NAMES:
+        entry = sizes["resistor"][name]
+        out.append(f"set resistor({name}) {{model {entry['model']} w {entry['w']:g} l {entry['l']:g} segments {entry['segments']}}}")
+    for name in sizing.CAPACITOR_NAMES:
+        entry = sizes["capacitor"][name]
+        out.append(f"set capacitor({name}) {{model {entry['model']} w {entry['w']:g} l {entry['l']:g} units {entry['units']}}}")
+    return out
+
+
+def write(sizes_path, out_path, command="spuds tcl ota1"):
+    sizes = sizing.load(sizes_path)
+    text = "\n".join([f"# Written by {command} from {Path(sizes_path).as_posix()}", *lines(sizes)]) + "\n"
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text(text)
+    return text
