@@ -1,0 +1,180 @@
+from pathlib import Path
+
+import pytest
+
+from spuds import bias
+from spuds.errors import InputError
+
+CASES = Path(__file__).resolve().parent / "cases"
+NETLIST = Path(__file__).resolve().parent.parent / "cells" / "ota1.spice"
+TT = bias.CONDITIONS[0]
+
+
+def fake(name):
+    return ("sh", str(CASES / name))
+
+
+# MODEL-CARD CHECK
+
+def test_card_view_follows_the_card_and_kit_view_stays_flat(tmp_path):
+    # 0.35 um by 10 um res_xhigh_po at tt, from the kit's subcircuit equations
+    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    nominal = 2000 * (10 - 0.0592) / width + 2 * 188.2 / (width + 1.41)
+    tc1 = -1.47e-3 - 5e-7 * 2000
+    delta = 125 - 25
+    hot = nominal * (1 + tc1 * delta + 2.7e-6 * delta ** 2)
+
+    card, kit = bias.parallel([(bias.resistor, ("card", [125.0], tmp_path / "card", 10.0)),
+                               (bias.resistor, ("kit", [27.0, 125.0], tmp_path / "kit", 10.0))], 2)
+
+    assert card[0] == pytest.approx(hot, rel=0.01)
+    assert kit[0] == pytest.approx(nominal, rel=0.01)
+    assert kit[1] == pytest.approx(kit[0], rel=0.005)
+
+
+def test_card_factor_matches_the_card():
+    assert bias.card_factor(2000, 125) == pytest.approx(1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2)
+    assert bias.card_factor(2000, 25) == 1
+
+
+def test_card_override_just_inside_and_just_past():
+    condition = bias.CONDITIONS[2]
+    expected = bias.card_factor(1700, condition.temperature)
+    tolerance = 0.01 * abs(expected - 1) + 2e-4
+    kit = {"vprobe": 0.0625, "vsheet": 1700}
+    bias.check_card(kit, {"vprobe": 0.0625 * (expected + 0.99 * tolerance), "vsheet": 1700}, condition, "run")
+    with pytest.raises(bias.RunError, match="did not take effect"):
+        bias.check_card(kit, {"vprobe": 0.0625 * (expected + 1.01 * tolerance), "vsheet": 1700}, condition, "run")
+    with pytest.raises(bias.RunError, match="did not take effect"):
+        bias.check_card(kit, {"vprobe": 0.0625 * (expected - 1.01 * tolerance), "vsheet": 1700}, condition, "run")
+
+
+def test_card_override_absent_at_27_c_is_caught():
+    kit = {"vprobe": 0.07355, "vsheet": 2000}
+    with pytest.raises(bias.RunError, match="did not take effect"):
+        bias.check_card(kit, dict(kit), TT, "run")
+
+
+# CORNERS
+
+def test_passive_corner_swaps_resistors_and_capacitors():
+    lines = bias.model_lines("ss", "high")
+    text = "\n".join(lines)
+    assert "parameters_res_high.spice" in text and "parameters_cap_high.spice" in text
+    assert "res_high__cap_high.spice" in text and "res_high__cap_high__lin.spice" in text
+    assert "_nom" not in text and "res_typical" not in text
+    assert "parameters_fet_ss.spice" in text
+    for line in lines:
+        if line.startswith(".include"):
+            path = Path(line.split()[1].strip('"'))
+            assert path.is_absolute() and path.is_file()
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(InputError, match="nokit"):
+        bias.model_lines("tt", kit="nokit")
+
+
+@pytest.mark.parametrize("process, passives", [("nocorner", "nom"), ("hh", "nom"), ("tt", "typical")])
+def test_unknown_corner_is_refused(process, passives):
+    with pytest.raises(InputError):
+        bias.model_lines(process, passives)
+
+
+def test_missing_passive_include_is_refused():
+    with pytest.raises(InputError, match="parameters_res_nom"):
+        bias.model_lines("ss", "low", pdk_root=CASES / "kit_without_passives")
+
+
+# NETLIST
+
+def test_missing_netlist_names_the_file(tmp_path):
+    missing = tmp_path / "ota1.spice"
+    with pytest.raises(InputError, match=str(missing)):
+        bias.operating_points(missing, tmp_path / "bias", [TT], ("kit",))
+
+
+def test_wrong_ports_name_the_file(tmp_path):
+    path = CASES / "ota1_wrong_ports.spice"
+    with pytest.raises(InputError, match=f"{path}.*ports"):
+        bias.operating_points(path, tmp_path / "bias", [TT], ("kit",))
+
+
+def test_missing_device_names_the_file(tmp_path):
+    path = CASES / "ota1_no_tail.spice"
+    with pytest.raises(InputError, match=f"{path}: xtail"):
+        bias.operating_points(path, tmp_path / "bias", [TT], ("kit",))
+
+
+def test_line_ngspice_cannot_read_names_the_file(tmp_path):
+    path = CASES / "ota1_garbled.spice"
+    with pytest.raises(bias.RunError, match=f"{path}.*too few nodes"):
+        bias.operating_points(path, tmp_path / "bias", [TT], ("kit",))
+
+
+# FAILED RUNS
+
+@pytest.mark.parametrize("script, words", [("ngspice_fails.sh", "too few nodes"),
+                                           ("ngspice_partial.sh", "printed no"),
+                                           ("ngspice_error_line.sh", "no such vector")])
+def test_failed_run_is_an_error(tmp_path, script, words):
+    with pytest.raises(bias.RunError, match=words):
+        bias.operating_points(NETLIST, tmp_path / "bias", [TT], ("kit",), ngspice=fake(script))
+
+
+def test_card_view_alone_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="both"):
+        bias.operating_points(NETLIST, tmp_path / "bias", [TT], ("card",))
+
+
+def test_missing_ngspice_is_an_error(tmp_path):
+    with pytest.raises(bias.RunError, match="not installed"):
+        bias.run("* empty\n.end\n", ["x"], tmp_path, ngspice=(str(tmp_path / "nongspice"),))
+
+
+def test_value_that_is_not_a_number_is_an_error(tmp_path):
+    script = tmp_path / "ngspice.sh"
+    script.write_text("echo 'x = nan'\n")
+    with pytest.raises(bias.RunError, match="not finite"):
+        bias.run("* x\n.end\n", ["x"], tmp_path / "run", ngspice=("sh", str(script)))
+
+
+def test_node_just_past_a_rail_is_a_false_point():
+    slack = bias.RAIL_SLACK
+    bias.check_rails({"xota.vbnc": 1.8 + slack - 1e-3, "xota.nb": -slack + 1e-3, "sheet": 2000.0}, 1.8, "run")
+    with pytest.raises(bias.RunError, match="xota.vbnc"):
+        bias.check_rails({"xota.vbnc": 1.8 + slack + 1e-3, "xota.nb": 0.5}, 1.8, "run")
+    with pytest.raises(bias.RunError, match="xota.nb"):
+        bias.check_rails({"xota.vbnc": 0.8, "xota.nb": -slack - 1e-3}, 1.8, "run")
+    with pytest.raises(bias.RunError, match="no node"):
+        bias.check_rails({"sheet": 2000.0}, 1.8, "run")
+
+
+# LEAST MARGIN
+
+def point(margins, roles):
+    devices = [bias.Transistor(name, "sky130_fd_pr__pfet_01v8", roles[name], ("d", "g", "s", "b")) for name in margins]
+    values = {}
+    for name, margin in margins.items():
+        values[f"{name}_vdsat"] = -0.1
+        values[f"{name}_vds"] = -(0.1 + margin)
+    return bias.Point(TT, "kit", values, devices)
+
+
+def test_least_picks_the_smaller_in_both_orders():
+    assert bias.least({"xinp": 0.083, "xtail": 0.196}) == "xinp"
+    assert bias.least({"xinp": 0.196, "xtail": 0.083}) == "xtail"
+    with pytest.raises(ValueError):
+        bias.least({})
+
+
+def test_least_device_in_both_orders_skips_start_up():
+    roles = {"xtail": "tail", "xinp": "pair", "xsus": "start_sense", "xs1pn": "switch"}
+    assert point({"xtail": 0.20, "xinp": 0.08, "xsus": -0.05, "xs1pn": -0.5}, roles).least() == "xinp"
+    assert point({"xtail": 0.08, "xinp": 0.20, "xsus": -0.05, "xs1pn": -0.5}, roles).least() == "xtail"
+
+
+def test_headroom_takes_the_worse_side_in_both_orders():
+    roles = {"xinp": "pair", "xinn": "pair"}
+    assert point({"xinp": 0.06, "xinn": 0.09}, roles).headroom("pair") == pytest.approx(0.06)
+    assert point({"xinp": 0.09, "xinn": 0.06}, roles).headroom("pair") == pytest.approx(0.06)

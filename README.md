@@ -1,0 +1,38 @@
+# SPUDS
+
+SPUDS sizes the switched-capacitor integrator OTAs of single-bit discrete-time delta-sigma modulators on SKY130. It turns loop coefficients into integrator specifications, sizes each OTA from gm/ID tables that it sweeps itself from nfet_01v8, pfet_01v8 and pfet_01v8_lvt in batch ngspice, and refines the sizing with ngspice in the loop. A block counts only when it meets its written specification over corners and mismatch, is clean in DRC and LVS, and still works after extraction.
+
+The first block is OTA1, the fully differential OTA with switched-capacitor CMFB that drives the first integrator of a microwatt second-order modulator clocked at 1 MHz. Its specification is `signoff/ota1.limits.toml`, and doc/ota1.rst describes the circuit and its first sizing.
+
+## Set-up
+
+The machine needs ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff` on the PATH. Python 3.11 or newer.
+
+Run the main job (netlist, layout and sign-off of OTA1 on the default coefficients):
+
+    python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && PATH=$PWD/.venv/bin:$PATH make design
+
+Pass the tests (pytest, then the whole sign-off run):
+
+    bash .ci/run
+
+`.ci/run` installs what it uses (Debian packages and the Python packages), builds the netlist and the layout from source, runs `make test` and prints the open items of `signoff/pending` and its own run time.
+
+## Sign-off
+
+`signoff` is a tool the project needs and does not contain. `signoff run signoff/ota1.toml` judges what the flow has built: DRC, LVS, extraction and every row of the specification over its corners and mismatch samples, and the planted faults. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+
+## Flow
+
+| step | command | writes |
+|---|---|---|
+| schematic | `make netlist` (`spuds netlist ota1`) | cells/ota1.spice |
+| layout | `make layout` (`spuds tcl ota1`, then Magic) | build/gds/ota1.gds |
+| operating point in both resistor views | `spuds bias ota1` | doc/ota1_op.rst |
+| sign-off | `make signoff` | build/signoff/ota1/report.json |
+
+The sizes live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them.
+
+## Packages
+
+All Python packages come from PyPI: numpy, scipy, optuna and matplotlib, with pytest for the tests.
