@@ -4,9 +4,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES = design/ota1/sizes.toml
 
-.PHONY: design netlist layout signoff test clean
+.PHONY: design netlist layout bias signoff test clean
 
-design: netlist layout signoff
+design: netlist layout bias signoff
 
 netlist: cells/ota1.spice
 
@@ -21,6 +21,9 @@ layout: build/gds/ota1.gds
 build/gds/ota1.gds: build/layout/ota1_sizes.tcl $(wildcard layout/*.tcl)
 	mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl </dev/null
+
+bias: cells/ota1.spice
+	$(PYTHON) -m spuds bias ota1 --workers 2
 
 signoff: netlist layout
 	signoff run signoff/ota1.toml

@@ -8,7 +8,7 @@ xsup1 su nb sm vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1
 xsup2 sm nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1
 xsus su nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xsuk pb su nb vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=22
+xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 nf=28
 xinp dn inp tail tail sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8
 xinn dp inn tail tail sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8
 xpcn outn vbpc dn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=32
@@ -42,7 +42,8 @@ xrshift_pair1 sr shift_pair_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_pair2 shift_pair_1 shift_pair_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_pair3 shift_pair_2 shift_pair_3 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_pair4 shift_pair_3 shift_pair_4 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
-xrshift_pair5 shift_pair_4 pr vss sky130_fd_pr__res_xhigh_po_0p35 l=15
+xrshift_pair5 shift_pair_4 shift_pair_5 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
+xrshift_pair6 shift_pair_5 pr vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas1 vbnc shift_ncas_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas2 shift_ncas_1 shift_ncas_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas3 shift_ncas_2 shift_ncas_3 vss sky130_fd_pr__res_xhigh_po_0p35 l=15

@@ -3,7 +3,7 @@
 OTA1 operating point
 ====================
 
-We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), the CMFB switches in phase 2 and cmc driven by a servo of gain 10000 that holds the output common mode at vcm = 0.75 V.
+We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), the CMFB switches in phase 2 and cmc driven by a servo of gain 10000 that holds the output common mode at vcm = 0.7 V.
 
 The reference resistor is res_xhigh_po in series with res_generic_nd, and the level shifts are res_xhigh_po segments. ngspice drops the temperature coefficient of the res_xhigh_po body, so every figure is given in two views:
 
@@ -12,7 +12,7 @@ The reference resistor is res_xhigh_po in series with res_generic_nd, and the le
 
 Every deck also carries a lone res_xhigh_po_0p35 (10 um) as a probe. A card run fails unless its probe reads the kit's value times the card's R(T)/R(25 C) within 1 % of the change, so the override is seen to act in each deck. The operating point starts from gmin stepping, and a run with any node of the block more than 100 mV beyond a rail fails.
 
-The supply current runs from 3.39 uA (ss_cold_1v71, card) to 6.33 uA (ff_hot, card). The least saturation margin is 60 mV (xinp, ff_hot_1v71, card).
+The supply current runs from 3.95 uA (ss_cold_1v71, card) to 7.34 uA (ff_hot, card). The least saturation margin is 70 mV (xskn, ff_hot_1v71, card).
 
 Currents
 --------
@@ -20,16 +20,16 @@ Currents
 ============  =======  ====  ========  =========  ===========  ========  ============
 condition     vdd (V)  view  ref (uA)  tail (uA)  supply (uA)  vicm (V)  probe (kOhm)
 ============  =======  ====  ========  =========  ===========  ========  ============
-tt            1.8      kit   0.516     2.783      4.634        0.502     73.55
-tt            1.8      card  0.517     2.789      4.643        0.502     73.18
-ss_cold       1.8      kit   0.422     2.289      3.755        0.419     84.57
-ss_cold       1.8      card  0.388     2.108      3.456        0.399     99.89
-ff_hot        1.8      kit   0.649     3.497      5.913        0.636     62.49
-ff_hot        1.8      card  0.698     3.744      6.334        0.683     49.71
-ss_cold_1v71  1.71     kit   0.416     2.252      3.680        0.340     84.57
-ss_cold_1v71  1.71     card  0.382     2.075      3.387        0.321     99.89
-ff_hot_1v71   1.71     kit   0.644     3.466      5.826        0.554     62.49
-ff_hot_1v71   1.71     card  0.692     3.711      6.243        0.600     49.71
+tt            1.8      kit   0.516     3.538      5.387        0.503     73.55
+tt            1.8      card  0.517     3.545      5.398        0.503     73.18
+ss_cold       1.8      kit   0.422     2.911      4.377        0.420     84.57
+ss_cold       1.8      card  0.388     2.683      4.030        0.400     99.89
+ff_hot        1.8      kit   0.649     4.444      6.858        0.636     62.49
+ff_hot        1.8      card  0.698     4.753      7.342        0.683     49.71
+ss_cold_1v71  1.71     kit   0.416     2.865      4.292        0.341     84.57
+ss_cold_1v71  1.71     card  0.382     2.640      3.951        0.322     99.89
+ff_hot_1v71   1.71     kit   0.644     4.404      6.762        0.554     62.49
+ff_hot_1v71   1.71     card  0.692     4.709      7.241        0.601     49.71
 ============  =======  ====  ========  =========  ===========  ========  ============
 
 Headroom
@@ -37,20 +37,20 @@ Headroom
 
 Margins are \|vds\| - \|vdsat\| in mV, for a pair the worse side. The least column names the device with the smallest margin among those that must saturate, which is every device except the start-up branch and the CMFB switches.
 
-============  =======  ====  ====  ====  ====  ====  =========
+============  =======  ====  ====  ====  ====  ====  ==========
 condition     vdd (V)  view  tail  pair  pcas  ncas  least
-============  =======  ====  ====  ====  ====  ====  =========
-tt            1.8      kit   196   83    440   489   xinp (83)
-tt            1.8      card  195   83    441   490   xinp (83)
-ss_cold       1.8      kit   183   75    527   521   xinp (75)
-ss_cold       1.8      card  211   87    495   503   xinp (87)
-ff_hot        1.8      kit   202   86    335   451   xinp (86)
-ff_hot        1.8      card  143   63    405   486   xinp (63)
-ss_cold_1v71  1.71     kit   173   72    451   525   xinp (72)
-ss_cold_1v71  1.71     card  201   83    420   508   xinp (83)
-ff_hot_1v71   1.71     kit   195   84    256   454   xinp (84)
-ff_hot_1v71   1.71     card  137   60    324   489   xinp (60)
-============  =======  ====  ====  ====  ====  ====  =========
+============  =======  ====  ====  ====  ====  ====  ==========
+tt            1.8      kit   178   105   467   446   xinp (105)
+tt            1.8      card  178   104   468   446   xinp (104)
+ss_cold       1.8      kit   168   94    557   477   xinp (94)
+ss_cold       1.8      card  197   109   523   459   xinn (109)
+ff_hot        1.8      kit   179   110   359   408   xinp (110)
+ff_hot        1.8      card  121   82    433   444   xskn (72)
+ss_cold_1v71  1.71     kit   159   90    482   481   xinp (90)
+ss_cold_1v71  1.71     card  187   104   450   464   xinp (104)
+ff_hot_1v71   1.71     kit   173   107   280   411   xinp (107)
+ff_hot_1v71   1.71     card  115   79    352   446   xskn (70)
+============  =======  ====  ====  ====  ====  ====  ==========
 
 Devices
 -------
@@ -71,19 +71,19 @@ xsup1   start_pull   0.041   0.041    8.5        8.5         799         799    
 xsup2   start_pull   0.041   0.041    3.9        3.9         0           0            -195        -195
 xsus    start_sense  0.041   0.041    17.9       17.9        0           0            -55         -55
 xsuk    start_kick   0.000   0.000    30.4       30.4        87          87           167         167
-xtail   tail         2.783   2.789    12.8       12.8        211         210          196         195
-xinp    pair         1.392   1.394    14.0       14.0        47          47           **83**      **83**
-xinn    pair         1.392   1.394    14.0       14.0        47          47           83          83
-xpcn    pcas         1.392   1.394    15.0       15.0        121         121          440         441
-xpcp    pcas         1.392   1.394    15.0       15.0        121         121          440         441
-xncn    ncas         1.392   1.394    21.5       21.5        122         122          489         490
-xncp    ncas         1.392   1.394    21.5       21.5        122         122          489         490
-xskn    sink         1.392   1.394    20.7       20.7        89          89           137         136
-xskp    sink         1.392   1.394    20.7       20.7        89          89           137         136
+xtail   tail         3.538   3.545    12.8       12.8        186         185          178         178
+xinp    pair         1.769   1.773    13.2       13.2        60          60           **105**     **104**
+xinn    pair         1.769   1.773    13.2       13.2        60          60           105         104
+xpcn    pcas         1.769   1.773    14.4       14.4        126         126          467         468
+xpcp    pcas         1.769   1.773    14.4       14.4        126         126          467         468
+xncn    ncas         1.769   1.773    21.0       21.0        117         117          446         446
+xncp    ncas         1.769   1.773    21.0       21.0        117         117          446         446
+xskn    sink         1.769   1.773    20.0       20.0        80          79           122         121
+xskp    sink         1.769   1.773    20.0       20.0        80          79           122         121
 xrpair  rep_pair     0.256   0.257    15.1       15.1        420         420          858         858
-xrsk1   rep_sink     0.256   0.257    21.4       21.4        152         153          442         442
-xrpcas  rep_pcas     0.263   0.264    13.7       13.7        130         130          496         496
-xrsk2   rep_sink     0.263   0.264    21.3       21.3        165         165          641         642
+xrsk1   rep_sink     0.256   0.257    21.4       21.4        153         153          442         443
+xrpcas  rep_pcas     0.262   0.263    13.8       13.8        131         131          502         502
+xrsk2   rep_sink     0.262   0.263    21.3       21.3        163         163          608         609
 xncsrc  ncas_src     0.257   0.258    12.8       12.8        726         727          823         824
 xsinkb  sink_bias    0.257   0.258    21.4       21.4        157         157          510         510
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
@@ -102,19 +102,19 @@ xsup1   start_pull   0.013   0.014    14.3       14.1        567         569    
 xsup2   start_pull   0.013   0.014    7.3        7.2         0           0            -105        -106
 xsus    start_sense  0.013   0.014    21.0       21.4        0           0            -44         -43
 xsuk    start_kick   0.000   0.000    28.0       29.5        12          18           23          31
-xtail   tail         2.289   2.108    15.6       16.0        203         242          183         211
-xinp    pair         1.144   1.054    17.3       17.7        50          62           **75**      **87**
-xinn    pair         1.144   1.054    17.3       17.7        50          62           75          87
-xpcn    pcas         1.144   1.054    19.0       19.4        117         114          527         495
-xpcp    pcas         1.144   1.054    19.0       19.4        117         114          527         495
-xncn    ncas         1.144   1.054    25.1       25.3        131         129          521         503
-xncp    ncas         1.144   1.054    25.1       25.3        131         129          521         503
-xskn    sink         1.144   1.054    25.0       25.3        92          102          134         154
-xskp    sink         1.144   1.054    25.0       25.3        92          102          134         154
+xtail   tail         2.911   2.683    15.6       16.0        184         225          168         197
+xinp    pair         1.456   1.341    16.3       16.7        65          80           **94**      109
+xinn    pair         1.456   1.341    16.3       16.7        65          80           94          **109**
+xpcn    pcas         1.456   1.341    18.3       18.7        123         120          557         523
+xpcp    pcas         1.456   1.341    18.3       18.7        123         120          557         523
+xncn    ncas         1.456   1.341    24.6       24.8        126         124          477         459
+xncp    ncas         1.456   1.341    24.6       24.8        126         124          477         459
+xskn    sink         1.456   1.341    24.1       24.4        85          96           122         142
+xskp    sink         1.456   1.341    24.1       24.4        85          96           122         142
 xrpair  rep_pair     0.198   0.182    19.1       19.4        565         567          996         994
-xrsk1   rep_sink     0.198   0.182    26.0       26.3        142         140          374         355
-xrpcas  rep_pcas     0.204   0.186    17.8       18.2        129         127          714         719
-xrsk2   rep_sink     0.204   0.186    25.9       26.2        153         150          526         489
+xrsk1   rep_sink     0.198   0.182    26.0       26.3        143         140          375         355
+xrpcas  rep_pcas     0.203   0.185    17.9       18.3        129         127          719         724
+xrsk2   rep_sink     0.203   0.185    25.9       26.2        151         148          497         458
 xncsrc  ncas_src     0.206   0.190    15.7       16.1        590         588          806         790
 xsinkb  sink_bias    0.206   0.190    25.8       26.1        156         155          586         584
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
@@ -133,19 +133,19 @@ xsup1   start_pull   0.102   0.101    5.0        5.0         1168        1169   
 xsup2   start_pull   0.102   0.101    2.1        2.2         0           0            -351        -348
 xsus    start_sense  0.102   0.101    14.5       14.3        0           0            -66         -68
 xsuk    start_kick   0.000   0.000    22.8       22.8        116         115          374         363
-xtail   tail         3.497   3.744    10.2       10.0        198         116          202         143
-xinp    pair         1.749   1.872    11.0       10.7        38          26           **86**      **63**
-xinn    pair         1.749   1.872    11.0       10.7        38          26           86          63
-xpcn    pcas         1.749   1.872    11.9       11.6        115         127          335         405
-xpcp    pcas         1.749   1.872    11.9       11.6        115         127          335         405
-xncn    ncas         1.749   1.872    17.1       17.0        107         111          451         486
-xncp    ncas         1.749   1.872    17.1       17.0        107         111          451         486
-xskn    sink         1.749   1.872    16.1       15.9        74          50           130         92
-xskp    sink         1.749   1.872    16.1       15.9        74          50           130         92
+xtail   tail         4.444   4.753    10.2       10.0        167         88           179         121
+xinp    pair         2.222   2.376    10.4       10.2        49          34           **110**     82
+xinn    pair         2.222   2.376    10.4       10.2        49          34           110         82
+xpcn    pcas         2.222   2.376    11.3       11.0        120         133          359         433
+xpcp    pcas         2.222   2.376    11.3       11.0        120         133          359         433
+xncn    ncas         2.222   2.376    16.8       16.7        102         106          408         444
+xncp    ncas         2.222   2.376    16.8       16.7        102         106          408         444
+xskn    sink         2.222   2.376    15.6       15.3        62          37           111         **72**
+xskp    sink         2.222   2.376    15.6       15.3        62          37           111         72
 xrpair  rep_pair     0.337   0.364    11.8       11.6        270         268          658         661
-xrsk1   rep_sink     0.337   0.364    16.6       16.4        159         164          553         599
-xrpcas  rep_pcas     0.345   0.373    10.5       10.2        78          71           218         203
-xrsk2   rep_sink     0.345   0.373    16.5       16.3        172         177          790         874
+xrsk1   rep_sink     0.337   0.364    16.6       16.4        160         164          554         599
+xrpcas  rep_pcas     0.344   0.372    10.6       10.2        80          73           224         209
+xrsk2   rep_sink     0.344   0.372    16.5       16.3        171         176          753         841
 xncsrc  ncas_src     0.329   0.354    10.2       10.0        908         928          844         880
 xsinkb  sink_bias    0.329   0.354    16.6       16.5        147         148          411         414
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
@@ -164,19 +164,19 @@ xsup1   start_pull   0.004   0.004    19.4       19.2        497         501    
 xsup2   start_pull   0.004   0.004    12.3       12.0        1           1            -59         -61
 xsus    start_sense  0.004   0.004    21.0       21.3        0           0            -44         -44
 xsuk    start_kick   0.000   0.000    35.2       33.3        2           1            -6          -14
-xtail   tail         2.252   2.075    15.7       16.0        191         230          173         201
-xinp    pair         1.126   1.038    17.4       17.8        47          59           **72**      **83**
-xinn    pair         1.126   1.038    17.4       17.8        47          59           72          83
-xpcn    pcas         1.126   1.038    19.1       19.4        114         110          451         420
-xpcp    pcas         1.126   1.038    19.1       19.4        114         110          451         420
-xncn    ncas         1.126   1.038    25.1       25.3        131         129          525         508
-xncp    ncas         1.126   1.038    25.1       25.3        131         129          525         508
-xskn    sink         1.126   1.038    25.0       25.3        90          100          131         150
-xskp    sink         1.126   1.038    25.0       25.3        90          100          131         150
+xtail   tail         2.865   2.640    15.7       16.0        171         212          159         187
+xinp    pair         1.433   1.320    16.4       16.8        62          76           **90**      **104**
+xinn    pair         1.433   1.320    16.4       16.8        62          76           90          104
+xpcn    pcas         1.433   1.320    18.4       18.7        119         116          482         450
+xpcp    pcas         1.433   1.320    18.4       18.7        119         116          482         450
+xncn    ncas         1.433   1.320    24.6       24.8        127         125          481         464
+xncp    ncas         1.433   1.320    24.6       24.8        127         125          481         464
+xskn    sink         1.433   1.320    24.2       24.5        82          94           119         138
+xskp    sink         1.433   1.320    24.2       24.5        82          94           119         138
 xrpair  rep_pair     0.192   0.176    19.2       19.5        566         568          995         993
-xrsk1   rep_sink     0.192   0.176    26.2       26.4        134         130          295         277
-xrpcas  rep_pcas     0.198   0.181    17.9       18.3        129         127          710         715
-xrsk2   rep_sink     0.198   0.181    26.0       26.3        148         145          453         418
+xrsk1   rep_sink     0.192   0.176    26.2       26.4        134         130          296         277
+xrpcas  rep_pcas     0.197   0.180    18.0       18.4        129         127          715         721
+xrsk2   rep_sink     0.197   0.180    26.0       26.3        146         142          425         388
 xncsrc  ncas_src     0.203   0.186    15.8       16.2        563         560          722         706
 xsinkb  sink_bias    0.203   0.186    25.9       26.1        156         154          586         584
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
@@ -195,19 +195,19 @@ xsup1   start_pull   0.073   0.071    5.8        5.9         1182        1183   
 xsup2   start_pull   0.073   0.071    2.6        2.6         0           0            -298        -296
 xsus    start_sense  0.073   0.071    14.4       14.2        0           0            -69         -72
 xsuk    start_kick   0.000   0.000    22.8       22.8        102         99           286         274
-xtail   tail         3.466   3.711    10.2       10.0        189         108          195         137
-xinp    pair         1.733   1.855    11.0       10.7        37          25           **84**      **60**
-xinn    pair         1.733   1.855    11.0       10.7        37          25           84          60
-xpcn    pcas         1.733   1.855    11.9       11.6        93          113          256         324
-xpcp    pcas         1.733   1.855    11.9       11.6        93          113          256         324
-xncn    ncas         1.733   1.855    17.2       17.0        108         111          454         489
-xncp    ncas         1.733   1.855    17.2       17.0        108         111          454         489
-xskn    sink         1.733   1.855    16.1       15.9        73          49           128         90
-xskp    sink         1.733   1.855    16.1       15.9        73          49           128         90
+xtail   tail         4.404   4.709    10.2       10.0        158         82           173         115
+xinp    pair         2.202   2.355    10.4       10.2        47          33           **107**     79
+xinn    pair         2.202   2.355    10.4       10.2        47          33           107         79
+xpcn    pcas         2.202   2.355    11.3       11.0        101         119          280         352
+xpcp    pcas         2.202   2.355    11.3       11.0        101         119          280         352
+xncn    ncas         2.202   2.355    16.8       16.7        102         106          411         446
+xncp    ncas         2.202   2.355    16.8       16.7        102         106          411         446
+xskn    sink         2.202   2.355    15.6       15.4        61          36           109         **70**
+xskp    sink         2.202   2.355    15.6       15.4        61          36           109         70
 xrpair  rep_pair     0.331   0.357    11.8       11.7        270         268          658         661
-xrsk1   rep_sink     0.331   0.357    16.6       16.5        153         158          471         516
-xrpcas  rep_pcas     0.339   0.367    10.5       10.2        77          70           215         200
-xrsk2   rep_sink     0.339   0.367    16.5       16.4        169         174          713         795
+xrsk1   rep_sink     0.331   0.357    16.6       16.5        153         158          472         517
+xrpcas  rep_pcas     0.338   0.366    10.6       10.2        79          72           222         206
+xrsk2   rep_sink     0.338   0.366    16.5       16.4        167         173          677         763
 xncsrc  ncas_src     0.326   0.350    10.2       10.0        837         858          758         793
 xsinkb  sink_bias    0.326   0.350    16.6       16.5        147         148          411         413
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========

@@ -11,6 +11,7 @@ from .errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD_MODEL = ROOT / "benches" / "res_xhigh_po_card.spice"
+BENCH_VALUES = ROOT / "benches" / "ota1_values.spice"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -24,7 +25,6 @@ CARD_TC1 = (-1.47e-3, -5e-7)  # tc1 = a + b * sheet resistance
 CARD_TC2 = 2.7e-6
 CARD_TNOM = 25.0
 
-VCM = 0.75
 SERVO_GAIN = 1e4
 PROBE_LENGTH = 10.0  # um, res_xhigh_po_0p35
 PROBE_CURRENT = 1e-6
@@ -36,6 +36,21 @@ REFERENCE = "xrefp1"
 
 # The start-up branch is off or in triode once the reference runs.
 UNSATURATED_ROLES = ("start_pull", "start_sense", "start_kick")
+
+
+def bench_level(name, path=BENCH_VALUES):
+    """A plain numeric .param of the bench values, so that the operating point sits where the benches put it."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise InputError(path, name, "the file does not exist") from None
+    found = re.findall(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise InputError(path, name, f"must be set exactly once, found {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise InputError(path, name, f"must be a plain number, not {found[0]!r}") from None
 
 
 class RunError(Exception):
@@ -196,7 +211,7 @@ def deck(netlist_path, devices, condition, view, kit="sky130A", pdk_root=None):
              "* SUPPLY, LEVELS AND PHASE 2",
              f"vdd vdd 0 {supply}",
              "vss vss 0 0",
-             f"vvcm vcm 0 {VCM:g}",
+             f"vvcm vcm 0 {bench_level('vcm'):g}",
              "einp inp 0 vicm 0 1",
              "einn inn 0 vicm 0 1",
              "vphi1 phi1 0 0",
@@ -449,7 +464,7 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
              "OTA1 operating point", "====================", "",
              "We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), "
              f"the CMFB switches in phase 2 and cmc driven by a servo of gain {SERVO_GAIN:g} that holds the output "
-             f"common mode at vcm = {VCM:g} V.", "",
+             f"common mode at vcm = {bench_level('vcm'):g} V.", "",
              "The reference resistor is res_xhigh_po in series with res_generic_nd, and the level shifts are "
              "res_xhigh_po segments. ngspice drops the temperature coefficient of the res_xhigh_po body, so every "
              "figure is given in two views:", "",

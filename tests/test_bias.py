@@ -178,3 +178,27 @@ def test_headroom_takes_the_worse_side_in_both_orders():
     roles = {"xinp": "pair", "xinn": "pair"}
     assert point({"xinp": 0.06, "xinn": 0.09}, roles).headroom("pair") == pytest.approx(0.06)
     assert point({"xinp": 0.09, "xinn": 0.06}, roles).headroom("pair") == pytest.approx(0.06)
+
+
+# BENCH LEVELS
+def test_bench_level_reads_the_values_file(tmp_path):
+    path = tmp_path / "values.spice"
+    path.write_text("* LEVELS\n.param vcm = 0.7\n.param vdac = {fullscale}\n")
+    assert bias.bench_level("vcm", path) == 0.7
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("* LEVELS\n", "found 0 times"),
+    (".param vcm = 0.7\n.param vcm = 0.75\n", "found 2 times"),
+    (".param vcm = {fullscale}\n", "plain number"),
+])
+def test_bench_level_refuses(tmp_path, text, problem):
+    path = tmp_path / "values.spice"
+    path.write_text(text)
+    with pytest.raises(InputError, match=problem):
+        bias.bench_level("vcm", path)
+
+
+def test_bench_level_missing_file(tmp_path):
+    with pytest.raises(InputError, match="does not exist"):
+        bias.bench_level("vcm", tmp_path / "none.spice")

@@ -1,0 +1,81 @@
+OTA1 input-referred noise
+
+.include ../cells/ota1.spice
+.include ota1_values.spice
+
+* Defaults for standalone runs. signoff appends the corner's values after the deck, and the last .param wins.
+.param vdd = 1.8
+.param fclk = 1e6
+
+.param dcm = 0
+.param phase = 2 $ CMFB switches and load of this phase
+.param level = 0 $ output held at vcm + level*v1range per side
+.func mimside(c) {sqrt(c/2e-15) - 0.15}
+.csparam fband = {fs/(2*osr)}
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vvcm vcm 0 {vcm}
+
+* CMFB PHASE
+vphi1 phi1 0 {(2 - phase)*vdd}
+vphi1b phi1b 0 {(phase - 1)*vdd}
+vphi2 phi2 0 {(phase - 1)*vdd}
+vphi2b phi2b 0 {(2 - phase)*vdd}
+
+xdut vdd 0 inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc ota1
+
+* COMMON-MODE SERVO
+* Both DC loops are bounded by tanh so that early Newton steps cannot drive the kit's resistor bodies out of range.
+bservo servo 0 v = ({vdd/2})*(1 + tanh(1e3*(v(outp) + v(outn) - 2*v(vcm))/{vdd}))
+lservo servo cmc 1g
+
+* DIFFERENTIAL DC FEEDBACK
+bfbp fbp 0 v = v(vicm) + {dcm} - 0.25*tanh(v(outp) - v(outn) - ({2*level*v1range}))
+bfbn fbn 0 v = v(vicm) + {dcm} + 0.25*tanh(v(outp) - v(outn) - ({2*level*v1range}))
+lfbp fbp inp 1g
+lfbn fbn inn 1g
+
+* AC INJECTION
+* Larger coupling capacitors leave the AC solution short of precision above 1 MHz.
+vac ac 0 dc 0 ac 1
+eacp acp 0 ac 0 0.5
+eacn acn 0 ac 0 -0.5
+cacp acp inp 1u
+cacn acn inn 1u
+
+* LOAD
+* The load of the other phase is bootstrapped by a follower on its bottom plate, so it carries no current.
+* The 1 Tohm resistors only give the series nodes a DC path.
+xcip outp xp sky130_fd_pr__cap_mim_m3_1 w={mimside(ci1)} l={mimside(ci1)}
+xcinp xp 0 sky130_fd_pr__cap_mim_m3_1 w={mimside(cin)} l={mimside(cin)}
+xcsp xp bsp sky130_fd_pr__cap_mim_m3_1 w={mimside(cs1)} l={mimside(cs1)}
+xcs2p outp b2p sky130_fd_pr__cap_mim_m3_1 w={mimside(cs2)} l={mimside(cs2)}
+xcwp outp 0 sky130_fd_pr__cap_mim_m3_1 w={mimside(cw)} l={mimside(cw)}
+esp bsp 0 xp 0 {2 - phase}
+es2p b2p 0 outp 0 {phase - 1}
+rxp xp 0 1t noisy=0
+
+xcin outn xn sky130_fd_pr__cap_mim_m3_1 w={mimside(ci1)} l={mimside(ci1)}
+xcinn xn 0 sky130_fd_pr__cap_mim_m3_1 w={mimside(cin)} l={mimside(cin)}
+xcsn xn bsn sky130_fd_pr__cap_mim_m3_1 w={mimside(cs1)} l={mimside(cs1)}
+xcs2n outn b2n sky130_fd_pr__cap_mim_m3_1 w={mimside(cs2)} l={mimside(cs2)}
+xcwn outn 0 sky130_fd_pr__cap_mim_m3_1 w={mimside(cw)} l={mimside(cw)}
+esn bsn 0 xn 0 {2 - phase}
+es2n b2n 0 outn 0 {phase - 1}
+rxn xn 0 1t noisy=0
+
+.control
+set noaskquit
+
+* ngspice integrates each device in log-log steps and returns NaN when one sees no gain to the output, as the
+* symmetric bias branches do at a nominal corner. The input spectrum is integrated here instead, with trapezoids on
+* 1 Hz steps that end exactly at the band edge.
+noise v(outp,outn) vac lin 3897 10 $&fband
+setplot noise1
+let band_power = integ(inoise_spectrum^2)
+let input_noise_uvrms = 1e6*sqrt(band_power[length(band_power) - 1])
+print input_noise_uvrms
+.endc
+
+.end

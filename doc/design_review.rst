@@ -1,0 +1,93 @@
+Design review of OTA1
+=====================
+
+The plan of OTA1 went through one review round before any design work, and a second set of cases was later found by reading the plan and the specification. This table is the project's record of each finding, what was changed, and which test or run now covers it. "Not covered yet" means that no test or run of this repository exercises the case today.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The PMOS pair with its inputs at vcm = 0.9 V leaves about 5 mV across the tail, so the pair is starved (0.054 uA a side at tt, 0.0025 uA at ss_cold).
+     - critical
+     - OTA1 makes vicm itself from a replica of one input device under a PTAT drop, the integrator's top plates switch to vicm, ac.sp feeds back only the differential output around vicm, the PMOS cascodes get their own replica bias.
+     - The ac rows at tt, ss_cold and ff_hot in CI. The tail, pair and cascode margins at every corner and at 1.71 V in doc/ota1_op.rst (`spuds bias ota1`, not a gate). A sizing test just past the headroom limit is not covered yet, because `spuds size` is not built.
+   * - R2
+     - With a1 = a2 = 0.5 the first integrator swings 0.41 V a side, beyond the 0.225 V that sizing checked, and the gain there falls to about 44 dB.
+     - critical
+     - The loop is scaled to a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25. The gain row takes the least of vcm and both range ends, and settle.sp ends its steps at the range ends.
+     - ac.sp's gain at vcm and at vcm plus and minus 0.225 V a side, settle.sp's steps to both range ends, in CI. The spec test of the computed range is not covered yet (`spuds spec`).
+   * - R3
+     - A PTAT pnp reference needs 2.0 V at ss -40 C and delivers a fraction of its current.
+     - critical
+     - A weak-inversion beta multiplier with a start-up branch biases OTA1. pnp_05v5 moves to the reference voltage generator.
+     - settle.sp from a supply ramp at every corner and startup.sp (10 ms ramp) at every corner at 1.71 V and 1.8 V, in CI. The crossing runs are not run yet.
+   * - R4
+     - ngspice drops the temperature coefficient of res_xhigh_po, so a res_xhigh_po reference would carry 2.0 times its tt current at ff_hot in silicon while simulation shows no change.
+     - major
+     - The reference resistor is res_xhigh_po in series with res_generic_nd, whose first-order coefficients cancel on the model card. Bias figures are computed in the kit view and in the card view.
+     - `spuds bias ota1` in both views, and a test of the card view's resistor against a hand calculation at 125 C. The refine and crossing runs in both views are not covered yet.
+   * - R5
+     - A 2 uA tail gives 3.4 MHz to 3.5 MHz at ss_cold with cap high, and the estimated settling misses.
+     - major
+     - gm is sized at ss_cold with cap high, the bench loads are cap_mim_m3_1 instances, and the current budget is restated.
+     - The ugf and settling rows at ss_cold in CI (own corner rows). The sizing test that picks the worst corner is not covered yet.
+   * - R6
+     - Halving the input pair can leave the ugf above 4 MHz, so the fault survives.
+     - critical
+     - The pair stays in moderate inversion with a multiple of 8 fingers, and the ugf margin at ss_cold is kept below the predicted loss.
+     - The fault half_input_pair in CI. The halved figure in claimed.toml and the refine test are not covered yet, because `spuds refine` is not built.
+   * - R7
+     - Out of the loop the integrator integrates the mismatch offset, so v1 drifts out of the sized range before the step.
+     - major
+     - A bench switch shorts each Ci1 until the period before each step, and the deck prints v1 before each step.
+     - settle.sp under 20 mismatch samples in CI.
+   * - R8
+     - The noise and SQNR stretch rows cannot close with the plain loop and no chopping.
+     - major
+     - No limit changes. SQNR counts quantization noise only. Both rows stay printed as unmet.
+     - noise.sp at every corner in CI. The sqnr bench is not built yet.
+   * - R9
+     - In phase 1 the loop crosses over higher and loses about 2 deg of phase margin.
+     - minor
+     - The phase-margin row takes the worse of both phase loads.
+     - ac.sp with both loads in CI.
+   * - R10
+     - The CMFB load was counted differently in the two phases, and settle.sp had no bound on its length.
+     - minor
+     - Cc = Cr = 0.05 pF in both phases, and settle.sp runs at most 60 periods.
+     - The CI time printed by .ci/run.
+
+Second set of cases
+-------------------
+
+These were found by reading the plan and the specification, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - C1
+     - The OTA inputs rest at vicm + (Vdac,cm - Vin,cm). A DAC centred on vcm and a sensor at mid-supply move them 0.15 V below vicm, where the pair leaves saturation, while benches with equal common modes all pass.
+     - The port table of doc/ota1.rst states that the DAC levels are centred on the sensor's common mode and allows a difference of plus and minus 50 mV. Every bench takes the difference as the parameter dcm.
+     - Own rows of signoff/ota1.toml run ac.sp and settle.sp at dcm = -50 mV and +50 mV at every corner. The headroom check of `spuds size` is not built yet.
+   * - C2
+     - A 20 us supply ramp charges the mirror nodes with about 45 nA, enough to start a reference whose start-up branch is dead, so settle.sp cannot show a dead start-up.
+     - A bias start-up deck ramps the supply over 10 ms.
+     - The row startup_current (startup.sp) at every corner at 1.71 V and 1.8 V in CI.
+   * - C3
+     - An error divided by the final value reads half of the same error divided by the step, so a factor of 2 can pass unseen.
+     - settling_error_pct is 100 |v_end - v_final| / |v_final - v_before|, with v_before the v1 printed before the step.
+     - settle.sp, and its test on a behavioural OTA against the single-pole formula.
