@@ -81,13 +81,37 @@ These were found by reading the plan and the specification, with nothing simulat
      - Covered by
    * - C1
      - The OTA inputs rest at vicm + (Vdac,cm - Vin,cm). A DAC centred on vcm and a sensor at mid-supply move them 0.15 V below vicm, where the pair leaves saturation, while benches with equal common modes all pass.
-     - The port table of doc/ota1.rst states that the DAC levels are centred on the sensor's common mode and allows a difference of plus and minus 50 mV. Every bench takes the difference as the parameter dcm.
-     - Own rows of signoff/ota1.toml run ac.sp and settle.sp at dcm = -50 mV and +50 mV at every corner. The headroom check of `spuds size` is not built yet.
+     - The port table of doc/ota1.rst states that the DAC levels are centred on the sensor's common mode and allows a difference of plus and minus 50 mV. Every bench takes the difference as the parameter dcm. One more shift_pair segment gives the pair the VSD that -50 mV takes.
+     - Own rows of signoff/ota1.toml run ac.sp and settle.sp at dcm = -50 mV and +50 mV at every corner. Before the fix the gain fell to 57.5 dB at ff_hot with dcm = -50 mV (`signoff sim ... ac`, extracted). The headroom check of `spuds size` is not built yet.
    * - C2
      - A 20 us supply ramp charges the mirror nodes with about 45 nA, enough to start a reference whose start-up branch is dead, so settle.sp cannot show a dead start-up.
      - A bias start-up deck ramps the supply over 10 ms.
-     - The row startup_current (startup.sp) at every corner at 1.71 V and 1.8 V in CI.
+     - The row startup_current (startup.sp) at every corner at 1.71 V and 1.8 V in CI shows that the reference starts on a slow ramp. It cannot show a dead start-up branch: with xsuk taken out, the reference still started at tt and ss_cold (tests/test_startup.py, a listed miss), because the weak-inversion beta multiplier has no stable zero state in ngspice. Still open.
    * - C3
      - An error divided by the final value reads half of the same error divided by the step, so a factor of 2 can pass unseen.
      - settling_error_pct is 100 |v_end - v_final| / |v_final - v_before|, with v_before the v1 printed before the step.
      - settle.sp, and its test on a behavioural OTA against the single-pole formula.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - B1
+     - At ss -40 C both halves of a minimum nfet_01v8 and pfet_01v8 transmission gate barely conduct near mid-supply, where the integrator's bottom plates swing. settle.sp read 0.63 % at ss_cold with such switches.
+     - settle.sp drives the bottom and top plates through nfet_01v8_lvt and pfet_01v8_lvt gates. The integrator cell must use switches of the same kind.
+     - The settling rows at ss_cold in CI. The integrator cell is not built yet.
+   * - B2
+     - With the DAC common mode above the sensor's, the charge Cs1 dcm that each period pumps into vicm latched vicm at the supply before the bias started, in an early settle.sp.
+     - The bench's reset buffer is clamped at vdd/2.
+     - settle.sp at dcm = +50 mV in CI. The power-up of the integrator cell must be checked for the same pump; it is not built yet.
+   * - B3
+     - The halved input pair passes the ugf row at tt (4.34 MHz), so only the corner rows can catch it.
+     - The fault half_input_pair fails on every ugf row (spec:ugf*), which includes the own corner rows.
+     - The fault in CI, caught at ss_cold.

@@ -12,7 +12,7 @@ port                       direction  meaning
 vdd, vss                   supply     1.8 V (1.71 V to 1.89 V) and ground
 inp, inn                   input      differential inputs, the integrator's virtual ground (inp non-inverting)
 outp, outn                 output     differential outputs, vcm plus and minus 0.225 V a side in use
-vcm                        input      output common-mode reference, 0.75 V
+vcm                        input      output common-mode reference, 0.70 V
 vicm                       output     input common-mode level for the integrator's top-plate switches
 phi1, phi1b, phi2, phi2b   input      the two non-overlapping 1 MHz phases and their complements
 cmc                        test       CMFB control node, open in use, driven only by the AC and noise benches
@@ -49,7 +49,7 @@ Every transistor is built of fingers of one width for its device class: 2 um for
 device       role          model          fingers  L (um)  note
 ===========  ============  =============  =======  ======  ==============================
 xinp, xinn   pair          pfet_01v8      8        1       moderate inversion
-xtail        tail          pfet_01v8      22       2
+xtail        tail          pfet_01v8      28       2
 xpcn, xpcp   pcas          pfet_01v8_lvt  32       2
 xncn, xncp   ncas          nfet_01v8      2        0.5
 xskn, xskp   sink          nfet_01v8      4        2
@@ -71,7 +71,7 @@ resistor       model          segments   segment     purpose
 ref_po         res_xhigh_po   1          0.35 x 5.3  reference
 ref_nd         res_generic_nd 8          0.42 x 27   reference
 shift_tail     res_xhigh_po   6          0.35 x 15   tail margin
-shift_pair     res_xhigh_po   5          0.35 x 15   pair margin
+shift_pair     res_xhigh_po   6          0.35 x 15   pair margin
 shift_ncas     res_xhigh_po   10         0.35 x 15   NMOS cascode bias
 =============  =============  =========  ==========  ========
 
@@ -80,24 +80,36 @@ Cc and Cr are one cap_mim_m3_1 unit of 4.85 um by 4.85 um (50 fF) per side each.
 First sizing
 ------------
 
-The first sizing was made at ss_cold with cap high, where the integration-phase load is 0.65 pF a side. The 4 MHz row then needs gm = 2 pi 4 MHz 0.65 pF = 16.3 uS a side, and the settling formula alone needs 2.9 MHz. We sized the tail for 4.6 MHz to 4.7 MHz at ss_cold in the schematic, leaving room for the wiring of the layout. The sizes were found from ngspice operating-point and AC runs of the schematic at tt, ss_cold and ff_hot, stepping one size at a time, because the gm/ID tables and `spuds size` do not exist yet. The resulting operating point, with gm/ID, intrinsic gain and saturation margin of every device at every corner and at 1.71 V, is in doc/ota1_op.rst (`spuds bias ota1`).
+The first sizing was made at ss_cold with cap high, where the integration-phase load is 0.65 pF a side. The 4 MHz row then needs gm = 2 pi 4 MHz 0.65 pF = 16.3 uS a side, and the settling formula alone needs 2.9 MHz. The sizes were found from ngspice operating-point, AC and settling runs at tt, ss_cold and ff_hot, stepping one size at a time, because the gm/ID tables and `spuds size` do not exist yet. The resulting operating point, with gm/ID, intrinsic gain and saturation margin of every device at every corner and at 1.71 V, is in doc/ota1_op.rst (`spuds bias ota1`).
 
-The pair must stay where halving it costs enough gm that the half_input_pair fault fails the ugf row. At 8 fingers of 0.5 um by 1 um and gm/ID 14 at tt (17 at ss_cold), halving the width at the same current lowered the ugf at ss_cold from 4.72 MHz to 3.85 MHz (18 %) in an AC run of the schematic with an ideal 0.545 pF load. With 1 um fingers at the same length the pair sat near gm/ID 16 and lost only 11 %.
+The steps that moved the design, each from `signoff sim signoff/ota1.toml ac settle` on the extracted layout unless stated:
 
-In the kit view the supply current is 3.76 uA at ss_cold, 4.63 uA at tt and 5.91 uA at ff_hot, and in the card view 3.46 uA, 4.64 uA and 6.33 uA (`spuds bias ota1`). The plan's budget was 3.1 uA, 4.6 uA and 7.2 uA.
+- With a 22-finger tail the schematic reached 4.7 MHz at ss_cold, but the extracted layout only 3.97 MHz. The junction capacitance of the drawn devices, which the schematic does not carry, and about 65 fF of wiring on each output took 15 %. The tail went to 26 fingers.
+- The gain at the top of the output range fell below 60 dB at ff_hot once the DAC common mode sat 50 mV below the sensor's. One more shift_pair segment gives the pair 55 mV more VSD, and vcm moved from 0.75 V to 0.70 V, the middle of the range that is left between ff_hot (top) and ss_cold (bottom). The least gain is then 62 dB.
+- Settling at ss_cold read 0.63 %. A run with a ten times smaller step settled to 0.004 %, so the loss was large-signal. Shifting only the sensor and DAC levels up by 0.1 V brought it to 0.12 %, which pointed at the integrator's switches. At ss -40 C both halves of a minimum nfet_01v8 and pfet_01v8 transmission gate barely conduct near mid-supply, where the bottom plates swing. With nfet_01v8_lvt (2/0.15) and pfet_01v8_lvt (4/0.35) switches in settle.sp the error fell to 0.077 % with the 26-finger tail.
+- The tail went to 28 fingers for margin on settling (0.070 % at ss_cold, 0.085 % with the DAC common mode 50 mV low).
+
+The pair must stay where halving it costs enough gm that the half_input_pair fault fails the ugf row. At 8 fingers of 0.5 um by 1 um and gm/ID 14 at tt (17 at ss_cold), halving the pair at the 28-finger tail lowered the extracted ugf at ss_cold from 4.78 MHz to 3.83 MHz (20 %). With 1 um fingers at the same length the pair sat near gm/ID 16 and lost only 11 % in a schematic run. The ugf margin at ss_cold is 19 %, so the fault is caught with 4 % to spare, and the fault is caught at ss_cold only: at tt the halved pair still reaches 4.34 MHz.
+
+In the kit view the supply current is 4.38 uA at ss_cold, 5.39 uA at tt and 6.86 uA at ff_hot, and in the card view 4.03 uA, 5.40 uA and 7.34 uA (`spuds bias ota1`). The plan's budget was 3.1 uA, 4.6 uA and 7.2 uA.
 
 =========================  ========  ========  ========
 current (kit view, uA)     ss_cold   tt        ff_hot
 =========================  ========  ========  ========
-tail                       2.29      2.78      3.50
+tail                       2.91      3.54      4.44
 reference (each branch)    0.42      0.52      0.65
 replica, two branches      0.40      0.52      0.68
 NMOS cascode bias          0.21      0.26      0.33
 start-up pull-up           0.01      0.04      0.10
-total                      3.76      4.63      5.91
+total                      4.38      5.39      6.86
 =========================  ========  ========  ========
 
 Headroom
 --------
 
-The input pair has the least saturation margin everywhere, 75 mV at ss_cold, 83 mV at tt and 63 mV at ff_hot in the card view, and 60 mV at ff_hot with 1.71 V in the card view. A difference of -50 mV between the DAC and the sensor common modes takes 50 mV more from it. The PMOS cascodes have 256 mV at ff_hot with 1.71 V at vcm, so an output at the top of the range (0.975 V) leaves them 31 mV there. These are the tightest places of the design, and the crossings study will show how far they hold.
+The input pair has the least saturation margin nearly everywhere, 94 mV at ss_cold, 105 mV at tt and 82 mV at ff_hot in the card view, where the sinks are lower still at 72 mV. A difference of -50 mV between the DAC and the sensor common modes takes 50 mV more from the pair. The PMOS cascodes have 280 mV at ff_hot with 1.71 V with the outputs at vcm, so an output at the top of the range (0.925 V) leaves them 55 mV there. These are the tightest places of the design, and the crossings study will show how far they hold.
+
+Start-up
+--------
+
+The start-up branch was checked by taking xsuk out of a copy of the schematic writer (tests/faults/dead_startup.patch). On the 10 ms ramp of startup.sp the reference still started, at tt and at ss_cold, with the same supply current as the whole design. The weak-inversion beta multiplier keeps a loop gain near K = 4 as its current falls, so in ngspice leakage and gmin start it without help. No bench of ours can therefore show that the start-up branch works, and the test that tries stays in tests/test_startup.py as a listed miss.
