@@ -113,3 +113,23 @@ Start-up
 --------
 
 The start-up branch was checked by taking xsuk out of a copy of the schematic writer (tests/faults/dead_startup.patch). On the 10 ms ramp of startup.sp the reference still started, at tt and at ss_cold, with the same supply current as the whole design. The weak-inversion beta multiplier keeps a loop gain near K = 4 as its current falls, so in ngspice leakage and gmin start it without help. No bench of ours can therefore show that the start-up branch works, and the test that tries stays in tests/test_startup.py as a listed miss.
+
+Results
+-------
+
+These are the figures of `signoff run signoff/ota1.toml` on the extracted layout, as `.ci/run` ran it on a clean clone on two cores (SIGNOFF PASS). The rows with mismatch run 20 samples at tt. dcm is the DAC common mode less the sensor's.
+
+==================  =========  ============  ============  ============  ==============  ==============
+figure              limit      tt            ss_cold       ff_hot        worst of dcm    tt, 20 samples
+==================  =========  ============  ============  ============  ==============  ==============
+dc_gain_db          >= 60      70.9          72.6          65.9          62.2 (ff_hot)   66.4 to 71.5
+ugf_mhz             >= 4       5.35          4.78          5.98          4.63 (ss_cold)  4.89 to 6.44
+phase_margin_deg    >= 60      77.3          80.5          73.6          73.4 (ff_hot)   77.1 to 77.5
+settling_error_pct  <= 0.1     0.0021        0.070         0.0005        0.085 (ss_cold) 0.0006 to 0.0070
+supply_current_ua   <= 10      5.39          4.28          6.97          6.98 (ff_hot)   4.81 to 6.66
+input_noise_uvrms   <= 5 (*)   38.6          36.2          41.4
+==================  =========  ============  ============  ============  ==============  ==============
+
+(*) A stretch row, unmet. The flicker noise of the small pair dominates, and chopping is a later step. The sqnr stretch row has no bench yet.
+
+The supply current after a 10 ms ramp (startup.sp) is 4.19 uA at ss_cold with 1.71 V and at least that everywhere else. DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 74 devices and 13 ports, and extraction adds 985 fF of wiring capacitance in all. The half_input_pair fault was caught (3.84 MHz in one tt sample, and 3.83 MHz at ss_cold in an earlier `signoff sim` of the halved pair). The spread of the supply current over the mismatch samples, 4.81 uA to 6.66 uA, comes from the small reference mirror devices and moves the ugf with it.

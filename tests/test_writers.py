@@ -81,20 +81,16 @@ def test_missing_file(tmp_path, writer):
 
 
 @pytest.mark.parametrize("writer", [netlist.write, tcl.write])
-def test_missing_field(tmp_path, writer):
-    path = edited(tmp_path, '[device.tail]\nmodel = "pfet_01v8"\nfingers = 22\n', '[device.tail]\nmodel = "pfet_01v8"\n')
+@pytest.mark.parametrize("old, new, message", [
+    ('[device.tail]\nmodel = "pfet_01v8"\nfingers = 22\n', '[device.tail]\nmodel = "pfet_01v8"\n',
+     r"sizes\.toml: device\.tail\.fingers: is missing"),
+    ('[device.sink]\nmodel = "nfet_01v8"\nfingers = 4', '[device.sink]\nmodel = "nfet_01v8"\nfingers = "four"',
+     r"sizes\.toml: device\.sink\.fingers: must be a number"),
+])
+def test_missing_or_garbled_field(tmp_path, writer, old, new, message):
     out = tmp_path / "out"
-    with pytest.raises(InputError, match=r"sizes\.toml: device\.tail\.fingers: is missing"):
-        writer(path, out)
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("writer", [netlist.write, tcl.write])
-def test_garbled_value(tmp_path, writer):
-    path = edited(tmp_path, "[device.sink]\nmodel = \"nfet_01v8\"\nfingers = 4", "[device.sink]\nmodel = \"nfet_01v8\"\nfingers = \"four\"")
-    out = tmp_path / "out"
-    with pytest.raises(InputError, match=r"sizes\.toml: device\.sink\.fingers: must be a number"):
-        writer(path, out)
+    with pytest.raises(InputError, match=message):
+        writer(edited(tmp_path, old, new), out)
     assert not out.exists()
 
 
