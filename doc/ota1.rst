@@ -27,7 +27,7 @@ Signal path:
 
 - The input pair (xinp, xinn) is pfet_01v8 in moderate inversion, gm/ID 14 at tt, 8 fingers a side, so that the pair and its halved version both build as common-centroid quads. Its n-well is tied to the common source, net tail.
 - The tail (xtail) mirrors the reference from xrefp1.
-- The PMOS cascodes (xpcn, xpcp) are pfet_01v8_lvt. With pfet_01v8 the cascode gate would sit 80 mV to 130 mV above ground at ss_cold, which leaves no room for the device that pulls it down.
+- The PMOS cascodes (xpcn, xpcp) are pfet_01v8_lvt. With pfet_01v8 the cascode gate sat 75 mV to 130 mV above ground at ss_cold and tt, in operating-point runs of an early draft of the schematic, which leaves no room for the device that pulls it down.
 - The NMOS cascodes (xncn, xncp) and sinks (xskn, xskp) are nfet_01v8. The sink gates are the CMFB node cmc.
 
 Bias:
@@ -107,7 +107,7 @@ total                      4.38      5.39      6.86
 Headroom
 --------
 
-The input pair has the least saturation margin nearly everywhere, 94 mV at ss_cold, 105 mV at tt and 82 mV at ff_hot in the card view, where the sinks are lower still at 72 mV. A difference of -50 mV between the DAC and the sensor common modes takes 50 mV more from the pair. The PMOS cascodes have 280 mV at ff_hot with 1.71 V with the outputs at vcm, so an output at the top of the range (0.925 V) leaves them 55 mV there. These are the tightest places of the design, and the crossings study will show how far they hold.
+The input pair has the least saturation margin nearly everywhere (doc/ota1_op.rst): 94 mV at ss_cold and 105 mV at tt in the kit view, and 82 mV at ff_hot in the card view, where the sinks are lower still at 72 mV. A difference of -50 mV between the DAC and the sensor common modes takes 50 mV more from the pair. The PMOS cascodes have 280 mV at ff_hot with 1.71 V in the kit view with the outputs at vcm, so an output at the top of the range (0.925 V) leaves them 55 mV there. These are the tightest places of the design, and the crossings study will show how far they hold.
 
 Start-up
 --------

@@ -37,7 +37,9 @@ resistors    all res_xhigh_po, res_generic_nd  vss        1     37.3 x 36.0
 The order keeps the low-impedance internal nodes short: the pair sits under its PMOS
 cascodes (dn, dp), and the NMOS cascodes sit on their sinks (sn, sp). The output
 nets run from the PMOS cascodes up through the CMFB switches to the capacitors. The
-cell measures 55.6 um by 200.7 um, and signoff gives ``ota1.area_um2`` as 11166.
+cell measures 60.9 um by 200.7 um (``make layout``), and signoff gives ``ota1.area_um2`` as 12229
+(``signoff run signoff/ota1.toml`` in ``.ci/run``). The block sizes in the table were read at an
+earlier sizing, with a 22-finger tail and five shift_pair segments, when the cell was 55.6 um wide.
 
 Rows and matching
 -----------------
@@ -103,7 +105,7 @@ Extracted wiring capacitance, summed over all wiring capacitors of each net in
 ======== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 net      outp  outn  dn    dp    sn    sp    tail  cmc   inp   inn
 ======== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-fF       67.1  64.5  45.7  46.2  8.7   7.9   70.1  35.8  9.3   9.6
+fF       67.1  64.5  45.6  46.2  8.7   7.9   74.1  35.8  9.3   9.6
 ======== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 Most of the output and dn, dp wiring lies in the four cascode lines, whose tracks must
@@ -119,7 +121,7 @@ command                                          check    result
 ================================================ ======== =====================================
 ``signoff run signoff/ota1.toml --only drc,lvs`` drc      0 violations in the kit's KLayout deck
                                                           and in Magic's full rules
-``signoff run signoff/ota1.toml --only drc,lvs`` lvs      73 devices and 13 ports match, port
+``signoff run signoff/ota1.toml --only drc,lvs`` lvs      74 devices and 13 ports match, port
                                                           order as configured
 ================================================ ======== =====================================
 
