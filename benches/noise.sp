@@ -13,6 +13,15 @@ OTA1 input-referred noise
 .func mimside(c) {sqrt(c/2e-15) - 0.15}
 .csparam fband = {fs/(2*osr)}
 
+* OPERATING POINT
+* Found by ramping the supplies (source stepping) and never by gmin stepping. Under mismatch a gmin step can put
+* more than about 180 V across one res_xhigh_po segment, where the kit's voltage coefficient turns the body
+* resistance negative. The search then settles where only gmin holds the segment's nodes, and runs away once
+* gmin is removed (ngspice: out of range for ^ in brbody).
+* The last step of the ramp meets the default reltol before the outputs have settled, which moves the gain at the
+* ends of the output range by up to 0.06 dB, so reltol is ten times tighter.
+.options noopiter gminsteps=0 reltol=1e-4
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
@@ -27,7 +36,8 @@ xdut vdd 0 inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc ota1
 
 * COMMON-MODE SERVO
 * Both DC loops are bounded by tanh so that early Newton steps cannot drive the kit's resistor bodies out of range.
-bservo servo 0 v = ({vdd/2})*(1 + tanh(1e3*(v(outp) + v(outn) - 2*v(vcm))/{vdd}))
+* The servo output is scaled by the vdd node, not the parameter, so that it ramps with the supplies.
+bservo servo 0 v = 0.5*v(vdd)*(1 + tanh(1e3*(v(outp) + v(outn) - 2*v(vcm))/{vdd}))
 lservo servo cmc 1g
 
 * DIFFERENTIAL DC FEEDBACK
