@@ -22,9 +22,11 @@ OTA1 first-integrator settling and supply current
 .param nrest = {nup + nlong + 1} $ period in which Ci1 is reset again
 .param ndown = {nrest + 2} $ downward step period
 .param tstop = {(ndown + nlong + 1)*tp}
+.param tfine = 5n $ step limit in each measured phase 2
+.param tslow = 100n $ step limit in each long phase 2
 
-* Phase 2 of a step period is held until the end of phase 2 nlong periods later, 5.49 us or 11.2 times the
-* normal 490 ns, and the error is read where the normal phase 2 would have ended.
+* Phase 2 of a step period is held for nlong more periods, 5.49 us or 11.2 times the normal 490 ns, and the
+* error is read where the normal phase 2 would have ended.
 .csparam t_before_up = {nup*tp + th}
 .csparam t_end_up = {nup*tp + tp - tnov + tedge/2}
 .csparam t_final_up = {(nup + nlong + 1)*tp - tnov}
@@ -36,6 +38,23 @@ OTA1 first-integrator settling and supply current
 .csparam t_supply = {(nup - 10)*tp}
 .csparam t_supply_end = {nup*tp}
 .csparam t_stop = {tstop}
+
+* The phase 2 before each step and the step's own run with the fine step limit, each from the end of phase 1
+* to the end of its period.
+.csparam t_fine = {tfine}
+.csparam t_slow = {tslow}
+.csparam t_phase = {th - tnov}
+.csparam t_settle = {(nlong - 1)*tp - tnov} $ from the end of a step period to v1_late
+.csparam t_pre_up = {(nup - 1)*tp + th}
+.csparam t_pre_down = {(ndown - 1)*tp + th}
+.csparam t_fine_pre_up = {(nup - 1)*tp + th - tnov}
+.csparam t_coarse_pre_up = {nup*tp}
+.csparam t_fine_up = {nup*tp + th - tnov}
+.csparam t_coarse_up = {(nup + 1)*tp}
+.csparam t_fine_pre_down = {(ndown - 1)*tp + th - tnov}
+.csparam t_coarse_pre_down = {ndown*tp}
+.csparam t_fine_down = {ndown*tp + th - tnov}
+.csparam t_coarse_down = {(ndown + 1)*tp}
 .csparam step = {v1step}
 
 * SUPPLY AND REFERENCES
@@ -45,15 +64,24 @@ vsw vsw 0 pwl(0 0 {tramp} {vdd})
 vvcm vcm 0 pwl(0 0 {tramp} {vcm})
 
 * CLOCKS
-vc1 c1 0 pulse(0 1 0 {tedge} {tedge} {th - tnov - tedge} {tp})
-vc1d c1d 0 pulse(0 1 {tdel} {tedge} {tedge} {th - tnov - tedge} {tp})
-vc2 c2 0 pulse(0 1 {th} {tedge} {tedge} {th - tnov - tedge} {tp})
-vc2d c2d 0 pulse(0 1 {th + tdel} {tedge} {tedge} {th - tnov - tedge} {tp})
+* Each clock is two bursts of pulses in series, with a gap where hold masks it in the first long phase 2,
+* because every edge costs a cluster of time steps. The second long phase 2 is held to the end of the run.
+.param twidth = {th - tnov - tedge}
+.param nclock1 = {nup + 1} $ periods up to the upward step
+.param tclock2 = {(nup + nlong)*tp} $ from the last period of the first long phase 2
+.param nclock2 = {ndown - nup - nlong + 1} $ periods up to the downward step
+vc1 c1 c1b pulse(0 1 0 {tedge} {tedge} {twidth} {tp} {nclock1})
+vc1b c1b 0 pulse(0 1 {tclock2} {tedge} {tedge} {twidth} {tp} {nclock2})
+vc1d c1d c1db pulse(0 1 {tdel} {tedge} {tedge} {twidth} {tp} {nclock1})
+vc1db c1db 0 pulse(0 1 {tclock2 + tdel} {tedge} {tedge} {twidth} {tp} {nclock2})
+vc2 c2 c2b pulse(0 1 {th} {tedge} {tedge} {twidth} {tp} {nclock1})
+vc2b c2b 0 pulse(0 1 {tclock2 + th} {tedge} {tedge} {twidth} {tp} {nclock2})
+vc2d c2d c2db pulse(0 1 {th + tdel} {tedge} {tedge} {twidth} {tp} {nclock1})
+vc2db c2db 0 pulse(0 1 {tclock2 + th + tdel} {tedge} {tedge} {twidth} {tp} {nclock2})
 vhold hold 0 pwl(0 0
 + {nup*tp + th + tq} 0 {nup*tp + th + tq + tedge} 1
 + {(nup + nlong)*tp + th + tq} 1 {(nup + nlong)*tp + th + tq + tedge} 0
-+ {ndown*tp + th + tq} 0 {ndown*tp + th + tq + tedge} 1
-+ {(ndown + nlong)*tp + th + tq} 1 {(ndown + nlong)*tp + th + tq + tedge} 0)
++ {ndown*tp + th + tq} 0 {ndown*tp + th + tq + tedge} 1)
 bphi1 phi1 0 v = v(vdd)*v(c1)*(1 - v(hold))
 bphi1d phi1d 0 v = v(vdd)*v(c1d)*(1 - v(hold))
 bphi2 phi2 0 v = v(vdd)*max(v(c2), v(hold))
@@ -62,6 +90,17 @@ bphi1b phi1b 0 v = v(vdd) - v(phi1)
 bphi1db phi1db 0 v = v(vdd) - v(phi1d)
 bphi2b phi2b 0 v = v(vdd) - v(phi2)
 bphi2db phi2db 0 v = v(vdd) - v(phi2d)
+
+* PACING
+* A slow tail must be integrated through the long phase 2, not damped away by steps of several hundred ns,
+* and ngspice offers no step limit between tstep and a fiftieth of the run. While hold is high, the
+* truncation-error control of these two capacitors, driven in quadrature at 2 MHz, keeps the steps below
+* about 70 ns. The checks hold them to tslow.
+.param fpace = 2meg
+bpacesin pacesin 0 v = v(hold)*sin(2*pi*{fpace}*time)
+cpacesin pacesin 0 1p
+bpacecos pacecos 0 v = v(hold)*cos(2*pi*{fpace}*time)
+cpacecos pacecos 0 1p
 
 * SENSOR AND DAC
 * The sensor sits at vcm - dcm and the DAC at vcm, each level held by the bench as 0, +1 or -1 times its swing.
@@ -139,8 +178,23 @@ xcwn outn 0 sky130_fd_pr__cap_mim_m3_1 w={mimside(cw)} l={mimside(cw)}
 .control
 set noaskquit
 
-* The 5 ns step limit keeps the error figure within 1 % of a run at 1 ns and reltol 1e-5.
-tran 1n $&t_stop 0 5n
+* STAGES
+* ngspice takes its step limit afresh at every resume: tstep while nostepsizelimit is unset, and a fiftieth
+* of the run while it is set. Each boundary toggles it. The 5 ns limit keeps the error figure within 1 % of
+* a run at 1 ns and reltol 1e-5.
+set nostepsizelimit
+stop when time > $&t_fine_pre_up
+tran $&t_fine $&t_stop
+foreach boundary $&t_coarse_pre_up $&t_fine_up $&t_coarse_up $&t_fine_pre_down $&t_coarse_pre_down $&t_fine_down $&t_coarse_down $&t_stop
+  delete all
+  if $?nostepsizelimit
+    unset nostepsizelimit
+  else
+    set nostepsizelimit
+  end
+  stop when time > $boundary
+  resume
+end
 let v1 = v(outp) - v(outn)
 
 * V1 AROUND EACH STEP
@@ -162,7 +216,23 @@ if $#found < 9
 end
 
 * CHECKS
-* The long phase 2 must have settled one period before its end, and each step must be the designed one.
+* The measured phases 2 and the long phases 2 must have run with their step limits, the long phase 2 must
+* have settled one period before its end, and each step must be the designed one.
+let last = length(time) - 1
+let steps = time[1,last] - time[0,last - 1]
+let starts = time[0,last - 1]
+foreach from $&t_pre_up $&t_before_up $&t_pre_down $&t_before_down
+  if vecmax(steps*(starts ge $from and starts lt $from + $&t_phase)) > 1.001*$&t_fine
+    echo Error: phase 2 from $from s ran with time steps above $&t_fine s, so the error figure is not resolved
+    quit 1
+  end
+end
+foreach from $&t_coarse_up $&t_coarse_down
+  if vecmax(steps*(starts ge $from and starts lt $from + $&t_settle)) > $&t_slow
+    echo Error: the long phase 2 from $from s ran with time steps above $&t_slow s, so its drift is not resolved
+    quit 1
+  end
+end
 let step_up = v1_final_up - v1_before_up
 let step_down = v1_final_down - v1_before_down
 let drift = abs(v1_final_up - v1_late_up)

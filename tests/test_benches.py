@@ -321,10 +321,35 @@ def test_settle_refuses_an_inverted_gain(tmp_path):
 
 
 def test_settle_refuses_a_missing_measure(tmp_path):
-    edit = ("tran 1n $&t_stop 0 5n", "tran 1n 20u 0 5n")
+    edit = ("tran $&t_fine $&t_stop", "tran $&t_fine 20u")
     code, figures, output = run(tmp_path, "settle.sp", deck_edit=edit, gm=8e-6, fp2=1e9, fp1=1e9)
     refused(code, figures, output, STEP_NAMES)
     assert "a measure failed" in output
+
+
+# A limit 1 % above 5 ns in every measured phase 2, then the downward phases left at the coarse limit.
+@pytest.mark.parametrize("edit, phase", [
+    (("tran $&t_fine $&t_stop", "tran 5.05n $&t_stop"), "1.55E-05"),
+    (("$&t_fine_pre_down $&t_coarse_pre_down $&t_fine_down $&t_coarse_down $&t_stop", "$&t_stop"), "2.35E-05"),
+])
+def test_settle_refuses_a_coarse_phase_two(tmp_path, edit, phase):
+    code, figures, output = run(tmp_path, "settle.sp", deck_edit=edit, gm=8e-6, fp2=1e9, fp1=1e9)
+    refused(code, figures, output, STEP_NAMES)
+    assert f"phase 2 from {phase} s ran with time steps above 5E-09 s" in output
+
+
+# On the stand-in the pacing keeps the long phase 2 at 70 ns steps. At 1.5 MHz they reach 93 ns and at 1.3 MHz
+# 106 ns, just past the 100 ns limit.
+@pytest.mark.parametrize("frequency, paced", [("1.5meg", True), ("1.3meg", False)])
+def test_settle_long_phase_step_limit(tmp_path, frequency, paced):
+    edit = (".param fpace = 2meg", f".param fpace = {frequency}")
+    code, figures, output = run(tmp_path, "settle.sp", deck_edit=edit, gm=8e-6, fp2=1e9, fp1=1e9)
+    if paced:
+        assert code == 0, output
+        assert set(STEP_NAMES) <= set(figures)
+    else:
+        refused(code, figures, output, STEP_NAMES)
+        assert "the long phase 2 from 1.7E-05 s ran with time steps above 1E-07 s" in output
 
 
 # START-UP
