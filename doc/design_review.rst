@@ -44,7 +44,7 @@ First round
      - Halving the input pair can leave the ugf above 4 MHz, so the fault survives.
      - critical
      - The pair stays in moderate inversion with a multiple of 8 fingers, and the ugf margin at ss_cold is kept below the predicted loss.
-     - The fault half_input_pair in CI. The halved figure in claimed.toml and the refine test are not covered yet, because `spuds refine` is not built.
+     - The fault half_input_pair in CI, caught through the samples of the binding ugf row and the dcm ends. Since the mismatch repair the nominal halved pair keeps 4.00 MHz at ss_cold, a loss of 21 % against a nominal margin of 26 %, so the margin rule no longer holds for the nominal devices. The halved figure in claimed.toml and the refine test are not covered yet, because `spuds refine` is not built.
    * - R7
      - Out of the loop the integrator integrates the mismatch offset, so v1 drifts out of the sized range before the step.
      - major
@@ -113,5 +113,39 @@ Found while building
      - settle.sp at dcm = +50 mV in CI. The power-up of the integrator cell must be checked for the same pump; it is not built yet.
    * - B3
      - The halved input pair passes the ugf row at tt (4.34 MHz), so only the corner rows can catch it.
-     - The fault half_input_pair fails on every ugf row (spec:ugf*), which includes the own corner rows.
-     - The fault in CI, caught at ss_cold.
+     - The binding ugf row now runs its samples at tt, ss_cold and ff_hot, and the fault half_input_pair must fail that row itself (spec:ugf).
+     - The fault in CI.
+   * - B4
+     - A legal start-up pull-up of 40 um stopped the layout build, because every leftover unit of a device went into the first of its rows and left another row empty. A cell that Magic saved in lambda was read at half size and shorted outn to vss, and a pair of 64 fingers made a row over 300 um wide.
+     - Leftover units are spread over the rows, cells are read at their saved scale, and a wide pair is drawn as several stacked quads. spuds.sizes holds one table of bounds for every size, and a size outside it is refused by name before Magic runs.
+     - tests/test_layout_bounds.py builds and matches six sizes files at the bounds, the halved pair of the fault and the width that needed six digits in the schematic. A block taller than about 30 um still breaks the latch-up rules LU.2 and LU.3, because its only taps are in its ring, so the bounds allow sizes that build and match but are not DRC-clean. Not covered yet.
+   * - B5
+     - `spuds bias` found a false operating point, with nodes of the shift_ncas chain near -1 kV, for one sizing tried during the mismatch repair (kit view, ss -40 C, 1.71 V).
+     - The card view, whose resistor bodies are plain, solves first, and its block nets seed the kit view as nodesets.
+     - `spuds bias ota1` in CI and the rail check of every run, which refuses a false operating point.
+
+Measured after the first pass
+-----------------------------
+
+The first pass was run again on its extracted layout (commit 72fa952) with 20 mismatch samples at ss_cold and ff_hot. The mechanisms and the attempts are in the OTA1 design note, section Mismatch at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - Settling at ss_cold missed in 9 of 20 samples, worst 0.450 % (sample 6), then 0.275 % (sample 7). The minimum standard-threshold CMFB switches barely conduct at the output levels at ss -40 C, and their mismatch turns the output swing into a slow common-mode error that reaches the differential output. Samples with a low tail current (sample 6, 13 % low) settle slower besides.
+     - Low-threshold CMFB switches, a reference ratio of 16 against the current spread, and a 32-finger tail.
+     - The binding settling row over 20 samples at tt, ss_cold and ff_hot, and the own row settling_dcm_samples at both dcm ends at ss_cold and ff_hot, in CI.
+   * - M2
+     - The gain at ff_hot with dcm = -50 mV fell below 60 dB in 6 of 20 samples, worst 50.2 dB at a range end. The replica's I R drops scale with its current, so in high-current samples the tail takes the headroom that the PMOS cascode needs at the top of the range, and the pair and sinks sit close to triode at 125 C.
+     - One more shift_pair and two more shift_ncas segments, and the current spread narrowed as in M1.
+     - The binding dc_gain row over 20 samples at every corner and the own row dc_gain_dcm_samples at both dcm ends at ss_cold and ff_hot, in CI.
+   * - M3
+     - ac.sp stopped with "out of range for ^" in a res_xhigh_po body at ff_hot sample 8. Under mismatch a gmin step put more than about 180 V across one segment, where the kit's voltage coefficient makes the body resistance negative, and the search came to rest where only gmin held the chain.
+     - ac.sp and noise.sp find the operating point by source stepping alone, with the servo ramped by the supply node and reltol at 1e-4.
+     - tests/test_ac_operating_point.py runs the 20 samples at ff_hot and requires every figure and a source-stepping search in every log. The ac rows over their samples in CI.

@@ -18,7 +18,7 @@ phi1, phi1b, phi2, phi2b   input      the two non-overlapping 1 MHz phases and t
 cmc                        test       CMFB control node, open in use, driven only by the AC and noise benches
 =========================  =========  ==========================================================================
 
-The OTA inputs rest at vicm + (Vdac,cm - Vin,cm), because Cs1 samples the sensor with its top plate at vicm and then moves its bottom plate to the DAC level. The DAC levels must therefore be centred on the sensor's common mode, and the two may differ by at most 50 mV either way. The benches take this difference as the parameter dcm and are run at both ends of it. vicm itself is not a fixed level: it follows the pair's VSG, from 0.40 V at ss_cold to 0.68 V at ff_hot (doc/ota1_op.rst).
+The OTA inputs rest at vicm + (Vdac,cm - Vin,cm), because Cs1 samples the sensor with its top plate at vicm and then moves its bottom plate to the DAC level. The DAC levels must therefore be centred on the sensor's common mode, and the two may differ by at most 50 mV either way. The benches take this difference as the parameter dcm and are run at both ends of it. vicm itself is not a fixed level: it follows the pair's VSG, from 0.39 V at ss_cold with 1.71 V to 0.75 V at ff_hot (OTA1 operating point, section Currents).
 
 Circuit
 -------
@@ -32,13 +32,13 @@ Signal path:
 
 Bias:
 
-- The reference is a beta multiplier in weak inversion: xrefn and the four-times-wider xrefk with the resistor at the source of xrefk, mirrored by xrefp1 and xrefp2, so that I = n kT/q ln 4 / R. The resistor is one res_xhigh_po segment in series with eight res_generic_nd segments, whose first-order coefficients cancel on the model card (-2.47e-3/K against +1.42e-3/K).
+- The reference is a beta multiplier in weak inversion: xrefn and the sixteen-times-wider xrefk with the resistor at the source of xrefk, mirrored by xrefp1 and xrefp2, so that I = n kT/q ln 16 / R. The resistor is one res_xhigh_po segment in series with sixteen res_generic_nd segments, whose first-order coefficients cancel on the model card (-2.47e-3/K against +1.42e-3/K). A ratio of 16 rather than 4 halves the current's sensitivity to the threshold mismatch of xrefn and xrefk and to the ratio error of xrefp1 and xrefp2 (see Mismatch at every corner).
 - The start-up branch is a pull-up of two long pfet_01v8 (gate at nb) against xsus (gate at nb). While the reference is off, nb is at ground, node su rises, and xsuk drives current from pb into nb. Once the reference runs, xsus holds su low. The pull-up draws 13 nA to 102 nA in operation.
 - The replica branch sets vicm and vbpc. Its current flows from vdd through the shift_tail segments to node sr, which stands in for the tail node. From sr one branch goes through xrpair, a diode-connected copy of one input device at the pair's current density, to vicm and a mirror sink. The other goes through the shift_pair segments to node pr, which stands in for the pair's drains, and through xrpcas, a diode-connected copy of the cascodes, to vbpc and a mirror sink. The tail then sees the drop across shift_tail, and the pair the drop across shift_pair, whatever the corner does to VSG.
 - The drops are I R across res_xhigh_po with I proportional to kT/q over the reference resistor, so they rise with temperature as the saturation voltages of devices in moderate inversion do. We use resistor drops where the plan had a scaled tail device, because a tail replica carrying a mirrored current in series with a mirror sink leaves its own VSD undefined.
 - The NMOS cascode bias takes a mirrored current through the shift_ncas segments into the diode xsinkb, so vbnc sits one resistor drop above the sink's own gate level vbcm.
 
-CMFB: Cc from each output to cmc senses the output common mode. In phase 1 each Cr is charged between vcm and vbcm, and in phase 2 it is placed across Cc. Every switch is a transmission gate of minimum size, and the CMFB draws no static current. The MIM bottom plates face the outputs and vcm.
+CMFB: Cc from each output to cmc senses the output common mode. In phase 1 each Cr is charged between vcm and vbcm, and in phase 2 it is placed across Cc. Every switch is a transmission gate of nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35), and the CMFB draws no static current. The MIM bottom plates face the outputs and vcm. Standard-threshold gates of minimum size barely conduct at ss -40 C at the output levels, and their mismatch then turned the output swing into a slow common-mode error (see Mismatch at every corner).
 
 Sizes
 -----
@@ -49,12 +49,12 @@ Every transistor is built of fingers of one width for its device class: 2 um for
 device       role          model          fingers  L (um)  note
 ===========  ============  =============  =======  ======  ==============================
 xinp, xinn   pair          pfet_01v8      8        1       moderate inversion
-xtail        tail          pfet_01v8      28       2
+xtail        tail          pfet_01v8      32       2
 xpcn, xpcp   pcas          pfet_01v8_lvt  32       2
 xncn, xncp   ncas          nfet_01v8      2        0.5
 xskn, xskp   sink          nfet_01v8      4        2
 xrefn        ref_n         nfet_01v8      2        2       reference, weak inversion
-xrefk        ref_nk        nfet_01v8      8        2       reference, K = 4
+xrefk        ref_nk        nfet_01v8      32       2       reference, K = 16
 xrefp1, 2    ref_p         pfet_01v8      4        2       reference mirror
 xrpair       rep_pair      pfet_01v8      2        1       replica of one input device
 xrpcas       rep_pcas      pfet_01v8_lvt  4        2       replica of one cascode
@@ -68,19 +68,19 @@ xsus, xsuk   start_sense   nfet_01v8      1        1       start-up sense and ki
 =============  =============  =========  ==========  ========
 resistor       model          segments   segment     purpose
 =============  =============  =========  ==========  ========
-ref_po         res_xhigh_po   1          0.35 x 5.3  reference
-ref_nd         res_generic_nd 8          0.42 x 27   reference
-shift_tail     res_xhigh_po   6          0.35 x 15   tail margin
-shift_pair     res_xhigh_po   6          0.35 x 15   pair margin
-shift_ncas     res_xhigh_po   10         0.35 x 15   NMOS cascode bias
+ref_po         res_xhigh_po   1          0.35 x 10.6 reference
+ref_nd         res_generic_nd 16         0.42 x 27   reference
+shift_tail     res_xhigh_po   5          0.35 x 15   tail margin
+shift_pair     res_xhigh_po   7          0.35 x 15   pair margin
+shift_ncas     res_xhigh_po   12         0.35 x 15   NMOS cascode bias
 =============  =============  =========  ==========  ========
 
-Cc and Cr are one cap_mim_m3_1 unit of 4.85 um by 4.85 um (50 fF) per side each.
+Cc and Cr are one cap_mim_m3_1 unit of 4.85 um by 4.85 um (50 fF) per side each. The CMFB switches are one finger of nfet_01v8_lvt (0.42 um by 0.15 um) and of pfet_01v8_lvt (0.84 um by 0.35 um) each.
 
 First sizing
 ------------
 
-The first sizing was made at ss_cold with cap high, where the integration-phase load is 0.65 pF a side. The 4 MHz row then needs gm = 2 pi 4 MHz 0.65 pF = 16.3 uS a side, and the settling formula alone needs 2.9 MHz. The sizes were found from ngspice operating-point, AC and settling runs at tt, ss_cold and ff_hot, stepping one size at a time, because the gm/ID tables and `spuds size` do not exist yet. The resulting operating point, with gm/ID, intrinsic gain and saturation margin of every device at every corner and at 1.71 V, is in doc/ota1_op.rst (`spuds bias ota1`).
+The first sizing was made at ss_cold with cap high, where the integration-phase load is 0.65 pF a side. The 4 MHz row then needs gm = 2 pi 4 MHz 0.65 pF = 16.3 uS a side, and the settling formula alone needs 2.9 MHz. The sizes were found from ngspice operating-point, AC and settling runs at tt, ss_cold and ff_hot, stepping one size at a time, because the gm/ID tables and `spuds size` do not exist yet. The resulting operating point, with gm/ID, intrinsic gain and saturation margin of every device at every corner and at 1.71 V, is in the operating-point note, OTA1 operating point (`spuds bias ota1`).
 
 The steps that moved the design, each from `signoff sim signoff/ota1.toml ac settle` on the extracted layout unless stated:
 
@@ -91,45 +91,87 @@ The steps that moved the design, each from `signoff sim signoff/ota1.toml ac set
 
 The pair must stay where halving it costs enough gm that the half_input_pair fault fails the ugf row. At 8 fingers of 0.5 um by 1 um and gm/ID 14 at tt (17 at ss_cold), halving the pair at the 28-finger tail lowered the extracted ugf at ss_cold from 4.78 MHz to 3.83 MHz (20 %). With 1 um fingers at the same length the pair sat near gm/ID 16 and lost only 11 % in a schematic run. The ugf margin at ss_cold is 19 %, so the fault is caught with 4 % to spare, and the fault is caught at ss_cold only: at tt the halved pair still reaches 4.34 MHz.
 
-In the kit view the supply current is 4.38 uA at ss_cold, 5.39 uA at tt and 6.86 uA at ff_hot, and in the card view 4.03 uA, 5.40 uA and 7.34 uA (`spuds bias ota1`). The plan's budget was 3.1 uA, 4.6 uA and 7.2 uA.
+In the kit view the supply current is 4.51 uA at ss_cold, 5.59 uA at tt and 7.14 uA at ff_hot, and in the card view 4.15 uA, 5.60 uA and 7.61 uA (`spuds bias ota1` on the sizes after the mismatch repair). The plan's budget was 3.1 uA, 4.6 uA and 7.2 uA.
 
 =========================  ========  ========  ========
 current (kit view, uA)     ss_cold   tt        ff_hot
 =========================  ========  ========  ========
-tail                       2.91      3.54      4.44
-reference (each branch)    0.42      0.52      0.65
-replica, two branches      0.40      0.52      0.68
-NMOS cascode bias          0.21      0.26      0.33
+tail                       3.12      3.82      4.82
+reference (each branch)    0.40      0.49      0.62
+replica, two branches      0.38      0.50      0.66
+NMOS cascode bias          0.20      0.25      0.32
 start-up pull-up           0.01      0.04      0.10
-total                      4.38      5.39      6.86
+total                      4.51      5.59      7.14
 =========================  ========  ========  ========
+
+Mismatch at every corner
+------------------------
+
+The first sizing signed off with its mismatch samples at tt only. On the same extracted layout (commit 72fa952) the samples missed at the extreme corners: settling at ss_cold in 9 of 20 samples (worst 0.450 %, sample 6) and the gain at ff_hot with dcm = -50 mV in 6 of 20 (worst 50.2 dB, sample 1), while every nominal figure held. The runs below are `signoff sim signoff/ota1.toml BENCH --corner C --samples 20` on that layout, and reruns of their saved decks with inner nets written out.
+
+Settling at ss_cold
+~~~~~~~~~~~~~~~~~~~
+
+The misses have two causes, and no device of the settled integrator leaves saturation in either. During slewing, the pair device that takes the whole tail current drops to 35 mV to 55 mV of VSD in every sample, the nominal one included, and it recovers by 300 ns into phase 2.
+
+- The CMFB switches. The misses were one-sided: sample 7 settled to 0.020 % upwards and 0.274 % downwards, sample 6 to 0.449 % and 0.156 %. In the failing direction the output common mode overshot by 13 mV to 15 mV about 300 ns into phase 2 (5 mV in the nominal run) and decayed with 80 ns to 90 ns, and the differential error decayed with it, against 48 ns for the nominal differential settling. A high-passed common-mode current, added to a copy of the testbench for this diagnosis only, took sample 7 from 0.276 % to 0.065 % and sample 12 from 0.129 % to 0.040 %. To find the source, the decks were rerun with the mismatch of one group of devices set to zero, in a copy of the kit's transistor models whose mismatch term is multiplied by zero, so that every other device keeps its draw. For sample 7 this gave 0.273 % without the pair's mismatch, 0.243 % without the sinks', 0.276 % without the PMOS cascodes', 0.278 % without the NMOS cascodes', 0.274 % without the tail's, 0.317 % without the bias devices' and 0.276 % without the testbench switches', but 0.055 % without the CMFB switches' mismatch. The CMFB gates were minimum nfet_01v8 and pfet_01v8 (0.42/0.15), whose threshold mismatch is 13 mV to 23 mV (sigma). In phase 2 they connect each Cr to an output between 0.5 V and 0.95 V and to cmc, where at ss -40 C both halves barely conduct. The output swing then charges the two Cr through large and unequal resistances, which moves cmc and the output common mode after the slew, and the unequal halves turn part of that into a differential error. With nfet_01v8_lvt and pfet_01v8_lvt gates in the same decks, the nominal error fell from 0.070 % to 0.022 %, and of five samples four read 0.003 % to 0.033 % and one 0.178 %, at 3.54 uA of supply current (the samples draw anew with other models).
+- Low tail current. Sample 6 carried 2.46 uA in the tail, 13 % below the nominal 2.82 uA. Drawing 13 % of the tail current off the tail node of the nominal deck raised its error from 0.070 % to 0.194 %, while an input offset of 6 mV either way, 10 mV on one NMOS cascode gate or 3 mV between the sink gates moved it by at most 0.018 %. Holding vbpc at its own level or 35 mV lower changed sample 6 by at most 0.015 %, so the pair's headroom was not the cause. The supply current over the samples ran from 3.71 uA to 5.55 uA, mostly from the threshold mismatch of xrefn and xrefk and the ratio error of xrefp1 and xrefp2, which a beta multiplier divides only by n kT/q ln K, and from the small mirror devices.
+
+Gain at ff_hot
+~~~~~~~~~~~~~~
+
+The gain at vcm stayed between 63.9 dB and 67.8 dB, and the misses were at the ends of the output range. In sample 1 vbpc sat at 0.654 V against 0.849 V nominal. The replica current of that sample was high, so the I R drops of shift_tail and shift_pair were large: the tail had 0.478 V against 0.378 V nominal, and the PMOS cascode at the top of the range only 0.149 V. The drops scale with the replica current, so its spread moves the headroom between the tail and the cascodes. On the nominal devices, the least gain at the range ends is set by the pair (gm/gds of 20 with 49 mV of margin once dcm takes 50 mV) and the sinks (gm/gds of 46 with 86 mV), in a schematic run at ff_hot with dcm = -50 mV.
+
+The mend
+~~~~~~~~
+
+- The CMFB switches are nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35), like the integrator's.
+- The reference ratio is 16 (xrefk 32 fingers), with the reference resistor doubled to keep the current, which halves the current's sensitivity to xrefn, xrefk, xrefp1 and xrefp2.
+- shift_pair has seven segments (one more) and shift_ncas twelve (two more), so the pair and the sinks gain about 30 mV and 60 mV of headroom at ff_hot from the PMOS and NMOS cascodes, which had the most. shift_tail has five (one fewer), which hands about 30 mV more to the PMOS cascodes at the top of the range and takes 60 mV of the tail's.
+- The tail has 32 fingers (four more), for the low-current samples.
+
+Attempts
+~~~~~~~~
+
+Each attempt was built and extracted, then run with `signoff sim signoff/ota1.toml ac --corner ff_hot --samples 20 --at dcm=-0.05`, `ac --corner ss_cold --samples 20` and `settle --corner ss_cold --samples 20` (settle with the own dcm rows, 63 runs). The samples of two attempts are different draws when the device count differs.
+
+#. vcm at 0.65 V on the first sizing: gain 56.0 dB worst, 2 of 20 below 60 dB at ff_hot.
+#. Sinks and NMOS cascodes at L = 1 um, reference nfets four times wider, tail 32 fingers, vcm 0.65 V: the gain fell to 57.3 dB on the nominal devices (the NMOS cascodes had 0.165 V at the bottom of the range), and settling missed in 12 of 20 samples (worst 0.546 %).
+#. Reference ratio 16, reference mirror 8 fingers with a 64-finger tail: gain 59.1 dB worst, settling worst 0.917 % (sample 9, with a common-mode overshoot of 32 mV). The same with a 32-finger tail: gain 58.9 dB worst. These came before the CMFB switches were found.
+#. Low-threshold CMFB switches, ratio 16, shift_tail 5, shift_pair 7, shift_ncas 12 segments: gain 65.2 dB to 67.4 dB, settling 3 of 20 over (worst 0.125 %) and 6 of 40 at the dcm ends (worst 0.167 %), every miss at a supply current of 3.57 uA to 3.74 uA.
+#. The same with the reference mirror at 8 fingers and a 56-finger tail: 1 of 20 over (0.138 %).
+#. The fifth with a 64-finger tail: worst 0.041 % in the 54 of 63 runs that had finished when it was stopped in favour of the smaller design below.
+#. The fourth with a 32-finger tail: every sample met, worst 0.080 % and 0.094 % at the dcm ends. The tail keeps only 49 mV of margin at ff_hot in the card view. This is the design now, and its figures are under Results.
+#. The sixth with shift_tail back at 6 segments for the tail's margin: settling worst 0.043 %, but the gain at ff_hot with dcm = -50 mV fell to 57.5 dB in sample 8, where the PMOS cascode kept 0.194 V at the top of the range and the tail 0.426 V.
 
 Headroom
 --------
 
-The input pair has the least saturation margin nearly everywhere (doc/ota1_op.rst): 94 mV at ss_cold and 105 mV at tt in the kit view, and 82 mV at ff_hot in the card view, where the sinks are lower still at 72 mV. A difference of -50 mV between the DAC and the sensor common modes takes 50 mV more from the pair. The PMOS cascodes have 280 mV at ff_hot with 1.71 V in the kit view with the outputs at vcm, so an output at the top of the range (0.925 V) leaves them 55 mV there. These are the tightest places of the design, and the crossings study will show how far they hold.
+The tail has the least saturation margin at every condition of the operating-point note (OTA1 operating point, section Headroom): 102 mV at ss_cold, 104 mV at tt and 97 mV at ff_hot in the kit view, and 49 mV at ff_hot in the card view, where the resistor drops that set it shrink with the card's coefficient. The pair follows with 111 mV to 132 mV, and a difference of -50 mV between the DAC and the sensor common modes takes 50 mV of it. The PMOS cascodes have 331 mV at ff_hot with 1.71 V in the kit view with the outputs at vcm, so an output at the top of the range (0.925 V) leaves them about 105 mV there. The tail's margin in the card view at ff_hot is the tightest place of the design, and the crossings study will show how far it holds.
 
 Start-up
 --------
 
-The start-up branch was checked by taking xsuk out of a copy of the schematic writer (tests/faults/dead_startup.patch). On the 10 ms ramp of startup.sp the reference still started, at tt and at ss_cold, with the same supply current as the whole design. The weak-inversion beta multiplier keeps a loop gain near K = 4 as its current falls, so in ngspice leakage and gmin start it without help. No bench of ours can therefore show that the start-up branch works, and the test that tries stays in tests/test_startup.py as a listed miss.
+The start-up branch was checked by taking xsuk out of a copy of the schematic writer (tests/faults/dead_startup.patch). On the 10 ms ramp of startup.sp the reference still started, at tt and at ss_cold, with the same supply current as the whole design. The weak-inversion beta multiplier keeps a loop gain near its ratio K as its current falls, so in ngspice leakage and gmin start it without help. No bench of ours can therefore show that the start-up branch works, and the test that tries stays in tests/test_startup.py as a listed miss.
 
 Results
 -------
 
-These are the figures of `signoff run signoff/ota1.toml` on the extracted layout, as `.ci/run` ran it on a clean clone on two cores (SIGNOFF PASS). The rows with mismatch run 20 samples at tt. dcm is the DAC common mode less the sensor's.
+These are the figures of `signoff run signoff/ota1.toml -j 7` on the extracted layout of the sizes above (SIGNOFF PASS), read from its report.json and spec/values.csv. Every binding row runs 20 mismatch samples at tt, ss_cold and ff_hot, and the own rows add the nominal devices at each corner and the two ends of dcm, the DAC common mode less the sensor's, nominal at every corner and over the 20 samples at ss_cold and ff_hot. Each cell gives the worst of the samples, then the nominal figure in parentheses.
 
-==================  =========  ============  ============  ============  ==============  ==============
-figure              limit      tt            ss_cold       ff_hot        worst of dcm    tt, 20 samples
-==================  =========  ============  ============  ============  ==============  ==============
-dc_gain_db          >= 60      70.9          72.6          65.9          62.2 (ff_hot)   66.4 to 71.5
-ugf_mhz             >= 4       5.35          4.78          5.98          4.63 (ss_cold)  4.89 to 6.44
-phase_margin_deg    >= 60      77.3          80.5          73.6          73.4 (ff_hot)   77.1 to 77.5
-settling_error_pct  <= 0.1     0.0021        0.070         0.0005        0.085 (ss_cold) 0.0006 to 0.0070
-supply_current_ua   <= 10      5.39          4.28          6.97          6.98 (ff_hot)   4.81 to 6.66
-input_noise_uvrms   <= 5 (*)   38.6          36.2          41.4
-==================  =========  ============  ============  ============  ==============  ==============
+==================  =========  ==============  ==============  ==============  ======================  ======================
+figure              limit      tt              ss_cold         ff_hot          ss_cold, dcm -50/+50    ff_hot, dcm -50/+50
+==================  =========  ==============  ==============  ==============  ======================  ======================
+dc_gain_db          >= 60      71.0 (72.5)     71.8 (74.0)     66.8 (68.6)     65.6 / 74.1             64.4 / 68.1
+ugf_mhz             >= 4       5.04 (5.67)     4.38 (5.06)     5.79 (6.35)     4.33 / 4.34             5.73 / 5.74
+phase_margin_deg    >= 60      76.7 (76.9)     80.1 (80.3)     72.7 (73.0)     80.3 / 80.1             73.0 / 72.6
+settling_error_pct  <= 0.1     0.0042 (0.0009) 0.080 (0.0096)  0.0021 (0.0006) 0.094 / 0.083           0.0053 / 0.0012
+supply_current_ua   <= 10      6.32 (5.59)     5.14 (4.43)     7.99 (7.24)     5.16 / 5.12             8.01 / 7.95
+input_noise_uvrms   <= 5 (*)   (38.9)          (36.5)          (41.7)
+==================  =========  ==============  ==============  ==============  ======================  ======================
 
 (*) A stretch row, unmet. The flicker noise of the small pair dominates, and chopping is a later step. The sqnr stretch row has no bench yet.
 
-The supply current after a 10 ms ramp (startup.sp) is 4.19 uA at ss_cold with 1.71 V and at least that everywhere else. DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 74 devices and 13 ports, and extraction adds 985 fF of wiring capacitance in all. The half_input_pair fault was caught (3.84 MHz in one tt sample, and 3.83 MHz at ss_cold in an earlier `signoff sim` of the halved pair). The spread of the supply current over the mismatch samples, 4.81 uA to 6.66 uA, comes from the small reference mirror devices and moves the ugf with it.
+The supply current over the samples spans 4.84 uA to 6.32 uA at tt, 3.70 uA to 5.14 uA at ss_cold and 6.46 uA to 7.99 uA at ff_hot, against 3.71 uA to 5.55 uA at ss_cold before the repair. The settling misses of the samples are gone with the low-threshold CMFB switches, and the worst remaining samples are those with the least current (sample 18 at ss_cold, 3.70 uA, 0.080 %). After a 10 ms supply ramp (startup.sp) the supply current is at least 4.37 uA (ss_cold at 1.71 V). DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 84 devices and 13 ports, and extraction adds 1066 fF of wiring capacitance in all. The cell is 58.2 um by 211.6 um (12376 um2).
+
+The half_input_pair fault is caught by the binding ugf row: 3.51 MHz at ss_cold sample 5, with 9 of its 60 values below 4 MHz. On the nominal devices the halved pair keeps 4.00 MHz at ss_cold and 3.96 MHz and 3.94 MHz at the two dcm ends (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0` on a copy with the fault's patch applied), a loss of 21 % against a nominal margin of 26 %. The fault is therefore caught by the samples and the dcm ends, not by the nominal ugf row, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.

@@ -59,7 +59,12 @@ outp and outn.
   letter a two-finger unit), so both halves share the array centre in x and in y.
 - The input pair is a common-centroid quad, ABBA over BAAB, where each letter is a
   quarter of one side's fingers. At 8 fingers a side each letter is one two-finger unit,
-  and the halved pair of 4 fingers builds the same quad from single fingers.
+  and the halved pair of 4 fingers builds the same quad from single fingers. A pair
+  whose quad would be wider than 55 um is drawn as several quads stacked, each with an
+  equal share of both sides.
+- Where the units of a block do not divide evenly over its lines, each device's
+  leftover units go to the lines after the previous device's, so that no line is
+  left empty.
 - Every line ends in a dummy finger at each side, sized as its neighbour, with gate,
   source and drain on the ring net. Signoff drops these as shorted devices. The
   start-up pull-ups (xsup1, xsup2) have no dummies, because they match nothing and

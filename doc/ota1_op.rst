@@ -10,9 +10,9 @@ The reference resistor is res_xhigh_po in series with res_generic_nd, and the le
 - kit: the kit as ngspice simulates it.
 - card: the res_xhigh_po body replaced by a plain resistor with the model card's tc1 and tc2 about 25 C.
 
-Every deck also carries a lone res_xhigh_po_0p35 (10 um) as a probe. A card run fails unless its probe reads the kit's value times the card's R(T)/R(25 C) within 1 % of the change, so the override is seen to act in each deck. The operating point starts from gmin stepping, and a run with any node of the block more than 100 mV beyond a rail fails.
+Every deck also carries a lone res_xhigh_po_0p35 (10 um) as a probe. A card run fails unless its probe reads the kit's value times the card's R(T)/R(25 C) within 1 % of the change, so the override is seen to act in each deck. The operating point starts from gmin stepping, the kit view from the card view's node voltages, and a run with any node of the block more than 100 mV beyond a rail fails.
 
-The supply current runs from 3.95 uA (ss_cold_1v71, card) to 7.34 uA (ff_hot, card). The least saturation margin is 70 mV (xskn, ff_hot_1v71, card).
+The supply current runs from 4.10 uA (ss_cold_1v71, card) to 7.61 uA (ff_hot, card). The least saturation margin is 45 mV (xtail, ff_hot_1v71, card).
 
 Currents
 --------
@@ -20,16 +20,16 @@ Currents
 ============  =======  ====  ========  =========  ===========  ========  ============
 condition     vdd (V)  view  ref (uA)  tail (uA)  supply (uA)  vicm (V)  probe (kOhm)
 ============  =======  ====  ========  =========  ===========  ========  ============
-tt            1.8      kit   0.516     3.538      5.387        0.503     73.55
-tt            1.8      card  0.517     3.545      5.398        0.503     73.18
-ss_cold       1.8      kit   0.422     2.911      4.377        0.420     84.57
-ss_cold       1.8      card  0.388     2.683      4.030        0.400     99.89
-ff_hot        1.8      kit   0.649     4.444      6.858        0.636     62.49
-ff_hot        1.8      card  0.698     4.753      7.342        0.683     49.71
-ss_cold_1v71  1.71     kit   0.416     2.865      4.292        0.341     84.57
-ss_cold_1v71  1.71     card  0.382     2.640      3.951        0.322     99.89
-ff_hot_1v71   1.71     kit   0.644     4.404      6.762        0.554     62.49
-ff_hot_1v71   1.71     card  0.692     4.709      7.241        0.601     49.71
+tt            1.8      kit   0.491     3.819      5.586        0.574     73.55
+tt            1.8      card  0.492     3.826      5.596        0.574     73.18
+ss_cold       1.8      kit   0.399     3.118      4.507        0.485     84.57
+ss_cold       1.8      card  0.367     2.877      4.154        0.469     99.89
+ff_hot        1.8      kit   0.622     4.819      7.140        0.714     62.49
+ff_hot        1.8      card  0.668     5.117      7.605        0.751     49.71
+ss_cold_1v71  1.71     kit   0.395     3.090      4.451        0.402     84.57
+ss_cold_1v71  1.71     card  0.364     2.851      4.101        0.387     99.89
+ff_hot_1v71   1.71     kit   0.619     4.793      7.067        0.630     62.49
+ff_hot_1v71   1.71     card  0.665     5.084      7.525        0.666     49.71
 ============  =======  ====  ========  =========  ===========  ========  ============
 
 Headroom
@@ -37,20 +37,20 @@ Headroom
 
 Margins are \|vds\| - \|vdsat\| in mV, for a pair the worse side. The least column names the device with the smallest margin among those that must saturate, which is every device except the start-up branch and the CMFB switches.
 
-============  =======  ====  ====  ====  ====  ====  ==========
+============  =======  ====  ====  ====  ====  ====  ===========
 condition     vdd (V)  view  tail  pair  pcas  ncas  least
-============  =======  ====  ====  ====  ====  ====  ==========
-tt            1.8      kit   178   105   467   446   xinp (105)
-tt            1.8      card  178   104   468   446   xinp (104)
-ss_cold       1.8      kit   168   94    557   477   xinp (94)
-ss_cold       1.8      card  197   109   523   459   xinn (109)
-ff_hot        1.8      kit   179   110   359   408   xinp (110)
-ff_hot        1.8      card  121   82    433   444   xskn (72)
-ss_cold_1v71  1.71     kit   159   90    482   481   xinp (90)
-ss_cold_1v71  1.71     card  187   104   450   464   xinp (104)
-ff_hot_1v71   1.71     kit   173   107   280   411   xinp (107)
-ff_hot_1v71   1.71     card  115   79    352   446   xskn (70)
-============  =======  ====  ====  ====  ====  ====  ==========
+============  =======  ====  ====  ====  ====  ====  ===========
+tt            1.8      kit   104   123   518   416   xtail (104)
+tt            1.8      card  104   123   519   417   xtail (104)
+ss_cold       1.8      kit   102   111   605   452   xtail (102)
+ss_cold       1.8      card  126   127   574   432   xtail (126)
+ff_hot        1.8      kit   97    132   413   375   xtail (97)
+ff_hot        1.8      card  49    100   481   416   xtail (49)
+ss_cold_1v71  1.71     kit   95    107   526   455   xtail (95)
+ss_cold_1v71  1.71     card  119   122   496   435   xtail (119)
+ff_hot_1v71   1.71     kit   92    129   331   377   xtail (92)
+ff_hot_1v71   1.71     card  45    97    397   417   xtail (45)
+============  =======  ====  ====  ====  ====  ====  ===========
 
 Devices
 -------
@@ -63,29 +63,29 @@ tt (tt, 27 C, res/cap nom, 1.8 V)
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 device  role         id kit  id card  gm/id kit  gm/id card  gm/gds kit  gm/gds card  margin kit  margin card
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
-xrefn   ref_n        0.517   0.518    21.3       21.3        157         158          510         510
-xrefk   ref_nk       0.516   0.517    23.4       23.4        145         145          687         687
-xrefp1  ref_p        0.516   0.517    12.8       12.8        760         760          894         894
-xrefp2  ref_p        0.517   0.518    12.8       12.8        847         847          1107        1107
-xsup1   start_pull   0.041   0.041    8.5        8.5         799         799          1513        1513
-xsup2   start_pull   0.041   0.041    3.9        3.9         0           0            -195        -195
-xsus    start_sense  0.041   0.041    17.9       17.9        0           0            -55         -55
-xsuk    start_kick   0.000   0.000    30.4       30.4        87          87           167         167
-xtail   tail         3.538   3.545    12.8       12.8        186         185          178         178
-xinp    pair         1.769   1.773    13.2       13.2        60          60           **105**     **104**
-xinn    pair         1.769   1.773    13.2       13.2        60          60           105         104
-xpcn    pcas         1.769   1.773    14.4       14.4        126         126          467         468
-xpcp    pcas         1.769   1.773    14.4       14.4        126         126          467         468
-xncn    ncas         1.769   1.773    21.0       21.0        117         117          446         446
-xncp    ncas         1.769   1.773    21.0       21.0        117         117          446         446
-xskn    sink         1.769   1.773    20.0       20.0        80          79           122         121
-xskp    sink         1.769   1.773    20.0       20.0        80          79           122         121
-xrpair  rep_pair     0.256   0.257    15.1       15.1        420         420          858         858
-xrsk1   rep_sink     0.256   0.257    21.4       21.4        153         153          442         443
-xrpcas  rep_pcas     0.262   0.263    13.8       13.8        131         131          502         502
-xrsk2   rep_sink     0.262   0.263    21.3       21.3        163         163          608         609
-xncsrc  ncas_src     0.257   0.258    12.8       12.8        726         727          823         824
-xsinkb  sink_bias    0.257   0.258    21.4       21.4        157         157          510         510
+xrefn   ref_n        0.492   0.493    21.5       21.4        156         157          508         508
+xrefk   ref_nk       0.491   0.492    24.8       24.8        138         138          650         650
+xrefp1  ref_p        0.491   0.492    12.9       12.9        762         762          893         893
+xrefp2  ref_p        0.492   0.493    12.9       12.9        851         851          1112        1111
+xsup1   start_pull   0.041   0.041    8.4        8.4         799         799          1511        1511
+xsup2   start_pull   0.041   0.041    3.9        3.9         0           0            -196        -196
+xsus    start_sense  0.041   0.041    18.1       18.1        0           0            -54         -54
+xsuk    start_kick   0.000   0.000    30.4       30.4        89          89           173         173
+xtail   tail         3.819   3.826    12.9       12.9        84          83           **104**     **104**
+xinp    pair         1.910   1.913    13.0       13.0        72          72           123         123
+xinn    pair         1.910   1.913    13.0       13.0        72          72           123         123
+xpcn    pcas         1.910   1.913    14.0       14.0        131         131          518         519
+xpcp    pcas         1.910   1.913    14.0       14.0        131         131          518         519
+xncn    ncas         1.910   1.913    20.9       20.9        113         113          416         417
+xncp    ncas         1.910   1.913    20.9       20.9        113         113          416         417
+xskn    sink         1.912   1.913    19.8       19.8        95          95           148         148
+xskp    sink         1.912   1.913    19.8       19.8        95          95           148         148
+xrpair  rep_pair     0.246   0.247    15.2       15.2        421         421          857         857
+xrsk1   rep_sink     0.246   0.247    21.4       21.4        157         157          514         515
+xrpcas  rep_pcas     0.251   0.252    13.8       13.8        130         130          490         490
+xrsk2   rep_sink     0.251   0.252    21.4       21.4        165         165          669         670
+xncsrc  ncas_src     0.245   0.245    12.9       12.9        711         712          788         788
+xsinkb  sink_bias    0.245   0.245    21.5       21.5        156         156          508         508
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 
 ss_cold (ss, -40 C, res/cap high, 1.8 V)
@@ -94,29 +94,29 @@ ss_cold (ss, -40 C, res/cap high, 1.8 V)
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 device  role         id kit  id card  gm/id kit  gm/id card  gm/gds kit  gm/gds card  margin kit  margin card
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
-xrefn   ref_n        0.423   0.389    25.8       26.0        156         155          586         584
-xrefk   ref_nk       0.422   0.388    28.7       28.9        141         141          614         620
-xrefp1  ref_p        0.422   0.388    15.6       16.0        646         648          1009        1007
-xrefp2  ref_p        0.423   0.389    15.6       16.0        660         663          1067        1074
-xsup1   start_pull   0.013   0.014    14.3       14.1        567         569          1639        1637
-xsup2   start_pull   0.013   0.014    7.3        7.2         0           0            -105        -106
-xsus    start_sense  0.013   0.014    21.0       21.4        0           0            -44         -43
-xsuk    start_kick   0.000   0.000    28.0       29.5        12          18           23          31
-xtail   tail         2.911   2.683    15.6       16.0        184         225          168         197
-xinp    pair         1.456   1.341    16.3       16.7        65          80           **94**      109
-xinn    pair         1.456   1.341    16.3       16.7        65          80           94          **109**
-xpcn    pcas         1.456   1.341    18.3       18.7        123         120          557         523
-xpcp    pcas         1.456   1.341    18.3       18.7        123         120          557         523
-xncn    ncas         1.456   1.341    24.6       24.8        126         124          477         459
-xncp    ncas         1.456   1.341    24.6       24.8        126         124          477         459
-xskn    sink         1.456   1.341    24.1       24.4        85          96           122         142
-xskp    sink         1.456   1.341    24.1       24.4        85          96           122         142
-xrpair  rep_pair     0.198   0.182    19.1       19.4        565         567          996         994
-xrsk1   rep_sink     0.198   0.182    26.0       26.3        143         140          375         355
-xrpcas  rep_pcas     0.203   0.185    17.9       18.3        129         127          719         724
-xrsk2   rep_sink     0.203   0.185    25.9       26.2        151         148          497         458
-xncsrc  ncas_src     0.206   0.190    15.7       16.1        590         588          806         790
-xsinkb  sink_bias    0.206   0.190    25.8       26.1        156         155          586         584
+xrefn   ref_n        0.399   0.367    25.9       26.2        155         154          584         582
+xrefk   ref_nk       0.399   0.367    31.1       31.2        138         138          584         589
+xrefp1  ref_p        0.399   0.367    15.9       16.2        647         648          1007        1006
+xrefp2  ref_p        0.399   0.367    15.9       16.2        662         665          1072        1078
+xsup1   start_pull   0.014   0.014    14.1       14.0        568         569          1637        1635
+xsup2   start_pull   0.014   0.014    7.2        7.1         0           0            -106        -108
+xsus    start_sense  0.014   0.014    21.3       21.6        0           0            -43         -42
+xsuk    start_kick   0.000   0.000    29.0       30.4        16          22           29          37
+xtail   tail         3.118   2.877    15.8       16.2        91          127          **102**     **126**
+xinp    pair         1.559   1.439    16.1       16.5        79          95           111         127
+xinn    pair         1.559   1.439    16.1       16.5        79          95           111         127
+xpcn    pcas         1.559   1.439    18.0       18.3        126         123          605         574
+xpcp    pcas         1.559   1.439    18.0       18.3        126         123          605         574
+xncn    ncas         1.559   1.439    24.4       24.6        123         121          452         432
+xncp    ncas         1.559   1.439    24.4       24.6        123         121          452         432
+xskn    sink         1.559   1.439    23.9       24.2        98          108          145         168
+xskp    sink         1.559   1.439    23.9       24.2        98          108          145         168
+xrpair  rep_pair     0.189   0.174    19.2       19.5        566         568          995         993
+xrsk1   rep_sink     0.189   0.174    26.1       26.4        147         145          440         425
+xrpcas  rep_pcas     0.193   0.177    18.0       18.3        128         126          708         713
+xrsk2   rep_sink     0.193   0.177    26.0       26.3        154         150          554         519
+xncsrc  ncas_src     0.195   0.179    16.0       16.3        582         578          776         757
+xsinkb  sink_bias    0.195   0.179    26.0       26.2        155         154          585         583
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 
 ff_hot (ff, 125 C, res/cap low, 1.8 V)
@@ -125,29 +125,29 @@ ff_hot (ff, 125 C, res/cap low, 1.8 V)
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 device  role         id kit  id card  gm/id kit  gm/id card  gm/gds kit  gm/gds card  margin kit  margin card
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
-xrefn   ref_n        0.652   0.701    16.6       16.5        147         148          412         414
-xrefk   ref_nk       0.649   0.698    17.9       17.9        146         146          802         794
-xrefp1  ref_p        0.649   0.698    10.2       10.0        802         795          718         721
-xrefp2  ref_p        0.652   0.701    10.2       10.0        1135        1120         1152        1144
-xsup1   start_pull   0.102   0.101    5.0        5.0         1168        1169         1291        1296
-xsup2   start_pull   0.102   0.101    2.1        2.2         0           0            -351        -348
-xsus    start_sense  0.102   0.101    14.5       14.3        0           0            -66         -68
-xsuk    start_kick   0.000   0.000    22.8       22.8        116         115          374         363
-xtail   tail         4.444   4.753    10.2       10.0        167         88           179         121
-xinp    pair         2.222   2.376    10.4       10.2        49          34           **110**     82
-xinn    pair         2.222   2.376    10.4       10.2        49          34           110         82
-xpcn    pcas         2.222   2.376    11.3       11.0        120         133          359         433
-xpcp    pcas         2.222   2.376    11.3       11.0        120         133          359         433
-xncn    ncas         2.222   2.376    16.8       16.7        102         106          408         444
-xncp    ncas         2.222   2.376    16.8       16.7        102         106          408         444
-xskn    sink         2.222   2.376    15.6       15.3        62          37           111         **72**
-xskp    sink         2.222   2.376    15.6       15.3        62          37           111         72
-xrpair  rep_pair     0.337   0.364    11.8       11.6        270         268          658         661
-xrsk1   rep_sink     0.337   0.364    16.6       16.4        160         164          554         599
-xrpcas  rep_pcas     0.344   0.372    10.6       10.2        80          73           224         209
-xrsk2   rep_sink     0.344   0.372    16.5       16.3        171         176          753         841
-xncsrc  ncas_src     0.329   0.354    10.2       10.0        908         928          844         880
-xsinkb  sink_bias    0.329   0.354    16.6       16.5        147         148          411         414
+xrefn   ref_n        0.624   0.671    16.7       16.6        146         147          410         413
+xrefk   ref_nk       0.622   0.668    18.9       18.9        136         136          753         745
+xrefp1  ref_p        0.622   0.668    10.3       10.1        806         799          716         719
+xrefp2  ref_p        0.624   0.671    10.3       10.1        1144        1129         1158        1149
+xsup1   start_pull   0.103   0.102    5.0        5.0         1167        1168         1289        1293
+xsup2   start_pull   0.103   0.102    2.1        2.2         0           0            -352        -350
+xsus    start_sense  0.103   0.102    14.7       14.4        0           0            -64         -66
+xsuk    start_kick   0.000   0.000    22.8       22.8        117         116          381         370
+xtail   tail         4.819   5.117    10.2       9.9         63          24           **97**      **49**
+xinp    pair         2.410   2.559    10.2       10.0        58          42           132         100
+xinn    pair         2.410   2.559    10.2       10.0        58          42           132         100
+xpcn    pcas         2.410   2.559    10.9       10.7        130         139          413         481
+xpcp    pcas         2.410   2.559    10.9       10.7        130         139          413         481
+xncn    ncas         2.410   2.559    16.7       16.6        98          103          375         416
+xncp    ncas         2.410   2.559    16.7       16.6        98          103          375         416
+xskn    sink         2.410   2.559    15.4       15.2        79          52           140         96
+xskp    sink         2.410   2.559    15.4       15.2        79          52           140         96
+xrpair  rep_pair     0.325   0.351    11.9       11.7        270         269          657         660
+xrsk1   rep_sink     0.325   0.351    16.6       16.5        164         167          633         668
+xrpcas  rep_pcas     0.332   0.359    10.6       10.2        75          69           212         197
+xrsk2   rep_sink     0.332   0.359    16.5       16.4        172         177          819         900
+xncsrc  ncas_src     0.315   0.338    10.3       10.1        880         907          803         846
+xsinkb  sink_bias    0.315   0.338    16.7       16.6        146         147          409         412
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 
 ss_cold_1v71 (ss, -40 C, res/cap high, 1.71 V)
@@ -156,29 +156,29 @@ ss_cold_1v71 (ss, -40 C, res/cap high, 1.71 V)
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 device  role         id kit  id card  gm/id kit  gm/id card  gm/gds kit  gm/gds card  margin kit  margin card
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
-xrefn   ref_n        0.416   0.382    25.8       26.0        156         155          586         583
-xrefk   ref_nk       0.416   0.382    28.8       28.9        137         137          525         531
-xrefp1  ref_p        0.416   0.382    15.7       16.1        647         648          1008        1007
-xrefp2  ref_p        0.416   0.382    15.7       16.1        639         642          979         985
-xsup1   start_pull   0.004   0.004    19.4       19.2        497         501          1608        1606
-xsup2   start_pull   0.004   0.004    12.3       12.0        1           1            -59         -61
-xsus    start_sense  0.004   0.004    21.0       21.3        0           0            -44         -44
-xsuk    start_kick   0.000   0.000    35.2       33.3        2           1            -6          -14
-xtail   tail         2.865   2.640    15.7       16.0        171         212          159         187
-xinp    pair         1.433   1.320    16.4       16.8        62          76           **90**      **104**
-xinn    pair         1.433   1.320    16.4       16.8        62          76           90          104
-xpcn    pcas         1.433   1.320    18.4       18.7        119         116          482         450
-xpcp    pcas         1.433   1.320    18.4       18.7        119         116          482         450
-xncn    ncas         1.433   1.320    24.6       24.8        127         125          481         464
-xncp    ncas         1.433   1.320    24.6       24.8        127         125          481         464
-xskn    sink         1.433   1.320    24.2       24.5        82          94           119         138
-xskp    sink         1.433   1.320    24.2       24.5        82          94           119         138
-xrpair  rep_pair     0.192   0.176    19.2       19.5        566         568          995         993
-xrsk1   rep_sink     0.192   0.176    26.2       26.4        134         130          296         277
-xrpcas  rep_pcas     0.197   0.180    18.0       18.4        129         127          715         721
-xrsk2   rep_sink     0.197   0.180    26.0       26.3        146         142          425         388
-xncsrc  ncas_src     0.203   0.186    15.8       16.2        563         560          722         706
-xsinkb  sink_bias    0.203   0.186    25.9       26.1        156         154          586         584
+xrefn   ref_n        0.395   0.363    26.0       26.2        155         154          584         582
+xrefk   ref_nk       0.395   0.364    31.1       31.2        133         134          495         501
+xrefp1  ref_p        0.395   0.364    15.9       16.3        647         648          1007        1005
+xrefp2  ref_p        0.395   0.363    15.9       16.3        641         644          983         989
+xsup1   start_pull   0.004   0.004    19.3       19.1        500         504          1607        1605
+xsup2   start_pull   0.004   0.004    12.1       11.9        1           1            -60         -62
+xsus    start_sense  0.004   0.004    21.2       21.5        0           0            -44         -43
+xsuk    start_kick   0.000   0.000    34.2       31.4        2           1            -11         -19
+xtail   tail         3.090   2.851    15.8       16.2        82          117          **95**      **119**
+xinp    pair         1.545   1.426    16.1       16.5        76          91           107         122
+xinn    pair         1.545   1.426    16.1       16.5        76          91           107         122
+xpcn    pcas         1.545   1.426    18.0       18.3        123         120          526         496
+xpcp    pcas         1.545   1.426    18.0       18.3        123         120          526         496
+xncn    ncas         1.545   1.426    24.4       24.6        124         122          455         435
+xncp    ncas         1.545   1.426    24.4       24.6        124         122          455         435
+xskn    sink         1.545   1.426    23.9       24.2        97          107          143         165
+xskp    sink         1.545   1.426    23.9       24.2        97          107          143         165
+xrpair  rep_pair     0.185   0.169    19.3       19.6        567         569          994         992
+xrsk1   rep_sink     0.185   0.169    26.2       26.5        140         138          357         343
+xrpcas  rep_pcas     0.189   0.172    18.0       18.4        128         126          705         710
+xrsk2   rep_sink     0.189   0.172    26.1       26.4        149         146          477         444
+xncsrc  ncas_src     0.193   0.177    16.0       16.4        553         548          690         671
+xsinkb  sink_bias    0.193   0.177    26.0       26.2        155         153          585         582
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 
 ff_hot_1v71 (ff, 125 C, res/cap low, 1.71 V)
@@ -187,27 +187,27 @@ ff_hot_1v71 (ff, 125 C, res/cap low, 1.71 V)
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
 device  role         id kit  id card  gm/id kit  gm/id card  gm/gds kit  gm/gds card  margin kit  margin card
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========
-xrefn   ref_n        0.646   0.694    16.6       16.5        147         148          411         414
-xrefk   ref_nk       0.644   0.692    18.0       17.9        143         143          713         705
-xrefp1  ref_p        0.644   0.692    10.2       10.0        803         796          718         720
-xrefp2  ref_p        0.646   0.694    10.2       10.0        1076        1061         1063        1055
-xsup1   start_pull   0.073   0.071    5.8        5.9         1182        1183         1278        1282
-xsup2   start_pull   0.073   0.071    2.6        2.6         0           0            -298        -296
-xsus    start_sense  0.073   0.071    14.4       14.2        0           0            -69         -72
-xsuk    start_kick   0.000   0.000    22.8       22.8        102         99           286         274
-xtail   tail         4.404   4.709    10.2       10.0        158         82           173         115
-xinp    pair         2.202   2.355    10.4       10.2        47          33           **107**     79
-xinn    pair         2.202   2.355    10.4       10.2        47          33           107         79
-xpcn    pcas         2.202   2.355    11.3       11.0        101         119          280         352
-xpcp    pcas         2.202   2.355    11.3       11.0        101         119          280         352
-xncn    ncas         2.202   2.355    16.8       16.7        102         106          411         446
-xncp    ncas         2.202   2.355    16.8       16.7        102         106          411         446
-xskn    sink         2.202   2.355    15.6       15.4        61          36           109         **70**
-xskp    sink         2.202   2.355    15.6       15.4        61          36           109         70
-xrpair  rep_pair     0.331   0.357    11.8       11.7        270         268          658         661
-xrsk1   rep_sink     0.331   0.357    16.6       16.5        153         158          472         517
-xrpcas  rep_pcas     0.338   0.366    10.6       10.2        79          72           222         206
-xrsk2   rep_sink     0.338   0.366    16.5       16.4        167         173          677         763
-xncsrc  ncas_src     0.326   0.350    10.2       10.0        837         858          758         793
-xsinkb  sink_bias    0.326   0.350    16.6       16.5        147         148          411         413
+xrefn   ref_n        0.621   0.667    16.7       16.6        146         147          410         413
+xrefk   ref_nk       0.619   0.665    18.9       18.9        133         133          664         657
+xrefp1  ref_p        0.619   0.665    10.3       10.1        806         800          716         719
+xrefp2  ref_p        0.621   0.667    10.3       10.1        1084        1069         1068        1060
+xsup1   start_pull   0.073   0.072    5.8        5.9         1182        1182         1276        1280
+xsup2   start_pull   0.073   0.072    2.6        2.6         0           0            -300        -297
+xsus    start_sense  0.073   0.072    14.6       14.3        0           0            -68         -70
+xsuk    start_kick   0.000   0.000    22.8       22.8        103         101          292         281
+xtail   tail         4.793   5.084    10.2       9.9         58          22           **92**      **45**
+xinp    pair         2.396   2.542    10.3       10.0        57          41           129         97
+xinn    pair         2.396   2.542    10.3       10.0        57          41           129         97
+xpcn    pcas         2.396   2.542    10.9       10.7        115         128          331         397
+xpcp    pcas         2.396   2.542    10.9       10.7        115         128          331         397
+xncn    ncas         2.396   2.542    16.7       16.6        98          103          377         417
+xncp    ncas         2.396   2.542    16.7       16.6        98          103          377         417
+xskn    sink         2.396   2.542    15.4       15.2        78          52           139         95
+xskp    sink         2.396   2.542    15.4       15.2        78          52           139         95
+xrpair  rep_pair     0.321   0.346    11.9       11.7        271         269          656         659
+xrsk1   rep_sink     0.321   0.346    16.6       16.5        158         162          548         583
+xrpcas  rep_pcas     0.327   0.354    10.6       10.3        75          68           210         196
+xrsk2   rep_sink     0.327   0.354    16.6       16.4        169         174          739         818
+xncsrc  ncas_src     0.313   0.336    10.3       10.1        805         833          716         758
+xsinkb  sink_bias    0.313   0.336    16.7       16.6        146         147          409         412
 ======  ===========  ======  =======  =========  ==========  ==========  ===========  ==========  ===========

@@ -55,7 +55,10 @@ set route(trunk_width) [grid 0.4]
 
 set cells [dict create]
 
-# Reads back the rectangles of a generated cell from its saved .mag file
+# Reads back the rectangles of a generated cell from its saved .mag file, in internal
+# units. Magic writes a file in lambda, without a magscale line, when every coordinate
+# of the cell is even in internal units (as for some odd finger widths), and in internal
+# units with "magscale 1 2" otherwise.
 proc cell_rects {name} {
     global build_dir
     set here [cellname list self]
@@ -66,10 +69,24 @@ proc cell_rects {name} {
     set file [open $build_dir/cells/$name.mag]
     set layer ""
     set rects [dict create]
+    lassign [tech lambda] tech_a tech_b
+    set scale_a 1
+    set scale_b 1
     foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> scale_a scale_b]} continue
         if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+            set box {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                set scaled [expr {$value * $scale_a * $tech_b}]
+                set divisor [expr {$scale_b * $tech_a}]
+                if {$scaled % $divisor} {
+                    close $file
+                    error "$name.mag has a coordinate off the internal grid: $line"
+                }
+                lappend box [expr {$scaled / $divisor}]
+            }
+            dict lappend rects $layer $box
         }
     }
     close $file
@@ -345,7 +362,9 @@ proc interleave {counts} {
 }
 
 # Splits counts over a number of rows, alternating the order of keys from row to row.
-# Remainders go to the middle rows first.
+# Remainders go to the middle rows first, and each key's remainder starts at the row
+# after the last one that the keys before it took, so that the rows stay even and none
+# is left empty while there are as many units as rows.
 proc split_rows {counts rows} {
     set order [lsort -integer -index 1 [lmap row [iota $rows] {list $row [expr {abs(2 * $row - ($rows - 1)) * $rows + $row}]}]]
     set rank [dict create]
@@ -354,11 +373,18 @@ proc split_rows {counts rows} {
         dict set rank [lindex $entry 0] $index
         incr index
     }
+    set start [dict create]
+    set taken 0
+    foreach {key count} $counts {
+        dict set start $key $taken
+        set taken [expr {($taken + $count % $rows) % $rows}]
+    }
     set result {}
     foreach row [iota $rows] {
         set share {}
         foreach {key count} $counts {
-            set extra [expr {[dict get $rank $row] < $count % $rows ? 1 : 0}]
+            set place [expr {([dict get $rank $row] - [dict get $start $key] + $rows) % $rows}]
+            set extra [expr {$place < $count % $rows ? 1 : 0}]
             lappend share $key [expr {$count / $rows + $extra}]
         }
         if {$row % 2} {
@@ -381,6 +407,9 @@ proc iota {count} {
 # centre line at y. Returns {pins extent}.
 proc row_place {units y} {
     global route
+    if {![llength $units]} {
+        error "a row has no units"
+    }
     set gaps {}
     set total 0
     set previous ""

@@ -2,6 +2,8 @@ units internal
 snap internal
 drc off
 
+# Paths are relative to the project folder that holds this script, wherever Magic runs
+cd [file dirname [file dirname [file normalize [info script]]]]
 set build_dir build/layout
 set sizes_file $build_dir/ota1_sizes.tcl
 set netlist_file cells/ota1.spice
@@ -23,6 +25,7 @@ set row_target [grid 55]
 # Least drawable sizes of the kit's generators, in um
 set least(nfet_01v8) {l 0.15 w 0.42}
 set least(pfet_01v8) {l 0.15 w 0.42}
+set least(nfet_01v8_lvt) {l 0.15 w 0.42}
 set least(pfet_01v8_lvt) {l 0.35 w 0.42}
 
 # NETLIST
@@ -140,13 +143,18 @@ proc switch_size {instance} {
     if {![info exists switch]} {
         error "switch is missing from the sizes"
     }
-    foreach key {nfet_w pfet_w l} {
-        if {![dict exists $switch $key]} {error "switch has no $key"}
-    }
     set model [model_of $instance]
-    set w [dict get $switch [expr {$model eq "nfet_01v8" ? "nfet_w" : "pfet_w"}]]
-    check_mos "switch $model" $model $w [dict get $switch l]
-    return [list $model $w [dict get $switch l] 1 "switch $model"]
+    set side [string range $model 0 3]
+    foreach key {model w l} {
+        if {![dict exists $switch ${side}_$key]} {error "switch has no ${side}_$key"}
+    }
+    if {$model ne [dict get $switch ${side}_model]} {
+        error "$instance is $model in the schematic but [dict get $switch ${side}_model] in the sizes; run 'make netlist'"
+    }
+    set w [dict get $switch ${side}_w]
+    set l [dict get $switch ${side}_l]
+    check_mos "switch $model" $model $w $l
+    return [list $model $w $l 1 "switch $model"]
 }
 
 # MOS ROWS
@@ -205,7 +213,10 @@ proc mos_rows {entries rail {dummies 1}} {
         }
         incr width [row_width $units]
     }
-    set rows [expr {max(1, ($width + $row_target - 1) / $row_target)}]
+    # As many rows as keep each near the target width, but no more rows than units: a
+    # single unit wider than the target, such as a long start-up pull-up, gets a row alone
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set rows [expr {max(1, min($total, ($width + $row_target - 1) / $row_target))}]
     set result {}
     foreach pattern [split_rows $counts $rows] {
         set units [lmap key $pattern {dict get $kinds $key}]
@@ -215,18 +226,34 @@ proc mos_rows {entries rail {dummies 1}} {
     return $result
 }
 
-# Input pair as a common-centroid quad, ABBA over BAAB, each letter a quarter of a side
+# Input pair as a common-centroid quad, ABBA over BAAB, each letter a quarter of a side.
+# A quad wider than the target folds into several quads stacked from the bottom, each
+# with an equal share of every letter, so that each keeps the common centroid.
 proc quad_rows {first second rail} {
+    global row_target
     set size [device_size pair]
     set count [lindex $size 3]
     if {$count % 4} {
         error "device(pair) fingers is $count, not a multiple of 4, so the pair cannot be drawn as a quad"
     }
-    set a [fingers $first $size $rail [expr {$count / 4}]]
-    set b [fingers $second $size $rail [expr {$count / 4}]]
+    set quarter [expr {$count / 4}]
+    set width [expr {4 * [row_width [fingers $first $size $rail $quarter]]}]
+    set needed [expr {($width + $row_target - 1) / $row_target}]
+    # The fewest quads that bring each near the target and share every letter equally
+    set quads $quarter
+    for {set divisor $quarter} {$divisor >= 1} {incr divisor -1} {
+        if {$quarter % $divisor == 0 && $divisor >= $needed} {set quads $divisor}
+    }
+    set share [expr {$quarter / $quads}]
+    set a [fingers $first $size $rail $share]
+    set b [fingers $second $size $rail $share]
     set top [concat $a $b $b $a]
     set bottom [concat $b $a $a $b]
-    return [list [with_dummies $bottom $rail] [with_dummies $top $rail]]
+    set rows {}
+    foreach quad [iota $quads] {
+        lappend rows [with_dummies $bottom $rail] [with_dummies $top $rail]
+    }
+    return $rows
 }
 
 # One row of single-finger switches in the given order

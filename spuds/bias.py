@@ -17,7 +17,7 @@ LIBRARY = "libs.tech/combined/sky130.lib.spice"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("nom", "high", "low")
 VIEWS = ("kit", "card")
-FETS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+FETS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 QUANTITIES = ("id", "gm", "gds", "vds", "vdsat", "vgs", "vth")
 
 # res_xhigh_po body on the model card
@@ -197,8 +197,8 @@ def view_lines(view, condition, kit, pdk_root):
     return lines + model_lines(condition.process, condition.passives, kit, pdk_root)
 
 
-def deck(netlist_path, devices, condition, view, kit="sky130A", pdk_root=None):
-    """An operating-point deck of OTA1 and the list of values it prints."""
+def deck(netlist_path, devices, condition, view, kit="sky130A", pdk_root=None, seed=None):
+    """An operating-point deck of OTA1 and the list of values it prints, started from seed node voltages if given."""
     supply = f"{condition.supply:g}"
     lines = [f"* OTA1 operating point, {condition.name}, {view} view, {supply} V",
              *view_lines(view, condition, kit, pdk_root),
@@ -207,6 +207,7 @@ def deck(netlist_path, devices, condition, view, kit="sky130A", pdk_root=None):
              "* Newton from zero lands the kit's behavioural res_xhigh_po chains near 1e14 V at tt,",
              "* so the operating point starts from gmin stepping.",
              ".option noopiter",
+             *[f".nodeset v({name})={value:.6g}" for name, value in sorted((seed or {}).items())],
              "",
              "* SUPPLY, LEVELS AND PHASE 2",
              f"vdd vdd 0 {supply}",
@@ -291,6 +292,11 @@ def run(text, names, folder, ngspice=("ngspice",), source=None):
     if not all(math.isfinite(values[name]) for name in names):
         raise RunError(f"{blame}ngspice printed a value that is not finite in {log}")
     return values
+
+
+def seeds(values):
+    """The block's own nets of a solved operating point, as node voltages to start another search from."""
+    return {name: value for name, value in values.items() if name.startswith("xota.") and name.count(".") == 1}
 
 
 def check_rails(values, supply, folder, slack=RAIL_SLACK):
@@ -402,17 +408,25 @@ def operating_points(netlist_path, folder="build/bias", conditions=CONDITIONS, v
     if "card" in views and "kit" not in views:
         raise ValueError("the card view is checked against the kit view, so both must run")
     devices = transistors(netlist_path)
-    jobs, keys = [], []
-    for condition in conditions:
-        for view in views:
-            text, names = deck(netlist_path, devices, condition, view, kit, pdk_root)
-            run_folder = Path(folder) / f"{condition.name}-{view}"
+
+    # The card view has plain resistor bodies and solves first. Its block nets then seed the kit view, whose
+    # res_xhigh_po bodies turn negative far beyond the rails, where an unseeded search can come to rest.
+    solved = {}
+    keys = []
+    for stage in [view for view in ("card", "kit") if view in views]:
+        jobs, staged = [], []
+        for condition in conditions:
+            seed = seeds(solved[(condition.name, "card")]) if stage == "kit" and "card" in views else None
+            text, names = deck(netlist_path, devices, condition, stage, kit, pdk_root, seed)
+            run_folder = Path(folder) / f"{condition.name}-{stage}"
             jobs.append((run, (text, names, run_folder, ngspice, Path(netlist_path))))
-            keys.append((condition, view, run_folder))
-    results = parallel(jobs, workers or os.cpu_count())
-    for (condition, _, run_folder), values in zip(keys, results):
-        check_rails(values, condition.supply, f"{netlist_path}: {run_folder}")
-    points = [Point(condition, view, values, devices) for (condition, view, _), values in zip(keys, results)]
+            staged.append((condition, stage, run_folder))
+        for (condition, view, run_folder), values in zip(staged, parallel(jobs, workers or os.cpu_count())):
+            check_rails(values, condition.supply, f"{netlist_path}: {run_folder}")
+            solved[(condition.name, view)] = values
+        keys += staged
+    keys.sort(key=lambda key: (conditions.index(key[0]), views.index(key[1])))
+    points = [Point(condition, view, solved[(condition.name, view)], devices) for condition, view, _ in keys]
 
     by_key = {(point.condition.name, point.view): point for point in points}
     for condition, view, run_folder in keys:
@@ -472,7 +486,7 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
              "- card: the res_xhigh_po body replaced by a plain resistor with the model card's tc1 and tc2 about 25 C.", "",
              f"Every deck also carries a lone res_xhigh_po_0p35 ({PROBE_LENGTH:g} um) as a probe. A card run fails "
              "unless its probe reads the kit's value times the card's R(T)/R(25 C) within 1 % of the change, "
-             "so the override is seen to act in each deck. The operating point starts from gmin stepping, and a run "
+             "so the override is seen to act in each deck. The operating point starts from gmin stepping, the kit view from the card view's node voltages, and a run "
              f"with any node of the block more than {RAIL_SLACK * 1e3:.0f} mV beyond a rail fails.", "",
              f"The supply current runs from {lowest.supply * 1e6:.2f} uA ({lowest.condition.name}, {lowest.view}) "
              f"to {highest.supply * 1e6:.2f} uA ({highest.condition.name}, {highest.view}). The least saturation margin "

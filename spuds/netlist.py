@@ -69,7 +69,7 @@ SWITCHES = [
 
 
 def _um(value):
-    return f"{value:.4g}"
+    return f"{value:.6g}"
 
 
 def lines(sizes, name="ota1"):
@@ -97,8 +97,10 @@ def lines(sizes, name="ota1"):
 
     switch = sizes["switch"]
     for instance, plate, phase, other in SWITCHES:
-        out.append(f"{instance}n {plate} {phase} {other} vss {PREFIX}nfet_01v8 w={_um(switch['nfet_w'])} l={_um(switch['l'])}")
-        out.append(f"{instance}p {plate} {phase}b {other} vdd {PREFIX}pfet_01v8 w={_um(switch['pfet_w'])} l={_um(switch['l'])}")
+        out.append(f"{instance}n {plate} {phase} {other} vss {PREFIX}{switch['nfet_model']} "
+                   f"w={_um(switch['nfet_w'])} l={_um(switch['nfet_l'])}")
+        out.append(f"{instance}p {plate} {phase}b {other} vdd {PREFIX}{switch['pfet_model']} "
+                   f"w={_um(switch['pfet_w'])} l={_um(switch['pfet_l'])}")
 
     out.append(f".ends {name}")
     return out

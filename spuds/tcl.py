@@ -12,7 +12,10 @@ def lines(sizes):
         out.append(f"set device({name}) {{model {entry['model']} fingers {entry['fingers']} l {entry['l']:g} "
                    f"w {sizes['finger'][entry['model']]:g}}}")
     switch = sizes["switch"]
-    out.append(f"set switch {{nfet_w {switch['nfet_w']:g} pfet_w {switch['pfet_w']:g} l {switch['l']:g}}}")
+    words = []
+    for side in sizing.SWITCH_MODELS:
+        words += [f"{side}_model {switch[f'{side}_model']}", f"{side}_w {switch[f'{side}_w']:g}", f"{side}_l {switch[f'{side}_l']:g}"]
+    out.append("set switch {" + " ".join(words) + "}")
     for name in sizing.RESISTOR_NAMES:
         entry = sizes["resistor"][name]
         out.append(f"set resistor({name}) {{model {entry['model']} w {entry['w']:g} l {entry['l']:g} segments {entry['segments']}}}")

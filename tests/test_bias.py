@@ -122,6 +122,29 @@ def test_failed_run_is_an_error(tmp_path, script, words):
         bias.operating_points(NETLIST, tmp_path / "bias", [TT], ("kit",), ngspice=fake(script))
 
 
+def test_failed_card_run_stops_before_the_kit_view(tmp_path):
+    with pytest.raises(bias.RunError, match="too few nodes"):
+        bias.operating_points(NETLIST, tmp_path / "bias", [TT], ("kit", "card"), ngspice=fake("ngspice_fails.sh"))
+    assert (tmp_path / "bias" / "tt-card").is_dir()
+    assert not (tmp_path / "bias" / "tt-kit").exists()
+
+
+# SEEDS
+
+def test_seeds_keep_the_block_nets_only():
+    values = {"xota.tail": 1.53, "xota.xrshift_ncas1.x0.t2": 0.41, "outp": 0.7, "i_supply": 5.6e-6, "xtail_id": -3.8e-6}
+    assert bias.seeds(values) == {"xota.tail": 1.53}
+
+
+def test_seeded_deck_sets_nodes_and_plain_deck_does_not():
+    devices = bias.transistors(NETLIST)
+    seeded, _ = bias.deck(NETLIST, devices, TT, "kit", seed={"xota.tail": 1.53, "xota.vbpc": 0.58})
+    plain, _ = bias.deck(NETLIST, devices, TT, "kit")
+    assert ".nodeset v(xota.tail)=1.53" in seeded.splitlines()
+    assert ".nodeset v(xota.vbpc)=0.58" in seeded.splitlines()
+    assert ".nodeset" not in plain
+
+
 def test_card_view_alone_is_refused(tmp_path):
     with pytest.raises(ValueError, match="both"):
         bias.operating_points(NETLIST, tmp_path / "bias", [TT], ("card",))

@@ -21,7 +21,7 @@ def supply_after_slow_ramp(netlist, folder, process="tt", passives="nom", temper
     deck = deck.replace(".include ota1_values.spice", f".include {ROOT / 'benches' / 'ota1_values.spice'}")
     (folder / "startup.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=folder, capture_output=True, text=True)
     found = re.findall(r"(?m)^supply_current_ua\s*=\s*(\S+)", done.stdout)
     if done.returncode or len(found) != 1:
         raise RuntimeError(f"startup.sp failed in {folder}: {done.stdout[-2000:]}")

@@ -125,7 +125,29 @@ def test_not_toml(tmp_path):
 def test_cli_names_file_and_field(tmp_path, capsys):
     from spuds.cli import main
 
-    path = edited(tmp_path, "[switch]\nnfet_w = 0.42", "[switch]\nnfet_w = -1")
+    path = edited(tmp_path, "nfet_w = 0.42", "nfet_w = -1")
     assert main(["netlist", "ota1", "--sizes", str(path), "--out", str(tmp_path / "out")]) == 1
     assert "switch.nfet_w" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# CMFB SWITCHES
+def test_switch_models_reach_the_netlist(tmp_path):
+    path = edited(tmp_path, 'nfet_model = "nfet_01v8"', 'nfet_model = "nfet_01v8_lvt"')
+    text = netlist.write(path, tmp_path / "ota1.spice")
+    assert "xs3pn rap phi2 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15" in text.splitlines()
+    assert "xs3pp rap phi2b outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15" in text.splitlines()
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ('nfet_model = "nfet_01v8"', 'nfet_model = "pfet_01v8"', "switch.nfet_model"),
+    ('pfet_model = "pfet_01v8"', 'pfet_model = "nokit_pfet"', "switch.pfet_model"),
+    ('pfet_model = "pfet_01v8"\npfet_w = 0.42\npfet_l = 0.15', 'pfet_model = "pfet_01v8_lvt"\npfet_w = 0.42\npfet_l = 0.15', "switch.pfet_l"),
+    ("pfet_l = 0.15\n", "", "switch.pfet_l"),
+])
+def test_switch_refused(tmp_path, old, new, field):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(InputError) as refused:
+        netlist.write(path, tmp_path / "ota1.spice")
+    assert refused.value.field == field
+    assert not (tmp_path / "ota1.spice").exists()

@@ -91,9 +91,12 @@ l = 2.0
 
 # CMFB SWITCHES
 [switch]
+nfet_model = "nfet_01v8"
 nfet_w = 0.42
+nfet_l = 0.15
+pfet_model = "pfet_01v8"
 pfet_w = 0.42
-l = 0.15
+pfet_l = 0.15
 
 # RESISTORS, SEGMENTS IN SERIES
 [resistor.ref_po]

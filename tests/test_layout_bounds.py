@@ -1,0 +1,259 @@
+import os
+import re
+import shutil
+import struct
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from spuds import netlist, sizes, tcl
+from spuds.cli import main
+from spuds.errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FAULT = ROOT / "tests" / "faults" / "half_input_pair.patch"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+SCRATCH = f"""kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[cell]]
+name = "ota1"
+layout = "build/gds/ota1.gds"
+schematic = "cells/ota1.spice"
+ports = "{' '.join(netlist.PORTS)}"
+"""
+
+
+# GDS
+def gds_structures(path):
+    """Each structure of a GDS file as {name: (names it references, label strings)}."""
+    data = Path(path).read_bytes()
+    structures = {}
+    name = None
+    position = 0
+    while position + 4 <= len(data):
+        length, record = struct.unpack(">HH", data[position:position + 4])
+        if length < 4:
+            break
+        text = data[position + 4:position + length].rstrip(b"\0").decode("ascii", "replace")
+        position += length
+        if record == 0x0606:  # STRNAME
+            name = text
+            structures[name] = (set(), set())
+        elif record == 0x1206:  # SNAME of an SREF or AREF
+            structures[name][0].add(text)
+        elif record == 0x1906:  # STRING of a TEXT
+            structures[name][1].add(text)
+        elif record == 0x0400:  # ENDLIB
+            break
+    return structures
+
+
+# BUILD IN A COPY
+def build(sizes_path, folder):
+    """Write the Tcl sizes and the schematic from one sizes file, and run the layout in a copy of layout/."""
+    shutil.copytree(ROOT / "layout", folder / "layout")
+    tcl.write(sizes_path, folder / "build" / "layout" / "ota1_sizes.tcl")
+    netlist.write(sizes_path, folder / "cells" / "ota1.spice")
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/ota1.tcl"], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+
+def check_layout(done, folder):
+    messages = "\n".join(line for line in (done.stdout + done.stderr).splitlines() if "ota1 layout" in line)
+    assert done.returncode == 0, f"Magic exited {done.returncode}:\n{messages or done.stderr[-2000:]}"
+    gds = folder / "build" / "gds" / "ota1.gds"
+    assert gds.exists(), f"no GDS:\n{messages}"
+    structures = gds_structures(gds)
+    referenced = set().union(*(references for references, _ in structures.values()))
+    assert set(structures) - referenced == {"ota1"}
+    missing = set(netlist.PORTS) - structures["ota1"][1]
+    assert not missing, f"ports without a label: {sorted(missing)}"
+
+
+def check_matches_schematic(folder):
+    assert shutil.which("signoff"), "signoff is not on the PATH, so the layout cannot be matched against the schematic"
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / "scratch.toml").write_text(SCRATCH)
+    done = subprocess.run(["signoff", "extract", "signoff/scratch.toml", "ota1"], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
+
+
+# least and greatest: every size at one end of BOUNDS. short_many and long_odd: the ends mixed, with odd
+# counts. start_pull_40: the draw that stopped the layout. odd_width: cells that Magic saved in lambda.
+@pytest.mark.parametrize("case", ["least", "greatest", "short_many", "long_odd", "start_pull_40", "odd_width"])
+def test_layout_builds_and_matches(tmp_path, case):
+    done = build(CASES / f"sizes_{case}.toml", tmp_path)
+    check_layout(done, tmp_path)
+    check_matches_schematic(tmp_path)
+
+
+def test_width_of_five_digits_builds(tmp_path):
+    done = build(CASES / "sizes_wide_odd_tail.toml", tmp_path)
+    check_layout(done, tmp_path)
+    check_matches_schematic(tmp_path)
+
+
+def test_halved_pair_of_the_fault_builds(tmp_path):
+    (tmp_path / "design" / "ota1").mkdir(parents=True)
+    shutil.copy(ROOT / "design" / "ota1" / "sizes.toml", tmp_path / "design" / "ota1" / "sizes.toml")
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULT)], cwd=tmp_path, check=True, capture_output=True)
+    patched = tmp_path / "design" / "ota1" / "sizes.toml"
+    assert sizes.load(patched)["device"]["pair"]["fingers"] == 4
+    check_layout(build(patched, tmp_path), tmp_path)
+    check_matches_schematic(tmp_path)
+
+
+# THE CASES SIT ON THE BOUNDS
+def least_length(name, model):
+    return max(sizes.BOUNDS["device"][name]["l"][0], sizes.KIT_LEAST[model]["l"])
+
+
+@pytest.mark.parametrize("case, end", [("least", 0), ("greatest", 1)])
+def test_cases_sit_on_the_bounds(case, end):
+    data = sizes.load(CASES / f"sizes_{case}.toml")
+    bounds = sizes.BOUNDS
+    for model in sizes.MODELS:
+        assert data["finger"][model] == bounds["finger"][model][end], f"finger.{model}"
+    for name in sizes.DEVICES:
+        entry = data["device"][name]
+        length = least_length(name, entry["model"]) if end == 0 else bounds["device"][name]["l"][1]
+        assert entry["l"] == length, f"device.{name}.l"
+        assert entry["fingers"] == bounds["device"][name]["fingers"][end], f"device.{name}.fingers"
+    for side in sizes.SWITCH_MODELS:
+        model = data["switch"][f"{side}_model"]
+        for key in ("w", "l"):
+            least = max(bounds["switch"][key][0], sizes.KIT_LEAST[model][key])
+            expected = least if end == 0 else bounds["switch"][key][1]
+            assert data["switch"][f"{side}_{key}"] == expected, f"switch.{side}_{key}"
+    for group, names, count in (("resistor", sizes.RESISTOR_NAMES, "segments"), ("capacitor", sizes.CAPACITOR_NAMES, "units")):
+        for name in names:
+            entry = data[group][name]
+            for key in ("w", "l", count):
+                assert entry[key] == bounds[group][entry["model"]][key][end], f"{group}.{name}.{key}"
+
+
+def test_committed_sizes_are_inside():
+    sizes.load(ROOT / "design" / "ota1" / "sizes.toml")
+    sizes.load(CASES / "sizes_fixed.toml")
+
+
+def test_every_role_has_bounds():
+    assert set(sizes.BOUNDS["device"]) == set(sizes.DEVICES)
+    for name, bounds in sizes.BOUNDS["device"].items():
+        least, greatest = bounds["l"]
+        assert 0 < least < greatest, name
+        least, greatest = bounds["fingers"]
+        assert isinstance(least, int) and isinstance(greatest, int) and 1 <= least < greatest, name
+    assert sizes.BOUNDS["device"]["pair"]["fingers"][0] == 4
+
+
+# JUST PAST A BOUND
+def dump(data):
+    """TOML of a sizes table, enough for the sizes files."""
+    def value(item):
+        return f'"{item}"' if isinstance(item, str) else repr(item)
+
+    lines = []
+    for key, item in data.items():
+        if not isinstance(item, dict):
+            lines.append(f"{key} = {value(item)}")
+    for key, item in data.items():
+        if isinstance(item, dict):
+            plain = {k: v for k, v in item.items() if not isinstance(v, dict)}
+            if plain:
+                lines += ["", f"[{key}]", *(f"{k} = {value(v)}" for k, v in plain.items())]
+            for name, entry in item.items():
+                if isinstance(entry, dict):
+                    lines += ["", f"[{key}.{name}]", *(f"{k} = {value(v)}" for k, v in entry.items())]
+    return "\n".join(lines) + "\n"
+
+
+def past(tmp_path, case, field, new):
+    data = tomllib.loads((CASES / f"sizes_{case}.toml").read_text())
+    *parents, key = field.split(".")
+    table = data
+    for parent in parents:
+        table = table[parent]
+    assert key in table
+    table[key] = new
+    path = tmp_path / "sizes.toml"
+    path.write_text(dump(data))
+    return path
+
+
+PAST = [
+    # lengths
+    ("greatest", "device.start_pull.l", 40.01),
+    ("greatest", "device.tail.l", 4.01),
+    ("least", "device.sink.l", 0.145),
+    ("least", "device.pcas.l", 0.345),
+    ("greatest", "resistor.ref_nd.l", 40.01),
+    ("least", "resistor.ref_po.l", 0.545),
+    ("least", "resistor.ref_nd.l", 2.095),
+    ("greatest", "switch.nfet_l", 1.01),
+    ("least", "switch.pfet_l", 0.145),
+    # widths and MIM sides
+    ("least", "finger.pfet_01v8", 0.415),
+    ("greatest", "finger.nfet_01v8", 4.01),
+    ("least", "switch.nfet_w", 0.415),
+    ("greatest", "switch.pfet_w", 4.01),
+    ("greatest", "resistor.shift_tail.w", 0.36),
+    ("greatest", "capacitor.cc.w", 10.01),
+    ("least", "capacitor.cr.l", 1.995),
+    # fingers
+    ("greatest", "device.tail.fingers", 65),
+    ("greatest", "device.pair.fingers", 68),
+    ("greatest", "device.ref_nk.fingers", 33),
+    ("greatest", "device.start_pull.fingers", 5),
+    ("least", "device.pair.fingers", 0),
+    ("least", "device.ref_n.fingers", 0),
+    # segments
+    ("greatest", "resistor.shift_ncas.segments", 17),
+    ("least", "resistor.ref_po.segments", 0),
+    # units
+    ("greatest", "capacitor.cr.units", 9),
+    ("least", "capacitor.cc.units", 0),
+]
+
+
+@pytest.mark.parametrize("case, field, new", PAST)
+def test_past_a_bound_is_refused(tmp_path, case, field, new):
+    path = past(tmp_path, case, field, new)
+    for writer in (tcl.write, netlist.write):
+        out = tmp_path / "out"
+        with pytest.raises(InputError, match=rf": {re.escape(field)}: ") as refused:
+            writer(path, out)
+        assert refused.value.field == field
+        assert not out.exists()
+
+
+@pytest.mark.parametrize("command", ["tcl", "netlist"])
+def test_cli_refuses_before_writing(tmp_path, capsys, command):
+    path = past(tmp_path, "greatest", "device.start_pull.l", 40.5)
+    out = tmp_path / "out"
+    assert main([command, "ota1", "--sizes", str(path), "--out", str(out)]) == 1
+    assert "device.start_pull.l: must be 0.15 to 40" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_lvt_length_is_refused_below_the_kit_least(tmp_path):
+    path = past(tmp_path, "least", "device.pcas.l", 0.15)
+    with pytest.raises(InputError, match=r"device\.pcas\.l: must be 0\.35 to 4, not 0\.15"):
+        sizes.load(path)
+    # A role whose least is 0.15 um takes the kit's 0.35 um once it is pfet_01v8_lvt
+    path = past(tmp_path, "least", "device.tail.model", "pfet_01v8_lvt")
+    with pytest.raises(InputError, match=r"device\.tail\.l: must be 0\.35 to 4 for pfet_01v8_lvt"):
+        sizes.load(path)
