@@ -130,6 +130,23 @@ The mend
 - shift_pair has seven segments (one more) and shift_ncas twelve (two more), so the pair and the sinks gain about 30 mV and 60 mV of headroom at ff_hot from the PMOS and NMOS cascodes, which had the most. shift_tail has five (one fewer), which hands about 30 mV more to the PMOS cascodes at the top of the range and takes 60 mV of the tail's.
 - The tail has 32 fingers (four more), for the low-current samples.
 
+The mend was also tried on the crossing cases that missed on the first sizing, with the nominal devices in the kit's resistor view, through a scratch configuration that adds them as corners (`signoff sim CONFIG ac --samples 0 --at dcm=-0.05,0,0.05`, and settle for ss -40 C). The crossing study itself, with the card view, its rows and the remaining cases, is a separate step.
+
+================================  ==========================  ==========================
+case                              first sizing                after the mend
+================================  ==========================  ==========================
+ss, 1.71 V, 125 C, R and C high   gain 48.9 / 54.0 / 57.0 dB  gain 59.6 / 62.6 / 64.3 dB
+fs, 1.71 V, 125 C, R and C low    gain 50.0 / 55.6 / 58.7 dB  gain 59.5 / 63.0 / 64.9 dB
+sf, 1.71 V, 125 C, R and C low    gain 54.6 / 60.1 / 63.0 dB  gain 62.4 / 65.7 / 67.5 dB
+ff, 1.71 V, 125 C, R and C low    gain 55.8 / 60.9 / 63.5 dB  gain 62.8 / 66.0 / 67.7 dB
+ff, 1.71 V, 125 C, R and C high   gain 56.5 / 60.8 / 63.2 dB  gain 64.1 / 66.7 / 68.1 dB
+                                  ugf 3.92 / 3.99 / 4.01 MHz  ugf 4.23 / 4.27 / 4.27 MHz
+ss, 1.71 V, -40 C, R and C high   settling 0.215 / 0.186 /    settling 0.015 / 0.011 /
+                                  0.182 %                     0.011 %
+================================  ==========================  ==========================
+
+Each cell gives dcm = -50 mV, 0 and +50 mV. Two cases still miss the gain row by less than 0.6 dB at dcm = -50 mV.
+
 Attempts
 ~~~~~~~~
 
