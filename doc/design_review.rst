@@ -149,3 +149,24 @@ The first pass was run again on its extracted layout (commit 72fa952) with 20 mi
      - ac.sp stopped with "out of range for ^" in a res_xhigh_po body at ff_hot sample 8. Under mismatch a gmin step put more than about 180 V across one segment, where the kit's voltage coefficient makes the body resistance negative, and the search came to rest where only gmin held the chain.
      - ac.sp and noise.sp find the operating point by source stepping alone, with the servo ramped by the supply node and reltol at 1e-4.
      - tests/test_ac_operating_point.py runs the 20 samples at ff_hot and requires every figure and a source-stepping search in every log. The ac rows over their samples in CI.
+
+The mend keeps the topology, the bias scheme and the pair device. The CMFB switches stay transmission gates, now of the low-threshold devices that the bench's switches already use (B1), so no review round of a changed architecture was run.
+
+Survivors of the size draw
+--------------------------
+
+Two mutants of a random draw (seed 1222) passed every row of the first pass. Each was applied again to the mended sizes, built with `make netlist layout` and run with `signoff run signoff/ota1.toml --only drawn,spec` (20 samples at tt, ss_cold and ff_hot, and the own rows). Faults were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Mutant
+     - Result
+     - Reading
+   * - shift_ncas 12 to 15 segments
+     - caught
+     - The own row settling_dcm_samples fails with 0.109 % at ss_cold, dcm = -50 mV, sample 14. Every binding row still holds (least gain 64.5 dB at ff_hot, least ugf 4.36 MHz at ss_cold), so only the rows at the dcm ends over the samples see the NMOS cascodes lose their headroom.
+   * - ncas 2 to 4 fingers
+     - passes
+     - A legal sizing. A wider NMOS cascode sits deeper in saturation and adds drain capacitance at the outputs, small beside the integrator's load, and source capacitance at a node whose pole lies far above the unity-gain frequency. Its worst figures (gain 64.8 dB at ff_hot and dcm = -50 mV, ugf 4.33 MHz and settling 0.098 % at ss_cold and dcm = -50 mV) are as close to the limits as those of the design in the CI run of commit 584eb95 (64.4 dB, 4.33 MHz and 0.094 %), and no row of the specification bounds the cascode's width.
