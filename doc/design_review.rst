@@ -148,7 +148,7 @@ The first pass was run again on its extracted layout (commit 72fa952) with 20 mi
    * - M3
      - ac.sp stopped with "out of range for ^" in a res_xhigh_po body at ff_hot sample 8. Under mismatch a gmin step put more than about 180 V across one segment, where the kit's voltage coefficient makes the body resistance negative, and the search came to rest where only gmin held the chain.
      - ac.sp and noise.sp find the operating point by source stepping alone, with the servo ramped by the supply node and reltol at 1e-4.
-     - tests/test_ac_operating_point.py runs the 20 samples at ff_hot and requires every figure and a source-stepping search in every log. The ac rows over their samples in CI.
+     - tests/test_ac_operating_point.py runs the 20 samples at ff_hot and requires every figure and a source-stepping search in every log. The ac rows over their samples in CI. The 1.71 V runs at ss -40 C that were void on the first pass were run once outside CI, with high and with low passives, 20 samples at dcm = -50 mV, 0 and +50 mV (signoff sim with a scratch configuration that adds the two corners, commit 6fe612f). Each of the 126 logs holds a source-stepping search, no gmin stepping and all three figures.
 
 The mend keeps the topology, the bias scheme and the pair device. The CMFB switches stay transmission gates, now of the low-threshold devices that the bench's switches already use (B1), so no review round of a changed architecture was run.
 
