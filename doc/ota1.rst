@@ -174,7 +174,7 @@ The start-up branch was checked by taking xsuk out of a copy of the schematic wr
 Results
 -------
 
-These are the figures of `signoff run signoff/ota1.toml -j 7` on the extracted layout of the sizes above (SIGNOFF PASS), read from its report.json and spec/values.csv. Every binding row runs 20 mismatch samples at tt, ss_cold and ff_hot, and the own rows add the nominal devices at each corner and the two ends of dcm, the DAC common mode less the sensor's, nominal at every corner and over the 20 samples at ss_cold and ff_hot. Each cell gives the worst of the samples, then the nominal figure in parentheses.
+These are the figures of `signoff run signoff/ota1.toml -j 7` at commit a2894df on the extracted layout of the sizes above (SIGNOFF PASS), read from its report.json and spec/values.csv. The CI run on a clean clone of commit 9dc27f0 gives the same figures. Every binding row runs 20 mismatch samples at tt, ss_cold and ff_hot, and the own rows add the nominal devices at each corner and the two ends of dcm, the DAC common mode less the sensor's, nominal at every corner and over the 20 samples at ss_cold and ff_hot. Each cell gives the worst of the samples, then the nominal figure in parentheses.
 
 ==================  =========  ==============  ==============  ==============  ======================  ======================
 figure              limit      tt              ss_cold         ff_hot          ss_cold, dcm -50/+50    ff_hot, dcm -50/+50
@@ -191,4 +191,4 @@ input_noise_uvrms   <= 5 (*)   (38.9)          (36.5)          (41.7)
 
 The supply current over the samples spans 4.84 uA to 6.32 uA at tt, 3.70 uA to 5.14 uA at ss_cold and 6.46 uA to 7.99 uA at ff_hot, against 3.71 uA to 5.55 uA at ss_cold before the repair. The settling misses of the samples are gone with the low-threshold CMFB switches, and the worst remaining samples are those with the least current (sample 18 at ss_cold, 3.70 uA, 0.080 %). After a 10 ms supply ramp (startup.sp) the supply current is at least 4.37 uA (ss_cold at 1.71 V). DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 84 devices and 13 ports, and extraction adds 1066 fF of wiring capacitance in all. The cell is 58.2 um by 211.6 um (12376 um2).
 
-The half_input_pair fault is caught by the binding ugf row: 3.51 MHz at ss_cold sample 5, with 9 of its 60 values below 4 MHz. On the nominal devices the halved pair keeps 4.00 MHz at ss_cold and 3.96 MHz and 3.94 MHz at the two dcm ends (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0` on a copy with the fault's patch applied), a loss of 21 % against a nominal margin of 26 %. The fault is therefore caught by the samples and the dcm ends, not by the nominal ugf row, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.
+The half_input_pair fault is caught by the binding ugf row: 3.51 MHz at ss_cold sample 5, with 9 of its 60 values below 4 MHz. On the nominal devices the halved pair keeps 4.00 MHz at ss_cold and 3.96 MHz and 3.94 MHz at the two dcm ends (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0` on a copy of commit a2894df with the fault's patch applied), a loss of 21 % against a nominal margin of 26 %. The fault is therefore caught by the samples and the dcm ends, not by the nominal ugf row, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.
