@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES = design/ota1/sizes.toml
 
-.PHONY: design netlist layout bias signoff test clean
+.PHONY: design netlist layout bias crossings signoff test clean
 
 design: netlist layout bias signoff
 
@@ -24,6 +24,11 @@ build/gds/ota1.gds: build/layout/ota1_sizes.tcl $(wildcard layout/*.tcl)
 
 bias: cells/ota1.spice
 	$(PYTHON) -m spuds bias ota1 --workers 2
+
+# Outside CI: every crossing of the specification's ranges, nominal devices, kit view then card view
+crossings: netlist layout
+	signoff sim signoff/ota1_crossings.toml ac settle --samples 0 --at dcm=-0.05,0,0.05 --out build/crossings/kit; \
+	status=$$?; $(PYTHON) -m spuds card-view build/crossings/kit --out build/crossings/card && exit $$status
 
 signoff: netlist layout
 	signoff run signoff/ota1.toml

@@ -8,7 +8,7 @@
 .param fullscale = 0.6 $ differential
 .param vdac = {fullscale} $ DAC level, differential
 .param vpeak = {fullscale/2} $ sensor peak at -6 dBFS, differential
-.param vcm = 0.70 $ middle of the output range left at ff_hot and ss_cold
+.param vcm = 0.66 $ middle of the output range left at 1.71 V and 125 C (top) and ss_cold (bottom)
 
 * FIRST INTEGRATOR
 .param a1 = 0.25

@@ -13,10 +13,10 @@ xinp dn inp tail tail sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8
 xinn dp inn tail tail sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8
 xpcn outn vbpc dn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=32
 xpcp outp vbpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=32
-xncn outn vbnc sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
-xncp outp vbnc sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2
-xskn sn cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4
-xskp sp cmc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4
+xncn outn vbnc sn vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4
+xncp outp vbnc sp vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4
+xskn sn cmc vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8
+xskp sp cmc vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8
 xrpair vicm vicm sr sr sky130_fd_pr__pfet_01v8 w=1 l=1 nf=2
 xrsk1 vicm nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 xrpcas vbpc vbpc pr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=4
@@ -62,8 +62,7 @@ xrshift_ncas7 shift_ncas_6 shift_ncas_7 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas8 shift_ncas_7 shift_ncas_8 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas9 shift_ncas_8 shift_ncas_9 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas10 shift_ncas_9 shift_ncas_10 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
-xrshift_ncas11 shift_ncas_10 shift_ncas_11 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
-xrshift_ncas12 shift_ncas_11 vbcm vss sky130_fd_pr__res_xhigh_po_0p35 l=15
+xrshift_ncas11 shift_ncas_10 vbcm vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrp rbp rap sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,13 +67,46 @@ class Condition:
     supply: float
 
 
-CONDITIONS = (
-    Condition("tt", "tt", "nom", 27.0, 1.8),
-    Condition("ss_cold", "ss", "high", -40.0, 1.8),
-    Condition("ff_hot", "ff", "low", 125.0, 1.8),
-    Condition("ss_cold_1v71", "ss", "high", -40.0, 1.71),
-    Condition("ff_hot_1v71", "ff", "low", 125.0, 1.71),
-)
+# The specification's corners, then the crossings of its ranges
+CORNER_FILES = tuple(ROOT / "signoff" / name for name in ("ota1.limits.toml", "ota1.toml", "ota1_crossings.toml"))
+
+
+def read_conditions(paths=CORNER_FILES):
+    """Every [[corner]] of the given signoff files, in file order."""
+    found = []
+    for path in paths:
+        try:
+            table = tomllib.loads(Path(path).read_text())
+        except FileNotFoundError:
+            raise InputError(path, "(file)", "does not exist") from None
+        except tomllib.TOMLDecodeError as error:
+            raise InputError(path, "(file)", f"is not TOML ({error})") from None
+        corners = table.get("corner", [])
+        if not isinstance(corners, list) or not corners:
+            raise InputError(path, "corner", "holds no [[corner]] table")
+        for index, corner in enumerate(corners):
+            name = corner.get("name")
+            where = f"corner {name or index + 1}"
+            if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+                raise InputError(path, where, f"name must be a lower-case word, not {name!r}")
+            for key in ("process", "vdd", "temp"):
+                if key not in corner:
+                    raise InputError(path, where, f"{key} is missing")
+            if corner["process"] not in PROCESSES:
+                raise InputError(path, where, f"process must be one of {', '.join(PROCESSES)}, not {corner['process']!r}")
+            for key in ("vdd", "temp"):
+                if isinstance(corner[key], bool) or not isinstance(corner[key], (int, float)):
+                    raise InputError(path, where, f"{key} must be a number, not {corner[key]!r}")
+            passives = corner.get("res", "nom")
+            if passives not in PASSIVES or corner.get("cap", "nom") != passives:
+                raise InputError(path, where, f"res and cap must be both high, both low or both absent, "
+                                              f"not {corner.get('res')!r} and {corner.get('cap')!r}")
+            if not 1.5 <= corner["vdd"] <= 2.0:
+                raise InputError(path, where, f"vdd must lie between 1.5 V and 2 V, not {corner['vdd']!r}")
+            if any(condition.name == name for condition in found):
+                raise InputError(path, where, "is named twice")
+            found.append(Condition(name, corner["process"], passives, float(corner["temp"]), float(corner["vdd"])))
+    return tuple(found)
 
 
 @dataclass(frozen=True)
@@ -221,7 +255,8 @@ def deck(netlist_path, devices, condition, view, kit="sky130A", pdk_root=None, s
              "vphi2b phi2b 0 0",
              "",
              "* OUTPUT COMMON-MODE SERVO",
-             f"bcmc cmc 0 v = {SERVO_GAIN:g}*((v(outp)+v(outn))/2-v(vcm))",
+             "* Bounded by the rails, because an unbounded servo let the search rest with cmc near 1 kV at -40 C.",
+             f"bcmc cmc 0 v = {supply}/2*(1+tanh({2 * SERVO_GAIN / condition.supply:.6g}*((v(outp)+v(outn))/2-v(vcm))))",
              "",
              "xota " + " ".join(schematic.PORTS) + " ota1",
              "",
@@ -403,11 +438,12 @@ def least(margins):
     return min(margins, key=lambda name: margins[name])
 
 
-def operating_points(netlist_path, folder="build/bias", conditions=CONDITIONS, views=VIEWS, workers=None,
+def operating_points(netlist_path, folder="build/bias", conditions=None, views=VIEWS, workers=None,
                      kit="sky130A", pdk_root=None, ngspice=("ngspice",)):
     if "card" in views and "kit" not in views:
         raise ValueError("the card view is checked against the kit view, so both must run")
     devices = transistors(netlist_path)
+    conditions = tuple(conditions or read_conditions())
 
     # The card view has plain resistor bodies and solves first. Its block nets then seed the kit view, whose
     # res_xhigh_po bodies turn negative far beyond the rails, where an unseeded search can come to rest.
@@ -477,7 +513,7 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
     lines = [f".. Written by {command} from {Path(netlist_path).as_posix()}", "",
              "OTA1 operating point", "====================", "",
              "We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), "
-             f"the CMFB switches in phase 2 and cmc driven by a servo of gain {SERVO_GAIN:g} that holds the output "
+             f"the CMFB switches in phase 2 and cmc driven by a servo of gain {SERVO_GAIN:g}, bounded by the rails, that holds the output "
              f"common mode at vcm = {bench_level('vcm'):g} V.", "",
              "The reference resistor is res_xhigh_po in series with res_generic_nd, and the level shifts are "
              "res_xhigh_po segments. ngspice drops the temperature coefficient of the res_xhigh_po body, so every "
@@ -492,6 +528,8 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
              f"to {highest.supply * 1e6:.2f} uA ({highest.condition.name}, {highest.view}). The least saturation margin "
              f"is {tightest.margin(tightest.least()) * 1e3:.0f} mV ({tightest.least()}, {tightest.condition.name}, "
              f"{tightest.view}).", "",
+             "The conditions are the specification's corners, then the crossings of its ranges from the "
+             "crossing study's configuration (signoff/ota1_crossings.toml).", "",
              "Currents", "--------", ""]
 
     rows = [[point.condition.name, f"{point.condition.supply:g}", point.view, f"{point.reference * 1e6:.3f}",

@@ -1,8 +1,9 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
-from . import bias, netlist, tcl
+from . import bias, cardview, netlist, tcl
 from .errors import InputError
 
 BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "tcl": "build/layout/ota1_sizes.tcl",
@@ -32,8 +33,13 @@ def main(argv=None):
     command.add_argument("--out", help="operating-point note (default: the block's)")
     command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
 
+    command = commands.add_parser("card-view", help="rerun the saved decks of a kit-view signoff sim in the model-card resistor view")
+    command.add_argument("runs", help="the --out folder of signoff sim")
+    command.add_argument("--out", required=True, help="folder for the card-view runs and values.csv")
+    command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+
     args = parser.parse_args(argv)
-    paths = BLOCKS[args.block]
+    paths = BLOCKS.get(getattr(args, "block", None), {})
     try:
         if args.command == "netlist":
             netlist.write(args.sizes or paths["sizes"], args.out or paths["netlist"], f"spuds netlist {args.block}")
@@ -43,9 +49,14 @@ def main(argv=None):
             points = bias.write(args.netlist or paths["netlist"], args.out or paths["op"], paths["bias"], args.workers,
                                 f"spuds bias {args.block}")
             for point in points:
-                print(f"{point.condition.name:13} {point.condition.supply:4g} V {point.view:4}  ref {point.reference * 1e6:6.3f} uA"
+                print(f"{point.condition.name:15} {point.condition.supply:4g} V {point.view:4}  ref {point.reference * 1e6:6.3f} uA"
                       f"  tail {point.tail * 1e6:6.3f} uA  supply {point.supply * 1e6:6.3f} uA  vicm {point.vicm:.3f} V")
-    except (InputError, bias.RunError) as error:
+        elif args.command == "card-view":
+            rows = cardview.compare(args.runs, args.out, args.workers)
+            cardview.write(rows, Path(args.out) / "values.csv")
+            for bench, run, figure, kit, card in rows:
+                print(f"{bench:7} {run:28} {figure:22} kit {kit:11.5g}  card {card:11.5g}")
+    except (InputError, bias.RunError, cardview.RunError) as error:
         print(f"spuds: {error}", file=sys.stderr)
         return 1
     return 0

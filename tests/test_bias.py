@@ -7,7 +7,8 @@ from spuds.errors import InputError
 
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = Path(__file__).resolve().parent.parent / "cells" / "ota1.spice"
-TT = bias.CONDITIONS[0]
+CORNERS = {condition.name: condition for condition in bias.read_conditions()}
+TT = CORNERS["tt"]
 
 
 def fake(name):
@@ -38,7 +39,7 @@ def test_card_factor_matches_the_card():
 
 
 def test_card_override_just_inside_and_just_past():
-    condition = bias.CONDITIONS[2]
+    condition = CORNERS["ff_hot"]
     expected = bias.card_factor(1700, condition.temperature)
     tolerance = 0.01 * abs(expected - 1) + 2e-4
     kit = {"vprobe": 0.0625, "vsheet": 1700}
@@ -225,3 +226,39 @@ def test_bench_level_refuses(tmp_path, text, problem):
 def test_bench_level_missing_file(tmp_path):
     with pytest.raises(InputError, match="does not exist"):
         bias.bench_level("vcm", tmp_path / "none.spice")
+
+
+# CONDITIONS
+
+def test_conditions_come_from_the_corner_files_in_order():
+    conditions = bias.read_conditions([CASES / "corners_good.toml"])
+    assert conditions == (bias.Condition("tt", "tt", "nom", 27.0, 1.8), bias.Condition("fs_hot_lv", "fs", "low", 125.0, 1.71))
+
+
+def test_supply_at_either_bound_is_taken():
+    supplies = [condition.supply for condition in bias.read_conditions([CASES / "corners_supply_at_bounds.toml"])]
+    assert supplies == [2.0, 1.5]
+
+
+def test_project_conditions_hold_the_corners_and_the_crossings():
+    names = [condition.name for condition in bias.read_conditions()]
+    assert names[:3] == ["tt", "ss_cold", "ff_hot"]
+    assert {"ss_hot_lv", "fs_hot_lv", "ss_cold_lv", "ff_cold_hv"} <= set(names)
+
+
+@pytest.mark.parametrize("case, problem", [
+    ("corners_missing_vdd.toml", "vdd is missing"),
+    ("corners_garbled_temp.toml", "temp must be a number"),
+    ("corners_unknown_process.toml", "process must be one of"),
+    ("corners_split_passives.toml", "res and cap must be both"),
+    ("corners_twice.toml", "named twice"),
+    ("corners_none.toml", "no \\[\\[corner\\]\\]"),
+    ("corners_not_toml.toml", "is not TOML"),
+    ("corners_supply_in_mv.toml", "vdd must lie between"),
+    ("corners_supply_just_high.toml", "vdd must lie between"),
+    ("corners_supply_just_low.toml", "vdd must lie between"),
+    ("corners_absent.toml", "does not exist"),
+])
+def test_bad_corner_file_is_refused(case, problem):
+    with pytest.raises(InputError, match=f"{CASES / case}.*{problem}"):
+        bias.read_conditions([CASES / "corners_good.toml", CASES / case])

@@ -1,0 +1,124 @@
+import csv
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import bias
+from .errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice keeps the first definition of a subcircuit and says so for the later one. This line in a
+# rerun's log shows that the card came ahead of the kit's models and took effect.
+IGNORED = "redefinition of .subckt sky130_fd_pr__res_xhigh_po, ignored"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+FAILED = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted", re.IGNORECASE)
+
+
+class RunError(Exception):
+    """A rerun that stopped, printed an error or left the card out."""
+
+
+def figures(text):
+    """The "name = number" lines of an ngspice log, the last value of each name."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"{match.group(1)} is not a number ({match.group(2)})") from None
+    return values
+
+
+def runs(folder):
+    """Every saved run of a `signoff sim --out FOLDER`, as (bench, run, path) in name order."""
+    folder = Path(folder)
+    spec = folder / "spec"
+    if not spec.is_dir():
+        raise InputError(folder, "spec", "is missing, so this is not the output of signoff sim")
+    found = []
+    for deck in sorted(spec.glob("*/*/run.sp")):
+        run = deck.parent
+        for name in ("cells.spice", "run.log"):
+            if not (run / name).is_file():
+                raise InputError(run, name, "is missing")
+        found.append((run.parent.name, run.name, run))
+    if not found:
+        raise InputError(spec, "run.sp", "no saved run")
+    return found
+
+
+def card_deck(text, card=bias.CARD_MODEL):
+    """The same deck with the card view included ahead of the kit's models."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise InputError("run.sp", "title", "the deck does not start with a title line")
+    if any(Path(card).name in line for line in lines):
+        raise InputError("run.sp", Path(card).name, "is already in the deck")
+    if not any(line.lower().startswith(".include") and "combined" in line for line in lines):
+        raise InputError("run.sp", ".include", "the deck includes none of the kit's models")
+    return "\n".join([lines[0], f'.include "{Path(card).resolve()}"', *lines[1:]]) + "\n"
+
+
+def rerun(run, folder, ngspice=("ngspice",), card=bias.CARD_MODEL):
+    """Runs a saved deck in the card view in its own folder and returns its figures."""
+    run, folder = Path(run), Path(folder)
+    if not Path(card).is_file():
+        raise InputError(card, "(file)", "does not exist")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(card_deck((run / "run.sp").read_text(), card))
+    shutil.copyfile(run / "cells.spice", folder / "cells.spice")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run([*ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise RunError(f"ngspice ({ngspice[0]}) is not installed") from None
+    output = done.stdout + done.stderr
+    log = folder / "run.log"
+    log.write_text(output)
+
+    failed = [line.strip() for line in output.splitlines() if FAILED.search(line)]
+    if done.returncode != 0 or failed:
+        raise RunError(f"{folder}: ngspice stopped ({failed[0] if failed else f'exit status {done.returncode}'}), see {log}")
+    if IGNORED not in output:
+        raise RunError(f"{folder}: ngspice did not report the kit's res_xhigh_po as redefined, so the card did not act, see {log}")
+    values = figures(done.stdout)
+    if not values:
+        raise RunError(f"{folder}: ngspice printed no figure, see {log}")
+    return values
+
+
+def compare(folder, out, workers=1, ngspice=("ngspice",), card=bias.CARD_MODEL):
+    """Reruns every saved run of a kit-view `signoff sim` in the card view. Rows of (bench, run, figure, kit, card)."""
+    saved = runs(folder)
+    kit = {}
+    for bench, name, run in saved:
+        kit[(bench, name)] = figures((run / "run.log").read_text())
+        if IGNORED in (run / "run.log").read_text():
+            raise InputError(run, "run.log", "already ran in the card view")
+    jobs = [(rerun, (run, Path(out) / bench / name, ngspice, card)) for bench, name, run in saved]
+    card_values = bias.parallel(jobs, workers)
+
+    rows = []
+    for (bench, name, _), values in zip(saved, card_values):
+        for figure in sorted(kit[(bench, name)]):
+            if figure not in values:
+                raise RunError(f"{Path(out) / bench / name}: the card view printed no {figure}")
+            rows.append((bench, name, figure, kit[(bench, name)][figure], values[figure]))
+    return rows
+
+
+def write(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["bench", "run", "figure", "kit", "card"])
+        for row in rows:
+            table.writerow([*row[:3], f"{row[3]:.6g}", f"{row[4]:.6g}"])

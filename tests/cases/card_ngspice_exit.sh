@@ -1,0 +1,3 @@
+echo "Warning: redefinition of .subckt sky130_fd_pr__res_xhigh_po, ignored" >&2
+echo "dc_gain_db = 6.2510000000e+01"
+exit 1

@@ -1,0 +1,4 @@
+[[corner]]
+name = "ss_hot_lv"
+process = "ss"
+temp = 125

@@ -1,0 +1,1 @@
+include = "signoff/ota1.toml"

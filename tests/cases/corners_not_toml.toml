@@ -1,0 +1,2 @@
+[[corner]
+name = "ss_hot_lv"

@@ -1,0 +1,7 @@
+[[corner]]
+name = "ss_hot_lv"
+process = "ss"
+vdd = 1.71
+temp = 125
+res = "high"
+cap = "low"

@@ -1,0 +1,11 @@
+[[corner]]
+name = "ss_hot_lv"
+process = "ss"
+vdd = 1.71
+temp = 125
+
+[[corner]]
+name = "ss_hot_lv"
+process = "ss"
+vdd = 1.71
+temp = -40

@@ -1,0 +1,5 @@
+[[corner]]
+name = "zz_hot"
+process = "zz"
+vdd = 1.71
+temp = 125

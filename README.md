@@ -29,6 +29,7 @@ Pass the tests (pytest, then the whole sign-off run):
 | schematic | `make netlist` (`spuds netlist ota1`) | cells/ota1.spice |
 | layout | `make layout` (`spuds tcl ota1`, then Magic) | build/gds/ota1.gds |
 | operating point in both resistor views | `spuds bias ota1` | doc/ota1_op.rst |
+| crossings of the specification's ranges, outside CI | `make crossings` (`signoff sim signoff/ota1_crossings.toml`, then `spuds card-view`) | build/crossings/kit, build/crossings/card/values.csv |
 | sign-off | `make signoff` | build/signoff/ota1/report.json |
 
 The sizes live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them.
