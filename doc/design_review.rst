@@ -29,12 +29,12 @@ First round
      - A PTAT pnp reference needs 2.0 V at ss -40 C and delivers a fraction of its current.
      - critical
      - A weak-inversion beta multiplier with a start-up branch biases OTA1. pnp_05v5 moves to the reference voltage generator.
-     - settle.sp from a supply ramp at every corner and startup.sp (10 ms ramp) at every corner at 1.71 V and 1.8 V, in CI. The crossing runs are not run yet.
+     - settle.sp from a supply ramp at every corner and startup.sp (10 ms ramp) at every corner at 1.71 V and 1.8 V, in CI, with the crossings ss_hot_lv, ss_hot_lv_low and fs_hot_lv among the corners. settle.sp at every crossing of the specification's ranges, outside CI (OTA1 at the crossings).
    * - R4
      - ngspice drops the temperature coefficient of res_xhigh_po, so a res_xhigh_po reference would carry 2.0 times its tt current at ff_hot in silicon while simulation shows no change.
      - major
      - The reference resistor is res_xhigh_po in series with res_generic_nd, whose first-order coefficients cancel on the model card. Bias figures are computed in the kit view and in the card view.
-     - `spuds bias ota1` in both views, and a test of the card view's resistor against a hand calculation at 125 C. The refine and crossing runs in both views are not covered yet.
+     - `spuds bias ota1` in both views at the corners and every crossing, and a test of the card view's resistor against a hand calculation at 125 C. The crossing runs of ac.sp and settle.sp in both views, outside CI (`make crossings`, OTA1 at the crossings). The refine runs are not covered yet.
    * - R5
      - A 2 uA tail gives 3.4 MHz to 3.5 MHz at ss_cold with cap high, and the estimated settling misses.
      - major
@@ -151,6 +151,36 @@ The first pass was run again on its extracted layout (commit 72fa952) with 20 mi
      - tests/test_ac_operating_point.py runs the 20 samples at ff_hot and requires every figure and a source-stepping search in every log. The ac rows over their samples in CI. The 1.71 V runs at ss -40 C that were void on the first pass were run once outside CI, with high and with low passives, 20 samples at dcm = -50 mV, 0 and +50 mV (signoff sim with a scratch configuration that adds the two corners, commit 6fe612f). Each of the 126 logs holds a source-stepping search, no gmin stepping and all three figures.
 
 The mend keeps the topology, the bias scheme and the pair device. The CMFB switches stay transmission gates, now of the low-threshold devices that the bench's switches already use (B1), so no review round of a changed architecture was run.
+
+Measured at the crossings
+-------------------------
+
+ac.sp and settle.sp ran at sixteen crossings of the specification's ranges and at the three corners, nominal devices, dcm = -50 mV, 0 and +50 mV, in the kit and the card resistor views (`make crossings`). The runs, mechanisms and attempts are in the crossings note, OTA1 at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - At 1.71 V and 125 C with dcm = -50 mV the gain missed at ss_hot_lv (59.6 dB), ss_hot_lv_low (58.9 dB, and 59.96 dB in the card view) and fs_hot_lv (59.5 dB). The cascode node hangs one shift_tail and one shift_pair drop below vdd, so the PMOS cascode at the top of the output range loses the low supply and the hot drops.
+     - vcm 0.66 V, NMOS cascodes of 4 fingers at 1 um, sinks of 8 fingers at 4 um, shift_ncas 11 segments. Least gain over the crossings 62.3 dB (kit) and 62.2 dB (card).
+     - The three cases are corners of signoff/ota1.toml, run by every own row at both dcm ends in CI. tests/test_card_view_crossing.py runs ss_hot_lv_low in the card view in CI. The other crossings run outside CI.
+   * - X2
+     - signoff cannot run the card view: its `[spice] include` comes after the kit's models, where ngspice keeps the kit's res_xhigh_po subcircuit and then fails to evaluate it.
+     - `spuds card-view` reruns the decks that signoff sim saved with the card ahead of the kit's models, and fails unless ngspice reports the kit's definition as ignored.
+     - tests/test_cardview.py, with a rerun of one resistor at 125 C against the card's coefficients by hand. Listed in signoff/pending as a tool row.
+   * - X3
+     - `spuds bias ota1` found false operating points in the card view at four cold crossings (ff -40 C at 1.89 V unseeded, and ss, sf at -40 C when seeded from tt), with cmc near 1 kV and 5.9 A drawn from the supply. The servo on cmc was an unbounded linear source.
+     - The servo is bounded by the rails with the same gain at its centre.
+     - The rail check of every run, and `spuds bias ota1` at every crossing in CI.
+   * - X4
+     - Over the new draws of the repaired design, sample 16 at ss_cold with dcm = -50 mV reads 63.2 dB, 4.05 MHz and 0.097 %, because its one-finger replica sink xrsk2 carries 25 % less than nominal, the shift_pair drop shrinks with it and the pair keeps 12 mV to 31 mV.
+     - None. Longer replica sinks moved the nominal drops and cost 9 dB at ss_hot_lv.
+     - The binding rows and the dcm rows over the samples in CI hold, with 1.4 % of margin on the ugf and 2.7 % on settling. Not mended.
 
 Survivors of the size draw
 --------------------------

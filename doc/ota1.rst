@@ -12,7 +12,7 @@ port                       direction  meaning
 vdd, vss                   supply     1.8 V (1.71 V to 1.89 V) and ground
 inp, inn                   input      differential inputs, the integrator's virtual ground (inp non-inverting)
 outp, outn                 output     differential outputs, vcm plus and minus 0.225 V a side in use
-vcm                        input      output common-mode reference, 0.70 V
+vcm                        input      output common-mode reference, 0.66 V
 vicm                       output     input common-mode level for the integrator's top-plate switches
 phi1, phi1b, phi2, phi2b   input      the two non-overlapping 1 MHz phases and their complements
 cmc                        test       CMFB control node, open in use, driven only by the AC and noise benches
@@ -51,8 +51,8 @@ device       role          model          fingers  L (um)  note
 xinp, xinn   pair          pfet_01v8      8        1       moderate inversion
 xtail        tail          pfet_01v8      32       2
 xpcn, xpcp   pcas          pfet_01v8_lvt  32       2
-xncn, xncp   ncas          nfet_01v8      2        0.5
-xskn, xskp   sink          nfet_01v8      4        2
+xncn, xncp   ncas          nfet_01v8      4        1
+xskn, xskp   sink          nfet_01v8      8        4
 xrefn        ref_n         nfet_01v8      2        2       reference, weak inversion
 xrefk        ref_nk        nfet_01v8      32       2       reference, K = 16
 xrefp1, 2    ref_p         pfet_01v8      4        2       reference mirror
@@ -72,7 +72,7 @@ ref_po         res_xhigh_po   1          0.35 x 10.6 reference
 ref_nd         res_generic_nd 16         0.42 x 27   reference
 shift_tail     res_xhigh_po   5          0.35 x 15   tail margin
 shift_pair     res_xhigh_po   7          0.35 x 15   pair margin
-shift_ncas     res_xhigh_po   12         0.35 x 15   NMOS cascode bias
+shift_ncas     res_xhigh_po   11         0.35 x 15   NMOS cascode bias
 =============  =============  =========  ==========  ========
 
 Cc and Cr are one cap_mim_m3_1 unit of 4.85 um by 4.85 um (50 fF) per side each. The CMFB switches are one finger of nfet_01v8_lvt (0.42 um by 0.15 um) and of pfet_01v8_lvt (0.84 um by 0.35 um) each.
@@ -130,7 +130,7 @@ The mend
 - shift_pair has seven segments (one more) and shift_ncas twelve (two more), so the pair and the sinks gain about 30 mV and 60 mV of headroom at ff_hot from the PMOS and NMOS cascodes, which had the most. shift_tail has five (one fewer), which hands about 30 mV more to the PMOS cascodes at the top of the range and takes 60 mV of the tail's.
 - The tail has 32 fingers (four more), for the low-current samples.
 
-The mend was also tried on the crossing cases that missed on the first sizing, with the nominal devices in the kit's resistor view, through a scratch configuration that adds them as corners (`signoff sim CONFIG ac --samples 0 --at dcm=-0.05,0,0.05`, and settle for ss -40 C). The crossing study itself, with the card view, its rows and the remaining cases, is a separate step.
+The mend was also tried on the crossing cases that missed on the first sizing, with the nominal devices in the kit's resistor view, through a scratch configuration that adds them as corners (`signoff sim CONFIG ac --samples 0 --at dcm=-0.05,0,0.05`, and settle for ss -40 C). The crossing study with both resistor views, its repair and its rows in CI are in the crossings note (OTA1 at the crossings). Its repair moved vcm to 0.66 V and resized the NMOS cascodes, the sinks and shift_ncas, and the sizes above are those of the repair.
 
 ================================  ==========================  ==========================
 case                              first sizing                after the mend
@@ -164,7 +164,7 @@ Each attempt was built and extracted, then run with `signoff sim signoff/ota1.to
 Headroom
 --------
 
-The tail has the least saturation margin at every condition of the operating-point note (OTA1 operating point, section Headroom): 102 mV at ss_cold, 104 mV at tt and 97 mV at ff_hot in the kit view, and 49 mV at ff_hot in the card view, where the resistor drops that set it shrink with the card's coefficient. The pair follows with 111 mV to 132 mV, and a difference of -50 mV between the DAC and the sensor common modes takes 50 mV of it. The PMOS cascodes have 331 mV at ff_hot with 1.71 V in the kit view with the outputs at vcm, so an output at the top of the range (0.925 V) leaves them about 105 mV there. The tail's margin in the card view at ff_hot is the tightest place of the design, and the crossings study will show how far it holds.
+The tail has the least saturation margin at nearly every condition of the operating-point note (OTA1 operating point, section Headroom): 102 mV at ss_cold, 104 mV at tt and 97 mV at ff_hot in the kit view, and 49 mV at ff_hot in the card view, where the resistor drops that set it shrink with the card's coefficient. At the crossings it falls to 38 mV (fs_hot_lv, card view). The pair follows with 92 mV to 158 mV, and a difference of -50 mV between the DAC and the sensor common modes takes 50 mV of it. The PMOS cascodes have 371 mV at ff_hot with 1.71 V in the kit view with the outputs at vcm, so an output at the top of the range (0.885 V) leaves them about 145 mV there, and 306 mV at ss_hot_lv, about 80 mV at the top. The crossings note gives the gain and the other rows at every crossing in both views.
 
 Start-up
 --------
@@ -174,21 +174,21 @@ The start-up branch was checked by taking xsuk out of a copy of the schematic wr
 Results
 -------
 
-These are the figures of `signoff run signoff/ota1.toml -j 7` at commit a2894df on the extracted layout of the sizes above (SIGNOFF PASS), read from its report.json and spec/values.csv. The CI run on a clean clone of commit 9dc27f0 gives the same figures. Every binding row runs 20 mismatch samples at tt, ss_cold and ff_hot, and the own rows add the nominal devices at each corner and the two ends of dcm, the DAC common mode less the sensor's, nominal at every corner and over the 20 samples at ss_cold and ff_hot. Each cell gives the worst of the samples, then the nominal figure in parentheses.
+These are the figures of `signoff run signoff/ota1.toml -j 6` on the extracted layout of the sizes above, the design of commit 6c51dc9 after the crossing repair (SIGNOFF PASS), read from the logs of its runs. Every binding row runs 20 mismatch samples at tt, ss_cold and ff_hot, and the own rows add the nominal devices at each corner, the crossings ss_hot_lv, ss_hot_lv_low and fs_hot_lv, and the two ends of dcm, the DAC common mode less the sensor's, nominal at every corner and over the 20 samples at ss_cold and ff_hot. Each cell gives the worst of the samples, then the nominal figure in parentheses.
 
 ==================  =========  ==============  ==============  ==============  ======================  ======================
 figure              limit      tt              ss_cold         ff_hot          ss_cold, dcm -50/+50    ff_hot, dcm -50/+50
 ==================  =========  ==============  ==============  ==============  ======================  ======================
-dc_gain_db          >= 60      71.0 (72.5)     71.8 (74.0)     66.8 (68.6)     65.6 / 74.1             64.4 / 68.1
-ugf_mhz             >= 4       5.04 (5.67)     4.38 (5.06)     5.79 (6.35)     4.33 / 4.34             5.73 / 5.74
-phase_margin_deg    >= 60      76.7 (76.9)     80.1 (80.3)     72.7 (73.0)     80.3 / 80.1             73.0 / 72.6
-settling_error_pct  <= 0.1     0.0042 (0.0009) 0.080 (0.0096)  0.0021 (0.0006) 0.094 / 0.083           0.0053 / 0.0012
-supply_current_ua   <= 10      6.32 (5.59)     5.14 (4.43)     7.99 (7.24)     5.16 / 5.12             8.01 / 7.95
-input_noise_uvrms   <= 5 (*)   (38.9)          (36.5)          (41.7)
+dc_gain_db          >= 60      72.0 (74.1)     72.2 (75.4)     68.5 (70.0)     63.2 / 75.7             64.9 / 69.8
+ugf_mhz             >= 4       5.05 (5.64)     4.39 (5.03)     5.78 (6.30)     4.05 / 4.32             5.57 / 5.70
+phase_margin_deg    >= 60      76.8 (77.0)     80.2 (80.4)     72.9 (73.1)     80.4 / 80.2             73.2 / 72.8
+settling_error_pct  <= 0.1     0.0042 (0.0016) 0.046 (0.010)   0.0019 (0.0010) 0.097 / 0.057           0.0054 / 0.0014
+supply_current_ua   <= 10      6.27 (5.59)     5.10 (4.43)     7.94 (7.24)     5.12 / 5.08             7.96 / 7.90
+input_noise_uvrms   <= 5 (*)   (26.6)          (25.0)          (28.6)
 ==================  =========  ==============  ==============  ==============  ======================  ======================
 
-(*) A stretch row, unmet. The flicker noise of the small pair dominates, and chopping is a later step. The sqnr stretch row has no bench yet.
+(*) A stretch row, unmet. Flicker noise dominates, and chopping is a later step. The longer sinks of the crossing repair took it from 36.5 uVrms to 41.7 uVrms down to 25.0 uVrms to 28.6 uVrms, so the sinks carried a large part of it. At the three crossings in CI it reads 29.9 uVrms to 31.7 uVrms. The sqnr stretch row has no bench yet.
 
-The supply current over the samples spans 4.84 uA to 6.32 uA at tt, 3.70 uA to 5.14 uA at ss_cold and 6.46 uA to 7.99 uA at ff_hot, against 3.71 uA to 5.55 uA at ss_cold before the repair. The settling misses of the samples are gone with the low-threshold CMFB switches, and the worst remaining samples are those with the least current (sample 18 at ss_cold, 3.70 uA, 0.080 %). After a 10 ms supply ramp (startup.sp) the supply current is at least 4.37 uA (ss_cold at 1.71 V). DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 84 devices and 13 ports, and extraction adds 1066 fF of wiring capacitance in all. The cell is 58.2 um by 211.6 um (12376 um2).
+The repair changed the device list of the extracted netlist, so these samples are other draws than those of the mismatch repair. The worst samples at ss_cold with dcm = -50 mV are all sample 16, whose one-finger replica sink leaves the pair 12 mV to 31 mV of margin (OTA1 at the crossings, section Over the samples). The supply current over the samples spans 4.98 uA to 6.27 uA at tt, 3.82 uA to 5.10 uA at ss_cold and 6.61 uA to 7.94 uA at ff_hot. After a 10 ms supply ramp (startup.sp) the supply current is at least 4.37 uA (ss_cold at 1.71 V), and 6.37 uA to 8.12 uA at the three crossings in CI. DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 83 devices and 13 ports, and extraction adds 1103 fF of wiring capacitance in all. The cell is 58.5 um by 218.7 um (12784 um2).
 
-The half_input_pair fault is caught by the binding ugf row: 3.51 MHz at ss_cold sample 5, with 9 of its 60 values below 4 MHz. On the nominal devices the halved pair keeps 4.00 MHz at ss_cold and 3.96 MHz and 3.94 MHz at the two dcm ends (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0` on a copy of commit a2894df with the fault's patch applied), a loss of 21 % against a nominal margin of 26 %. The fault is therefore caught by the samples and the dcm ends, not by the nominal ugf row, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.
+The half_input_pair fault is caught by the binding ugf row: 3.49 MHz at ss_cold sample 20, with 8 of its 60 values below 4 MHz (3.51 MHz at sample 5 before the crossing repair). On the nominal devices the halved pair keeps 4.00 MHz at ss_cold and 3.96 MHz and 3.94 MHz at the two dcm ends (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0` on a copy of commit a2894df with the fault's patch applied), a loss of 21 % against a nominal margin of 26 %. The fault is therefore caught by the samples and the dcm ends, not by the nominal ugf row, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.

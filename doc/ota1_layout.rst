@@ -37,9 +37,10 @@ resistors    all res_xhigh_po, res_generic_nd  vss        1     37.3 x 36.0
 The order keeps the low-impedance internal nodes short: the pair sits under its PMOS
 cascodes (dn, dp), and the NMOS cascodes sit on their sinks (sn, sp). The output
 nets run from the PMOS cascodes up through the CMFB switches to the capacitors. The
-cell measures 60.9 um by 200.7 um (``make layout``), and signoff gives ``ota1.area_um2`` as 12229
-(``signoff run signoff/ota1.toml`` in ``.ci/run``). The block sizes in the table were read at an
-earlier sizing, with a 22-finger tail and five shift_pair segments, when the cell was 55.6 um wide.
+cell measures 58.2 um by 218.6 um (``make layout`` after the crossing repair), and signoff gives
+``ota1.area_um2`` as 12784 (``signoff run signoff/ota1.toml``). The block sizes in the table were read
+at an earlier sizing, with a 22-finger tail, five shift_pair segments, NMOS cascodes of 2 fingers at
+0.5 um and sinks of 4 fingers at 2 um, when the cell was 55.6 um wide.
 
 Rows and matching
 -----------------
