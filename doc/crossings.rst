@@ -8,7 +8,7 @@ The crossings are the corners of signoff/ota1_crossings.toml, a configuration th
 - Kit view: `signoff sim signoff/ota1_crossings.toml ac settle --samples 0 --at dcm=-0.05,0,0.05`.
 - Card view: `spuds card-view` reruns every deck that signoff sim saved, with benches/res_xhigh_po_card.spice included ahead of the kit's models, so that the res_xhigh_po body has the model card's tc1 and tc2, which ngspice drops from the kit's behavioural body. Each rerun must print ngspice's warning that the kit's later definition was ignored, else it fails. signoff cannot run this view itself, because its `[spice] include` comes after the kit's models, where ngspice keeps the kit's subcircuit and then fails to evaluate it.
 
-tests/test_cardview.py reruns a deck of one res_xhigh_po_0p35 at 125 C and compares both views with the body and head resistances taken by hand from the kit's equations and the card's coefficients (within 1 %). `spuds bias ota1` reads the same corners, and the operating-point note (OTA1 operating point) gives the saturation margin of every device at each of them in both views.
+tests/test_cardview.py reruns a deck of one res_xhigh_po_0p35 at 125 C and compares both views with the body and head resistances that the test computes from the kit's equations and the card's coefficients (within 1 %). `spuds bias ota1` reads the same corners, and the operating-point note (OTA1 operating point) gives the saturation margin of every device at each of them in both views.
 
 Cases
 -----

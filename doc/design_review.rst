@@ -172,7 +172,7 @@ ac.sp and settle.sp ran at sixteen crossings of the specification's ranges and a
    * - X2
      - signoff cannot run the card view: its `[spice] include` comes after the kit's models, where ngspice keeps the kit's res_xhigh_po subcircuit and then fails to evaluate it.
      - `spuds card-view` reruns the decks that signoff sim saved with the card ahead of the kit's models, and fails unless ngspice reports the kit's definition as ignored.
-     - tests/test_cardview.py, with a rerun of one resistor at 125 C against the card's coefficients by hand. Listed in signoff/pending as a tool row.
+     - tests/test_cardview.py, with a rerun of one resistor at 125 C against the resistance that the test computes from the card's coefficients. Listed in signoff/pending as a tool row.
    * - X3
      - `spuds bias ota1` found false operating points in the card view at four cold crossings (ff -40 C at 1.89 V unseeded, and ss, sf at -40 C when seeded from tt), with cmc near 1 kV and 5.9 A drawn from the supply. The servo on cmc was an unbounded linear source.
      - The servo is bounded by the rails with the same gain at its centre.

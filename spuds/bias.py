@@ -292,6 +292,19 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 VALUE = re.compile(r"^(\S+) = (\S+)\s*$")
 
 
+def printed(text, pattern=VALUE, blame="", where=""):
+    """The values that ngspice printed as "name = number", the last of each name."""
+    values = {}
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"{blame}{match.group(1)} is not a number ({match.group(2)}){where}") from None
+    return values
+
+
 def run(text, names, folder, ngspice=("ngspice",), source=None):
     """Runs one deck in its own folder and returns the printed values by name."""
     folder = Path(folder)
@@ -313,14 +326,7 @@ def run(text, names, folder, ngspice=("ngspice",), source=None):
         first = errors[0] if errors else f"exit status {done.returncode}"
         raise RunError(f"{blame}ngspice stopped in {folder} ({first}), see {log}")
 
-    values = {}
-    for line in done.stdout.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{blame}{match.group(1)} is not a number ({match.group(2)}) in {log}") from None
+    values = printed(done.stdout, VALUE, blame, f" in {log}")
     missing = [name for name in names if name not in values]
     if missing:
         raise RunError(f"{blame}ngspice printed no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''} in {log}")

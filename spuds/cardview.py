@@ -18,21 +18,13 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 FAILED = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted", re.IGNORECASE)
 
 
-class RunError(Exception):
-    """A rerun that stopped, printed an error or left the card out."""
+# A rerun that stopped, printed an error or left the card out
+RunError = bias.RunError
 
 
 def figures(text):
     """The "name = number" lines of an ngspice log, the last value of each name."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{match.group(1)} is not a number ({match.group(2)})") from None
-    return values
+    return bias.printed(text, FIGURE)
 
 
 def runs(folder):

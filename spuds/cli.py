@@ -56,7 +56,7 @@ def main(argv=None):
             cardview.write(rows, Path(args.out) / "values.csv")
             for bench, run, figure, kit, card in rows:
                 print(f"{bench:7} {run:28} {figure:22} kit {kit:11.5g}  card {card:11.5g}")
-    except (InputError, bias.RunError, cardview.RunError) as error:
+    except (InputError, bias.RunError) as error:
         print(f"spuds: {error}", file=sys.stderr)
         return 1
     return 0

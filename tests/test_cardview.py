@@ -107,7 +107,7 @@ def test_missing_card_file_is_refused(tmp_path):
 
 def test_card_rerun_of_a_resistor_follows_the_card(tmp_path):
     # A saved run of one res_xhigh_po_0p35, 10 um, at tt and 125 C: the kit view keeps its 27 C value,
-    # and the card view must move by the card's R(T)/R(25 C), taken by hand from its tc1 and tc2.
+    # and the card view must move by the card's R(T)/R(25 C), computed below from its tc1 and tc2.
     width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
     body = 2000 * (10 - 0.0592) / width
     heads = 2 * 188.2 / (width + 1.41)
