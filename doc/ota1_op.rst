@@ -14,7 +14,7 @@ Every deck also carries a lone res_xhigh_po_0p35 (10 um) as a probe. A card run 
 
 The supply current runs from 3.75 uA (fs_cold_lv, card) to 8.82 uA (ss_hot_lv_low, card). The least saturation margin is 38 mV (xtail, fs_hot_lv, card).
 
-The conditions are the specification's corners, then the crossings of its ranges from the crossing study's configuration (signoff/ota1_crossings.toml).
+The conditions are the specification's corners, then the crossings of its ranges: those that CI runs (signoff/ota1.toml) and those of the crossing study (signoff/ota1_crossings.toml).
 
 Currents
 --------

@@ -449,7 +449,9 @@ def operating_points(netlist_path, folder="build/bias", conditions=None, views=V
     if "card" in views and "kit" not in views:
         raise ValueError("the card view is checked against the kit view, so both must run")
     devices = transistors(netlist_path)
-    conditions = tuple(conditions or read_conditions())
+    conditions = read_conditions() if conditions is None else tuple(conditions)
+    if not conditions:
+        raise ValueError("no condition to solve")
 
     # The card view has plain resistor bodies and solves first. Its block nets then seed the kit view, whose
     # res_xhigh_po bodies turn negative far beyond the rails, where an unseeded search can come to rest.
@@ -534,8 +536,8 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
              f"to {highest.supply * 1e6:.2f} uA ({highest.condition.name}, {highest.view}). The least saturation margin "
              f"is {tightest.margin(tightest.least()) * 1e3:.0f} mV ({tightest.least()}, {tightest.condition.name}, "
              f"{tightest.view}).", "",
-             "The conditions are the specification's corners, then the crossings of its ranges from the "
-             "crossing study's configuration (signoff/ota1_crossings.toml).", "",
+             "The conditions are the specification's corners, then the crossings of its ranges: those that CI runs "
+             "(signoff/ota1.toml) and those of the crossing study (signoff/ota1_crossings.toml).", "",
              "Currents", "--------", ""]
 
     rows = [[point.condition.name, f"{point.condition.supply:g}", point.view, f"{point.reference * 1e6:.3f}",

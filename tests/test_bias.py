@@ -146,6 +146,11 @@ def test_seeded_deck_sets_nodes_and_plain_deck_does_not():
     assert ".nodeset" not in plain
 
 
+def test_empty_condition_list_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="no condition"):
+        bias.operating_points(NETLIST, tmp_path / "bias", [], ("kit",))
+
+
 def test_card_view_alone_is_refused(tmp_path):
     with pytest.raises(ValueError, match="both"):
         bias.operating_points(NETLIST, tmp_path / "bias", [TT], ("card",))
