@@ -44,7 +44,7 @@ First round
      - Halving the input pair can leave the ugf above 4 MHz, so the fault survives.
      - critical
      - The pair stays in moderate inversion with a multiple of 8 fingers, and the ugf margin at ss_cold is kept below the predicted loss.
-     - The fault half_input_pair in CI, caught through the samples of the binding ugf row and the dcm ends. Since the mismatch repair the nominal halved pair keeps 4.00 MHz at ss_cold, a loss of 21 % against a nominal margin of 26 %, so the margin rule no longer holds for the nominal devices. The halved figure in claimed.toml and the refine test are not covered yet, because `spuds refine` is not built.
+     - The fault half_input_pair in CI, caught through the samples of the binding ugf row and the dcm ends. After the crossing repair the nominal halved pair keeps 3.98 MHz at ss_cold (4.00 MHz after the mismatch repair), a loss of 21 % against a nominal margin of 26 %, so the margin rule no longer holds for the nominal devices. The halved figure in claimed.toml and the refine test are not covered yet, because `spuds refine` is not built.
    * - R7
      - Out of the loop the integrator integrates the mismatch offset, so v1 drifts out of the sized range before the step.
      - major

@@ -187,8 +187,8 @@ supply_current_ua   <= 10      6.27 (5.59)     5.10 (4.43)     7.94 (7.24)     5
 input_noise_uvrms   <= 5 (*)   (26.6)          (25.0)          (28.6)
 ==================  =========  ==============  ==============  ==============  ======================  ======================
 
-(*) A stretch row, unmet. Flicker noise dominates, and chopping is a later step. The longer sinks of the crossing repair took it from 36.5 uVrms to 41.7 uVrms down to 25.0 uVrms to 28.6 uVrms, so the sinks carried a large part of it. At the three crossings in CI it reads 29.9 uVrms to 31.7 uVrms. The sqnr stretch row has no bench yet.
+(*) A stretch row, unmet. Flicker noise dominates, and chopping is a later step. The crossing repair took it from 36.5 uVrms to 41.7 uVrms down to 25.0 uVrms to 28.6 uVrms, most likely through the sinks, whose gate area it made four times larger. No breakdown of the noise by device was run. At the three crossings in CI it reads 29.9 uVrms to 31.7 uVrms. The sqnr stretch row has no bench yet.
 
 The repair changed the device list of the extracted netlist, so these samples are other draws than those of the mismatch repair. The worst samples at ss_cold with dcm = -50 mV are all sample 16, whose one-finger replica sink leaves the pair 12 mV to 31 mV of margin (OTA1 at the crossings, section Over the samples). The supply current over the samples spans 4.98 uA to 6.27 uA at tt, 3.82 uA to 5.10 uA at ss_cold and 6.61 uA to 7.94 uA at ff_hot. After a 10 ms supply ramp (startup.sp) the supply current is at least 4.37 uA (ss_cold at 1.71 V), and 6.37 uA to 8.12 uA at the three crossings in CI. DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 83 devices and 13 ports, and extraction adds 1103 fF of wiring capacitance in all. The cell is 58.5 um by 218.7 um (12784 um2).
 
-The half_input_pair fault is caught by the binding ugf row: 3.49 MHz at ss_cold sample 20, with 8 of its 60 values below 4 MHz (3.51 MHz at sample 5 before the crossing repair). On the nominal devices the halved pair keeps 4.00 MHz at ss_cold and 3.96 MHz and 3.94 MHz at the two dcm ends (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0` on a copy of commit a2894df with the fault's patch applied), a loss of 21 % against a nominal margin of 26 %. The fault is therefore caught by the samples and the dcm ends, not by the nominal ugf row, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.
+The half_input_pair fault is caught by the binding ugf row: 3.49 MHz at ss_cold sample 20, with 8 of its 60 values below 4 MHz (3.51 MHz at sample 5 before the crossing repair). On the nominal devices the halved pair keeps 3.98 MHz at ss_cold and 3.94 MHz and 3.92 MHz at the two dcm ends, and 4.51 MHz at tt (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0 --at dcm=-0.05,0,0.05` on a copy of commit fb62eba with the fault's patch applied; 4.00 MHz, 3.96 MHz and 3.94 MHz on commit a2894df before the crossing repair). That is a loss of 21 % against a nominal margin of 26 %, so the nominal rows only just see it, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.
