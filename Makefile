@@ -4,13 +4,18 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES = design/ota1/sizes.toml
 
-.PHONY: design netlist layout bias crossings signoff test clean
+.PHONY: design spec netlist layout bias rules crossings signoff test clean
 
-design: netlist layout bias signoff
+design: spec netlist layout bias signoff
 
-netlist: cells/ota1.spice
+spec: design/integrators.toml
 
-cells/ota1.spice: $(SIZES) spuds/netlist.py spuds/sizes.py
+design/integrators.toml: design/modulator.toml spuds/spec.py spuds/loop.py
+	$(PYTHON) -m spuds spec
+
+netlist: cells/ota1.spice benches/ota1_values.spice
+
+cells/ota1.spice benches/ota1_values.spice &: $(SIZES) design/integrators.toml spuds/netlist.py spuds/sizes.py
 	$(PYTHON) -m spuds netlist ota1
 
 build/layout/ota1_sizes.tcl: $(SIZES) spuds/tcl.py spuds/sizes.py
@@ -24,6 +29,9 @@ build/gds/ota1.gds: build/layout/ota1_sizes.tcl $(wildcard layout/*.tcl)
 
 bias: cells/ota1.spice
 	$(PYTHON) -m spuds bias ota1 --workers 2
+
+rules: netlist design/integrators.toml
+	$(PYTHON) -m spuds rules ota1
 
 # Outside CI: every crossing of the specification's ranges, nominal devices, kit view then card view
 crossings: netlist layout

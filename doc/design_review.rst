@@ -24,7 +24,7 @@ First round
      - With a1 = a2 = 0.5 the first integrator swings 0.41 V a side, beyond the 0.225 V that sizing checked, and the gain there falls to about 44 dB.
      - critical
      - The loop is scaled to a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25. The gain row takes the least of vcm and both range ends, and settle.sp ends its steps at the range ends.
-     - ac.sp's gain at vcm and at vcm plus and minus 0.225 V a side, settle.sp's steps to both range ends, in CI. The spec test of the computed range is not covered yet (`spuds spec`).
+     - ac.sp's gain at vcm and at vcm plus and minus 0.225 V a side, settle.sp's steps to both range ends, in CI. `spuds spec` takes the range from the behavioural run (0.204 V a side, 0.225 V with 10 % rounded up to 5 mV), and tests/test_spec.py checks it and the rounding just past a 5 mV step. CI writes design/integrators.toml and the bench values again and compares them.
    * - R3
      - A PTAT pnp reference needs 2.0 V at ss -40 C and delivers a fraction of its current.
      - critical
@@ -54,7 +54,7 @@ First round
      - The noise and SQNR stretch rows cannot close with the plain loop and no chopping.
      - major
      - No limit changes. SQNR counts quantization noise only. Both rows stay printed as unmet.
-     - noise.sp at every corner in CI. The sqnr bench is not built yet.
+     - noise.sp at every corner in CI. The behavioural model of the loop is built and compared with the textbook formula (85.3 dB against 88.2 dB, tests/test_loop.py). The sqnr bench that feeds it each corner's figures is not built yet, and the comparison with pydsm is not covered.
    * - R9
      - In phase 1 the loop crosses over higher and loses about 2 deg of phase margin.
      - minor
@@ -123,6 +123,14 @@ Found while building
      - `spuds bias` found a false operating point, with nodes of the shift_ncas chain near -1 kV, for one sizing tried during the mismatch repair (kit view, ss -40 C, 1.71 V).
      - The card view, whose resistor bodies are plain, solves first, and its block nets seed the kit view as nodesets.
      - `spuds bias ota1` in CI and the rail check of every run, which refuses a false operating point.
+   * - B6
+     - The plan's fu_min (2.9 MHz) and current bounds (2.6 uA never slewing, 0.5 uA slewing, at 4 MHz) leave out the output's jump against the step when phase 2 begins. Charge shared through Ci moves the first integrator's output 2.70 steps the wrong way before the OTA answers, and settle.sp at tt shows 2.76.
+     - `spuds spec` starts linear settling and slewing from 1 + k steps: fu_min 3.40 MHz, 9.54 uA never slewing and 2.53 uA slewing at 4 MHz (Integrator rules, section Slewing and the tail current).
+     - tests/test_rules.py in CI compares the jump, slew rate, time constant and settling time of settle.sp at tt on the schematic with the rules, within 15 %. Other corners are not covered.
+   * - B7
+     - settle.sp reads v1_before at the phase-2 edge, where the opening phase-1 switches have moved v1 by about 4 % of the step, so settling_error_pct is taken against a step about 4 % short and reads about 4 % high.
+     - None. The figure errs on the safe side.
+     - `spuds rules ota1` measures from the held value. The bench itself is not changed.
 
 Measured after the first pass
 -----------------------------

@@ -80,7 +80,7 @@ Cc and Cr are one cap_mim_m3_1 unit of 4.85 um by 4.85 um (50 fF) per side each.
 First sizing
 ------------
 
-The first sizing was made at ss_cold with cap high, where the integration-phase load is 0.65 pF a side. The 4 MHz row then needs gm = 2 pi 4 MHz 0.65 pF = 16.3 uS a side, and the settling formula alone needs 2.9 MHz. The sizes were found from ngspice operating-point, AC and settling runs at tt, ss_cold and ff_hot, stepping one size at a time, because the gm/ID tables and `spuds size` do not exist yet. The resulting operating point, with gm/ID, intrinsic gain and saturation margin of every device at every corner and at 1.71 V, is in the operating-point note, OTA1 operating point (`spuds bias ota1`).
+The first sizing was made at ss_cold with cap high, where the integration-phase load is 0.65 pF a side. The 4 MHz row then needs gm = 2 pi 4 MHz 0.65 pF = 16.3 uS a side. The settling rule needs 3.40 MHz once the output's jump at the start of phase 2 is counted, and at tt OTA1 slews through most of the largest step (Integrator rules, sections Unity-gain frequency and Comparison with a transistor-level transient). The sizes were found from ngspice operating-point, AC and settling runs at tt, ss_cold and ff_hot, stepping one size at a time, because the gm/ID tables and `spuds size` do not exist yet. The resulting operating point, with gm/ID, intrinsic gain and saturation margin of every device at every corner and at 1.71 V, is in the operating-point note, OTA1 operating point (`spuds bias ota1`).
 
 The steps that moved the design, each from `signoff sim signoff/ota1.toml ac settle` on the extracted layout unless stated:
 

@@ -3,12 +3,11 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist as schematic
-from .errors import InputError
+from .errors import InputError, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD_MODEL = ROOT / "benches" / "res_xhigh_po_card.spice"
@@ -75,12 +74,7 @@ def read_conditions(paths=CORNER_FILES):
     """Every [[corner]] of the given signoff files, in file order."""
     found = []
     for path in paths:
-        try:
-            table = tomllib.loads(Path(path).read_text())
-        except FileNotFoundError:
-            raise InputError(path, "(file)", "does not exist") from None
-        except tomllib.TOMLDecodeError as error:
-            raise InputError(path, "(file)", f"is not TOML ({error})") from None
+        table = read_toml(path)
         corners = table.get("corner", [])
         if not isinstance(corners, list) or not corners:
             raise InputError(path, "corner", "holds no [[corner]] table")

@@ -3,11 +3,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias, cardview, netlist, tcl
+from . import bias, cardview, netlist, rules, spec, tcl
 from .errors import InputError
 
-BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "tcl": "build/layout/ota1_sizes.tcl",
-                   "op": "doc/ota1_op.rst", "bias": "build/bias/ota1"}}
+BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "values": "benches/ota1_values.spice",
+                   "tcl": "build/layout/ota1_sizes.tcl",
+                   "op": "doc/ota1_op.rst", "bias": "build/bias/ota1", "rules": "build/rules/ota1"}}
 
 
 def _workers(text):
@@ -21,17 +22,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="spuds", description="Sizing of switched-capacitor integrator OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    for name, words in (("netlist", "write the schematic from the sizes"), ("tcl", "write the sizes for the Magic layout generator")):
+    command = commands.add_parser("spec", help="integrator specifications from the modulator coefficients")
+    command.add_argument("--modulator", default=spec.MODULATOR, help=f"modulator file (default: {spec.MODULATOR})")
+    command.add_argument("--out", default=spec.INTEGRATORS, help=f"output file (default: {spec.INTEGRATORS})")
+
+    for name, words in (("netlist", "write the schematic from the sizes, and the bench values"),
+                        ("tcl", "write the sizes for the Magic layout generator")):
         command = commands.add_parser(name, help=words)
         command.add_argument("block", choices=sorted(BLOCKS))
         command.add_argument("--sizes", help="sizes file (default: the block's)")
         command.add_argument("--out", help="output file (default: the block's)")
+        if name == "netlist":
+            command.add_argument("--integrators", default=spec.INTEGRATORS, help=f"integrator file (default: {spec.INTEGRATORS})")
+            command.add_argument("--values", help="bench values (default: the block's; none when --out is given alone)")
 
     command = commands.add_parser("bias", help="operating point in the kit and model-card resistor views")
     command.add_argument("block", choices=sorted(BLOCKS))
     command.add_argument("--netlist", help="schematic (default: the block's)")
     command.add_argument("--out", help="operating-point note (default: the block's)")
     command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+
+    command = commands.add_parser("rules", help="the integrator rules against a transient of settle.sp at tt")
+    command.add_argument("block", choices=sorted(BLOCKS))
+    command.add_argument("--netlist", help="schematic (default: the block's)")
+    command.add_argument("--integrators", default=spec.INTEGRATORS, help=f"integrator file (default: {spec.INTEGRATORS})")
+    command.add_argument("--workers", type=_workers, default=min(3, os.cpu_count() or 1), help="parallel ngspice runs")
 
     command = commands.add_parser("card-view", help="rerun the saved decks of a kit-view signoff sim in the model-card resistor view")
     command.add_argument("runs", help="the --out folder of signoff sim")
@@ -41,7 +56,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     paths = BLOCKS.get(getattr(args, "block", None), {})
     try:
-        if args.command == "netlist":
+        if args.command == "spec":
+            summary, integrators = spec.write(args.modulator, args.out, "spuds spec")
+            print(f"loop: quantizer gain {summary['quantizer_gain']:.4g}, SQNR {summary['sqnr_db']:.1f} dB "
+                  f"(textbook {summary['textbook_sqnr_db']:.1f} dB), kT/C {summary['ktc_noise_uvrms']:.1f} uVrms")
+            for values in integrators:
+                print(f"integrator {values['index']}: range {values['range_v']:.3f} V, step {values['step_v']:.3f} V, "
+                      f"gain {values['gain_min_db']:.1f} dB, fu_min {values['fu_min_mhz']:.2f} MHz (4 fs {values['fu_4fs_mhz']:g}), "
+                      f"current {values['current_slewing_ua']:.2f} to {values['current_linear_ua']:.2f} uA "
+                      f"(CL Ain c {values['current_continuous_ua']:.3f} uA)")
+        elif args.command == "netlist":
+            # The bench values follow the block's default files only, so a trial netlist leaves them alone.
+            values = args.values or (None if args.out or args.sizes else paths["values"])
+            if values:
+                netlist.write_values(args.integrators, args.sizes or paths["sizes"], values, f"spuds netlist {args.block}")
             netlist.write(args.sizes or paths["sizes"], args.out or paths["netlist"], f"spuds netlist {args.block}")
         elif args.command == "tcl":
             tcl.write(args.sizes or paths["sizes"], args.out or paths["tcl"], f"spuds tcl {args.block}")
@@ -51,6 +79,11 @@ def main(argv=None):
             for point in points:
                 print(f"{point.condition.name:15} {point.condition.supply:4g} V {point.view:4}  ref {point.reference * 1e6:6.3f} uA"
                       f"  tail {point.tail * 1e6:6.3f} uA  supply {point.supply * 1e6:6.3f} uA  vicm {point.vicm:.3f} V")
+        elif args.command == "rules":
+            rows = rules.compare(args.netlist or paths["netlist"], args.integrators, paths["rules"], args.workers)
+            print("\n".join(rules.report(rows)))
+            if rules.failures(rows):
+                return 1
         elif args.command == "card-view":
             rows = cardview.compare(args.runs, args.out, args.workers)
             cardview.write(rows, Path(args.out) / "values.csv")

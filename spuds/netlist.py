@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from . import sizes as sizing
+from . import spec
 
 PORTS = "vdd vss inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc".split()
 PREFIX = "sky130_fd_pr__"
@@ -109,6 +110,57 @@ def lines(sizes, name="ota1"):
 def write(sizes_path, out_path, command="spuds netlist ota1"):
     sizes = sizing.load(sizes_path)
     text = "\n".join([f"* Written by {command} from {Path(sizes_path).as_posix()}", *lines(sizes)]) + "\n"
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text(text)
+    return text
+
+
+# BENCH VALUES
+
+def _pf(value):
+    return f"{value:.6g}p"
+
+
+def values_lines(summary, integrators, vcm):
+    first = integrators[0]
+    out = ["* CLOCK",
+           ".param fs = {fclk}",
+           f".param osr = {summary['osr']}",
+           f".param tnov = {summary['nonoverlap_ns']:.6g}n $ non-overlap of the two phases",
+           f".param tedge = {summary['edge_ns']:.6g}n",
+           "",
+           "* LEVELS",
+           f".param fullscale = {summary['fullscale_v']:.6g} $ differential",
+           f".param vdac = {summary['fullscale_v']:.6g} $ DAC level, differential",
+           f".param vpeak = {summary['amplitude_v']:.6g} $ sensor peak, differential",
+           f".param vcm = {vcm:.6g}",
+           "",
+           "* FIRST INTEGRATOR",
+           f".param a1 = {first['a']:.6g}",
+           f".param b1 = {first['b']:.6g}",
+           f".param cs1 = {_pf(first['cs_pf'])} $ per side, as every capacitor here",
+           f".param ci1 = {_pf(first['ci_pf'])}",
+           f".param cin = {_pf(first['cin_pf'])} $ OTA1 input, estimate",
+           f".param cw = {_pf(first['wiring_pf'])} $ wiring, estimate",
+           f".param v1range = {first['range_v']:.6g} $ per side",
+           f".param v1step = {first['step_v']:.6g} $ largest step, differential"]
+    if len(integrators) > 1:
+        second = integrators[1]
+        out += ["",
+                "* SECOND INTEGRATOR",
+                f".param cs2 = {_pf(second['cs_pf'])}",
+                f".param cdac2 = {_pf(second['cdac_pf'])}",
+                f".param ci2 = {_pf(second['ci_pf'])}"]
+    return out
+
+
+def write_values(integrators_path, sizes_path, out_path, command="spuds netlist ota1"):
+    """Bench values from the integrator specifications and the block's sizes. Nothing is written on an error."""
+    summary, integrators = spec.load(integrators_path)
+    sizes = sizing.load(sizes_path)
+    head = (f"* Written by {command} from {Path(integrators_path).as_posix()} and {Path(sizes_path).as_posix()}. "
+            "Do not edit.")
+    text = "\n".join([head, "", *values_lines(summary, integrators, sizes["bench"]["vcm"])]) + "\n"
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(text)
     return text

@@ -1,8 +1,7 @@
 import math
-import tomllib
 from pathlib import Path
 
-from .errors import InputError
+from .errors import InputError, read_toml
 
 MODELS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 RESISTORS = ("res_xhigh_po", "res_generic_nd")
@@ -36,6 +35,8 @@ CAPACITOR_NAMES = ("cc", "cr")
 # - A MIM unit is 2 um (the generator's least) to 10 um a side, and a capacitor at most 8
 #   units: a larger capacitor is better drawn as more units, which keep the array's common
 #   centroid, and 32 units of 10 um fill about 8 rows at the target width of 55 um.
+# - The output common mode vcm keeps 0.4 V from either rail of the least supply, 1.71 V,
+#   so that both cascode stacks can saturate.
 KIT_LEAST = {"nfet_01v8": {"l": 0.15, "w": 0.42}, "pfet_01v8": {"l": 0.15, "w": 0.42},
              "nfet_01v8_lvt": {"l": 0.15, "w": 0.42}, "pfet_01v8_lvt": {"l": 0.35, "w": 0.42}}
 
@@ -75,6 +76,7 @@ BOUNDS = {
     "capacitor": {
         "cap_mim_m3_1": {"w": (2.0, 10.0), "l": (2.0, 10.0), "units": (1, 8)},
     },
+    "bench": {"vcm": (0.4, 1.31)},
 }
 
 # Slack for sizes written in decimal, far below the 5 nm grid
@@ -111,12 +113,7 @@ def _model(path, field, value, allowed):
 def load(path):
     """The sizes of one OTA, checked field by field."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise InputError(path, "(file)", "does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(path, "(file)", f"is not TOML: {error}") from None
+    data = read_toml(path)
 
     finger = _table(path, data, "finger")
     for model in MODELS:
@@ -180,6 +177,11 @@ def load(path):
         _within(path, f"capacitor.{name}.w", entry["w"], bounds["w"])
         _within(path, f"capacitor.{name}.l", entry["l"], bounds["l"])
         _within(path, f"capacitor.{name}.units", entry["units"], bounds["units"], whole=True)
+
+    bench = _table(path, data, "bench")
+    if "vcm" not in bench:
+        raise InputError(path, "bench.vcm", "is missing")
+    _within(path, "bench.vcm", bench["vcm"], BOUNDS["bench"]["vcm"])
     return data
 
 

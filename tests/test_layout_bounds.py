@@ -143,6 +143,7 @@ def test_cases_sit_on_the_bounds(case, end):
             entry = data[group][name]
             for key in ("w", "l", count):
                 assert entry[key] == bounds[group][entry["model"]][key][end], f"{group}.{name}.{key}"
+    assert data["bench"]["vcm"] == bounds["bench"]["vcm"][end]
 
 
 def test_committed_sizes_are_inside():
@@ -226,6 +227,9 @@ PAST = [
     # units
     ("greatest", "capacitor.cr.units", 9),
     ("least", "capacitor.cc.units", 0),
+    # bench levels
+    ("least", "bench.vcm", 0.399),
+    ("greatest", "bench.vcm", 1.311),
 ]
 
 

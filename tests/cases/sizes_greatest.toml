@@ -142,3 +142,6 @@ model = "cap_mim_m3_1"
 w = 10.0
 l = 10.0
 units = 8
+
+[bench]
+vcm = 1.31

@@ -144,3 +144,6 @@ model = "cap_mim_m3_1"
 w = 10.0
 l = 10.0
 units = 7
+
+[bench]
+vcm = 0.66

@@ -143,3 +143,6 @@ model = "cap_mim_m3_1"
 w = 2.0
 l = 2.0
 units = 8
+
+[bench]
+vcm = 0.66

@@ -143,3 +143,6 @@ model = "cap_mim_m3_1"
 w = 4.85
 l = 4.85
 units = 1
+
+[bench]
+vcm = 0.66

@@ -1,0 +1,11 @@
+echo "t_phase = 4.900000e-07"
+echo "t_end_up = 1.699050e-05"
+echo "t_final_up = 2.199000e-05"
+echo "v1_before_up = 2.340948e-01"
+echo "v1_final_up = 4.497771e-01"
+echo "t_end_down = 2.499050e-05"
+echo "t_final_down = 2.999000e-05"
+echo "v1_before_down = -2.34075e-01"
+echo "v1_final_down = -4.49778e-01"
+echo "settling_error_pct = 2.781869e-04"
+exit 0

@@ -8,7 +8,7 @@ The first block is OTA1, the fully differential OTA with switched-capacitor CMFB
 
 The machine needs ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff` on the PATH. Python 3.11 or newer.
 
-Run the main job (netlist, layout and sign-off of OTA1 on the default coefficients):
+Run the main job (integrator specifications from the default coefficients in design/modulator.toml, then netlist, layout and sign-off of OTA1):
 
     python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && PATH=$PWD/.venv/bin:$PATH make design
 
@@ -16,7 +16,7 @@ Pass the tests (pytest, then the whole sign-off run):
 
     bash .ci/run
 
-`.ci/run` installs what it uses (Debian packages and the Python packages), builds the netlist and the layout from source, runs `make test` and prints the open items of `signoff/pending` and its own run time.
+`.ci/run` installs what it uses (Debian packages and the Python packages), writes the integrator specifications, the schematic, the bench values and the operating-point note again and requires each to equal its committed copy, builds the layout from source, runs `make test` and prints the open items of `signoff/pending` and its own run time.
 
 ## Sign-off
 
@@ -26,13 +26,15 @@ Pass the tests (pytest, then the whole sign-off run):
 
 | step | command | writes |
 |---|---|---|
-| schematic | `make netlist` (`spuds netlist ota1`) | cells/ota1.spice |
+| integrator specifications | `make spec` (`spuds spec`) | design/integrators.toml |
+| schematic and bench values | `make netlist` (`spuds netlist ota1`) | cells/ota1.spice, benches/ota1_values.spice |
 | layout | `make layout` (`spuds tcl ota1`, then Magic) | build/gds/ota1.gds |
 | operating point in both resistor views | `spuds bias ota1` | doc/ota1_op.rst |
 | crossings of the specification's ranges, outside CI | `make crossings` (`signoff sim signoff/ota1_crossings.toml`, then `spuds card-view`) | build/crossings/kit, build/crossings/card/values.csv |
+| integrator rules against a transistor-level transient at tt | `make rules` (`spuds rules ota1`) | build/rules |
 | sign-off | `make signoff` | build/signoff/ota1/report.json |
 
-The sizes live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them.
+The loop coefficients, clock, levels and capacitor estimates live in design/modulator.toml, and doc/integrator_rules.rst derives what `spuds spec` computes from them. The sizes and the output common mode vcm live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them.
 
 ## Packages
 
