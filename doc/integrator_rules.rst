@@ -3,7 +3,7 @@ Integrator rules
 
 Each integrator of the loop is a delaying switched-capacitor integrator. In phase 1 its input capacitor Cs samples the sensor (or the previous state) against vicm, and in phase 2 its bottom plate moves to the DAC level and the charge passes into Ci. The first integrator shares Cs1 between the sensor and the DAC (a1 = b1), while the second has its own Cdac2. `spuds spec` reads the coefficients, clock, levels and capacitor estimates from design/modulator.toml and writes design/integrators.toml. `spuds netlist ota1` then writes benches/ota1_values.spice from that file and the output common mode in design/ota1/sizes.toml. CI writes both files again and requires them to equal the committed ones.
 
-This note derives the two rules that set the OTA's speed and current, gives the numbers for the default loop, and compares them once with a transistor-level transient of OTA1. Every figure below is from `spuds spec` on design/modulator.toml as committed, unless a run is named.
+This note derives the two rules that set the OTA's speed and current, gives the numbers for the default loop, and compares them once with a transistor-level transient of OTA1. Every figure below is from `spuds spec` on design/modulator.toml at commit 63bfb23, unless another run is named.
 
 Loop
 ----
@@ -110,7 +110,7 @@ I_slewing (slews, settles)      2.53 uA     3.59 uA
 CL Ain c (eq. 5.9)              0.044 uA    0.082 uA
 ==============================  ==========  ==========
 
-The continuous-time bound is 58 to 220 times too low for the first integrator, because a discrete-time integrator receives its whole step at once, and the jump then nearly quadruples the distance. Without the jump the two bounds would read 2.58 uA and 0.47 uA at 4 MHz, so the jump raises the slewing bound by a factor of 5.3. The second integrator needs no slewing at its fu_min, so its two bounds meet. OTA1 carries 3.82 uA in its tail at tt (OTA1 operating point), so it slews at every step that begins at the DAC and settles in the linear part.
+The continuous-time bound is 58 to 220 times too low for the first integrator, because a discrete-time integrator receives its whole step at once, and the jump then nearly quadruples the distance. Without the jump the two bounds would read 2.58 uA and 0.47 uA at 4 MHz, so the jump raises the slewing bound by a factor of 5.3. At its fu_min the second integrator has no time left to slew, so its two bounds meet. OTA1 carries 3.82 uA in its tail at tt (OTA1 operating point), between the two bounds, so it slews on the largest step and settles in the linear part, as the comparison below shows.
 
 Finite gain
 -----------
@@ -141,7 +141,7 @@ Cs and the DAC capacitor each sample once a period on each side, which gives 2 k
 Comparison with a transistor-level transient
 --------------------------------------------
 
-`spuds rules ota1` (`make rules`) runs settle.sp, ac.sp and the operating point at tt on the schematic, cells/ota1.spice, each in its own folder with one ngspice thread. It writes v1 of settle.sp's two steps, measures them, and compares each figure with the rules above, fed with the ugf that ac.sp measures into the phase-2 load and the tail current of the operating point. tests/test_rules.py runs the same comparison in CI and requires every ratio within 15 %. The figures below are from `make rules` on the working tree that became the commit of this note (ugf 6.60 MHz, tail 3.82 uA).
+`spuds rules ota1` (`make rules`) runs settle.sp, ac.sp and the operating point at tt on the schematic, cells/ota1.spice, each in its own folder with one ngspice thread. It writes v1 of settle.sp's two steps, measures them, and compares each figure with the rules above, fed with the ugf that ac.sp measures into the phase-2 load and the tail current of the operating point. tests/test_rules.py runs the same comparison in CI and requires every ratio within 15 %. The figures below are from `make rules` on commit 63bfb23 (ugf 6.60 MHz, tail 3.82 uA).
 
 ===========  ===========  ==========  =====  ============================================
 figure       measured     predicted   ratio  prediction
@@ -152,7 +152,7 @@ tau          28.0 ns      30.7 ns     0.91   1/(2 pi beta fu), beta 0.784, fu 6.
 settling     301 ns       305 ns      0.99   t_settle to 0.1 % of the 0.225 V step
 ===========  ===========  ==========  =====  ============================================
 
-The downward step gives the same figures within 0.1 %. The output jumps the wrong way within 8 ns of the phase-2 edge, slews, and then settles with one time constant, which reads 28.0 ns to 28.1 ns for every fit window tried between 3 % and 0.03 % of the step. The time constant is 9 % shorter than the formula's, mostly because the closed loop has the OTA's own input capacitance where ac.sp adds the 0.05 pF estimate on top of it, so the true beta is higher.
+The downward step gives the same figures within 0.1 %. The output jumps the wrong way within 8 ns of the phase-2 edge, slews, and then settles with one time constant, which reads 28.0 ns to 28.1 ns for every fit window tried between 3 % and 0.03 % of the step. The time constant is 9 % shorter than the formula's. A likely cause, not checked by a run, is that ac.sp loads the output with the 0.05 pF estimate of Cin on top of the OTA's own input capacitance, while the closed loop has only the latter, so its beta is higher than 0.784.
 
 The comparison is tight enough to catch the mistakes it is meant for. The phase-1 figures (beta 0.976, the 0.399 pF load and ac.sp's phase-1 ugf of 9.61 MHz) give ratios of 1.65 for tau and 0.70 for the slew rate, a slew rate of I/(2 CL) gives 2.03, and a factor of 2 in tau gives 0.46 or 1.83. Leaving out the jump would predict 212 ns to settle at this slew rate and tau, a ratio of 1.42.
 

@@ -76,9 +76,9 @@ def test_mim_high_against_the_kit():
         assert modulator.mim_high == pytest.approx(ratio, rel=0.01)
 
 
-# FIRST INTEGRATOR BY HAND
+# FIRST INTEGRATOR, FIGURES THE TEST COMPUTES
 
-def test_first_integrator_by_hand(first):
+def test_first_integrator_against_its_formulas(first):
     cs, ci, cin, cc, cr, cw, cs2 = 0.5, 2.0, 0.05, 0.05, 0.05, 0.05, 0.25
     assert first["beta_integration"] == pytest.approx(2 / 2.55)
     assert first["beta_sampling"] == pytest.approx(2 / 2.05)
