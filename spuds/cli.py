@@ -34,7 +34,7 @@ def main(argv=None):
         command.add_argument("--out", help="output file (default: the block's)")
         if name == "netlist":
             command.add_argument("--integrators", default=spec.INTEGRATORS, help=f"integrator file (default: {spec.INTEGRATORS})")
-            command.add_argument("--values", help="bench values (default: the block's; none when --out is given alone)")
+            command.add_argument("--values", help="bench values (default: the block's, but none when --out or --sizes is given)")
 
     command = commands.add_parser("bias", help="operating point in the kit and model-card resistor views")
     command.add_argument("block", choices=sorted(BLOCKS))
