@@ -208,3 +208,90 @@ Two mutants of a random draw (seed 1222) passed every row of the first pass. Eac
    * - ncas 2 to 4 fingers
      - passes
      - A legal sizing. A wider NMOS cascode sits deeper in saturation and adds drain capacitance at the outputs, small beside the integrator's load, and source capacitance at a node whose pole lies far above the unity-gain frequency. Its worst figures (gain 64.8 dB at ff_hot and dcm = -50 mV, ugf 4.33 MHz and settling 0.098 % at ss_cold and dcm = -50 mV) are as close to the limits as those of the design in the CI run of commit 584eb95 (64.4 dB, 4.33 MHz and 0.094 %), and no row of the specification bounds the cascode's width.
+
+Bad inputs
+----------
+
+A review of b9ac24a tried 121 bad inputs against `spuds spec`, `netlist`, `tcl`, `bias`, `rules` and `card-view`, each one fault in a copy of a good input. Seven were accepted or left a file half-written, and 22 ended in a Python traceback. Each case below has its input in tests/cases/ and its test in tests/test_bad_inputs.py. The before column was run again on b9ac24a with the same case files. `card-view` there ran with the stand-in ngspice of tests/cases/card_ngspice_ok.sh, because the saved deck of the case includes kit files that are not on this machine. An unwritable place is /sys/kernel, where even root cannot make a file.
+
+Every command now reads and checks all its inputs and tries each output before it writes or runs anything. Outputs are written to a temporary file beside each and renamed only when every one is complete, so a refusal leaves every output as it was. Every reader refuses a key it does not know. A refusal is one line, ``spuds: FILE: FIELD: PROBLEM``, with exit status 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 48
+
+   * - Case
+     - Before (b9ac24a)
+     - After
+   * - `spec`, unstable loop a = b = [1, 1] (modulator_unstable.toml)
+     - exit 0, ranges of 11.4 V and 280 V per side written
+     - loop: a = [1.0, 1.0] and b = [1.0, 1.0] put an NTF pole at \|z\| = 1 with the quantizer gain 2, so the states run away: integrator 2 reaches 280 V per side
+   * - `spec`, stable loop whose second state swings too far (modulator_swing_too_wide.toml)
+     - exit 0, 1.37 V per side written
+     - integrator 2: range_v: 1.37 V per side from the behavioural run of a = [0.5, 2.0] and b = [0.5, 2.0] does not fit the 0.455 V per side that an output can swing from 0.4 V to 1.31 V on the least supply of 1.71 V
+   * - `netlist`, range_v = 11.385 (integrators_wide_range.toml)
+     - exit 0, v1range = 11.385 in the bench values
+     - integrator 1: range_v: 11.385 V per side about vcm = 0.66 V swings from -10.72 V to 12.04 V, outside the 0.4 V to 1.31 V that OTA1's outputs can reach on the least supply
+   * - `netlist --values V --out` in an unwritable place
+     - V overwritten, then a PermissionError traceback
+     - --out: cannot be written in /sys/kernel (Permission denied), V unchanged
+   * - `card-view`, kit run.log with an ngspice error and no figure (card_kit_log_error.txt)
+     - exit 0, values.csv with its header alone
+     - run.log: (file): the kit run stopped (Error: measure ugf_mhz failed: out of interval), so there is nothing to compare
+   * - unknown key osr_typo in [clock] (modulator_unknown_key.toml)
+     - ignored, exit 0
+     - clock.osr_typo: is not a known key (value 64); known keys: fs_hz, osr, nonoverlap_s, edge_s
+   * - unknown key w in [device.pair] (sizes_unknown_key.toml)
+     - ignored, exit 0
+     - device.pair.w: is not a known key (value 5.0); known keys: model, fingers, l
+   * - unknown key tmp in a corner (corners_unknown_key.toml)
+     - ignored
+     - corner tt: tmp: is not a known key (value 150); known keys: name, process, vdd, temp, res, cap, params
+   * - `spec`, osr = 4 (modulator_osr_4.toml)
+     - ValueError traceback from the noise-rise solve
+     - clock.osr: integrator 1 meets the noise rise even at unity gain with clock.osr = 4, so no least gain follows
+   * - `spec`, tone on bin 1 or bin 255 (modulator_tone_bin_1.toml, modulator_tone_bin_255.toml)
+     - ValueError traceback, "leaves no band"
+     - levels.tone_hz: a tone of 15.2588 Hz (3890.99 Hz) is not an odd bin from 6 to 253 of 65536 periods (91.553 Hz to 3860.5 Hz in steps of 15.259 Hz)
+   * - `spec --out` under a file, a folder, unwritable
+     - FileExistsError, IsADirectoryError, PermissionError tracebacks
+     - --out: cannot be written, because ... is a file; --out: is a folder, not a file; --out: cannot be written in /sys/kernel (Permission denied)
+   * - `netlist` and `tcl`, ref_po = 5 in [resistor] (sizes_resistor_not_table.toml)
+     - TypeError traceback
+     - resistor.ref_po: must be a table, not 5
+   * - `netlist` and `tcl`, --out unwritable
+     - PermissionError traceback
+     - --out: cannot be written in /sys/kernel (Permission denied)
+   * - `bias`, corner = ["tt"] (corners_not_tables.toml)
+     - AttributeError traceback
+     - corner 1: must be a [[corner]] table, not 'tt'
+   * - `bias`, temp = nan or -300 (corners_temp_nan.toml, corners_temp_cold.toml)
+     - accepted and passed to ngspice
+     - corner tt: temp must be a number, not nan; corner tt: temp must lie between -55 C and 150 C, not -300
+   * - `bias --out` unwritable
+     - found after all 38 runs
+     - --out: cannot be written in /sys/kernel (Permission denied), before the first run
+   * - `rules`, kick_ratio missing (rules_integrators_no_kick.toml)
+     - kick_ratio: must be a number above 0, not None
+     - integrator 1: kick_ratio: is missing
+   * - `rules --netlist` missing
+     - reached ngspice
+     - (file): does not exist, before the first run
+   * - `card-view`, binary run.log or run.sp (card_binary.bin)
+     - UnicodeDecodeError traceback, an empty run folder left
+     - run.log: (file): is not text (run.sp alike), no folder made
+   * - `card-view`, run.sp without its title line (card_deck_no_title.sp)
+     - run.sp: title: ..., no run folder named
+     - .../ss_hot_lv_dcm_-0.05/run.sp: title: the deck does not start with a title line
+   * - `card-view`, values.csv a folder or unwritable
+     - IsADirectoryError traceback after every rerun
+     - values.csv: --out: is a folder, not a file, before the first rerun
+   * - `card-view --out` a file
+     - NotADirectoryError traceback
+     - --out: is a file, not a folder
+
+The same tests hold each limit just inside and just past: the output swing of 0.455 V per side in `spec`, the window of 0.4 V to 1.31 V about vcm in `netlist` at both ends, an NTF pole just inside and just past the unit circle, the tone's bins 5, 7, 253 and 255, and the corner temperatures of -55 C and 150 C.
+
+A second probe after the mend tried 249 inputs, 247 of them bad, against the same commands and readers, and found 56 more that were accepted, ended in a traceback or gave a message without the file, the field or the value. Among them were an output that is one of the command's own inputs (`spec --out` on its modulator file, `tcl --out` on its sizes file), an empty `--out ""` that fell back to cells/ota1.spice and overwrote it, a `card-view --out` inside the saved runs that overwrote a kit deck, a first-order loop whose summary line crashed after the file was written, zero or fractional values in the integrator file, a repeated or mistyped transistor in the schematic, vcm of nan or 0 in the bench values, and nan or inf among the kit figures. Each is now refused in one line and has its test in the section of tests/test_bad_inputs.py for the second probe. The command line is refused in one line too (``spuds: (command line): ...``, exit status 2).
+
+Two finds are not mended. The integrator file bounds no load from above, so `spuds rules` takes a load of 1e308 pF (a listed miss in the tests). A key at the top of a signoff file beside the corners is not refused by `spuds bias`, because those keys are signoff's own and `signoff validate` reads them.

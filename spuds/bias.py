@@ -6,8 +6,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files
 from . import netlist as schematic
-from .errors import InputError, read_toml
+from . import sizes as sizing
+from .errors import InputError, known_keys, read_text, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 CARD_MODEL = ROOT / "benches" / "res_xhigh_po_card.spice"
@@ -15,6 +17,9 @@ BENCH_VALUES = ROOT / "benches" / "ota1_values.spice"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap", "params")
+SUPPLIES = (1.5, 2.0)  # V
+TEMPERATURES = (-55.0, 150.0)  # C
 PASSIVES = ("nom", "high", "low")
 VIEWS = ("kit", "card")
 FETS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -38,19 +43,25 @@ REFERENCE = "xrefp1"
 UNSATURATED_ROLES = ("start_pull", "start_sense", "start_kick")
 
 
-def bench_level(name, path=BENCH_VALUES):
+def bench_level(name, path=BENCH_VALUES, bounds=None):
     """A plain numeric .param of the bench values, so that the operating point sits where the benches put it."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise InputError(path, name, "the file does not exist") from None
+    text = read_text(path, name)
     found = re.findall(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*(\S+)", text)
     if len(found) != 1:
         raise InputError(path, name, f"must be set exactly once, found {len(found)} times")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise InputError(path, name, f"must be a plain number, not {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise InputError(path, name, f"must be a finite number, not {found[0]!r}")
+    if bounds and not bounds[0] <= value <= bounds[1]:
+        raise InputError(path, name, f"must lie between {bounds[0]:g} V and {bounds[1]:g} V, not {found[0]!r}")
+    return value
+
+
+def vcm():
+    return bench_level("vcm", bounds=sizing.OUTPUT_WINDOW)
 
 
 class RunError(Exception):
@@ -77,26 +88,35 @@ def read_conditions(paths=CORNER_FILES):
         table = read_toml(path)
         corners = table.get("corner", [])
         if not isinstance(corners, list) or not corners:
-            raise InputError(path, "corner", "holds no [[corner]] table")
+            raise InputError(path, "corner", f"holds no [[corner]] table, found {corners!r}")
         for index, corner in enumerate(corners):
+            if not isinstance(corner, dict):
+                raise InputError(path, f"corner {index + 1}", f"must be a [[corner]] table, not {corner!r}")
             name = corner.get("name")
             where = f"corner {name or index + 1}"
             if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
                 raise InputError(path, where, f"name must be a lower-case word, not {name!r}")
+            known_keys(path, corner, CORNER_KEYS, f"{where}: ")
             for key in ("process", "vdd", "temp"):
                 if key not in corner:
                     raise InputError(path, where, f"{key} is missing")
             if corner["process"] not in PROCESSES:
                 raise InputError(path, where, f"process must be one of {', '.join(PROCESSES)}, not {corner['process']!r}")
+            if not isinstance(corner.get("params", {}), dict):
+                raise InputError(path, where, f"params must be a table, not {corner['params']!r}")
             for key in ("vdd", "temp"):
-                if isinstance(corner[key], bool) or not isinstance(corner[key], (int, float)):
-                    raise InputError(path, where, f"{key} must be a number, not {corner[key]!r}")
+                value = corner[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise InputError(path, where, f"{key} must be a number, not {value!r}")
             passives = corner.get("res", "nom")
             if passives not in PASSIVES or corner.get("cap", "nom") != passives:
                 raise InputError(path, where, f"res and cap must be both high, both low or both absent, "
                                               f"not {corner.get('res')!r} and {corner.get('cap')!r}")
-            if not 1.5 <= corner["vdd"] <= 2.0:
-                raise InputError(path, where, f"vdd must lie between 1.5 V and 2 V, not {corner['vdd']!r}")
+            if not SUPPLIES[0] <= corner["vdd"] <= SUPPLIES[1]:
+                raise InputError(path, where, f"vdd must lie between {SUPPLIES[0]:g} V and {SUPPLIES[1]:g} V, not {corner['vdd']!r}")
+            if not TEMPERATURES[0] <= corner["temp"] <= TEMPERATURES[1]:
+                raise InputError(path, where, f"temp must lie between {TEMPERATURES[0]:g} C and {TEMPERATURES[1]:g} C, "
+                                              f"not {corner['temp']!r}")
             if any(condition.name == name for condition in found):
                 raise InputError(path, where, "is named twice")
             found.append(Condition(name, corner["process"], passives, float(corner["temp"]), float(corner["vdd"])))
@@ -168,12 +188,7 @@ def model_lines(process, passives="nom", kit="sky130A", pdk_root=None):
 def transistors(path, name="ota1"):
     """Every transistor of the block, in netlist order."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, "(file)", "does not exist") from None
-    except UnicodeDecodeError:
-        raise InputError(path, "(file)", "is not text") from None
+    text = read_text(path)
 
     lines = []
     for line in text.splitlines():
@@ -182,10 +197,12 @@ def transistors(path, name="ota1"):
         else:
             lines.append(line)
 
-    heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
-    head = next((words for words in heads if len(words) > 1 and words[1] == name), None)
-    if head is None:
+    heads = [words for words in (line.split() for line in lines if line.lower().startswith(".subckt ")) if len(words) > 1 and words[1] == name]
+    if not heads:
         raise InputError(path, f".subckt {name}", "is missing")
+    if len(heads) > 1:
+        raise InputError(path, f".subckt {name}", f"is defined {len(heads)} times")
+    head = heads[0]
     ports = [word for word in head[2:] if "=" not in word]
     if ports != schematic.PORTS:
         raise InputError(path, f".subckt {name}", f"ports must be {' '.join(schematic.PORTS)}, not {' '.join(ports)}")
@@ -193,11 +210,27 @@ def transistors(path, name="ota1"):
         raise InputError(path, f".ends {name}", "is missing")
 
     roles = {entry[0]: entry[1] for entry in schematic.TRANSISTORS}
+    cells = [schematic.PREFIX + fet for fet in FETS]
     found = []
     for line in lines:
         words = line.split()
-        if len(words) > 5 and words[0].lower().startswith("x") and words[5] in [schematic.PREFIX + fet for fet in FETS]:
-            instance = words[0].lower()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        instance = words[0].lower()
+        if instance in roles and (len(words) < 6 or words[5] not in cells):
+            raise InputError(path, instance, f"must be one of {', '.join(cells)}, not {' '.join(words[5:6]) or 'nothing'}")
+        if len(words) > 5 and words[5] in cells:
+            if any(device.instance == instance for device in found):
+                raise InputError(path, instance, "is given twice")
+            for word in words[6:]:
+                key, _, value = word.partition("=")
+                if key.lower() in ("w", "l", "nf"):
+                    try:
+                        number = float(value)
+                    except ValueError:
+                        number = math.nan
+                    if not math.isfinite(number) or number <= 0:
+                        raise InputError(path, f"{instance} {key}", f"must be a number above 0, not {value!r}")
             found.append(Transistor(instance, words[5], roles.get(instance, "switch"), tuple(node.lower() for node in words[1:5])))
     names = {device.instance for device in found}
     for instance in [REFERENCE, *sum(HEADROOM.values(), ())]:
@@ -240,7 +273,7 @@ def deck(netlist_path, devices, condition, view, kit="sky130A", pdk_root=None, s
              "* SUPPLY, LEVELS AND PHASE 2",
              f"vdd vdd 0 {supply}",
              "vss vss 0 0",
-             f"vvcm vcm 0 {bench_level('vcm'):g}",
+             f"vvcm vcm 0 {vcm():g}",
              "einp inp 0 vicm 0 1",
              "einn inn 0 vicm 0 1",
              "vphi1 phi1 0 0",
@@ -516,7 +549,7 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
              "OTA1 operating point", "====================", "",
              "We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), "
              f"the CMFB switches in phase 2 and cmc driven by a servo of gain {SERVO_GAIN:g}, bounded by the rails, that holds the output "
-             f"common mode at vcm = {bench_level('vcm'):g} V.", "",
+             f"common mode at vcm = {vcm():g} V.", "",
              "The reference resistor is res_xhigh_po in series with res_generic_nd, and the level shifts are "
              "res_xhigh_po segments. ngspice drops the temperature coefficient of the res_xhigh_po body, so every "
              "figure is given in two views:", "",
@@ -567,9 +600,17 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def write(netlist_path, out_path, folder="build/bias", workers=None, command="spuds bias ota1", kit="sky130A"):
-    points = operating_points(netlist_path, folder, workers=workers, kit=kit)
-    text = report(points, command, netlist_path)
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text(text)
+def write(netlist_path, out_path, folder="build/bias", workers=None, command="spuds bias ota1", kit="sky130A",
+          conditions=None, ngspice=("ngspice",)):
+    # Every input and the output are checked before the first of the runs.
+    files.check(out_path)
+    if Path(out_path).resolve() in [Path(path).resolve() for path in (netlist_path, BENCH_VALUES, *CORNER_FILES)]:
+        raise InputError(out_path, "--out", "is an input of the same command")
+    files.check_folder(folder, "run folder")
+    transistors(netlist_path)
+    conditions = read_conditions() if conditions is None else conditions
+    vcm()
+    points = operating_points(netlist_path, folder, conditions, workers=workers, kit=kit, ngspice=ngspice)
+    files.write_all([(out_path, report(points, command, netlist_path), "--out")],
+                    inputs=[netlist_path, BENCH_VALUES, *CORNER_FILES])
     return points

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias, cardview, netlist, rules, spec, tcl
+from . import bias, cardview, files, netlist, rules, spec, tcl
 from .errors import InputError
 
 BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "values": "benches/ota1_values.spice",
@@ -11,46 +11,63 @@ BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spi
                    "op": "doc/ota1_op.rst", "bias": "build/bias/ota1", "rules": "build/rules/ota1"}}
 
 
+class Parser(argparse.ArgumentParser):
+    """Refuses a bad command line in one line, as every other input is refused."""
+
+    def error(self, message):
+        self.exit(2, f"spuds: (command line): {self.prog}: {message}\n")
+
+
 def _workers(text):
-    count = int(text)
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a whole number, not {text!r}") from None
     if not 1 <= count <= (os.cpu_count() or 1):
         raise argparse.ArgumentTypeError(f"must be between 1 and {os.cpu_count()}, not {count}")
     return count
 
 
+def _path(text):
+    # An empty path would fall back to the block's own file, which a trial must never overwrite.
+    if not text.strip():
+        raise argparse.ArgumentTypeError(f"must name a file or folder, not {text!r}")
+    return text
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="spuds", description="Sizing of switched-capacitor integrator OTAs on SKY130")
+    parser = Parser(prog="spuds", description="Sizing of switched-capacitor integrator OTAs on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("spec", help="integrator specifications from the modulator coefficients")
-    command.add_argument("--modulator", default=spec.MODULATOR, help=f"modulator file (default: {spec.MODULATOR})")
-    command.add_argument("--out", default=spec.INTEGRATORS, help=f"output file (default: {spec.INTEGRATORS})")
+    command.add_argument("--modulator", type=_path, default=spec.MODULATOR, help=f"modulator file (default: {spec.MODULATOR})")
+    command.add_argument("--out", type=_path, default=spec.INTEGRATORS, help=f"output file (default: {spec.INTEGRATORS})")
 
     for name, words in (("netlist", "write the schematic from the sizes, and the bench values"),
                         ("tcl", "write the sizes for the Magic layout generator")):
         command = commands.add_parser(name, help=words)
         command.add_argument("block", choices=sorted(BLOCKS))
-        command.add_argument("--sizes", help="sizes file (default: the block's)")
-        command.add_argument("--out", help="output file (default: the block's)")
+        command.add_argument("--sizes", type=_path, help="sizes file (default: the block's)")
+        command.add_argument("--out", type=_path, help="output file (default: the block's)")
         if name == "netlist":
-            command.add_argument("--integrators", default=spec.INTEGRATORS, help=f"integrator file (default: {spec.INTEGRATORS})")
-            command.add_argument("--values", help="bench values (default: the block's, but none when --out or --sizes is given)")
+            command.add_argument("--integrators", type=_path, default=spec.INTEGRATORS, help=f"integrator file (default: {spec.INTEGRATORS})")
+            command.add_argument("--values", type=_path, help="bench values (default: the block's, but none when --out or --sizes is given)")
 
     command = commands.add_parser("bias", help="operating point in the kit and model-card resistor views")
     command.add_argument("block", choices=sorted(BLOCKS))
-    command.add_argument("--netlist", help="schematic (default: the block's)")
-    command.add_argument("--out", help="operating-point note (default: the block's)")
+    command.add_argument("--netlist", type=_path, help="schematic (default: the block's)")
+    command.add_argument("--out", type=_path, help="operating-point note (default: the block's)")
     command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
 
     command = commands.add_parser("rules", help="the integrator rules against a transient of settle.sp at tt")
     command.add_argument("block", choices=sorted(BLOCKS))
-    command.add_argument("--netlist", help="schematic (default: the block's)")
-    command.add_argument("--integrators", default=spec.INTEGRATORS, help=f"integrator file (default: {spec.INTEGRATORS})")
+    command.add_argument("--netlist", type=_path, help="schematic (default: the block's)")
+    command.add_argument("--integrators", type=_path, default=spec.INTEGRATORS, help=f"integrator file (default: {spec.INTEGRATORS})")
     command.add_argument("--workers", type=_workers, default=min(3, os.cpu_count() or 1), help="parallel ngspice runs")
 
     command = commands.add_parser("card-view", help="rerun the saved decks of a kit-view signoff sim in the model-card resistor view")
-    command.add_argument("runs", help="the --out folder of signoff sim")
-    command.add_argument("--out", required=True, help="folder for the card-view runs and values.csv")
+    command.add_argument("runs", type=_path, help="the --out folder of signoff sim")
+    command.add_argument("--out", type=_path, required=True, help="folder for the card-view runs and values.csv")
     command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
 
     args = parser.parse_args(argv)
@@ -58,8 +75,10 @@ def main(argv=None):
     try:
         if args.command == "spec":
             summary, integrators = spec.write(args.modulator, args.out, "spuds spec")
-            print(f"loop: quantizer gain {summary['quantizer_gain']:.4g}, SQNR {summary['sqnr_db']:.1f} dB "
-                  f"(textbook {summary['textbook_sqnr_db']:.1f} dB), kT/C {summary['ktc_noise_uvrms']:.1f} uVrms")
+            textbook = summary["textbook_sqnr_db"]
+            print(f"loop: quantizer gain {summary['quantizer_gain']:.4g}, SQNR {summary['sqnr_db']:.1f} dB"
+                  + (f" (textbook {textbook:.1f} dB)" if textbook is not None else "")
+                  + f", kT/C {summary['ktc_noise_uvrms']:.1f} uVrms")
             for values in integrators:
                 print(f"integrator {values['index']}: range {values['range_v']:.3f} V, step {values['step_v']:.3f} V, "
                       f"gain {values['gain_min_db']:.1f} dB, fu_min {values['fu_min_mhz']:.2f} MHz (4 fs {values['fu_4fs_mhz']:g}), "
@@ -68,9 +87,11 @@ def main(argv=None):
         elif args.command == "netlist":
             # The bench values follow the block's default files only, so a trial netlist leaves them alone.
             values = args.values or (None if args.out or args.sizes else paths["values"])
+            sizes, command = args.sizes or paths["sizes"], f"spuds netlist {args.block}"
+            outputs = [(args.out or paths["netlist"], netlist.render(sizes, command), "--out")]
             if values:
-                netlist.write_values(args.integrators, args.sizes or paths["sizes"], values, f"spuds netlist {args.block}")
-            netlist.write(args.sizes or paths["sizes"], args.out or paths["netlist"], f"spuds netlist {args.block}")
+                outputs.append((values, netlist.render_values(args.integrators, sizes, command), "--values"))
+            files.write_all(outputs, inputs=[sizes, *([args.integrators] if values else [])])
         elif args.command == "tcl":
             tcl.write(args.sizes or paths["sizes"], args.out or paths["tcl"], f"spuds tcl {args.block}")
         elif args.command == "bias":
@@ -85,6 +106,8 @@ def main(argv=None):
             if rules.failures(rows):
                 return 1
         elif args.command == "card-view":
+            files.check_folder(args.out, "--out")
+            files.check(Path(args.out) / "values.csv", "--out")
             rows = cardview.compare(args.runs, args.out, args.workers)
             cardview.write(rows, Path(args.out) / "values.csv")
             for bench, run, figure, kit, card in rows:

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -17,7 +18,44 @@ def read_toml(path, missing="does not exist"):
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise InputError(path, "(file)", missing) from None
+    except IsADirectoryError:
+        raise InputError(path, "(file)", "is a folder, not a file") from None
     except UnicodeDecodeError:
         raise InputError(path, "(file)", "is not text") from None
     except tomllib.TOMLDecodeError as error:
-        raise InputError(path, "(file)", f"is not TOML: {error}") from None
+        raise InputError(path, "(file)", f"is not TOML: {error}{_line(path, error)}") from None
+    except OSError as error:
+        raise InputError(path, "(file)", f"cannot be read ({error.strerror})") from None
+
+
+def _line(path, error):
+    """The line that tomllib points at, which names the key it could not take."""
+    found = re.search(r"at line (\d+)", str(error))
+    if not found:
+        return ""
+    lines = path.read_text().splitlines()
+    number = int(found.group(1))
+    return f" ({lines[number - 1].strip()!r})" if 0 < number <= len(lines) else ""
+
+
+def read_text(path, field="(file)"):
+    """A text file, or an InputError that names it."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise InputError(path, field, "does not exist") from None
+    except IsADirectoryError:
+        raise InputError(path, field, "is a folder, not a file") from None
+    except UnicodeDecodeError:
+        raise InputError(path, field, "is not text") from None
+    except OSError as error:
+        raise InputError(path, field, f"cannot be read ({error.strerror})") from None
+
+
+def known_keys(path, table, allowed, prefix=""):
+    """Refuses the first key of a table that the reader does not know, so that a misspelt key is never ignored."""
+    for key, value in table.items():
+        if key not in allowed:
+            shown = repr(value) if len(repr(value)) <= 40 else repr(value)[:37] + "..."
+            raise InputError(path, f"{prefix}{key}", f"is not a known key (value {shown}); known keys: {', '.join(allowed)}")

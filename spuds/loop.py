@@ -84,6 +84,12 @@ def quantizer_gain(loop):
     return gain, residual
 
 
+def ntf_poles(loop, gain):
+    """Poles of the NTF = D/(D - kP) with the quantizer gain k, in z."""
+    numerator, denominator = filter_polynomials(loop)
+    return np.roots(denominator - gain * numerator)
+
+
 def impulse(loop, gain, length, stages=None, source="error"):
     """Impulse response of the linearised loop, quantizer y = gain*x + e, from the error e or the input u."""
     if source not in ("error", "input"):
@@ -157,12 +163,20 @@ def largest(states):
     return tuple(float(value) for value in np.max(np.abs(states), axis=1))
 
 
+def tone_bins(periods, osr):
+    """Least and greatest FFT bin of a tone whose own five bins lie in the band clear of the three DC bins."""
+    return 6, periods // (2 * osr) - 3
+
+
 def tone_bin(loop, tone, periods):
     """The FFT bin of a coherent tone, which must be odd so that every period sees new phases."""
     exact = tone * periods / loop.fs
     index = round(exact)
-    if abs(exact - index) > 0.01 or index % 2 == 0 or not 0 < index < periods / (2 * loop.osr):
-        raise ValueError(f"a tone of {tone:g} Hz is not an odd bin inside the band of {periods} periods")
+    least, greatest = tone_bins(periods, loop.osr)
+    if abs(exact - index) > 0.01 or index % 2 == 0 or not least <= index <= greatest:
+        step = loop.fs / periods
+        raise ValueError(f"a tone of {tone:g} Hz is not an odd bin from {least} to {greatest} of {periods} periods "
+                         f"({least * step:.5g} Hz to {greatest * step:.5g} Hz in steps of {step:.5g} Hz)")
     return index
 
 
@@ -173,7 +187,8 @@ def sqnr(bitstream, signal_bin, osr):
     window = np.hanning(count)
     power = np.abs(np.fft.rfft(samples * window)) ** 2
     edge = count // (2 * osr)
-    if not (3 < signal_bin - 2 and signal_bin + 2 < edge):
+    least, greatest = tone_bins(count, osr)
+    if not least <= signal_bin <= greatest:
         raise ValueError(f"bin {signal_bin} leaves no band of {edge} bins around it")
     signal = power[signal_bin - 2:signal_bin + 3].sum()
     noise = power[3:edge + 1].sum() - signal

@@ -1,7 +1,9 @@
 from pathlib import Path
 
+from . import files
 from . import sizes as sizing
 from . import spec
+from .errors import InputError
 
 PORTS = "vdd vss inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc".split()
 PREFIX = "sky130_fd_pr__"
@@ -107,11 +109,14 @@ def lines(sizes, name="ota1"):
     return out
 
 
-def write(sizes_path, out_path, command="spuds netlist ota1"):
+def render(sizes_path, command="spuds netlist ota1"):
     sizes = sizing.load(sizes_path)
-    text = "\n".join([f"* Written by {command} from {Path(sizes_path).as_posix()}", *lines(sizes)]) + "\n"
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text(text)
+    return "\n".join([f"* Written by {command} from {Path(sizes_path).as_posix()}", *lines(sizes)]) + "\n"
+
+
+def write(sizes_path, out_path, command="spuds netlist ota1"):
+    text = render(sizes_path, command)
+    files.write_all([(out_path, text, "--out")], inputs=[sizes_path])
     return text
 
 
@@ -154,13 +159,27 @@ def values_lines(summary, integrators, vcm):
     return out
 
 
-def write_values(integrators_path, sizes_path, out_path, command="spuds netlist ota1"):
-    """Bench values from the integrator specifications and the block's sizes. Nothing is written on an error."""
+def check_range(integrators_path, first, vcm):
+    """The first integrator's output range about vcm must stay inside the window where OTA1's output stacks saturate."""
+    low, high = sizing.OUTPUT_WINDOW
+    value = first["range_v"]
+    if vcm - value < low - 1e-9 or vcm + value > high + 1e-9:
+        raise InputError(integrators_path, "integrator 1: range_v",
+                         f"{value:g} V per side about vcm = {vcm:g} V swings from {vcm - value:.4g} V to {vcm + value:.4g} V, "
+                         f"outside the {low:g} V to {high:g} V that OTA1's outputs can reach on the least supply")
+
+
+def render_values(integrators_path, sizes_path, command="spuds netlist ota1"):
     summary, integrators = spec.load(integrators_path)
-    sizes = sizing.load(sizes_path)
+    vcm = sizing.load(sizes_path)["bench"]["vcm"]
+    check_range(integrators_path, integrators[0], vcm)
     head = (f"* Written by {command} from {Path(integrators_path).as_posix()} and {Path(sizes_path).as_posix()}. "
             "Do not edit.")
-    text = "\n".join([head, "", *values_lines(summary, integrators, sizes["bench"]["vcm"])]) + "\n"
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text(text)
+    return "\n".join([head, "", *values_lines(summary, integrators, vcm)]) + "\n"
+
+
+def write_values(integrators_path, sizes_path, out_path, command="spuds netlist ota1"):
+    """Bench values from the integrator specifications and the block's sizes. Nothing is written on an error."""
+    text = render_values(integrators_path, sizes_path, command)
+    files.write_all([(out_path, text, "--values")], inputs=[integrators_path, sizes_path])
     return text

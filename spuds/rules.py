@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias, spec
-from .errors import InputError, read_toml
+from . import bias, files, spec
+from .errors import InputError, known_keys, read_toml
 
 SETTLE_BENCH = bias.ROOT / "benches" / "settle.sp"
 AC_BENCH = bias.ROOT / "benches" / "ac.sp"
@@ -61,17 +61,25 @@ def read_integrator(path, index=1):
     path = Path(path)
     data = read_toml(path)
 
+    known_keys(path, data, ("loop", "integrator"))
+    if isinstance(data.get("loop"), dict):
+        known_keys(path, data["loop"], spec.SUMMARY_FIELDS, "loop.")
     tables = data.get("integrator")
     if not isinstance(tables, list):
         raise InputError(path, "integrator", "holds no [[integrator]] table")
-    found = [table for table in tables if isinstance(table, dict) and table.get("index") == index]
+    found = [table for table in tables if isinstance(table, dict) and spec._is_index(table.get("index"), index)]
     if len(found) != 1:
         raise InputError(path, f"integrator {index}", f"must appear exactly once, found {len(found)} times")
+    known_keys(path, found[0], spec.INTEGRATOR_FIELDS, f"integrator {index}: ")
     figures = {}
     for key in FIELDS:
-        value = found[0].get(key)
+        if key not in found[0]:
+            raise InputError(path, f"integrator {index}: {key}", "is missing")
+        value = found[0][key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise InputError(path, f"integrator {index}: {key}", f"must be a number above 0, not {value!r}")
+        if key.startswith("beta") and value > 1:
+            raise InputError(path, f"integrator {index}: {key}", f"must be a feedback factor of at most 1, not {value!r}")
         figures[key] = float(value)
     return figures
 
@@ -307,9 +315,13 @@ def rows_for(step, measured, predicted, integrator, fu, tail):
 
 def compare(netlist="cells/ota1.spice", integrators="design/integrators.toml", folder="build/rules", workers=3):
     """Rows of (name, measured, predicted, ratio, tolerance, unit, how) for both steps of the settling bench."""
+    # Every input is checked before the first of the runs.
     integrator = read_integrator(integrators)
+    summary, _ = spec.load(integrators)
+    bias.transistors(netlist)
     corner = condition()
     folder = Path(folder)
+    files.check_folder(folder, "run folder")
     settle_text, settle_names = settle_deck(netlist, corner)
     ac_text, ac_names = ac_deck(netlist, corner)
 
@@ -327,7 +339,6 @@ def compare(netlist="cells/ota1.spice", integrators="design/integrators.toml", f
     fu = ac["ugf_mhz"] * 1e6
     tail = points[0].tail
     predicted = predict(integrator, fu, tail)
-    summary, _ = spec.load(integrators)
     hold = (summary["nonoverlap_ns"] + summary["edge_ns"]) * 1e-9
     rows = []
     for step in steps(values, time, v1, hold):

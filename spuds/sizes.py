@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from .errors import InputError, read_toml
+from .errors import InputError, known_keys, read_toml
 
 MODELS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 RESISTORS = ("res_xhigh_po", "res_generic_nd")
@@ -35,13 +35,16 @@ CAPACITOR_NAMES = ("cc", "cr")
 # - A MIM unit is 2 um (the generator's least) to 10 um a side, and a capacitor at most 8
 #   units: a larger capacitor is better drawn as more units, which keep the array's common
 #   centroid, and 32 units of 10 um fill about 8 rows at the target width of 55 um.
-# - The output common mode vcm keeps 0.4 V from either rail of the least supply, 1.71 V,
-#   so that both cascode stacks can saturate.
+# - The output common mode vcm and both ends of the first integrator's output range keep
+#   0.4 V from either rail of the least supply, 1.71 V, so that both cascode stacks can
+#   saturate (OUTPUT_WINDOW).
 KIT_LEAST = {"nfet_01v8": {"l": 0.15, "w": 0.42}, "pfet_01v8": {"l": 0.15, "w": 0.42},
              "nfet_01v8_lvt": {"l": 0.15, "w": 0.42}, "pfet_01v8_lvt": {"l": 0.35, "w": 0.42}}
 
 # CMFB transmission gates, one finger a side
 SWITCH_MODELS = {"nfet": ("nfet_01v8", "nfet_01v8_lvt"), "pfet": ("pfet_01v8", "pfet_01v8_lvt")}
+
+OUTPUT_WINDOW = (0.4, 1.31)  # V, each output of OTA1
 
 _SIGNAL = {"l": (0.15, 4.0), "fingers": (1, 64)}
 _BIAS = {"l": (0.15, 4.0), "fingers": (1, 32)}
@@ -76,7 +79,7 @@ BOUNDS = {
     "capacitor": {
         "cap_mim_m3_1": {"w": (2.0, 10.0), "l": (2.0, 10.0), "units": (1, 8)},
     },
-    "bench": {"vcm": (0.4, 1.31)},
+    "bench": {"vcm": OUTPUT_WINDOW},
 }
 
 # Slack for sizes written in decimal, far below the 5 nm grid
@@ -96,12 +99,18 @@ def _within(path, field, value, bounds, whole=False, why=""):
     return value
 
 
-def _table(path, data, field):
+def _table(path, data, field, keys, prefix=""):
+    """A sub-table that must be present, holding no key outside keys."""
     if field not in data:
-        raise InputError(path, field, "is missing")
-    if not isinstance(data[field], dict):
-        raise InputError(path, field, "must be a table")
-    return data[field]
+        raise InputError(path, f"{prefix}{field}", "is missing")
+    table = data[field]
+    if not isinstance(table, dict):
+        raise InputError(path, f"{prefix}{field}", f"must be a table, not {table!r}")
+    known_keys(path, table, keys, f"{prefix}{field}.")
+    for key in keys:
+        if key not in table:
+            raise InputError(path, f"{prefix}{field}.{key}", "is missing")
+    return table
 
 
 def _model(path, field, value, allowed):
@@ -110,25 +119,24 @@ def _model(path, field, value, allowed):
     return value
 
 
+SWITCH_KEYS = tuple(f"{side}_{key}" for side in SWITCH_MODELS for key in ("model", "w", "l"))
+
+
 def load(path):
     """The sizes of one OTA, checked field by field."""
     path = Path(path)
     data = read_toml(path)
+    known_keys(path, data, ("block", "finger", "device", "switch", "resistor", "capacitor", "bench"))
+    if data.get("block") != "ota1":
+        raise InputError(path, "block", f"must be ota1, not {data.get('block')!r}")
 
-    finger = _table(path, data, "finger")
+    finger = _table(path, data, "finger", MODELS)
     for model in MODELS:
-        if model not in finger:
-            raise InputError(path, f"finger.{model}", "is missing")
         _within(path, f"finger.{model}", finger[model], BOUNDS["finger"][model])
 
-    devices = _table(path, data, "device")
+    devices = _table(path, data, "device", DEVICES)
     for name in DEVICES:
-        entry = _table(path, devices, name) if name in devices else None
-        if entry is None:
-            raise InputError(path, f"device.{name}", "is missing")
-        for key in ("model", "fingers", "l"):
-            if key not in entry:
-                raise InputError(path, f"device.{name}.{key}", "is missing")
+        entry = _table(path, devices, name, ("model", "fingers", "l"), "device.")
         model = _model(path, f"device.{name}.model", entry["model"], MODELS)
         bounds = BOUNDS["device"][name]
         _within(path, f"device.{name}.fingers", entry["fingers"], bounds["fingers"], whole=True)
@@ -138,49 +146,35 @@ def load(path):
         else:
             _within(path, f"device.{name}.l", entry["l"], (least, greatest))
     if devices["pair"]["fingers"] % 4:
-        raise InputError(path, "device.pair.fingers", "must be a multiple of 4, so that the pair builds as a common-centroid quad")
+        raise InputError(path, "device.pair.fingers", f"must be a multiple of 4, so that the pair builds as a common-centroid "
+                                                      f"quad, not {devices['pair']['fingers']}")
 
-    switch = _table(path, data, "switch")
+    switch = _table(path, data, "switch", SWITCH_KEYS)
     for side, models in SWITCH_MODELS.items():
-        for key in ("model", "w", "l"):
-            if f"{side}_{key}" not in switch:
-                raise InputError(path, f"switch.{side}_{key}", "is missing")
         model = _model(path, f"switch.{side}_model", switch[f"{side}_model"], models)
         least, greatest = BOUNDS["switch"]["w"]
         _within(path, f"switch.{side}_w", switch[f"{side}_w"], (max(least, KIT_LEAST[model]["w"]), greatest), why=f" for {model}")
         least, greatest = BOUNDS["switch"]["l"]
         _within(path, f"switch.{side}_l", switch[f"{side}_l"], (max(least, KIT_LEAST[model]["l"]), greatest), why=f" for {model}")
 
-    resistors = _table(path, data, "resistor")
+    resistors = _table(path, data, "resistor", RESISTOR_NAMES)
     for name in RESISTOR_NAMES:
-        if name not in resistors:
-            raise InputError(path, f"resistor.{name}", "is missing")
-        entry = resistors[name]
-        for key in ("model", "w", "l", "segments"):
-            if key not in entry:
-                raise InputError(path, f"resistor.{name}.{key}", "is missing")
+        entry = _table(path, resistors, name, ("model", "w", "l", "segments"), "resistor.")
         bounds = BOUNDS["resistor"][_model(path, f"resistor.{name}.model", entry["model"], RESISTORS)]
         why = f" for {entry['model']}"
         _within(path, f"resistor.{name}.w", entry["w"], bounds["w"], why=why)
         _within(path, f"resistor.{name}.l", entry["l"], bounds["l"], why=why)
         _within(path, f"resistor.{name}.segments", entry["segments"], bounds["segments"], whole=True)
 
-    capacitors = _table(path, data, "capacitor")
+    capacitors = _table(path, data, "capacitor", CAPACITOR_NAMES)
     for name in CAPACITOR_NAMES:
-        if name not in capacitors:
-            raise InputError(path, f"capacitor.{name}", "is missing")
-        entry = capacitors[name]
-        for key in ("model", "w", "l", "units"):
-            if key not in entry:
-                raise InputError(path, f"capacitor.{name}.{key}", "is missing")
+        entry = _table(path, capacitors, name, ("model", "w", "l", "units"), "capacitor.")
         bounds = BOUNDS["capacitor"][_model(path, f"capacitor.{name}.model", entry["model"], CAPACITORS)]
         _within(path, f"capacitor.{name}.w", entry["w"], bounds["w"])
         _within(path, f"capacitor.{name}.l", entry["l"], bounds["l"])
         _within(path, f"capacitor.{name}.units", entry["units"], bounds["units"], whole=True)
 
-    bench = _table(path, data, "bench")
-    if "vcm" not in bench:
-        raise InputError(path, "bench.vcm", "is missing")
+    bench = _table(path, data, "bench", ("vcm",))
     _within(path, "bench.vcm", bench["vcm"], BOUNDS["bench"]["vcm"])
     return data
 

@@ -4,12 +4,15 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
+from . import files
 from . import loop as model
-from .errors import InputError, read_toml
+from .errors import InputError, known_keys, read_toml
+from .sizes import OUTPUT_WINDOW
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 RANGE_STEP = 0.005  # V, output ranges are rounded up to it
+LEAST_SUPPLY = 1.71  # V, the specification's
 
 MODULATOR = "design/modulator.toml"
 INTEGRATORS = "design/integrators.toml"
@@ -126,6 +129,32 @@ class Modulator:
     temperature: float
     periods: int
     seed: int
+    source: str = MODULATOR
+
+
+MODULATOR_KEYS = {
+    "loop": ("a", "b", "quantizer_bits"),
+    "clock": ("fs_hz", "osr", "nonoverlap_s", "edge_s"),
+    "levels": ("fullscale_v", "input_amplitude", "tone_hz"),
+    "integrator": ("cs_pf", "dac"),
+    "estimate": ("cin_pf", "cc_pf", "cr_pf", "wiring_pf", "quantizer_pf", "mim_high"),
+    "rules": ("settling_error_pct", "noise_rise_db", "range_margin_pct", "temperature_c"),
+    "simulation": ("periods", "seed"),
+}
+
+
+def _shown(value):
+    text = repr(value)
+    return text if len(text) <= 40 else text[:37] + "..."
+
+
+def _section(path, data, name):
+    """A table of the file, named with what stands in its place when it is not one."""
+    if name not in data:
+        raise InputError(path, name, "is missing")
+    if not isinstance(data[name], dict):
+        raise InputError(path, name, f"must be a table, not {_shown(data[name])}")
+    return data[name]
 
 
 def _number(path, table, key, least=None, greatest=None, whole=False, name=None):
@@ -134,9 +163,7 @@ def _number(path, table, key, least=None, greatest=None, whole=False, name=None)
     section, _, key = key.rpartition(".")
     data = table
     for part in section.split(".") if section else []:
-        data = data.get(part)
-        if not isinstance(data, dict):
-            raise InputError(path, part, "is missing or not a table")
+        data = _section(path, data, part)
     if key not in data:
         raise InputError(path, name, "is missing")
     value = data[key]
@@ -145,6 +172,10 @@ def _number(path, table, key, least=None, greatest=None, whole=False, name=None)
     if whole and not isinstance(value, int):
         raise InputError(path, name, f"must be a whole number, not {value!r}")
     if (least is not None and value < least) or (greatest is not None and value > greatest):
+        if greatest is None:
+            raise InputError(path, name, f"must be at least {least:g}, not {value!r}")
+        if least is None:
+            raise InputError(path, name, f"must be at most {greatest:g}, not {value!r}")
         raise InputError(path, name, f"must lie between {least:g} and {greatest:g}, not {value!r}")
     return value
 
@@ -153,15 +184,21 @@ def read(path=MODULATOR):
     """The modulator file, checked field by field."""
     path = Path(path)
     data = read_toml(path)
+    known_keys(path, data, MODULATOR_KEYS)
+    for name, keys in MODULATOR_KEYS.items():
+        if isinstance(data.get(name), dict):
+            known_keys(path, data[name], keys, f"{name}.")
+        elif name == "integrator" and isinstance(data.get(name), list):
+            for index, stage in enumerate(data[name]):
+                if isinstance(stage, dict):
+                    known_keys(path, stage, keys, f"integrator {index + 1}: ")
 
-    loop = data.get("loop")
-    if not isinstance(loop, dict):
-        raise InputError(path, "loop", "is missing or not a table")
+    loop = _section(path, data, "loop")
     coefficients = {}
     for key in ("a", "b"):
         values = loop.get(key)
         if not isinstance(values, list) or not values:
-            raise InputError(path, f"loop.{key}", "must be a list of coefficients, one for each integrator")
+            raise InputError(path, f"loop.{key}", f"must be a list of coefficients, one for each integrator, not {values!r}")
         for index, value in enumerate(values):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 4:
                 raise InputError(path, f"loop.{key}[{index}]", f"must be a number above 0 and at most 4, not {value!r}")
@@ -173,11 +210,12 @@ def read(path=MODULATOR):
 
     stages = data.get("integrator")
     if not isinstance(stages, list) or len(stages) != len(coefficients["a"]):
-        raise InputError(path, "integrator", f"must be one [[integrator]] table for each of the {len(coefficients['a'])} integrators")
+        raise InputError(path, "integrator", f"must be one [[integrator]] table for each of the {len(coefficients['a'])} "
+                                             f"integrators, not {_shown(stages)}")
     integrators = []
     for index, stage in enumerate(stages):
         if not isinstance(stage, dict):
-            raise InputError(path, f"integrator {index + 1}", "must be a table")
+            raise InputError(path, f"integrator {index + 1}", f"must be a table, not {_shown(stage)}")
         cs = _number(path, stage, "cs_pf", 0.01, 100, name=f"integrator {index + 1}: cs_pf") * 1e-12
         dac = stage.get("dac")
         if dac not in ("shared", "separate"):
@@ -209,6 +247,7 @@ def read(path=MODULATOR):
         temperature=_number(path, data, "rules.temperature_c", -55, 150),
         periods=_number(path, data, "simulation.periods", 1024, 2 ** 22, whole=True),
         seed=_number(path, data, "simulation.seed", 0, 2 ** 32, whole=True),
+        source=str(path),
     )
     try:
         model.tone_bin(built, modulator.tone, modulator.periods)
@@ -219,11 +258,36 @@ def read(path=MODULATOR):
 
 # INTEGRATOR SPECIFICATIONS
 
+def check_loop(modulator, quantizer, run):
+    """Refuses a loop whose states run away or whose output ranges cannot swing on the least supply."""
+    loop = modulator.loop
+    ranges = [range_of(largest, modulator.range_margin) for largest in run.largest]
+    widest = max(range(loop.order), key=lambda index: ranges[index])
+    pole = max(abs(model.ntf_poles(loop, quantizer)), default=0.0)
+    if pole >= 1 - 1e-9:
+        raise InputError(modulator.source, "loop",
+                         f"a = {list(loop.a)} and b = {list(loop.b)} put an NTF pole at |z| = {pole:.4g} with the "
+                         f"quantizer gain {quantizer:.4g}, so the states run away: integrator {widest + 1} reaches "
+                         f"{ranges[widest]:.4g} V per side")
+    swing = (OUTPUT_WINDOW[1] - OUTPUT_WINDOW[0]) / 2
+    for index, value in enumerate(ranges):
+        if value > swing + 1e-9:
+            raise InputError(modulator.source, f"integrator {index + 1}: range_v",
+                             f"{value:.4g} V per side from the behavioural run of a = {list(loop.a)} and "
+                             f"b = {list(loop.b)} at levels.input_amplitude = {modulator.amplitude:g} does not fit the {swing:.4g} V per side that an output can swing "
+                             f"from {OUTPUT_WINDOW[0]:g} V to {OUTPUT_WINDOW[1]:g} V on the least supply of {LEAST_SUPPLY:g} V")
+
+
 def derive(modulator):
     """The loop's figures and one dict of figures for each integrator, in the units their names give."""
     loop = modulator.loop
     quantizer, residual = model.quantizer_gain(loop)
-    run = model.run(loop, modulator.amplitude * loop.dac, modulator.tone, modulator.periods, modulator.seed)
+    try:
+        run = model.run(loop, modulator.amplitude * loop.dac, modulator.tone, modulator.periods, modulator.seed)
+    except ValueError as error:
+        raise InputError(modulator.source, "loop", f"the behavioural run of a = {list(loop.a)} and b = {list(loop.b)} "
+                                                   f"fails: {error}") from None
+    check_loop(modulator, quantizer, run)
     omega = model.band_grid(loop)
     paths = model.responses(loop, omega, quantizer)
     thermal = BOLTZMANN * (modulator.temperature + CELSIUS)
@@ -264,7 +328,12 @@ def derive(modulator):
         fu_rule = 4 * loop.fs
         fu_target = max(fu_least, fu_rule)
         tau = time_constant(beta_integration, fu_target)
-        gain = gain_min(loop, quantizer, index, beta_integration, modulator.noise_rise_db)
+        try:
+            gain = gain_min(loop, quantizer, index, beta_integration, modulator.noise_rise_db)
+        except ValueError as error:
+            field, value = (("clock.osr", loop.osr) if "unity gain" in str(error)
+                            else ("rules.noise_rise_db", modulator.noise_rise_db))
+            raise InputError(modulator.source, field, f"{error} with {field} = {value:g}, so no least gain follows") from None
         at_gain = model.Stage(gain, beta_integration)
 
         # kT/C: Cs and the DAC capacitor each sample once a period on each side, referred to the stage's input
@@ -272,6 +341,12 @@ def derive(modulator):
         referred = paths["noise"][index] / paths["stf"]
         noise = sampled * model.inband_power(referred, omega)
         total_noise += noise
+
+        try:
+            slewing = slewing_current(load_integration, step, tau, kick, time, modulator.settling_error)
+        except ValueError as error:
+            raise InputError(modulator.source, "rules.settling_error_pct",
+                             f"integrator {index + 1}: {error} at {modulator.settling_error * 100:g} %") from None
 
         integrators.append({
             "index": index + 1,
@@ -303,7 +378,7 @@ def derive(modulator):
             "fu_4fs_mhz": fu_rule / 1e6,
             "fu_target_mhz": fu_target / 1e6,
             "current_linear_ua": linear_current(load_integration, step, tau, kick) * 1e6,
-            "current_slewing_ua": slewing_current(load_integration, step, tau, kick, time, modulator.settling_error) * 1e6,
+            "current_slewing_ua": slewing * 1e6,
             "current_continuous_ua": continuous_current(load_integration, previous, a * loop.fs) * 1e6,
             "ktc_noise_uvrms": math.sqrt(noise) * 1e6,
             "snr_db": 10 * math.log10(signal / noise),
@@ -331,8 +406,20 @@ def derive(modulator):
 
 # WRITERS
 
-LOOP_KEYS = ("fs_hz", "osr", "nonoverlap_ns", "edge_ns", "fullscale_v", "amplitude_v")
-INTEGRATOR_KEYS = ("a", "b", "cs_pf", "cdac_pf", "ci_pf", "cin_pf", "wiring_pf", "range_v", "step_v")
+SUMMARY_FIELDS = ("order", "fs_hz", "osr", "nonoverlap_ns", "edge_ns", "fullscale_v", "quantizer_gain", "ntf_residual",
+                  "band_hz", "tone_hz", "amplitude_v", "sqnr_db", "textbook_sqnr_db", "ktc_noise_uvrms", "snr_db")
+INTEGRATOR_FIELDS = ("index", "a", "b", "cs_pf", "cdac_pf", "ci_pf", "dac", "cin_pf", "wiring_pf", "beta_integration",
+                     "beta_sampling", "load_integration_pf", "load_sampling_pf", "load_integration_high_pf",
+                     "load_sampling_high_pf", "largest_state_v", "range_v", "step_v", "kick_ratio", "gain_min",
+                     "gain_min_db", "gain_error", "pole_error", "settle_time_ns", "fu_min_mhz", "fu_min_without_kick_mhz",
+                     "fu_4fs_mhz", "fu_target_mhz", "current_linear_ua", "current_slewing_ua", "current_continuous_ua",
+                     "ktc_noise_uvrms", "snr_db")
+
+# Fields that the bench values read, with the bounds of the modulator file. None marks a value that must be above 0.
+LOOP_KEYS = {"fs_hz": (1e3, 1e9), "nonoverlap_ns": (0, None), "edge_ns": (0, None), "fullscale_v": (0.01, 2),
+             "amplitude_v": (None, 2)}
+INTEGRATOR_KEYS = {"a": (None, 4), "b": (None, 4), "cs_pf": (0.01, 100), "cdac_pf": (None, None), "ci_pf": (None, None),
+                   "cin_pf": (0, 10), "wiring_pf": (0, 10), "range_v": (None, None), "step_v": (None, None)}
 
 # Significant figures of each written value, enough to catch a change and few enough to be stable across machines
 FIGURES = 6
@@ -403,11 +490,9 @@ def render(summary, integrators, command="spuds spec", source=MODULATOR):
 def write(source=MODULATOR, out=INTEGRATORS, command="spuds spec"):
     """Reads the modulator file and writes the integrator specifications. Nothing is written on an error."""
     modulator = read(source)
+    files.check(out)
     summary, integrators = derive(modulator)
-    text = render(summary, integrators, command, source)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    files.write_all([(out, render(summary, integrators, command, source), "--out")], inputs=[source])
     return summary, integrators
 
 
@@ -417,17 +502,38 @@ def load(path=INTEGRATORS):
     """The integrator specifications as written by spuds spec: the [loop] table and one table for each integrator."""
     path = Path(path)
     data = read_toml(path, "does not exist, run spuds spec")
-    summary = data.get("loop")
+    known_keys(path, data, ("loop", "integrator"))
+    summary = _section(path, data, "loop")
     integrators = data.get("integrator")
-    if not isinstance(summary, dict):
-        raise InputError(path, "loop", "is missing or not a table")
     if not isinstance(integrators, list) or not integrators:
-        raise InputError(path, "integrator", "holds no [[integrator]] table")
-    for key in LOOP_KEYS:
-        _number(path, data, f"loop.{key}")
+        raise InputError(path, "integrator", f"holds no [[integrator]] table, found {_shown(integrators)}")
+    known_keys(path, summary, SUMMARY_FIELDS, "loop.")
+    for key, bounds in LOOP_KEYS.items():
+        _bounded(path, summary, key, bounds, f"loop.{key}")
+    _number(path, data, "loop.osr", 4, 4096, whole=True)
+    order = _number(path, data, "loop.order", 1, 8, whole=True)
+    if order != len(integrators):
+        raise InputError(path, "loop.order", f"is {order}, but the file holds {len(integrators)} [[integrator]] tables")
     for index, table in enumerate(integrators):
-        if not isinstance(table, dict) or table.get("index") != index + 1:
+        if not isinstance(table, dict):
+            raise InputError(path, f"integrator {index + 1}", f"must be a table, not {_shown(table)}")
+        known_keys(path, table, INTEGRATOR_FIELDS, f"integrator {index + 1}: ")
+        if not _is_index(table.get("index"), index + 1):
             raise InputError(path, f"integrator {index + 1}: index", f"must be {index + 1}, not {table.get('index')!r}")
-        for key in INTEGRATOR_KEYS:
-            _number(path, table, key, name=f"integrator {index + 1}: {key}")
+        if table.get("dac") not in ("shared", "separate"):
+            raise InputError(path, f"integrator {index + 1}: dac", f"must be shared or separate, not {table.get('dac')!r}")
+        for key, bounds in INTEGRATOR_KEYS.items():
+            _bounded(path, table, key, bounds, f"integrator {index + 1}: {key}")
     return summary, integrators
+
+
+def _is_index(value, index):
+    return isinstance(value, int) and not isinstance(value, bool) and value == index
+
+
+def _bounded(path, table, key, bounds, name):
+    least, greatest = bounds
+    value = _number(path, table, key, least, greatest, name=name)
+    if least is None and value <= 0:
+        raise InputError(path, name, f"must be above 0, not {value!r}")
+    return value

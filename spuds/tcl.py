@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from . import files
 from . import sizes as sizing
 
 
@@ -28,6 +29,5 @@ def lines(sizes):
 def write(sizes_path, out_path, command="spuds tcl ota1"):
     sizes = sizing.load(sizes_path)
     text = "\n".join([f"# Written by {command} from {Path(sizes_path).as_posix()}", *lines(sizes)]) + "\n"
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text(text)
+    files.write_all([(out_path, text, "--out")], inputs=[sizes_path])
     return text

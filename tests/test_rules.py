@@ -182,7 +182,7 @@ def test_integrator_one_is_read():
 
 
 @pytest.mark.parametrize("case, problem", [
-    ("rules_integrators_no_kick.toml", "kick_ratio: must be a number above 0, not None"),
+    ("rules_integrators_no_kick.toml", "kick_ratio: is missing"),
     ("rules_integrators_text_kick.toml", "kick_ratio: must be a number above 0, not '2.7'"),
     ("rules_integrators_twice.toml", "found 2 times"),
     ("rules_integrators_not_toml.toml", "is not TOML"),

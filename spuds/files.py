@@ -1,0 +1,79 @@
+import os
+import tempfile
+from pathlib import Path
+
+from .errors import InputError
+
+
+def _nearest(folder):
+    """The folder itself or the nearest of its parents that exists."""
+    folder = Path(os.path.abspath(folder))
+    while not folder.exists() and folder != folder.parent:
+        folder = folder.parent
+    return folder
+
+
+def _writable(folder, field, path):
+    """Tries a real file in the nearest folder that exists, because os.access answers yes to root on a read-only mount."""
+    nearest = _nearest(folder)
+    if not nearest.is_dir():
+        raise InputError(path, field, f"cannot be written, because {nearest} is a file")
+    try:
+        with tempfile.TemporaryFile(dir=nearest):
+            pass
+    except OSError as error:
+        raise InputError(path, field, f"cannot be written in {nearest} ({error.strerror})") from None
+
+
+def check(path, field="--out"):
+    """Refuses an output file that cannot be written, before any work is done. Nothing is left behind."""
+    path = Path(path)
+    if path.is_dir():
+        raise InputError(path, field, "is a folder, not a file")
+    _writable(path.parent, field, path)
+
+
+def check_folder(path, field="--out"):
+    """Refuses an output folder that cannot be made or written in."""
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise InputError(path, field, "is a file, not a folder")
+    _writable(path, field, path)
+
+
+def _mode(path):
+    if path.exists():
+        return path.stat().st_mode & 0o7777
+    mask = os.umask(0)
+    os.umask(mask)
+    return 0o666 & ~mask
+
+
+def write_all(outputs, inputs=()):
+    """Writes every (path, text, field) only once all of them can be written. Each text goes to a temporary file
+    beside its output, and the temporary files replace the outputs only when every one of them is complete."""
+    outputs = [(Path(path), text, field) for path, text, field in outputs]
+    read = {Path(path).resolve(): Path(path) for path in inputs}
+    seen = {}
+    for path, _, field in outputs:
+        check(path, field)
+        if path.resolve() in read:
+            raise InputError(path, field, f"is an input of the same command ({read[path.resolve()]})")
+        if path.resolve() in seen:
+            raise InputError(path, field, f"is the same file as {seen[path.resolve()]}")
+        seen[path.resolve()] = field
+    staged = []
+    try:
+        for path, text, field in outputs:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+            staged.append((Path(name), path))
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            os.chmod(name, _mode(path))
+    except OSError as error:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise InputError(path, field, f"cannot be written ({error.strerror})") from None
+    for temporary, path in staged:
+        os.replace(temporary, path)

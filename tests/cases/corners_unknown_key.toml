@@ -1,0 +1,6 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+tmp = 150

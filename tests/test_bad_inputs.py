@@ -1,0 +1,557 @@
+import dataclasses
+import hashlib
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from spuds import bias, cardview, files, loop, netlist, rules, spec
+from spuds.cli import main
+from spuds.errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+INTEGRATORS = ROOT / "design" / "integrators.toml"
+SIZES = ROOT / "design" / "ota1" / "sizes.toml"
+VALUES = ROOT / "benches" / "ota1_values.spice"
+NETLIST = ROOT / "cells" / "ota1.spice"
+MODULATOR = ROOT / "design" / "modulator.toml"
+RUNS = CASES / "card_runs"
+RUN = "ss_hot_lv_dcm_-0.05"
+
+
+@pytest.fixture
+def unwritable(tmp_path):
+    """A folder in which no file can be made, even by root."""
+    folder = tmp_path / "locked"
+    folder.mkdir()
+    folder.chmod(0o555)
+    try:
+        (folder / "probe").write_text("")
+    except OSError:
+        yield folder
+        folder.chmod(0o755)
+        return
+    (folder / "probe").unlink()
+    folder.chmod(0o755)
+    # Root writes through the mode bits, but sysfs takes no new file from anyone.
+    try:
+        Path("/sys/kernel/spuds_probe").write_text("")
+    except OSError:
+        yield Path("/sys/kernel")
+        return
+    pytest.fail("no folder on this machine refuses a new file, so the unwritable cases cannot run")
+
+
+def digest(folder):
+    """Every file under a folder with a hash of its bytes."""
+    return {path.relative_to(folder): hashlib.sha256(path.read_bytes()).hexdigest()
+            for path in sorted(Path(folder).rglob("*")) if path.is_file()}
+
+
+def refused(capsys, args, *words):
+    """The command must exit 1 with one line naming the file, the field and the value."""
+    assert main([str(arg) for arg in args]) == 1
+    err = capsys.readouterr().err
+    lines = err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("spuds: "), err
+    assert "Traceback" not in err
+    for word in words:
+        assert word in lines[0], lines[0]
+    return lines[0]
+
+
+def variant(tmp_path, source, edits, name=None):
+    """A copy of source with each (old, new) replaced once, in tmp_path."""
+    text = Path(source).read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    path = tmp_path / (name or Path(source).name)
+    path.write_text(text)
+    return path
+
+
+def without(text, header):
+    """The text with one table, from its header to the next, taken out."""
+    start = text.index(header)
+    end = text.find("\n[", start + len(header))
+    return text[:start] + (text[end + 1:] if end >= 0 else "")
+
+
+# SPEC
+
+@pytest.mark.parametrize("case, words", [
+    ("modulator_unstable.toml", ["loop: a = [1.0, 1.0] and b = [1.0, 1.0] put an NTF pole at |z| = 1",
+                                 "integrator 2 reaches 280 V per side"]),
+    ("modulator_swing_too_wide.toml", ["integrator 2: range_v: 1.37 V per side", "0.455 V per side"]),
+    ("modulator_unknown_key.toml", ["clock.osr_typo: is not a known key (value 64)"]),
+    ("modulator_osr_4.toml", ["clock.osr: integrator 1 meets the noise rise even at unity gain with clock.osr = 4"]),
+    ("modulator_tone_bin_1.toml", ["levels.tone_hz: a tone of 15.2588 Hz is not an odd bin from 6 to 253"]),
+    ("modulator_tone_bin_255.toml", ["levels.tone_hz: a tone of 3890.99 Hz is not an odd bin from 6 to 253"]),
+])
+def test_spec_refuses_the_loop(tmp_path, capsys, case, words):
+    out = tmp_path / "integrators.toml"
+    shutil.copy(INTEGRATORS, out)
+    refused(capsys, ["spec", "--modulator", CASES / case, "--out", out], case, *words)
+    assert out.read_bytes() == INTEGRATORS.read_bytes()
+    assert digest(tmp_path) == {Path("integrators.toml"): hashlib.sha256(INTEGRATORS.read_bytes()).hexdigest()}
+
+
+@pytest.mark.parametrize("place, words", [
+    ("under_file", ["--out: cannot be written, because", "is a file"]),
+    ("folder", ["--out: is a folder, not a file"]),
+    ("unwritable", ["--out: cannot be written in"]),
+])
+def test_spec_refuses_an_output_it_cannot_write(tmp_path, capsys, unwritable, place, words):
+    (tmp_path / "plain").write_text("kept\n")
+    out = {"under_file": tmp_path / "plain" / "integrators.toml", "folder": tmp_path,
+           "unwritable": unwritable / "integrators.toml"}[place]
+    before = digest(tmp_path)
+    refused(capsys, ["spec", "--out", out], *words)
+    assert digest(tmp_path) == before
+
+
+def test_spec_reads_its_own_file_back(tmp_path):
+    summary, integrators = spec.write(out=tmp_path / "integrators.toml")
+    assert tuple(summary) == spec.SUMMARY_FIELDS
+    assert all(tuple(values) == spec.INTEGRATOR_FIELDS for values in integrators)
+    spec.load(tmp_path / "integrators.toml")
+
+
+def test_written_file_keeps_the_usual_mode(tmp_path):
+    spec.write(out=tmp_path / "integrators.toml")
+    assert (tmp_path / "integrators.toml").stat().st_mode & 0o777 == 0o644
+    assert [path.name for path in tmp_path.iterdir()] == ["integrators.toml"]
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("sqnr_db = 85.2735", "sqnr_db = 85.2735\nsqnr_typo = 1.0", "loop.sqnr_typo"),
+    ("kick_ratio = 2.69815", "kick_ratio = 2.69815\nkick = 2.7", "integrator 1: kick"),
+    ("[loop]", "extra = 1\n[loop]", "extra"),
+])
+def test_integrator_file_refuses_an_unknown_key(tmp_path, old, new, field):
+    path = variant(tmp_path, INTEGRATORS, [(old, new)])
+    for reader in (spec.load, rules.read_integrator):
+        with pytest.raises(InputError, match="is not a known key") as error:
+            reader(path)
+        assert error.value.field == field
+
+
+# LOOP LIMITS, JUST INSIDE AND JUST PAST
+
+def fake_run(*largest):
+    return loop.Run(None, None, tuple(2 * value / 1.1 for value in largest), 80.0)
+
+
+def test_range_just_inside_and_just_past_the_swing():
+    modulator = spec.read(ROOT / "design" / "modulator.toml")
+    spec.check_loop(modulator, 8.0, fake_run(0.2, 0.455))
+    with pytest.raises(InputError, match=r"0\.46 V per side") as error:
+        spec.check_loop(modulator, 8.0, fake_run(0.2, 0.4575))
+    assert error.value.field == "integrator 2: range_v"
+
+
+@pytest.mark.parametrize("ranges, named", [((0.6, 0.2), "integrator 1: range_v"), ((0.2, 0.6), "integrator 2: range_v")])
+def test_range_names_the_integrator_in_either_order(ranges, named):
+    modulator = spec.read(ROOT / "design" / "modulator.toml")
+    with pytest.raises(InputError) as error:
+        spec.check_loop(modulator, 8.0, fake_run(*ranges))
+    assert error.value.field == named
+
+
+@pytest.mark.parametrize("ranges, named", [((30.0, 2.0), "integrator 1 reaches 30"), ((2.0, 30.0), "integrator 2 reaches 30")])
+def test_runaway_names_the_widest_integrator_in_either_order(ranges, named):
+    modulator = spec.read(CASES / "modulator_unstable.toml")
+    with pytest.raises(InputError, match=named):
+        spec.check_loop(modulator, 2.0, fake_run(*ranges))
+
+
+@pytest.mark.parametrize("gain, stable", [(2.65, True), (2.68, False)])
+def test_ntf_pole_just_inside_and_just_past_the_unit_circle(gain, stable):
+    # a = b = (0.5, 1) gives D - kP = 1 + (k - 2)/z + (2 - k)/(2 z^2), with a pole at z = -1 for k = 8/3
+    modulator = dataclasses.replace(spec.read(ROOT / "design" / "modulator.toml"),
+                                    loop=loop.Loop((0.5, 1.0), (0.5, 1.0), 1e6, 128, 0.6))
+    if stable:
+        spec.check_loop(modulator, gain, fake_run(0.3, 0.3))
+    else:
+        with pytest.raises(InputError, match=r"NTF pole at \|z\| = 1\.01"):
+            spec.check_loop(modulator, gain, fake_run(0.3, 0.3))
+
+
+@pytest.mark.parametrize("index, accepted", [(5, False), (7, True), (253, True), (255, False)])
+def test_tone_bins_at_the_band_ends(index, accepted):
+    default = loop.Loop((0.25, 0.5), (0.25, 0.25), 1e6, 128, 0.6)
+    tone = index * 1e6 / 65536
+    if accepted:
+        assert loop.tone_bin(default, tone, 65536) == index
+        assert loop.sqnr(loop.run(default, 0.3, tone, 65536, 1).bitstream, index, 128) > 40
+    else:
+        with pytest.raises(ValueError, match="odd bin from 6 to 253"):
+            loop.tone_bin(default, tone, 65536)
+
+
+# NETLIST AND TCL
+
+def test_netlist_refuses_a_range_the_ota_cannot_swing(tmp_path, capsys):
+    values = tmp_path / "values.spice"
+    shutil.copy(VALUES, values)
+    refused(capsys, ["netlist", "ota1", "--integrators", CASES / "integrators_wide_range.toml", "--values", values,
+                     "--out", tmp_path / "ota1.spice"],
+            "integrators_wide_range.toml: integrator 1: range_v: 11.385 V per side about vcm = 0.66 V")
+    assert digest(tmp_path) == {Path("values.spice"): hashlib.sha256(VALUES.read_bytes()).hexdigest()}
+
+
+@pytest.mark.parametrize("vcm, range_v, accepted", [
+    (0.66, 0.26, True), (0.66, 0.265, False),  # lower end of the window, 0.4 V
+    (1.0, 0.31, True), (1.0, 0.315, False),  # upper end, 1.31 V
+])
+def test_range_about_vcm_just_inside_and_just_past(tmp_path, vcm, range_v, accepted):
+    integrators = tmp_path / "integrators.toml"
+    integrators.write_text(INTEGRATORS.read_text().replace("range_v = 0.225", f"range_v = {range_v}", 1))
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(SIZES.read_text().replace("vcm = 0.66", f"vcm = {vcm}", 1))
+    out = tmp_path / "values.spice"
+    if accepted:
+        assert f".param v1range = {range_v:g} $ per side" in netlist.write_values(integrators, sizes, out)
+    else:
+        with pytest.raises(InputError, match="outside the 0.4 V to 1.31 V") as error:
+            netlist.write_values(integrators, sizes, out)
+        assert error.value.field == "integrator 1: range_v"
+        assert not out.exists()
+
+
+@pytest.mark.parametrize("locked", ["out", "values"])
+def test_netlist_writes_both_files_or_neither(tmp_path, capsys, unwritable, locked):
+    values, out = tmp_path / "values.spice", tmp_path / "ota1.spice"
+    values.write_text("kept\n")
+    out.write_text("kept\n")
+    paths = {"out": out, "values": values}
+    paths[locked] = unwritable / f"new_{locked}.spice"
+    refused(capsys, ["netlist", "ota1", "--values", paths["values"], "--out", paths["out"]], f"--{locked}: cannot be written")
+    assert digest(tmp_path) == {Path("values.spice"): hashlib.sha256(b"kept\n").hexdigest(),
+                                Path("ota1.spice"): hashlib.sha256(b"kept\n").hexdigest()}
+
+
+def test_netlist_refuses_one_file_for_both_outputs(tmp_path, capsys):
+    refused(capsys, ["netlist", "ota1", "--values", tmp_path / "same.spice", "--out", tmp_path / "same.spice"],
+            "same.spice: --values: is the same file as --out")
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("command", ["netlist", "tcl"])
+@pytest.mark.parametrize("case, words", [
+    ("sizes_resistor_not_table.toml", ["resistor.ref_po: must be a table, not 5"]),
+    ("sizes_unknown_key.toml", ["device.pair.w: is not a known key (value 5.0)"]),
+])
+def test_sizes_refused_by_both_writers(tmp_path, capsys, command, case, words):
+    refused(capsys, [command, "ota1", "--sizes", CASES / case, "--out", tmp_path / "out"], case, *words)
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("command", ["netlist", "tcl"])
+def test_writers_refuse_an_unwritable_output(tmp_path, capsys, unwritable, command):
+    refused(capsys, [command, "ota1", "--sizes", CASES / "sizes_fixed.toml", "--out", unwritable / "out"],
+            "--out: cannot be written in")
+
+
+def test_sizes_refuse_another_block(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace('block = "ota1"', 'block = "nokit"', 1))
+    with pytest.raises(InputError, match="block: must be ota1, not 'nokit'"):
+        netlist.write(path, tmp_path / "out")
+
+
+# BIAS
+
+@pytest.mark.parametrize("case, words", [
+    ("corners_not_tables.toml", ["corner 1: must be a [[corner]] table, not 'tt'"]),
+    ("corners_temp_nan.toml", ["corner tt: temp must be a number, not nan"]),
+    ("corners_temp_cold.toml", ["corner tt: temp must lie between -55 C and 150 C, not -300"]),
+    ("corners_temp_just_low.toml", ["corner cold: temp must lie between -55 C and 150 C, not -55.1"]),
+    ("corners_temp_just_high.toml", ["corner hot: temp must lie between -55 C and 150 C, not 150.1"]),
+    ("corners_unknown_key.toml", ["corner tt: tmp: is not a known key (value 150)"]),
+])
+def test_corner_file_refused(case, words):
+    with pytest.raises(InputError) as error:
+        bias.read_conditions([CASES / case])
+    for word in [case, *words]:
+        assert word in str(error.value)
+
+
+def test_temperatures_at_either_bound_are_taken():
+    assert [condition.temperature for condition in bias.read_conditions([CASES / "corners_temp_at_bounds.toml"])] == [-55, 150]
+
+
+def test_bias_refuses_its_output_before_the_runs(tmp_path, unwritable):
+    # A run would stop on the failing stand-in, so a refusal that came after the runs shows as a RunError.
+    with pytest.raises(InputError, match="--out: cannot be written in"):
+        bias.write(NETLIST, unwritable / "ota1_op.rst", tmp_path / "runs", workers=1, ngspice=("sh", str(CASES / "ngspice_fails.sh")))
+    assert not (tmp_path / "runs").exists()
+
+
+def test_bias_refuses_a_missing_netlist_before_the_runs(tmp_path):
+    with pytest.raises(InputError, match="none.spice: \\(file\\): does not exist"):
+        bias.write(tmp_path / "none.spice", tmp_path / "op.rst", tmp_path / "runs", workers=1,
+                   ngspice=("sh", str(CASES / "ngspice_fails.sh")))
+    assert not list(tmp_path.iterdir())
+
+
+# RULES
+
+def test_rules_refuse_a_missing_netlist_before_the_runs(tmp_path):
+    with pytest.raises(InputError, match="none.spice: \\(file\\): does not exist"):
+        rules.compare(tmp_path / "none.spice", INTEGRATORS, tmp_path / "rules")
+    assert not list(tmp_path.iterdir())
+
+
+def test_rules_name_a_missing_field(capsys):
+    refused(capsys, ["rules", "ota1", "--integrators", CASES / "rules_integrators_no_kick.toml"],
+            "rules_integrators_no_kick.toml: integrator 1: kick_ratio: is missing")
+
+
+# CARD VIEW
+
+@pytest.fixture
+def saved(tmp_path):
+    shutil.copytree(RUNS, tmp_path / "runs")
+    return tmp_path / "runs" / "spec" / "ac" / RUN
+
+
+@pytest.mark.parametrize("case, name, words", [
+    ("card_kit_log_error.txt", "run.log", ["run.log: (file): the kit run stopped (Error: measure ugf_mhz failed"]),
+    ("card_kit_log_no_figure.txt", "run.log", ["run.log: (file): the kit run printed no figure"]),
+    ("card_binary.bin", "run.log", ["run.log: (file): is not text"]),
+    ("card_binary.bin", "run.sp", ["run.sp: (file): is not text"]),
+    ("card_deck_no_title.sp", "run.sp", [f"{RUN}/run.sp: title: the deck does not start with a title line"]),
+])
+def test_card_view_refuses_a_saved_run(tmp_path, capsys, saved, case, name, words):
+    shutil.copy(CASES / case, saved / name)
+    out = tmp_path / "card"
+    refused(capsys, ["card-view", tmp_path / "runs", "--out", out], *words)
+    assert not out.exists()
+
+
+def test_card_view_refuses_a_file_as_its_folder(tmp_path, capsys):
+    (tmp_path / "card").write_text("kept\n")
+    refused(capsys, ["card-view", RUNS, "--out", tmp_path / "card"], "card: --out: is a file, not a folder")
+    assert (tmp_path / "card").read_text() == "kept\n"
+
+
+def test_card_view_refuses_an_unwritable_table_before_the_runs(tmp_path, capsys, unwritable):
+    refused(capsys, ["card-view", RUNS, "--out", unwritable / "card"], "--out: cannot be written in")
+
+
+def test_card_view_refuses_a_folder_in_place_of_its_table(tmp_path, capsys):
+    (tmp_path / "card" / "values.csv").mkdir(parents=True)
+    refused(capsys, ["card-view", RUNS, "--out", tmp_path / "card"], "values.csv: --out: is a folder, not a file")
+    assert [path.name for path in (tmp_path / "card").iterdir()] == ["values.csv"]
+
+
+def test_card_view_writes_no_empty_table(tmp_path):
+    with pytest.raises(cardview.RunError, match="no figure was compared"):
+        cardview.write([], tmp_path / "values.csv")
+    assert not (tmp_path / "values.csv").exists()
+
+
+# OUTPUT CHECKS
+
+def test_output_check_leaves_nothing_behind(tmp_path):
+    files.check(tmp_path / "new" / "deeper" / "out.toml")
+    files.check_folder(tmp_path / "runs")
+    assert not list(tmp_path.iterdir())
+
+
+# FOUND BY A SECOND PROBE
+# Faults tried after the mend, each one edit of a committed input.
+
+
+def test_first_order_loop_is_written(tmp_path, capsys):
+    path = variant(tmp_path, MODULATOR, [("a = [0.25, 0.5]", "a = [0.25]"), ("b = [0.25, 0.25]", "b = [0.25]"),
+                                          ('[[integrator]]\ncs_pf = 0.25\ndac = "separate"\n', "")])
+    assert main(["spec", "--modulator", str(path), "--out", str(tmp_path / "out.toml")]) == 0
+    assert "textbook" not in capsys.readouterr().out
+    assert spec.load(tmp_path / "out.toml")[0]["order"] == 1
+
+
+@pytest.mark.parametrize("edits, words", [
+    ([("a = [0.25, 0.5]", 'a = "0.25, 0.5"')], "loop.a: must be a list of coefficients, one for each integrator, not '0.25, 0.5'"),
+    ([("a = [0.25, 0.5]", "a = []")], "loop.a: must be a list of coefficients, one for each integrator, not []"),
+    ([("[clock]", "[[clock]]")], "clock: must be a table, not [{"),
+    ([("input_amplitude = 0.5", "input_amplitude = 1")], "at levels.input_amplitude = 1 does not fit"),
+])
+def test_modulator_refusal_gives_the_value(tmp_path, capsys, edits, words):
+    path = variant(tmp_path, MODULATOR, edits)
+    refused(capsys, ["spec", "--modulator", path, "--out", tmp_path / "out.toml"], words)
+    assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("header, top, words", [
+    ("[estimate]", 'estimate = "x"', "estimate: must be a table, not 'x'"),
+    ("[[integrator]]", "integrator = [1, 2]", "integrator 1: must be a table, not 1"),
+])
+def test_modulator_table_in_the_wrong_form(tmp_path, capsys, header, top, words):
+    text = MODULATOR.read_text()
+    while header in text:
+        text = without(text, header)
+    path = tmp_path / "modulator.toml"
+    path.write_text(top + "\n" + text)
+    refused(capsys, ["spec", "--modulator", path, "--out", tmp_path / "out.toml"], words)
+
+
+@pytest.mark.parametrize("args, words", [
+    (["spec", "--modulator", "{tmp}/m.toml", "--out", "{tmp}/m.toml"], "m.toml: --out: is an input of the same command"),
+    (["netlist", "ota1", "--integrators", "{tmp}/i.toml", "--values", "{tmp}/i.toml", "--out", "{tmp}/n.spice"],
+     "i.toml: --values: is an input of the same command"),
+    (["tcl", "ota1", "--sizes", "{tmp}/s.toml", "--out", "{tmp}/s.toml"], "s.toml: --out: is an input of the same command"),
+])
+def test_output_over_an_input_is_refused(tmp_path, capsys, args, words):
+    shutil.copy(MODULATOR, tmp_path / "m.toml")
+    shutil.copy(INTEGRATORS, tmp_path / "i.toml")
+    shutil.copy(SIZES, tmp_path / "s.toml")
+    before = digest(tmp_path)
+    refused(capsys, [arg.format(tmp=tmp_path) for arg in args], words)
+    assert digest(tmp_path) == before
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("fullscale_v = 0.6", "fullscale_v = 0", "loop.fullscale_v: must lie between 0.01 and 2, not 0"),
+    ("cs_pf = 0.5", "cs_pf = 0", "integrator 1: cs_pf: must lie between 0.01 and 100, not 0"),
+    ("osr = 128", "osr = 128.5", "loop.osr: must be a whole number, not 128.5"),
+    ("osr = 128", "osr = 1e300", "loop.osr: must be a whole number, not 1e+300"),
+    ("order = 2", 'order = "two"', "loop.order: must be a number, not 'two'"),
+    ("order = 2", "order = 3", "loop.order: is 3, but the file holds 2 [[integrator]] tables"),
+    ("index = 1", "index = true", "integrator 1: index: must be 1, not True"),
+    ('dac = "shared"', "dac = 5", "integrator 1: dac: must be shared or separate, not 5"),
+    ('dac = "shared"', 'dac = "nokit"', "integrator 1: dac: must be shared or separate, not 'nokit'"),
+    ("[loop]", "[[loop]]", "loop: must be a table, not [{"),
+])
+def test_integrator_file_refusal(tmp_path, capsys, old, new, words):
+    path = variant(tmp_path, INTEGRATORS, [(old, new)])
+    refused(capsys, ["netlist", "ota1", "--integrators", path, "--values", tmp_path / "v.spice", "--out", tmp_path / "n.spice"],
+            words)
+    assert not (tmp_path / "v.spice").exists() and not (tmp_path / "n.spice").exists()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("index = 1", "index = 1.0", "integrator 1: must appear exactly once, found 0 times"),
+    ("beta_integration = 0.784314", "beta_integration = 5", "must be a feedback factor of at most 1, not 5"),
+])
+def test_rules_integrator_refusal(tmp_path, old, new, words):
+    with pytest.raises(InputError, match=re.escape(words)):
+        rules.read_integrator(variant(tmp_path, INTEGRATORS, [(old, new)]))
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the integrator file bounds no load from above, so a load of 1e308 pF reaches the rules")
+def test_load_beyond_any_integrator_is_refused(tmp_path):
+    path = variant(tmp_path, INTEGRATORS, [("load_integration_pf = 0.581373", "load_integration_pf = 1e308")])
+    try:
+        rules.read_integrator(path)
+    except InputError:
+        return
+    raise AssertionError("a load of 1e308 pF was taken")
+
+
+@pytest.mark.parametrize("option", ["--sizes", "--out"])
+def test_empty_path_never_falls_back_to_the_block_file(tmp_path, capsys, option):
+    before = hashlib.sha256(NETLIST.read_bytes()).hexdigest()
+    args = {"--sizes": ["--sizes", "", "--out", str(tmp_path / "n.spice")], "--out": ["--sizes", str(SIZES), "--out", ""]}[option]
+    with pytest.raises(SystemExit) as stop:
+        main(["netlist", "ota1", *args])
+    assert stop.value.code == 2
+    line = capsys.readouterr().err.strip()
+    assert line == f"spuds: (command line): spuds netlist: argument {option}: must name a file or folder, not ''"
+    assert hashlib.sha256(NETLIST.read_bytes()).hexdigest() == before
+
+
+@pytest.mark.parametrize("value, words", [("0", "must be between 1 and"), ("abc", "must be a whole number, not 'abc'")])
+def test_bad_worker_count_in_one_line(tmp_path, capsys, value, words):
+    with pytest.raises(SystemExit) as stop:
+        main(["card-view", str(RUNS), "--out", str(tmp_path / "card"), "--workers", value])
+    assert stop.value.code == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("spuds: (command line): spuds card-view: argument --workers: ")
+    assert words in lines[0]
+
+
+def test_pair_refusal_gives_the_count(tmp_path):
+    path = variant(tmp_path, CASES / "sizes_fixed.toml", [("fingers = 8\nl = 1.0", "fingers = 6\nl = 1.0")])
+    with pytest.raises(InputError, match="quad, not 6"):
+        netlist.write(path, tmp_path / "out")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("params = {fclk = 1e6}", 'params = "x"', "params must be a table, not 'x'"),
+    ("vdd = 1.71", "vdd = 1.71\nvdd = 1.8", "is not TOML: Cannot overwrite a value"),
+])
+def test_corner_refusal(tmp_path, old, new, words):
+    with pytest.raises(InputError, match=re.escape(words)) as error:
+        bias.read_conditions([variant(tmp_path, CASES / "corners_good.toml", [(old, new)])])
+    if "TOML" in words:
+        assert "'vdd = 1.8'" in str(error.value)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("sky130_fd_pr__pfet_01v8 w=11", "sky130_fd_pr__nokit w=11", 1),
+     "xtail: must be one of sky130_fd_pr__nfet_01v8"),
+    (lambda text: text.replace("\nxtail ", "\n" + next(line for line in text.splitlines() if line.startswith("xtail ")) + "\nxtail ", 1),
+     "xtail: is given twice"),
+    (lambda text: text + ".subckt ota1 a b\n.ends ota1\n", ".subckt ota1: is defined 2 times"),
+    (lambda text: text.replace("xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=", "xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=nan w0=", 1),
+     "xtail w: must be a number above 0, not 'nan'"),
+])
+def test_schematic_refusal(tmp_path, edit, words):
+    path = tmp_path / "ota1.spice"
+    text = netlist.render(CASES / "sizes_fixed.toml")
+    changed = edit(text)
+    assert changed != text
+    path.write_text(changed)
+    with pytest.raises(InputError, match=re.escape(words)):
+        bias.transistors(path)
+
+
+@pytest.mark.parametrize("value, accepted", [
+    ("0.4", True), ("1.31", True), ("0.399", False), ("1.311", False), ("0", False), ("-0.66", False), ("1e308", False),
+    ("nan", False), ("inf", False),
+])
+def test_bench_vcm_just_inside_and_just_past(tmp_path, value, accepted):
+    path = tmp_path / "values.spice"
+    path.write_text(VALUES.read_text().replace(".param vcm = 0.66", f".param vcm = {value}", 1))
+    if accepted:
+        assert bias.bench_level("vcm", path, bias.sizing.OUTPUT_WINDOW) == float(value)
+    else:
+        with pytest.raises(InputError, match=f"vcm: must (lie between 0.4 V and 1.31 V|be a finite number), not '{value}'"):
+            bias.bench_level("vcm", path, bias.sizing.OUTPUT_WINDOW)
+
+
+@pytest.mark.parametrize("figure, words", [
+    ("dc_gain_db = nan", "dc_gain_db = nan is not a finite figure"),
+    ("dc_gain_db = inf", "dc_gain_db = inf is not a finite figure"),
+    ("dc_gain_db = abc", "dc_gain_db is not a number (abc) in"),
+])
+def test_card_view_refuses_a_kit_figure_that_is_not_finite(tmp_path, capsys, saved, figure, words):
+    log = saved / "run.log"
+    log.write_text(log.read_text().replace("dc_gain_db = 5.9612400000e+01", figure, 1))
+    line = refused(capsys, ["card-view", tmp_path / "runs", "--out", tmp_path / "card"], words)
+    assert "run.log" in line
+    assert not (tmp_path / "card").exists()
+
+
+@pytest.mark.parametrize("inside", ["runs", "runs/spec", f"runs/spec/ac/{RUN}"])
+def test_card_view_refuses_an_output_inside_the_saved_runs(tmp_path, capsys, saved, inside):
+    before = digest(tmp_path / "runs")
+    refused(capsys, ["card-view", tmp_path / "runs", "--out", tmp_path / inside], "--out: lies inside the saved runs")
+    assert digest(tmp_path / "runs") == before
+
+
+@pytest.mark.parametrize("make, words", [
+    (lambda runs: runs.write_text(""), "(folder): is not a folder"),
+    (lambda runs: (runs.mkdir(), (runs / "spec").write_text("")), "spec: is not a folder"),
+    (lambda runs: (shutil.copytree(RUNS, runs), (runs / "spec" / "ac" / RUN / "cells.spice").unlink(),
+                   (runs / "spec" / "ac" / RUN / "cells.spice").mkdir()), "cells.spice: is not a file"),
+])
+def test_card_view_names_what_stands_in_place_of_the_runs(tmp_path, capsys, make, words):
+    make(tmp_path / "runs")
+    refused(capsys, ["card-view", tmp_path / "runs", "--out", tmp_path / "card"], words)

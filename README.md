@@ -34,7 +34,7 @@ Pass the tests (pytest, then the whole sign-off run):
 | integrator rules against a transistor-level transient at tt | `make rules` (`spuds rules ota1`) | build/rules |
 | sign-off | `make signoff` | build/signoff/ota1/report.json |
 
-The loop coefficients, clock, levels and capacitor estimates live in design/modulator.toml, and doc/integrator_rules.rst derives what `spuds spec` computes from them. The sizes and the output common mode vcm live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them.
+The loop coefficients, clock, levels and capacitor estimates live in design/modulator.toml, and doc/integrator_rules.rst derives what `spuds spec` computes from them. The sizes and the output common mode vcm live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them. Every command checks all its inputs and outputs before it runs or writes anything, refuses a bad one in one line that names the file, the field and the value, and writes its outputs only once all of them can be written.
 
 ## Packages
 
