@@ -89,7 +89,7 @@ These were found by reading the plan and the specification, with nothing simulat
      - The row startup_current (startup.sp) at every corner at 1.71 V and 1.8 V in CI shows that the reference starts on a slow ramp. It cannot show a dead start-up branch: with xsuk taken out, the reference still started at tt and ss_cold (tests/test_startup.py, a listed miss), because the weak-inversion beta multiplier has no stable zero state in ngspice. Still open.
    * - C3
      - An error divided by the final value reads half of the same error divided by the step, so a factor of 2 can pass unseen.
-     - settling_error_pct is 100 |v_end - v_final| / |v_final - v_before|, with v_before the v1 printed before the step.
+     - settling_error_pct is 100 \|v_end - v_final\| / \|v_final - v_before\|, with v_before the v1 printed before the step.
      - settle.sp, and its test on a behavioural OTA against the single-pole formula.
 
 Found while building
@@ -282,7 +282,7 @@ Every command now reads and checks all its inputs and tries each output before i
      - run.log: (file): is not text (run.sp alike), no folder made
    * - `card-view`, run.sp without its title line (card_deck_no_title.sp)
      - run.sp: title: ..., no run folder named
-     - .../ss_hot_lv_dcm_-0.05/run.sp: title: the deck does not start with a title line
+     - ``.../ss_hot_lv_dcm_-0.05/run.sp: title: the deck does not start with a title line``
    * - `card-view`, values.csv a folder or unwritable
      - IsADirectoryError traceback after every rerun
      - values.csv: --out: is a folder, not a file, before the first rerun

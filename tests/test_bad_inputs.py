@@ -1,5 +1,6 @@
 import dataclasses
 import hashlib
+import os
 import re
 import shutil
 from pathlib import Path
@@ -121,8 +122,10 @@ def test_spec_reads_its_own_file_back(tmp_path):
 
 
 def test_written_file_keeps_the_usual_mode(tmp_path):
+    mask = os.umask(0)
+    os.umask(mask)
     spec.write(out=tmp_path / "integrators.toml")
-    assert (tmp_path / "integrators.toml").stat().st_mode & 0o777 == 0o644
+    assert (tmp_path / "integrators.toml").stat().st_mode & 0o777 == 0o666 & ~mask
     assert [path.name for path in tmp_path.iterdir()] == ["integrators.toml"]
 
 
