@@ -228,7 +228,7 @@ Every command now reads and checks all its inputs and tries each output before i
      - loop: a = [1.0, 1.0] and b = [1.0, 1.0] put an NTF pole at \|z\| = 1 with the quantizer gain 2, so the states run away: integrator 2 reaches 280 V per side
    * - `spec`, stable loop whose second state swings too far (modulator_swing_too_wide.toml)
      - exit 0, 1.37 V per side written
-     - integrator 2: range_v: 1.37 V per side from the behavioural run of a = [0.5, 2.0] and b = [0.5, 2.0] does not fit the 0.455 V per side that an output can swing from 0.4 V to 1.31 V on the least supply of 1.71 V
+     - integrator 2: range_v: 1.37 V per side from the behavioural run of a = [0.5, 2.0] and b = [0.5, 2.0] at levels.input_amplitude = 0.5 does not fit the 0.455 V per side that an output can swing from 0.4 V to 1.31 V on the least supply of 1.71 V
    * - `netlist`, range_v = 11.385 (integrators_wide_range.toml)
      - exit 0, v1range = 11.385 in the bench values
      - integrator 1: range_v: 11.385 V per side about vcm = 0.66 V swings from -10.72 V to 12.04 V, outside the 0.4 V to 1.31 V that OTA1's outputs can reach on the least supply
@@ -269,13 +269,13 @@ Every command now reads and checks all its inputs and tries each output before i
      - accepted and passed to ngspice
      - corner tt: temp must be a number, not nan; corner tt: temp must lie between -55 C and 150 C, not -300
    * - `bias --out` unwritable
-     - found after all 38 runs
+     - found after all 38 runs (the review's record, not run again)
      - --out: cannot be written in /sys/kernel (Permission denied), before the first run
    * - `rules`, kick_ratio missing (rules_integrators_no_kick.toml)
      - kick_ratio: must be a number above 0, not None
      - integrator 1: kick_ratio: is missing
    * - `rules --netlist` missing
-     - reached ngspice
+     - reached ngspice (the review's record, not run again)
      - (file): does not exist, before the first run
    * - `card-view`, binary run.log or run.sp (card_binary.bin)
      - UnicodeDecodeError traceback, an empty run folder left
@@ -292,6 +292,6 @@ Every command now reads and checks all its inputs and tries each output before i
 
 The same tests hold each limit just inside and just past: the output swing of 0.455 V per side in `spec`, the window of 0.4 V to 1.31 V about vcm in `netlist` at both ends, an NTF pole just inside and just past the unit circle, the tone's bins 5, 7, 253 and 255, and the corner temperatures of -55 C and 150 C.
 
-A second probe after the mend tried 249 inputs, 247 of them bad, against the same commands and readers, and found 56 more that were accepted, ended in a traceback or gave a message without the file, the field or the value. Among them were an output that is one of the command's own inputs (`spec --out` on its modulator file, `tcl --out` on its sizes file), an empty `--out ""` that fell back to cells/ota1.spice and overwrote it, a `card-view --out` inside the saved runs that overwrote a kit deck, a first-order loop whose summary line crashed after the file was written, zero or fractional values in the integrator file, a repeated or mistyped transistor in the schematic, vcm of nan or 0 in the bench values, and nan or inf among the kit figures. Each is now refused in one line and has its test in the section of tests/test_bad_inputs.py for the second probe. The command line is refused in one line too (``spuds: (command line): ...``, exit status 2).
+A second probe, on a copy of the tree taken during the mend, tried 249 inputs, 247 of them bad, against the same commands and readers, and found 56 more that were accepted, ended in a traceback or gave a message without the file, the field or the value. Among them were an output that is one of the command's own inputs (`spec --out` on its modulator file, `tcl --out` on its sizes file), an empty `--out ""` that fell back to cells/ota1.spice and overwrote it, a `card-view --out` inside the saved runs that overwrote a kit deck, a first-order loop whose summary line crashed after the file was written, zero or fractional values in the integrator file, a repeated or mistyped transistor in the schematic, vcm of nan or 0 in the bench values, and nan or inf among the kit figures. Each is now refused in one line, except the first-order loop, which is a legal input and is now written and summed up, and each has its test in the section of tests/test_bad_inputs.py for the second probe. The command line is refused in one line too (``spuds: (command line): ...``, exit status 2).
 
 Two finds are not mended. The integrator file bounds no load from above, so `spuds rules` takes a load of 1e308 pF (a listed miss in the tests). A key at the top of a signoff file beside the corners is not refused by `spuds bias`, because those keys are signoff's own and `signoff validate` reads them.
