@@ -197,7 +197,8 @@ def transistors(path, name="ota1"):
         else:
             lines.append(line)
 
-    heads = [words for words in (line.split() for line in lines if line.lower().startswith(".subckt ")) if len(words) > 1 and words[1] == name]
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt ")]
+    heads = [words for words in heads if len(words) > 1 and words[1] == name]
     if not heads:
         raise InputError(path, f".subckt {name}", "is missing")
     if len(heads) > 1:
@@ -603,14 +604,14 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
 def write(netlist_path, out_path, folder="build/bias", workers=None, command="spuds bias ota1", kit="sky130A",
           conditions=None, ngspice=("ngspice",)):
     # Every input and the output are checked before the first of the runs.
+    inputs = [netlist_path, BENCH_VALUES, *CORNER_FILES]
     files.check(out_path)
-    if Path(out_path).resolve() in [Path(path).resolve() for path in (netlist_path, BENCH_VALUES, *CORNER_FILES)]:
+    if Path(out_path).resolve() in [Path(path).resolve() for path in inputs]:
         raise InputError(out_path, "--out", "is an input of the same command")
     files.check_folder(folder, "run folder")
     transistors(netlist_path)
     conditions = read_conditions() if conditions is None else conditions
     vcm()
     points = operating_points(netlist_path, folder, conditions, workers=workers, kit=kit, ngspice=ngspice)
-    files.write_all([(out_path, report(points, command, netlist_path), "--out")],
-                    inputs=[netlist_path, BENCH_VALUES, *CORNER_FILES])
+    files.write_all([(out_path, report(points, command, netlist_path), "--out")], inputs=inputs)
     return points

@@ -53,9 +53,14 @@ def read_text(path, field="(file)"):
         raise InputError(path, field, f"cannot be read ({error.strerror})") from None
 
 
+def shown(value):
+    """A value as it appears in a refusal, cut to 40 characters."""
+    text = repr(value)
+    return text if len(text) <= 40 else text[:37] + "..."
+
+
 def known_keys(path, table, allowed, prefix=""):
     """Refuses the first key of a table that the reader does not know, so that a misspelt key is never ignored."""
     for key, value in table.items():
         if key not in allowed:
-            shown = repr(value) if len(repr(value)) <= 40 else repr(value)[:37] + "..."
-            raise InputError(path, f"{prefix}{key}", f"is not a known key (value {shown}); known keys: {', '.join(allowed)}")
+            raise InputError(path, f"{prefix}{key}", f"is not a known key (value {shown(value)}); known keys: {', '.join(allowed)}")

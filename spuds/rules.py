@@ -67,7 +67,7 @@ def read_integrator(path, index=1):
     tables = data.get("integrator")
     if not isinstance(tables, list):
         raise InputError(path, "integrator", "holds no [[integrator]] table")
-    found = [table for table in tables if isinstance(table, dict) and spec._is_index(table.get("index"), index)]
+    found = [table for table in tables if isinstance(table, dict) and spec.is_index(table.get("index"), index)]
     if len(found) != 1:
         raise InputError(path, f"integrator {index}", f"must appear exactly once, found {len(found)} times")
     known_keys(path, found[0], spec.INTEGRATOR_FIELDS, f"integrator {index}: ")

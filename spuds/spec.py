@@ -6,7 +6,7 @@ from scipy.optimize import brentq
 
 from . import files
 from . import loop as model
-from .errors import InputError, known_keys, read_toml
+from .errors import InputError, known_keys, read_toml, shown
 from .sizes import OUTPUT_WINDOW
 
 BOLTZMANN = 1.380649e-23
@@ -143,17 +143,12 @@ MODULATOR_KEYS = {
 }
 
 
-def _shown(value):
-    text = repr(value)
-    return text if len(text) <= 40 else text[:37] + "..."
-
-
 def _section(path, data, name):
     """A table of the file, named with what stands in its place when it is not one."""
     if name not in data:
         raise InputError(path, name, "is missing")
     if not isinstance(data[name], dict):
-        raise InputError(path, name, f"must be a table, not {_shown(data[name])}")
+        raise InputError(path, name, f"must be a table, not {shown(data[name])}")
     return data[name]
 
 
@@ -211,11 +206,11 @@ def read(path=MODULATOR):
     stages = data.get("integrator")
     if not isinstance(stages, list) or len(stages) != len(coefficients["a"]):
         raise InputError(path, "integrator", f"must be one [[integrator]] table for each of the {len(coefficients['a'])} "
-                                             f"integrators, not {_shown(stages)}")
+                                             f"integrators, not {shown(stages)}")
     integrators = []
     for index, stage in enumerate(stages):
         if not isinstance(stage, dict):
-            raise InputError(path, f"integrator {index + 1}", f"must be a table, not {_shown(stage)}")
+            raise InputError(path, f"integrator {index + 1}", f"must be a table, not {shown(stage)}")
         cs = _number(path, stage, "cs_pf", 0.01, 100, name=f"integrator {index + 1}: cs_pf") * 1e-12
         dac = stage.get("dac")
         if dac not in ("shared", "separate"):
@@ -274,8 +269,8 @@ def check_loop(modulator, quantizer, run):
         if value > swing + 1e-9:
             raise InputError(modulator.source, f"integrator {index + 1}: range_v",
                              f"{value:.4g} V per side from the behavioural run of a = {list(loop.a)} and "
-                             f"b = {list(loop.b)} at levels.input_amplitude = {modulator.amplitude:g} does not fit the {swing:.4g} V per side that an output can swing "
-                             f"from {OUTPUT_WINDOW[0]:g} V to {OUTPUT_WINDOW[1]:g} V on the least supply of {LEAST_SUPPLY:g} V")
+                             f"b = {list(loop.b)} at levels.input_amplitude = {modulator.amplitude:g} does not fit the "
+                             f"{swing:.4g} V per side that an output can swing from {OUTPUT_WINDOW[0]:g} V to {OUTPUT_WINDOW[1]:g} V on the least supply of {LEAST_SUPPLY:g} V")
 
 
 def derive(modulator):
@@ -506,7 +501,7 @@ def load(path=INTEGRATORS):
     summary = _section(path, data, "loop")
     integrators = data.get("integrator")
     if not isinstance(integrators, list) or not integrators:
-        raise InputError(path, "integrator", f"holds no [[integrator]] table, found {_shown(integrators)}")
+        raise InputError(path, "integrator", f"holds no [[integrator]] table, found {shown(integrators)}")
     known_keys(path, summary, SUMMARY_FIELDS, "loop.")
     for key, bounds in LOOP_KEYS.items():
         _bounded(path, summary, key, bounds, f"loop.{key}")
@@ -516,9 +511,9 @@ def load(path=INTEGRATORS):
         raise InputError(path, "loop.order", f"is {order}, but the file holds {len(integrators)} [[integrator]] tables")
     for index, table in enumerate(integrators):
         if not isinstance(table, dict):
-            raise InputError(path, f"integrator {index + 1}", f"must be a table, not {_shown(table)}")
+            raise InputError(path, f"integrator {index + 1}", f"must be a table, not {shown(table)}")
         known_keys(path, table, INTEGRATOR_FIELDS, f"integrator {index + 1}: ")
-        if not _is_index(table.get("index"), index + 1):
+        if not is_index(table.get("index"), index + 1):
             raise InputError(path, f"integrator {index + 1}: index", f"must be {index + 1}, not {table.get('index')!r}")
         if table.get("dac") not in ("shared", "separate"):
             raise InputError(path, f"integrator {index + 1}: dac", f"must be shared or separate, not {table.get('dac')!r}")
@@ -527,7 +522,7 @@ def load(path=INTEGRATORS):
     return summary, integrators
 
 
-def _is_index(value, index):
+def is_index(value, index):
     return isinstance(value, int) and not isinstance(value, bool) and value == index
 
 
