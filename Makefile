@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES = design/ota1/sizes.toml
 
-.PHONY: design spec netlist layout bias rules crossings signoff test clean
+.PHONY: design spec tables tables-check netlist layout bias rules crossings signoff test clean
 
 design: spec netlist layout bias signoff
 
@@ -12,6 +12,14 @@ spec: design/integrators.toml
 
 design/integrators.toml: design/modulator.toml spuds/spec.py spuds/loop.py
 	$(PYTHON) -m spuds spec
+
+# Outside CI: every device, length, corner and temperature (450 decks)
+tables:
+	$(PYTHON) -m spuds tables
+
+tables-check:
+	$(PYTHON) -m spuds tables --short
+	$(PYTHON) -m spuds tables-check
 
 netlist: cells/ota1.spice benches/ota1_values.spice
 

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias, cardview, files, netlist, rules, spec, tcl
+from . import bias, cardview, files, netlist, rules, spec, tables, tcl
 from .errors import InputError
 
 BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "values": "benches/ota1_values.spice",
@@ -33,6 +33,13 @@ def _path(text):
     if not text.strip():
         raise argparse.ArgumentTypeError(f"must name a file or folder, not {text!r}")
     return text
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a number, not {text!r}") from None
 
 
 def main(argv=None):
@@ -69,6 +76,25 @@ def main(argv=None):
     command.add_argument("runs", type=_path, help="the --out folder of signoff sim")
     command.add_argument("--out", type=_path, required=True, help="folder for the card-view runs and values.csv")
     command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+
+    command = commands.add_parser("tables", help="sweep the gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt")
+    command.add_argument("--short", action="store_true",
+                         help=f"the short sweep of the tests: lengths {', '.join(f'{value:g}' for value in tables.SHORT['lengths'])} um, tt, 27 C")
+    command.add_argument("--device", action="append", help="device, repeated for more (default: all three)")
+    command.add_argument("--corner", action="append", help="process corner, repeated for more (default: tt ss ff sf fs)")
+    command.add_argument("--temperature", action="append", type=_number, help="temperature in C, repeated for more (default: -40 27 125)")
+    command.add_argument("--length", action="append", type=_number, help="length in um, repeated for more (default: 0.15 to 4)")
+    command.add_argument("--sizes", type=_path, default=str(tables.SIZES), help="sizes file whose [finger] table gives the widths")
+    command.add_argument("--out", type=_path, help="table folder (default: build/gmid, build/gmid/short with --short)")
+    command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
+    command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+
+    command = commands.add_parser("tables-check", help="the tables against single-point decks and against pygmid's lookup")
+    command.add_argument("--tables", type=_path, default=str(tables.FOLDER / "short"), help="table folder (default: build/gmid/short)")
+    command.add_argument("--corner", default="tt", help="process corner (default: tt)")
+    command.add_argument("--temperature", type=_number, default=27.0, help="temperature in C (default: 27)")
+    command.add_argument("--out", type=_path, default=str(tables.FOLDER / "check"), help="folder for the decks and .mat files")
+    command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
 
     args = parser.parse_args(argv)
     paths = BLOCKS.get(getattr(args, "block", None), {})
@@ -112,6 +138,21 @@ def main(argv=None):
             cardview.write(rows, Path(args.out) / "values.csv")
             for bench, run, figure, kit, card in rows:
                 print(f"{bench:7} {run:28} {figure:22} kit {kit:11.5g}  card {card:11.5g}")
+        elif args.command == "tables":
+            short = tables.SHORT if args.short else {}
+            paths = tables.build(devices=tuple(args.device or tables.DEVICES),
+                                 lengths=tuple(args.length or short.get("lengths", tables.LENGTHS)),
+                                 corners=tuple(args.corner or short.get("corners", tables.CORNERS)),
+                                 temperatures=tuple(args.temperature or short.get("temperatures", tables.TEMPERATURES)),
+                                 out=args.out or (tables.FOLDER / "short" if args.short else tables.FOLDER),
+                                 workers=args.workers, sizes_path=args.sizes, kit=args.kit)
+            for path in paths:
+                print(f"wrote {path}")
+        elif args.command == "tables-check":
+            lines, misses = tables.check_report(args.tables, args.corner, args.temperature, args.out, args.kit)
+            print("\n".join(lines))
+            if misses:
+                return 1
     except (InputError, bias.RunError) as error:
         print(f"spuds: {error}", file=sys.stderr)
         return 1
