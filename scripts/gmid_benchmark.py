@@ -58,15 +58,18 @@ def main():
     parser = argparse.ArgumentParser(description="Wall time of the gm/ID sweep and of lookups")
     parser.add_argument("--out", default=str(ROOT / "build" / "bench"), help="folder for the tables and the result")
     parser.add_argument("--workers", type=int, nargs="+", default=sorted({1, 2, os.cpu_count()}), help="worker counts of the full sweep")
+    parser.add_argument("--parts", nargs="+", choices=("full", "growth", "lookups"), default=("full", "growth", "lookups"),
+                        help="parts to run (default: all)")
     args = parser.parse_args()
     out = Path(args.out)
+    report = out / ("gmid_benchmark.json" if len(set(args.parts)) == 3 else f"gmid_benchmark-{'-'.join(args.parts)}.json")
     result = {"commit": commit(), "date": time.strftime("%Y-%m-%d %H:%M"), "cores": os.cpu_count(),
               "dc_points_per_deck": len(tables.grid(*tables.VGS)) * len(tables.grid(*tables.VDS)) * len(tables.grid(*tables.VSB)),
               "noise_points_per_deck": len(tables.noise_vgs()) * len(tables.NOISE_VDS) * len(tables.NOISE_VSB)}
 
     # FULL SWEEP
     result["full"] = {}
-    for workers in args.workers:
+    for workers in args.workers if "full" in args.parts else ():
         wall, timings = sweep(out / f"full-{workers}", workers)
         result["full"][workers] = {"wall_s": wall, "decks": len(timings), "deck_s_sum": sum(timings.values()),
                                    "deck_s_least": min(timings.values()), "deck_s_greatest": max(timings.values())}
@@ -74,19 +77,22 @@ def main():
 
     # GROWTH WITH LENGTHS
     result["growth"] = {}
-    for count in GROWTH:
+    for count in GROWTH if "growth" in args.parts else ():
         wall, _ = sweep(out / f"growth-{count}", 1, devices=("nfet_01v8",), lengths=tables.LENGTHS[:count],
                         corners=("tt",), temperatures=(27.0,))
         result["growth"][count] = wall
         print(f"nfet_01v8 tt 27 C, {count} lengths, 1 worker: {wall:.1f} s", flush=True)
 
     # LOOKUPS
+    if "lookups" not in args.parts:
+        report.write_text(json.dumps(result, indent=1) + "\n")
+        return
     tables.build(out=out / "short", workers=os.cpu_count(), progress=False, **{
         "lengths": tables.SHORT["lengths"], "corners": tables.SHORT["corners"], "temperatures": tables.SHORT["temperatures"]})
     result["lookups"] = lookups(tables.load("nfet_01v8", "tt", 27.0, out / "short"))
     print(f"{LOOKUPS} lookups of gm/ID: ours {result['lookups']['ours_s']:.2f} s, pygmid {result['lookups']['pygmid_s']:.2f} s")
 
-    (out / "gmid_benchmark.json").write_text(json.dumps(result, indent=1) + "\n")
+    report.write_text(json.dumps(result, indent=1) + "\n")
     print(json.dumps(result, indent=1))
 
 

@@ -394,17 +394,18 @@ class Table:
     def __repr__(self):
         return f"{self.device} {self.corner} {self.temperature:g} C"
 
-    def _interpolator(self, name):
-        if name not in self._interpolators:
-            axes = self.noise_axes if name in NOISE else self.axes
-            values = self.data[name]
+    def _interpolator(self, noise):
+        """One interpolator over every quantity of a grid, which reads them all in one call."""
+        if noise not in self._interpolators:
+            names = NOISE if noise else QUANTITIES
+            axes = self.noise_axes if noise else self.axes
             # Currents, conductances, capacitances and noise are read in logs, which follow the exponential of
             # weak inversion and the 1/L of strong inversion between grid points.
-            logarithmic = bool(np.all(values > 0))
+            logarithmic = np.array([bool(np.all(self.data[name] > 0)) for name in names])
+            stacked = np.stack([np.log(self.data[name]) if log else self.data[name] for name, log in zip(names, logarithmic)], -1)
             points = (np.log(axes["l"]), axes["vgs"], axes["vds"], axes["vsb"])
-            interpolator = RegularGridInterpolator(points, np.log(values) if logarithmic else values, bounds_error=True)
-            self._interpolators[name] = (interpolator, logarithmic)
-        return self._interpolators[name]
+            self._interpolators[noise] = (RegularGridInterpolator(points, stacked, bounds_error=True), names, logarithmic)
+        return self._interpolators[noise]
 
     def check_point(self, name, **point):
         axes = self.noise_axes if name in NOISE else self.axes
@@ -420,30 +421,33 @@ class Table:
 
     def value(self, name, l, vgs, vds, vsb=0.0):
         """A quantity or ratio at a bias point; vgs may be an array."""
-        if name in RATIOS:
-            if name == "id/w":
-                return self.value("id", l, vgs, vds, vsb) / self.width
-            if name == "gm/id":
-                return self.value("gm", l, vgs, vds, vsb) / self.value("id", l, vgs, vds, vsb)
-            if name == "gm/gds":
-                return self.value("gm", l, vgs, vds, vsb) / self.value("gds", l, vgs, vds, vsb)
-            if name == "ft":
-                return self.value("gm", l, vgs, vds, vsb) / (2 * math.pi * self.value("cgg", l, vgs, vds, vsb))
-            return self.value("cgg", l, vgs, vds, vsb) / self.width
-        if name not in self.data:
+        if name not in (*QUANTITIES, *NOISE, *RATIOS):
             raise InputError(self.path, "quantity", f"{name!r} is not one of {', '.join((*QUANTITIES, *NOISE, *RATIOS))}")
+        noise = name in NOISE
         self.check_point(name, l=l, vgs=vgs, vds=vds, vsb=vsb)
-        interpolator, logarithmic = self._interpolator(name)
+        interpolator, names, logarithmic = self._interpolator(noise)
+        axes = self.noise_axes if noise else self.axes
         vgs_values = np.atleast_1d(np.asarray(vgs, float))
-        axes = self.noise_axes if name in NOISE else self.axes
         columns = []
         for axis, values in zip(AXES, (l, vgs_values, vds, vsb)):
             # Points within 1e-9 of an end were let through above, so they are pulled onto it.
             values = np.clip(np.broadcast_to(np.asarray(values, float), vgs_values.shape), axes[axis][0], axes[axis][-1])
             columns.append(np.log(values) if axis == "l" else values)
-        points = np.column_stack(columns)
-        result = interpolator(points)
-        result = np.exp(result) if logarithmic else result
+        raw = interpolator(np.column_stack(columns))
+        read = dict(zip(names, np.where(logarithmic, np.exp(raw), raw).T))
+
+        if name == "id/w":
+            result = read["id"] / self.width
+        elif name == "gm/id":
+            result = read["gm"] / read["id"]
+        elif name == "gm/gds":
+            result = read["gm"] / read["gds"]
+        elif name == "ft":
+            result = read["gm"] / (2 * math.pi * read["cgg"])
+        elif name == "cgg/w":
+            result = read["cgg"] / self.width
+        else:
+            result = read[name]
         return result if np.ndim(vgs) else float(result[0])
 
     def peak_gm_id(self, l, vds, vsb=0.0):
@@ -596,6 +600,10 @@ def relative(table_value, deck_value):
     return (table_value - deck_value) / abs(deck_value)
 
 
+def beyond(difference, tolerance):
+    return not abs(difference) <= tolerance
+
+
 def second_simulation(table, folder, points=None, ngspice=("ngspice",), kit="sky130A", pdk_root=None):
     """Each checked quantity of the table against a separate single-point deck, as
     (point, quantity, table value, deck value, difference, tolerance)."""
@@ -658,17 +666,17 @@ def check_report(folder, corner="tt", temperature=27.0, out=FOLDER / "check", ki
     misses = 0
     for table in loaded:
         for point, name, looked, deck_value, difference, tolerance in second_simulation(table, out, kit=kit, pdk_root=pdk_root):
-            beyond = abs(difference) > tolerance
-            misses += beyond
+            missed = beyond(difference, tolerance)
+            misses += missed
             lines.append(f"{table.device:14} {point.label:28} {name:8} {looked:11.4e} {deck_value:11.4e} {difference:+10.2%}"
-                         + ("  beyond" if beyond else ""))
+                         + ("  beyond" if missed else ""))
     lines += ["", f"second lookup: ours against pygmid's Lookup on the same table, {PYGMID_TOLERANCE:.0%}",
               f"{'device':14} {'by':5} {'L, VGS or gm/ID, VDS, VSB':28} {'ratio':8} {'ours':>11} {'pygmid':>11} {'difference':>10}"]
     for table in loaded:
         for how, point, name, ours, other, difference in pygmid_compare(table, out / f"{table.device}.mat"):
-            beyond = abs(difference) > PYGMID_TOLERANCE
-            misses += beyond
+            missed = beyond(difference, PYGMID_TOLERANCE)
+            misses += missed
             lines.append(f"{table.device:14} {how:5} {', '.join(f'{value:g}' for value in point):28} {name:8} {ours:11.4e} "
-                         f"{other:11.4e} {difference:+10.2%}" + ("  beyond" if beyond else ""))
+                         f"{other:11.4e} {difference:+10.2%}" + ("  beyond" if missed else ""))
     lines.append(f"{misses} rows beyond their tolerance")
     return lines, misses
