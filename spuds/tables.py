@@ -632,7 +632,10 @@ def pygmid_points(table):
 
 def pygmid_compare(table, mat_path):
     """Ours against pygmid's Lookup on the same table, as (how, point, quantity, ours, pygmid, difference)."""
-    from pygmid import Lookup
+    try:
+        from pygmid import Lookup
+    except ImportError:
+        raise InputError("pygmid", "(package)", "is not installed, so the second lookup cannot run (pip install pygmid==1.2.12)") from None
     export_mat(table, mat_path)
     theirs = Lookup(str(mat_path))
     rows = []

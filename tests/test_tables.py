@@ -1,5 +1,6 @@
 import io
 import shutil
+import sys
 
 import numpy as np
 import pytest
@@ -228,7 +229,7 @@ SECOND_MISSES = {
     ("nfet_01v8", 3, "sth"): "thermal noise 3.8 % low between steps of every axis, near threshold",
     ("nfet_01v8", 3, "sfl"): "flicker noise 5.2 % low between steps of every axis, near threshold",
     ("pfet_01v8", 3, "gds"): "gds 3.3 % high between steps of every axis",
-    ("pfet_01v8_lvt", 0, "cgd"): "cgd 1.7 % below the AC admittance on the grid, a 0.2 aF part of a 10 aF capacitance",
+    ("pfet_01v8_lvt", 0, "cgd"): "cgd 1.7 % below the AC admittance on the grid, 0.18 aF of 10.5 aF, cause not found",
     ("pfet_01v8_lvt", 2, "cgd"): "cgd 2.5 % below the AC admittance on the grid with VSB = 0.3 V",
 }
 
@@ -367,3 +368,9 @@ def test_check_command_prints_both_comparisons(short, tmp_path, capsys):
     misses = len(SECOND_MISSES) + len(PYGMID_MISSES)
     assert output.rstrip().endswith(f"{misses} rows beyond their tolerance")
     assert status == (1 if misses else 0)
+
+
+def test_second_lookup_fails_without_pygmid(tmp_path, short, monkeypatch):
+    monkeypatch.setitem(sys.modules, "pygmid", None)
+    with pytest.raises(InputError, match=r"pygmid: \(package\): is not installed, so the second lookup cannot run"):
+        tables.pygmid_compare(tables.load("nfet_01v8", "tt", 27.0, short), tmp_path / "nfet.mat")
