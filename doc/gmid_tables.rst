@@ -81,6 +81,6 @@ full sweep, 450 decks                       wall time
 8 workers                                   147.7 s (5.37 times faster)
 ==========================================  ===========
 
-A deck takes 1.54 s to 2.64 s, and the 450 decks took 741.4 s together on one worker. A deck holds 34,164 DC points and 2,190 noise points, so the sweep costs 48 us per DC point with the noise and the model loading included. Writing the 45 compressed tables takes about 50 s of each run, one table at a time. The time grows linearly with the number of lengths: nfet_01v8 at tt and 27 C took 3.7 s, 7.2 s, 14.4 s and 19.0 s for 2, 4, 8 and 11 lengths on one worker, 1.7 s to 1.9 s a length.
+A deck takes 1.54 s to 2.64 s, and the 450 decks took 741.4 s together on one worker. A deck holds 34,164 DC points and 2,190 noise points, so the sweep costs 48 us per DC point with the noise and the model loading included. On one worker the run took 52 s beyond the decks' own time, nearly all of it after the last deck, where the 45 compressed tables are written one at a time. The time grows linearly with the number of lengths: nfet_01v8 at tt and 27 C took 3.7 s, 7.2 s, 14.4 s and 19.0 s for 2, 4, 8 and 11 lengths on one worker, 1.7 s to 1.9 s a length.
 
 10,000 lookups of gm/ID at random points of the short nfet_01v8 table (seed 1), one call a point, took 4.98 s in ours and 4.35 s in pygmid's ``look_up`` at commit 9505e32. Ours then read each quantity through its own interpolator. With one interpolator over all quantities of a grid, the run at commit c29205a took 3.04 s in ours and 3.63 s in pygmid. The two lookups differ by 0.08 % at the median point and 1.3 % at most, again from the logarithms.

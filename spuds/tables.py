@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import sys
 import threading
 import time
@@ -652,9 +651,6 @@ def pygmid_compare(table, mat_path):
             rows.append(("gm/id", (l, gm_id, vds, vsb), name, ours, other, relative(ours, other)))
     return rows
 
-
-def clean_runs(folder):
-    shutil.rmtree(Path(folder) / "runs", ignore_errors=True)
 
 
 # REPORT
