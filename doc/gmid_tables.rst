@@ -32,7 +32,7 @@ vth, vdsat     V       the model's threshold and saturation voltage
 sth, sfl       A^2/Hz  channel thermal and flicker noise density at 1 Hz
 =============  ======  ==============================================================
 
-The model's own ``cgg``, ``cgs``, ``cgd`` and ``cdd`` leave out the overlap and junction capacitances, which BSIM4 reports apart as ``cgso``, ``cgdo``, ``cgbo`` and ``capbd``. The first second-simulation run showed this as a gate-drain capacitance about 190 times below the AC admittance of the same device (2.6 aF against 495 aF for nfet_01v8 at L = 1 um). The tables therefore hold the sums that the terminals see. ngspice also gives the per-device noise contributions as root densities unless ``sqrnoise`` is set, which both decks now set.
+The model's own ``cgg``, ``cgs``, ``cgd`` and ``cdd`` leave out the overlap and junction capacitances, which BSIM4 reports apart as ``cgso``, ``cgdo``, ``cgbo`` and ``capbd``. The first second-simulation run, on an uncommitted draft of the sweep that stored the model's own values, showed this as a gate-drain capacitance about 190 times below the AC admittance of the same device (2.6 aF against 495 aF for nfet_01v8 at L = 1 um). The tables therefore hold the sums that the terminals see. ngspice also gives the per-device noise contributions as root densities unless ``sqrnoise`` is set, which both decks now set.
 
 Lookup
 ------
@@ -45,7 +45,7 @@ Lookup
 
 A point outside the swept grid is refused with the axis, the value and the swept range named (``l: 4.5 um is outside the swept 0.15 to 4 um of the nfet_01v8 tt 27 C table``). Noise is refused outside its own grid. A gm/ID above the peak or below the value at VGS = 1.8 V is refused with the peak or the least value named. A missing, truncated or incomplete table file is refused before any lookup.
 
-Note that the peak of gm/ID lies in deep weak inversion (28.5 S/A for nfet_01v8 at tt, 27 C), and that pfet_01v8 at 0.5 um per finger has a shoulder near gm/ID 17 at L = 2 um, VDS = 0.6 V and VSB = 0.3 V, where gm/ID stays between 17.7 and 16.2 S/A from VGS = 0.8 V to 1.0 V while the current density rises thirtyfold. A gm/ID target in that range fixes the current density only loosely.
+In the short tables of ``spuds tables --short`` at commit c29205a, the peak of gm/ID lies in deep weak inversion (28.5 S/A for nfet_01v8 at tt, 27 C, L = 1 um, VDS = 0.9 V), and that pfet_01v8 at 0.5 um per finger has a shoulder near gm/ID 17 at L = 2 um, VDS = 0.6 V and VSB = 0.3 V, where gm/ID stays between 17.7 and 16.2 S/A from VGS = 0.8 V to 1.0 V while the current density rises thirtyfold. A gm/ID target in that range fixes the current density only loosely.
 
 Second simulation
 -----------------

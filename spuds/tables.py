@@ -479,7 +479,13 @@ class Table:
 
 
 def load(device, corner, temperature, folder=FOLDER):
-    return Table(Path(folder) / table_name(device, corner, temperature))
+    """The table of one device, corner and temperature, refused when its contents are another's."""
+    table = Table(Path(folder) / table_name(device, corner, temperature))
+    for field, stored, wanted in (("device", table.device, device), ("corner", table.corner, corner),
+                                  ("temperature", table.temperature, temperature)):
+        if stored != wanted:
+            raise InputError(table.path, field, f"holds {stored!r}, not the {wanted!r} that its name gives")
+    return table
 
 
 def worst(tables, name, sense, **point):

@@ -116,6 +116,15 @@ def test_truncated_table_is_refused(tmp_path, short):
         tables.Table(cut)
 
 
+@pytest.mark.parametrize("device, corner, temperature, field", [
+    ("pfet_01v8", "tt", 27.0, "device"), ("nfet_01v8", "ss", 27.0, "corner"), ("nfet_01v8", "tt", -40.0, "temperature")])
+def test_table_under_another_name_is_refused(tmp_path, short, device, corner, temperature, field):
+    name = tables.table_name(device, corner, temperature)
+    shutil.copy(short / "nfet_01v8-tt-27C.npz", tmp_path / name)
+    with pytest.raises(InputError, match=rf"{name}: {field}: holds .*, not the .* that its name gives"):
+        tables.load(device, corner, temperature, tmp_path)
+
+
 def test_table_without_an_array_is_refused(tmp_path, short):
     with np.load(short / "nfet_01v8-tt-27C.npz") as data:
         stored = {key: data[key] for key in data.files if key != "sfl"}
