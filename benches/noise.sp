@@ -21,10 +21,20 @@ OTA1 input-referred noise
 * The last step of the ramp meets the default reltol before the outputs have settled, which moves the gain at the
 * ends of the output range by up to 0.06 dB, so reltol is ten times tighter.
 .options noopiter gminsteps=0 reltol=1e-4
+* The ramp crosses a fold where the bias reference starts (about a fifth of the supplies at tt, a third at ss_cold),
+* and the step across it converges only where Newton's method lands on the far side. The output pins below make that
+* landing likely, and itl2 gives each step 400 Newton iterations: with pins a hundred times weaker, 12 of 78
+* schematic runs failed at the default, and all 12 found their operating points at 400.
+.options itl2=400
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
+
+* SOURCE RAMP
+* Source stepping scales this source with the supplies but leaves the B sources alone, so v(ramp) tells them how far
+* the ramp has come. It is 1 at the operating point and carries no AC.
+vramp ramp 0 1
 
 * CMFB PHASE
 vphi1 phi1 0 {(2 - phase)*vdd}
@@ -46,6 +56,14 @@ bfbn fbn 0 v = v(vicm) + {dcm} + 0.25*tanh(v(outp) - v(outn) - ({2*level*v1range
 lfbp fbp inp 1g
 lfbn fbn inn 1g
 
+* OUTPUT PINS
+* The servos hold the high-impedance outputs only once the bias has started. While the supplies ramp, 1 kohm pins hold
+* each output at its target: without them 14 of 60 schematic runs over the corners and dcm found no operating point,
+* with them all 207 runs of schematic and layout did. They fade out with 1 - v(ramp), so at the operating point they
+* carry no current and load nothing in the AC analysis.
+bpinp outp 0 i = 1e-3*(1 - v(ramp))*(v(outp) - v(vcm) - {level*v1range}*v(ramp))
+bpinn outn 0 i = 1e-3*(1 - v(ramp))*(v(outn) - v(vcm) + {level*v1range}*v(ramp))
+
 * AC INJECTION
 * Larger coupling capacitors leave the AC solution short of precision above 1 MHz.
 vac ac 0 dc 0 ac 1
@@ -53,6 +71,13 @@ eacp acp 0 ac 0 0.5
 eacn acn 0 ac 0 -0.5
 cacp acp inp 1u
 cacn acn inn 1u
+
+* OPERATING POINT CHECK
+* An AC analysis keeps no DC node voltages, so these two copy the output errors of its operating point into its
+* result: v(ac) is 0 at DC and 1 in the AC analysis. The differential servo swings only 0.25 V, and under mismatch it
+* leaves the differential output up to 25 mV from its target (120 extracted samples), so that check allows 0.2 V.
+bcmerror cmerror 0 v = 0.5*(v(outp) + v(outn) - 2*v(vcm))*v(ac)
+bvderror vderror 0 v = (v(outp) - v(outn) - {2*level*v1range})*v(ac)
 
 * LOAD
 * The load of the other phase is bootstrapped by a follower on its bottom plate, so it carries no current.

@@ -86,7 +86,7 @@ def read_integrator(path, index=1):
 
 # DECKS
 
-def bench_deck(bench, netlist, condition, control=(), cards=()):
+def bench_deck(bench, netlist, condition, control=(), cards=(), values=bias.BENCH_VALUES, kit="sky130A"):
     """A bench with the kit's models, whole include paths, the condition's levels and extra lines."""
     bench = Path(bench)
     try:
@@ -95,9 +95,9 @@ def bench_deck(bench, netlist, condition, control=(), cards=()):
         raise InputError(bench, "(file)", "does not exist") from None
     if not lines:
         raise InputError(bench, "title", "the bench is empty")
-    includes = {NETLIST_INCLUDE: Path(netlist).resolve(), VALUES_INCLUDE: bias.BENCH_VALUES.resolve()}
+    includes = {NETLIST_INCLUDE: Path(netlist).resolve(), VALUES_INCLUDE: Path(values).resolve()}
 
-    out = [lines[0], *bias.model_lines(condition.process, condition.passives)]
+    out = [lines[0], *bias.model_lines(condition.process, condition.passives, kit)]
     seen = []
     for line in lines[1:]:
         words = line.split()
@@ -132,10 +132,7 @@ def settle_deck(netlist, condition, bench=SETTLE_BENCH):
 
 
 def ac_deck(netlist, condition, bench=AC_BENCH):
-    # With source stepping alone the schematic's phase-1 operating point stops at tt with "Timestep too small".
-    # Gmin steps are allowed again here: gmin stepping fails and hands over to source stepping, which then
-    # converges. The bench keeps them off for its mismatch runs, and this deck has no mismatch.
-    return bench_deck(bench, netlist, condition, cards=[".options gminsteps=10"]), ["ugf_mhz"]
+    return bench_deck(bench, netlist, condition), ["ugf_mhz"]
 
 
 # RUNS

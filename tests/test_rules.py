@@ -204,11 +204,12 @@ def test_settle_deck_writes_v1_and_prints_the_step_times():
     assert lines[-4:] == [".temp 27", ".param vdd = 1.8", ".param fclk = 1e+06", ".end"]
 
 
-def test_ac_deck_allows_gmin_steps_after_the_bench_options():
+def test_ac_deck_keeps_the_bench_options():
     text, names = rules.ac_deck(NETLIST, TT)
-    lines = text.splitlines()
     assert names == ["ugf_mhz"]
-    assert lines.index(".options gminsteps=10") > lines.index(".options noopiter gminsteps=0 reltol=1e-4")
+    assert ".options noopiter gminsteps=0 reltol=1e-4" in text.splitlines()
+    assert [line for line in text.splitlines() if "gminsteps" in line and not line.startswith("*")] == \
+        [".options noopiter gminsteps=0 reltol=1e-4"]
 
 
 def test_bench_without_an_include_is_refused():
