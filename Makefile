@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES = design/ota1/sizes.toml
 
-.PHONY: design spec tables tables-check netlist layout bias rules crossings signoff test clean
+.PHONY: design spec tables tables-check size size-check netlist layout bias rules crossings signoff test clean
 
 design: spec netlist layout bias signoff
 
@@ -20,6 +20,13 @@ tables:
 tables-check:
 	$(PYTHON) -m spuds tables --short
 	$(PYTHON) -m spuds tables-check
+
+# Outside CI: both read the full tables of make tables
+size:
+	$(PYTHON) -m spuds size ota1
+
+size-check:
+	$(PYTHON) -m spuds size-check ota1
 
 netlist: cells/ota1.spice benches/ota1_values.spice
 

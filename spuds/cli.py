@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias, cardview, files, netlist, rules, spec, tables, tcl
+from . import bias, cardview, files, netlist, rules, size, spec, tables, tcl
 from .errors import InputError
 
 BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "values": "benches/ota1_values.spice",
@@ -96,6 +96,25 @@ def main(argv=None):
     command.add_argument("--out", type=_path, default=str(tables.FOLDER / "check"), help="folder for the decks and .mat files")
     command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
 
+    command = commands.add_parser("size", help="size the block from the integrator specification and the gm/ID tables")
+    command.add_argument("block", choices=sorted(BLOCKS))
+    command.add_argument("--integrators", type=_path, default=str(size.INTEGRATORS), help="integrator file (default: design/integrators.toml)")
+    command.add_argument("--tables", type=_path, default=str(tables.FOLDER), help="table folder (default: build/gmid)")
+    command.add_argument("--base", type=_path, default=str(size.BASE), help="sizes file that gives the fixed devices (default: the block's)")
+    command.add_argument("--out", type=_path, default=str(size.OUT), help="output file (default: build/size/ota1.toml)")
+    command.add_argument("--runs", type=_path, default=str(size.RUNS), help="folder for the passive decks")
+    command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
+    command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+
+    command = commands.add_parser("size-check", help="run the sized schematic through ac.sp and settle.sp against the prediction")
+    command.add_argument("block", choices=sorted(BLOCKS))
+    command.add_argument("--sizes", type=_path, default=str(size.OUT), help="sizes file (default: build/size/ota1.toml)")
+    command.add_argument("--integrators", type=_path, default=str(size.INTEGRATORS), help="integrator file (default: design/integrators.toml)")
+    command.add_argument("--tables", type=_path, default=str(tables.FOLDER), help="table folder (default: build/gmid)")
+    command.add_argument("--out", type=_path, default=str(size.OUT.parent / "check"), help="run folder (default: build/size/check)")
+    command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
+    command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+
     args = parser.parse_args(argv)
     paths = BLOCKS.get(getattr(args, "block", None), {})
     try:
@@ -153,6 +172,24 @@ def main(argv=None):
             print("\n".join(lines))
             if misses:
                 return 1
+        elif args.command == "size":
+            result = size.size(args.integrators, args.tables, args.base, args.out, runs=args.runs, workers=args.workers,
+                               kit=args.kit)
+            print("\n".join(size.prediction_lines(result.figures)))
+            print("\n".join(size.headroom_lines(result.headroom)))
+            for note in result.notes:
+                print(note)
+            print(f"read {result.tables}; {result.lookups} table lookups in {result.seconds:.1f} s")
+            print(f"wrote {args.out}")
+        elif args.command == "size-check":
+            figures, matches = size.second_simulation(args.sizes, args.out, args.integrators, args.tables,
+                                                      workers=args.workers, kit=args.kit)
+            print("\n".join(size.comparison_lines(matches)))
+            if not all(match.held for match in matches):
+                return 1
+    except size.SizeError as error:
+        print(f"spuds: size {getattr(args, 'block', '')}: {error}", file=sys.stderr)
+        return 1
     except (InputError, bias.RunError) as error:
         print(f"spuds: {error}", file=sys.stderr)
         return 1

@@ -449,6 +449,27 @@ class Table:
             result = read[name]
         return result if np.ndim(vgs) else float(result[0])
 
+    def currents(self, l, vds, vsb=0.0):
+        """The drain current of one finger along the whole VGS axis, from an interpolator of the current alone."""
+        self.check_point("id", l=l, vgs=self.axes["vgs"][0], vds=vds, vsb=vsb)
+        if "id" not in self._interpolators:
+            points = (np.log(self.axes["l"]), self.axes["vgs"], self.axes["vds"], self.axes["vsb"])
+            self._interpolators["id"] = RegularGridInterpolator(points, np.log(self.data["id"]), bounds_error=True)
+        vgs = self.axes["vgs"]
+        columns = [np.full(vgs.shape, math.log(np.clip(l, self.axes["l"][0], self.axes["l"][-1]))), vgs,
+                   np.full(vgs.shape, np.clip(vds, self.axes["vds"][0], self.axes["vds"][-1])),
+                   np.full(vgs.shape, np.clip(vsb, self.axes["vsb"][0], self.axes["vsb"][-1]))]
+        return np.exp(self._interpolators["id"](np.column_stack(columns)))
+
+    def point(self, l, vgs, vds, vsb=0.0):
+        """Every quantity of one finger at one bias point, read in one call."""
+        self.check_point("id", l=l, vgs=vgs, vds=vds, vsb=vsb)
+        interpolator, names, logarithmic = self._interpolator(False)
+        columns = [np.clip(value, self.axes[axis][0], self.axes[axis][-1]) for axis, value in zip(AXES, (l, vgs, vds, vsb))]
+        columns[0] = np.log(columns[0])
+        raw = interpolator(np.array([columns]))[0]
+        return {name: float(math.exp(value) if log else value) for name, value, log in zip(names, raw, logarithmic)}
+
     def peak_gm_id(self, l, vds, vsb=0.0):
         """The greatest gm/ID along the VGS axis, and the VGS where it lies."""
         curve = self.value("gm/id", l, self.axes["vgs"], vds, vsb)

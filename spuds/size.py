@@ -1,0 +1,1194 @@
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import benchrun, bias, files, netlist, spec, tables
+from . import sizes as sizing
+from .errors import InputError, read_toml
+
+ROOT = bias.ROOT
+INTEGRATORS = ROOT / "design" / "integrators.toml"
+BASE = ROOT / "design" / "ota1" / "sizes.toml"
+LIMITS = ROOT / "signoff" / "ota1.limits.toml"
+OUT = ROOT / "build" / "size" / "ota1.toml"
+RUNS = ROOT / "build" / "size" / "runs"
+GENERATOR = "spuds size ota1"
+
+# MARGINS
+# Worst of 20 mismatch samples against nominal devices at the same corner and dcm, CI run at b9ac24a. The spread
+# comes mostly from the bias branches. tt was not measured, so it takes the larger ss_cold figures. The crossings
+# run nominal devices only and take none.
+UGF_MISMATCH = {"tt": 0.18, "ss_cold": 0.18, "ff_hot": 0.10}  # fraction below nominal
+GAIN_MISMATCH_DB = {"tt": 8.3, "ss_cold": 8.3, "ff_hot": 2.7}
+SETTLING_MISMATCH = {"tt": 7.4, "ss_cold": 7.4, "ff_hot": 7.4}  # times nominal; ff_hot was not measured either
+# Extracted wiring on each output beyond the schematic, about 65 fF a side (design review S2), about 9 % of ugf.
+LAYOUT_WIRING_PF = 0.065
+# The halved pair must read below the ugf limit by 5 % on nominal devices (review rule R6).
+HALVED_PAIR_ROOM = 0.05
+# Least |vds| - |vdsat| of every device that must saturate, over every headroom condition
+SATURATION_MARGIN = 0.05  # V
+
+# OPERATING CHOICES
+# The pair sits in moderate inversion at tt, where halving its width costs about 20 % of gm and its gate
+# capacitance stays small against Cs1. The cascodes and sinks are chosen for headroom and gain.
+PAIR_GM_ID = 14.0  # S/A at tt
+GM_ID = {"pcas": 14.0, "ncas": 20.0, "sink": 20.0}  # S/A at tt
+LENGTHS = {"pair": (0.5, 0.7, 1.0, 1.5), "pcas": (1.0, 1.5, 2.0, 3.0, 4.0), "ncas": (0.5, 0.7, 1.0, 1.5, 2.0),
+           "sink": (1.0, 1.5, 2.0, 3.0, 4.0)}
+# Each half of the load is a cascode whose gain is about the product of two intrinsic gains, and the two halves
+# in parallel halve it, so each device starts at the shortest length whose gm/gds reaches the square root of twice
+# the gain target, read at tt and at about the least vds each device sees at an end of the output range.
+INTRINSIC_VDS = {"pair": 0.2, "pcas": 0.4, "ncas": 0.25, "sink": 0.15}  # V
+PAIR_STEP = 8  # fingers, so that the halved pair of the fault builds as a quad
+
+# Devices and resistors that keep the base file's values: the constant-gm core, whose composite resistor cancels
+# its first-order temperature coefficient at this ratio and already has its greatest count of segments, the
+# start-up branch, the branch mirrors (each replica sink half of ref_n, the NMOS cascode source half of ref_p),
+# the CMFB switches and capacitors, and the finger widths at which the tables were swept.
+FIXED_DEVICES = ("ref_n", "ref_nk", "ref_p", "start_pull", "start_sense", "start_kick", "rep_sink", "ncas_src")
+FIXED_RESISTORS = ("ref_po", "ref_nd")
+FIXED_TABLES = ("finger", "switch", "capacitor")
+
+# CONDITIONS
+PROCESSES = tables.CORNERS
+TEMPERATURES = tables.TEMPERATURES
+SUPPLIES = (1.71, 1.8, 1.89)  # V
+PASSIVES = ("nom", "high", "low")
+DCM = (-0.05, 0.0, 0.05)  # V, DAC common mode against the sensor's
+PREDICTED = ("tt", "ss_cold", "ff_hot", "ss_hot_lv", "ss_hot_lv_low", "fs_hot_lv")
+SIZING_CORNER = "ss_cold"
+ROWS = {"dc_gain": "min", "ugf": "min", "phase_margin": "min", "settling": "max", "supply_current": "max"}
+
+# PASSIVES
+SEGMENT_CURRENT = 0.5e-6  # A, near the bias currents
+# Start-up pull-up: no table reaches its length, so its current is the 4 um device's scaled by length
+START_TABLE_LENGTH = 4.0
+
+
+class SizeError(Exception):
+    """A sizing that cannot meet a target or a headroom check, naming the device, corner and figure."""
+
+
+class OverBound(SizeError):
+    """A device that would need more fingers than its bound."""
+
+
+# INPUTS
+
+def read_limits(path=LIMITS):
+    """The bound of each binding row of the specification."""
+    data = read_toml(path)
+    rows = data.get("spec")
+    if not isinstance(rows, list):
+        raise InputError(path, "spec", f"holds no [[spec]] rows, found {rows!r}")
+    found = {}
+    for row in rows:
+        if isinstance(row, dict) and row.get("name") in ROWS:
+            if row["name"] in found:
+                raise InputError(path, f"spec {row['name']}", "is given twice")
+            sense = ROWS[row["name"]]
+            value = row.get(sense)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError(path, f"spec {row['name']}: {sense}", f"must be a number, not {value!r}")
+            found[row["name"]] = float(value)
+    for name in ROWS:
+        if name not in found:
+            raise InputError(path, f"spec {name}", "is missing")
+    return found
+
+
+def read_first(path=INTEGRATORS):
+    """The first integrator's figures, refused when one is missing or not a number."""
+    _, integrators = spec.load(path)
+    first = integrators[0]
+    needed = ("cs_pf", "ci_pf", "cin_pf", "wiring_pf", "load_integration_high_pf", "beta_integration", "range_v",
+              "step_v", "kick_ratio", "settle_time_ns")
+    for key in needed:
+        value = first.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise InputError(path, f"integrator 1: {key}", f"must be a number above 0, not {value!r}")
+    second = integrators[1] if len(integrators) > 1 else {}
+    value = second.get("cs_pf", 0.0)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise InputError(path, "integrator 2: cs_pf", f"must be a number of at least 0, not {value!r}")
+    return {**first, "next_cs_pf": float(value)}
+
+
+def conditions_by_name(names=PREDICTED):
+    found = {condition.name: condition for condition in bias.read_conditions(bias.CORNER_FILES[:2])}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError("signoff/ota1.toml", f"corner {missing[0]}", "is missing")
+    return [found[name] for name in names]
+
+
+# TABLES
+
+class Lookups:
+    """The tables of every process and temperature, loaded once, with a count of reads."""
+
+    def __init__(self, folder=tables.FOLDER, widths=None):
+        self.folder = Path(folder)
+        self.widths = widths or {}
+        self.loaded = {}
+        self.count = 0
+
+    def table(self, device, process, temperature):
+        key = (device, process, float(temperature))
+        if key not in self.loaded:
+            table = tables.load(device, process, float(temperature), self.folder)
+            wanted = self.widths.get(device)
+            if wanted is not None and abs(table.width - wanted) > 1e-9:
+                raise InputError(table.path, "width", f"is {table.width:g} um, but the sizes give {device} fingers of {wanted:g} um")
+            self.loaded[key] = table
+        return self.loaded[key]
+
+    def state(self, device, process, temperature, l, fingers, current, vds, vsb=0.0, name=""):
+        """The bias point of a device of whole fingers carrying a current: VGS found on the table's current curve."""
+        table = self.table(device, process, temperature)
+        least_vds, greatest_vds = table.axes["vds"][0], table.axes["vds"][-1]
+        least_vsb, greatest_vsb = table.axes["vsb"][0], table.axes["vsb"][-1]
+        read_vds = min(max(vds, least_vds), greatest_vds)
+        read_vsb = min(max(vsb, least_vsb), greatest_vsb)
+        vgs_axis = table.axes["vgs"]
+        self.count += 1
+        curve = table.currents(l, read_vds, read_vsb)
+        wanted = current / fingers
+        if not curve[0] < wanted < curve[-1]:
+            raise SizeError(f"{name or device}: {wanted * 1e6:.4g} uA a finger lies outside the {curve[0] * 1e6:.3g} to "
+                            f"{curve[-1] * 1e6:.3g} uA that the {table} table gives at L = {l:g} um")
+        logs = np.log(np.maximum(curve, 1e-30))
+        vgs = float(np.interp(math.log(wanted), logs, vgs_axis))
+        self.count += 1
+        read = table.point(l, vgs, read_vds, read_vsb)
+        return Device(name or device, device, l, fingers, current, vgs, vds, vsb,
+                      *(fingers * read[key] for key in ("gm", "gds", "gmbs", "cgs", "cgd", "cdd")), read["vdsat"])
+
+    def current(self, device, process, temperature, l, fingers, vgs, vds, vsb=0.0):
+        table = self.table(device, process, temperature)
+        read_vds = min(max(vds, table.axes["vds"][0]), table.axes["vds"][-1])
+        self.count += 1
+        return fingers * table.value("id", l, vgs, read_vds, vsb)
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    l: float
+    fingers: int
+    id: float
+    vgs: float
+    vds: float
+    vsb: float
+    gm: float
+    gds: float
+    gmbs: float
+    cgs: float
+    cgd: float
+    cdd: float
+    vdsat: float
+
+    @property
+    def margin(self):
+        return self.vds - self.vdsat
+
+
+# PASSIVES
+
+def passives_deck(segments, process, passives, kit="sky130A", pdk_root=None):
+    """Resistance of one segment of each resistor at each table temperature, and the MIM area capacitance."""
+    lines = [f"* resistor segments and MIM capacitance, {process}, res/cap {passives}",
+             *bias.model_lines(process, passives, kit, pdk_root)]
+    for name, (model, width, length) in segments.items():
+        cell = netlist.PREFIX + netlist.RESISTOR_CELLS[model]
+        size = f"l={length:g}" if model == "res_xhigh_po" else f"w={width:g} l={length:g}"
+        lines += [f"i{name} 0 n{name} {SEGMENT_CURRENT:g}", f"x{name} n{name} 0 0 {cell} {size}"]
+    lines += ["vsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}", "vmimarea mimarea 0 {sw_cap_mim_ca}",
+              "vmimgrow mimgrow 0 {sw_cap_mim_dw*1e6}", ".control"]
+    names = ["sheet", "mimarea", "mimgrow"]
+    for index, temperature in enumerate(TEMPERATURES):
+        lines += [f"option temp={temperature:g}", "op"]
+        for name in segments:
+            lines += [f"let r_{name}_{index} = v(n{name})/{SEGMENT_CURRENT:g}", f"print r_{name}_{index}"]
+            names.append(f"r_{name}_{index}")
+    lines += ["let sheet = v(sheet)", "let mimarea = v(mimarea)", "let mimgrow = v(mimgrow)", "print sheet mimarea mimgrow",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+@dataclass
+class Passives:
+    resistance: dict  # (process, passives, view, temperature, resistor) to ohm a segment
+    mim: dict  # (process, passives) to (F/um^2, um added to each side)
+
+    def segment(self, corner, name):
+        return self.resistance[(corner.process, corner.passives, corner.view, float(corner.temperature), name)]
+
+    def capacitance(self, corner, side):
+        area, grow = self.mim[(corner.process, corner.passives)]
+        return area * (side + grow) ** 2
+
+
+def measure_passives(base, folder, workers=1, kit="sky130A", pdk_root=None, ngspice=("ngspice",)):
+    """Runs the passive decks, one for each process and passive corner, and gives both resistor views. The process
+    matters, because the kit's diffusion resistors follow the transistors' corner."""
+    segments = {name: (entry["model"], entry["w"], entry["l"]) for name, entry in base["resistor"].items()}
+    jobs, keys = [], []
+    for process in PROCESSES:
+        for passives in PASSIVES:
+            text, names = passives_deck(segments, process, passives, kit, pdk_root)
+            jobs.append((bias.run, (text, names, Path(folder) / f"passives-{process}-{passives}", ngspice, "passives deck")))
+            keys.append((process, passives))
+    resistance, mim = {}, {}
+    for (process, passives), values in zip(keys, bias.parallel(jobs, workers)):
+        mim[(process, passives)] = (values["mimarea"], values["mimgrow"])
+        for index, temperature in enumerate(TEMPERATURES):
+            for name, (model, _, _) in segments.items():
+                ohms = values[f"r_{name}_{index}"]
+                if not ohms > 0:
+                    raise bias.RunError(f"passives deck: {name} reads {ohms:g} ohm at {temperature:g} C, {process}, "
+                                        f"res/cap {passives}")
+                resistance[(process, passives, "kit", temperature, name)] = ohms
+                factor = bias.card_factor(values["sheet"], temperature) if model == "res_xhigh_po" else 1.0
+                resistance[(process, passives, "card", temperature, name)] = ohms * factor
+    return Passives(resistance, mim)
+
+
+# CONDITION
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: float
+    supply: float
+    passives: str
+    view: str = "kit"
+
+
+def corner_of(condition, view="kit"):
+    return Corner(condition.name, condition.process, condition.temperature, condition.supply, condition.passives, view)
+
+
+def headroom_corners():
+    """Every table corner at each supply and passive corner, in both resistor views."""
+    return [Corner(f"{process}_{temperature:g}C_{supply:g}V_{passives}_{view}", process, temperature, supply, passives, view)
+            for process in PROCESSES for temperature in TEMPERATURES for supply in SUPPLIES for passives in PASSIVES
+            for view in ("kit", "card")]
+
+
+# OPERATING POINT
+
+def _device(sizes, name):
+    entry = sizes["device"][name]
+    return entry["model"], entry["l"], entry["fingers"]
+
+
+def _resistor(sizes, passives, corner, name):
+    return sizes["resistor"][name]["segments"] * passives.segment(corner, name)
+
+
+@dataclass
+class Bias:
+    corner: Corner
+    reference: float
+    nb: float
+    pb: float  # VSG of the reference mirror
+    branch_vicm: float  # replica sinks
+    branch_vbpc: float
+    ncas_source: float
+    start: float
+    vbcm: float
+    vbnc: float
+    vicm: float
+    vbpc: float
+    devices: dict = field(default_factory=dict)
+
+    @property
+    def bias_current(self):
+        return 2 * self.reference + self.branch_vicm + self.branch_vbpc + self.ncas_source + self.start
+
+
+def _diode(lookups, corner, model, l, fingers, current, name, vsb=0.0):
+    """A device whose gate is tied to its drain, found by updating vds to the vgs it gives."""
+    vgs = 0.6
+    for _ in range(3):
+        state = lookups.state(model, corner.process, corner.temperature, l, fingers, current, vgs, vsb, name)
+        vgs = state.vgs
+    return state
+
+
+def solve_reference(sizes, lookups, passives, corner):
+    """Current of the constant-gm reference: ref_n's VGS equals ref_nk's plus the drop across the resistor."""
+    process, temperature, vdd = corner.process, corner.temperature, corner.supply
+    n_model, n_l, n_f = _device(sizes, "ref_n")
+    k_model, k_l, k_f = _device(sizes, "ref_nk")
+    p_model, p_l, p_f = _device(sizes, "ref_p")
+    resistance = _resistor(sizes, passives, corner, "ref_po") + _resistor(sizes, passives, corner, "ref_nd")
+
+    def states(current):
+        ref_n = _diode(lookups, corner, n_model, n_l, n_f, current, "ref_n")
+        ref_p = _diode(lookups, corner, p_model, p_l, p_f, current, "ref_p")
+        drop = current * resistance
+        ref_nk = lookups.state(k_model, process, temperature, k_l, k_f, current, vdd - ref_p.vgs - drop, drop, "ref_nk")
+        return ref_n, ref_nk, ref_p, drop
+
+    def balance(log_current):
+        ref_n, ref_nk, _, drop = states(math.exp(log_current))
+        return ref_n.vgs - ref_nk.vgs - drop
+
+    low, high = math.log(2e-9), math.log(min(20e-6, 0.6 / resistance))
+    if not balance(low) > 0 > balance(high):
+        raise SizeError(f"ref_nk: the reference has no operating point between {math.exp(low) * 1e6:.3g} and "
+                        f"{math.exp(high) * 1e6:.3g} uA at {corner.name}")
+    reference = math.exp(brentq(balance, low, high, xtol=1e-6))
+    ref_n, ref_nk, ref_p, _ = states(reference)
+    return reference, ref_n, ref_nk, ref_p
+
+
+def solve_bias(sizes, lookups, passives, corner, references=None):
+    """The constant-gm reference, its mirrors and the replica levels."""
+    process, temperature, vdd = corner.process, corner.temperature, corner.supply
+    if references:
+        reference, ref_n, ref_nk, ref_p = references(sizes, corner)
+    else:
+        reference, ref_n, ref_nk, ref_p = solve_reference(sizes, lookups, passives, corner)
+    nb, pb = ref_n.vgs, ref_p.vgs
+
+    # START-UP PULL-UP
+    s_model, s_l, s_f = _device(sizes, "start_pull")
+    start = lookups.current(s_model, process, temperature, START_TABLE_LENGTH, s_f, min(vdd - nb, 1.8), vdd / 2) * \
+        START_TABLE_LENGTH / (2 * s_l)
+
+    # MIRRORS AND REPLICAS
+    rs_model, rs_l, rs_f = _device(sizes, "rep_sink")
+    cs_model, cs_l, cs_f = _device(sizes, "ncas_src")
+    sb_model, sb_l, sb_f = _device(sizes, "sink_bias")
+    rp_model, rp_l, rp_f = _device(sizes, "rep_pair")
+    rc_model, rc_l, rc_f = _device(sizes, "rep_pcas")
+    shift_tail = _resistor(sizes, passives, corner, "shift_tail")
+    shift_pair = _resistor(sizes, passives, corner, "shift_pair")
+    shift_ncas = _resistor(sizes, passives, corner, "shift_ncas")
+    vicm, vbpc, vbnc = vdd / 3, vdd / 3, vdd / 3
+    for _ in range(4):
+        branch_one = lookups.current(rs_model, process, temperature, rs_l, rs_f, nb, vicm)
+        branch_two = lookups.current(rs_model, process, temperature, rs_l, rs_f, nb, vbpc)
+        ncas_source = lookups.current(cs_model, process, temperature, cs_l, cs_f, pb, vdd - vbnc)
+        sink_bias = _diode(lookups, corner, sb_model, sb_l, sb_f, ncas_source, "sink_bias")
+        vbcm = sink_bias.vgs
+        vbnc = vbcm + ncas_source * shift_ncas
+        source_replica = vdd - (branch_one + branch_two) * shift_tail
+        rep_pair = _diode(lookups, corner, rp_model, rp_l, rp_f, branch_one, "rep_pair")
+        vicm = source_replica - rep_pair.vgs
+        pcas_source = source_replica - branch_two * shift_pair
+        rep_pcas = _diode(lookups, corner, rc_model, rc_l, rc_f, branch_two, "rep_pcas", vdd - pcas_source)
+        vbpc = pcas_source - rep_pcas.vgs
+    rep_sink_one = lookups.state(rs_model, process, temperature, rs_l, rs_f, branch_one, vicm, 0.0, "rep_sink")
+    rep_sink_two = lookups.state(rs_model, process, temperature, rs_l, rs_f, branch_two, vbpc, 0.0, "rep_sink")
+    ncas_src = lookups.state(cs_model, process, temperature, cs_l, cs_f, ncas_source, vdd - vbnc, 0.0, "ncas_src")
+    devices = {"ref_n": ref_n, "ref_nk": ref_nk, "ref_p": ref_p, "rep_sink_vicm": rep_sink_one, "rep_sink_vbpc": rep_sink_two,
+               "ncas_src": ncas_src, "sink_bias": sink_bias, "rep_pair": rep_pair, "rep_pcas": rep_pcas}
+    return Bias(corner, reference, nb, pb, branch_one, branch_two, ncas_source, start, vbcm, vbnc, vicm, vbpc, devices)
+
+
+@dataclass
+class Side:
+    out: float
+    tail: Device
+    pair: Device
+    pcas: Device
+    ncas: Device
+    sink: Device
+    tail_node: float
+    dn: float
+    sn: float
+
+    @property
+    def resistance(self):
+        pcas, pair, ncas, sink = self.pcas, self.pair, self.ncas, self.sink
+        up = 1 / pcas.gds + (1 / pair.gds) * (1 + (pcas.gm + pcas.gmbs) / pcas.gds)
+        down = 1 / ncas.gds + (1 / sink.gds) * (1 + (ncas.gm + ncas.gmbs) / ncas.gds)
+        return up * down / (up + down)
+
+
+SIDE_STEPS = 30
+SIDE_TOLERANCE = 1e-4  # V, node change between steps
+
+
+def solve_side(sizes, lookups, state, dcm, out):
+    """One side of the signal path with its output held at out and the inputs at vicm + dcm."""
+    corner = state.corner
+    process, temperature, vdd = corner.process, corner.temperature, corner.supply
+    t_model, t_l, t_f = _device(sizes, "tail")
+    p_model, p_l, p_f = _device(sizes, "pair")
+    c_model, c_l, c_f = _device(sizes, "pcas")
+    n_model, n_l, n_f = _device(sizes, "ncas")
+    s_model, s_l, s_f = _device(sizes, "sink")
+    # The replicas stand in for the pair and the PMOS cascode, so their levels start the search.
+    tail_node = state.vicm + dcm + state.devices["rep_pair"].vgs
+    dn = state.vbpc + state.devices["rep_pcas"].vgs
+    sn = state.vbnc - state.devices["sink_bias"].vgs
+    for _ in range(SIDE_STEPS):
+        last = (tail_node, dn, sn)
+        tail_current = lookups.current(t_model, process, temperature, t_l, t_f, state.pb, vdd - tail_node)
+        half = tail_current / 2
+        pair = lookups.state(p_model, process, temperature, p_l, p_f, half, tail_node - dn, 0.0, "pair")
+        tail_node = state.vicm + dcm + pair.vgs
+        # Near triode each cascode's source swings back by nearly as much as it moved, so those steps are halved.
+        pcas = lookups.state(c_model, process, temperature, c_l, c_f, half, dn - out, vdd - dn, "pcas")
+        dn = (dn + state.vbpc + pcas.vgs) / 2
+        ncas = lookups.state(n_model, process, temperature, n_l, n_f, half, out - sn, sn, "ncas")
+        sn = (sn + state.vbnc - ncas.vgs) / 2
+        if max(abs(new - old) for new, old in zip((tail_node, dn, sn), last)) < SIDE_TOLERANCE:
+            break
+    else:
+        raise SizeError(f"pair: the signal path at {corner.name} with the output at {out:.3f} V did not settle in "
+                        f"{SIDE_STEPS} steps")
+    pair = lookups.state(p_model, process, temperature, p_l, p_f, half, tail_node - dn, 0.0, "pair")
+    pcas = lookups.state(c_model, process, temperature, c_l, c_f, half, dn - out, vdd - dn, "pcas")
+    ncas = lookups.state(n_model, process, temperature, n_l, n_f, half, out - sn, sn, "ncas")
+    tail = lookups.state(t_model, process, temperature, t_l, t_f, tail_current, vdd - tail_node, 0.0, "tail")
+    sink = lookups.state(s_model, process, temperature, s_l, s_f, half, sn, 0.0, "sink")
+    return Side(out, tail, pair, pcas, ncas, sink, tail_node, dn, sn)
+
+
+# FIGURES
+
+@dataclass
+class Figures:
+    corner: Corner
+    dcm: float
+    gm: float
+    id: float
+    tail: float
+    supply: float
+    gain_db: float
+    ugf: float
+    pole: float
+    phase_margin: float
+    settling: float
+    vicm: float
+    margins: dict
+    halved_ugf: float
+
+
+def loads(first, sizes, passives, corner):
+    """Both bench loads of one side, every capacitor a MIM of the bench's size, in F."""
+    def mim(pf):
+        return passives.capacitance(corner, math.sqrt(pf * 1e-12 / 2e-15) - 0.15)
+
+    def own(name):
+        entry = sizes["capacitor"][name]
+        area, grow = passives.mim[(corner.process, corner.passives)]
+        return entry["units"] * area * (entry["w"] + grow) * (entry["l"] + grow)
+
+    ci, cs, cin, cw, cs2 = (mim(first[key]) for key in ("ci_pf", "cs_pf", "cin_pf", "wiring_pf", "next_cs_pf"))
+    integration = ci * (cs + cin) / (ci + cs + cin) + cw + own("cc") + own("cr")
+    sampling = ci * cin / (ci + cin) + cw + own("cc") + cs2
+    return integration, sampling
+
+
+def settling_error(slew, tau, kick, duration):
+    """Error against the step at the end of phase 2, the output slewing while far from its final value."""
+    distance = 1 + kick
+    if distance <= slew * tau:
+        return distance * math.exp(-duration / tau)
+    slewing = (distance - slew * tau) / slew
+    if slewing >= duration:
+        return distance - slew * duration
+    return slew * tau * math.exp(-(duration - slewing) / tau)
+
+
+def phase_margin(side, ugf):
+    """90 deg less the phase of the two cascode nodes at ugf."""
+    pcas, pair, ncas, sink = side.pcas, side.pair, side.ncas, side.sink
+    # The source junction of each cascode is taken equal to its drain junction.
+    upper = (pcas.gm + pcas.gmbs) / (2 * math.pi * (pair.cdd + pcas.cgs + pcas.cdd - pcas.cgd))
+    lower = (ncas.gm + ncas.gmbs) / (2 * math.pi * (sink.cdd + ncas.cgs + ncas.cdd - ncas.cgd))
+    return 90 - math.degrees(math.atan(ugf / upper)) - math.degrees(math.atan(ugf / lower)), min(upper, lower)
+
+
+def evaluate(sizes, lookups, passives, first, corner, dcm, state=None, wiring=0.0):
+    """Predicted figures of one corner and dcm, as the ac and settling benches measure them."""
+    state = state or solve_bias(sizes, lookups, passives, corner)
+    vcm = sizes["bench"]["vcm"]
+    swing = first["range_v"]
+    middle = solve_side(sizes, lookups, state, dcm, vcm)
+    high = solve_side(sizes, lookups, state, dcm, vcm + swing)
+    low = solve_side(sizes, lookups, state, dcm, vcm - swing)
+    gm = middle.pair.gm
+    gains = [gm * middle.resistance, gm * (high.resistance + low.resistance) / 2]
+    integration, sampling = loads(first, sizes, passives, corner)
+    own = middle.pcas.cdd + middle.ncas.cdd
+    ugf = gm / (2 * math.pi * (integration + own + wiring))
+    ugf_sampling = gm / (2 * math.pi * (sampling + own + wiring))
+    margin_integration, pole = phase_margin(middle, ugf)
+    margin_sampling, _ = phase_margin(middle, ugf_sampling)
+    tail = middle.tail.id
+    slew = tail / ((integration + own + wiring) * first["step_v"])
+    tau = spec.time_constant(first["beta_integration"], ugf)
+    error = settling_error(slew, tau, first["kick_ratio"], first["settle_time_ns"] * 1e-9)
+    halved = lookups.state(middle.pair.model, corner.process, corner.temperature, middle.pair.l, middle.pair.fingers // 2,
+                           middle.pair.id, middle.pair.vds, 0.0, "halved pair")
+    margins = {name: min(getattr(side, name).margin for side in (middle, high, low))
+               for name in ("tail", "pair", "pcas", "ncas", "sink")}
+    return Figures(corner, dcm, gm, middle.pair.id, tail, tail + state.bias_current, 20 * math.log10(min(gains)), ugf, pole,
+                   min(margin_integration, margin_sampling), 100 * error, state.vicm, margins,
+                   halved.gm / (2 * math.pi * (integration + own + wiring)))
+
+
+# HEADROOM
+
+STACK = ("tail", "pair", "pcas", "ncas", "sink")
+
+
+@dataclass
+class Headroom:
+    corner: Corner
+    dcm: float
+    out: float
+    device: str
+    margin: float
+
+
+def output_shift(state, side):
+    """Output common mode above vcm where the switched-capacitor loop rests: the sink gate level less vbcm."""
+    return side.sink.vgs - state.vbcm
+
+
+def headroom(sizes, lookups, passives, first, corners, references=None, swing=None, bias=None):
+    """The least saturation margin of each device at each corner, dcm and end of the output swing."""
+    vcm = sizes["bench"]["vcm"]
+    swing = first["range_v"] if swing is None else swing
+    found = []
+    for corner in corners:
+        state = bias(sizes, corner) if bias else solve_bias(sizes, lookups, passives, corner, references)
+        for name, device in state.devices.items():
+            found.append(Headroom(corner, 0.0, math.nan, name, device.margin))
+        for dcm in (DCM[0], DCM[-1]):
+            middle = solve_side(sizes, lookups, state, dcm, vcm)
+            shift = output_shift(state, middle)
+            for out in (vcm + shift - swing, vcm + shift + swing):
+                side = solve_side(sizes, lookups, state, dcm, out)
+                for name in STACK:
+                    found.append(Headroom(corner, dcm, out, name, getattr(side, name).margin))
+    return found
+
+
+# SIZING
+
+class References:
+    """The constant-gm core of every corner, solved once: it keeps the base file's sizes whatever else changes."""
+
+    def __init__(self, lookups, passives, base):
+        self.lookups, self.passives, self.base = lookups, passives, base
+        self.solved = {}
+
+    def __call__(self, sizes, corner):
+        if corner not in self.solved:
+            self.solved[corner] = solve_reference(self.base, self.lookups, self.passives, corner)
+        return self.solved[corner]
+
+
+def _with(sizes, **changes):
+    """A copy of the sizes with some devices, resistors or bench levels changed."""
+    changed = {**sizes, "device": dict(sizes["device"]), "resistor": dict(sizes["resistor"]), "bench": dict(sizes["bench"])}
+    for name, values in changes.items():
+        if name == "bench":
+            changed["bench"].update(values)
+        else:
+            group = "resistor" if name in sizing.RESISTOR_NAMES else "device"
+            changed[group][name] = {**changed[group][name], **values}
+    return changed
+
+
+def fingers_for(lookups, model, corner, l, gm_id, current, name, vds=0.3):
+    """Whole fingers that carry the current at this gm/ID, at least one."""
+    table = lookups.table(model, corner.process, corner.temperature)
+    lookups.count += 2
+    try:
+        density = table.by_gm_id("id", gm_id, l, vds)
+    except InputError as error:
+        raise SizeError(f"{name}: gm/ID {gm_id:g} S/A cannot be reached at L = {l:g} um ({error.problem})") from None
+    return max(1, round(current / density))
+
+
+def signal_path(sizes, lookups, tt, half, lengths):
+    """Cascodes and sinks at their gm/ID at tt for the half tail current."""
+    changes = {}
+    bounds = sizing.BOUNDS["device"]
+    for name, model in (("pcas", "pfet_01v8_lvt"), ("ncas", "nfet_01v8"), ("sink", "nfet_01v8")):
+        fingers = fingers_for(lookups, model, tt, lengths[name], GM_ID[name], half, name)
+        if fingers > bounds[name]["fingers"][1]:
+            raise OverBound(f"{name}: {fingers} fingers at L = {lengths[name]:g} um exceed the bound of "
+                            f"{bounds[name]['fingers'][1]}")
+        changes[name] = {"model": model, "l": lengths[name], "fingers": fingers}
+    return _with(sizes, **changes)
+
+
+def replicas(sizes, half, branch):
+    """Replica and bias devices at the current density of the devices they copy."""
+    def scaled(name):
+        return max(1, round(sizes["device"][name]["fingers"] * branch / half))
+
+    return _with(sizes,
+                 rep_pair={"l": sizes["device"]["pair"]["l"], "fingers": scaled("pair")},
+                 rep_pcas={"l": sizes["device"]["pcas"]["l"], "fingers": scaled("pcas")},
+                 sink_bias={"l": sizes["device"]["sink"]["l"], "fingers": scaled("sink")})
+
+
+@dataclass
+class Context:
+    limits: dict
+    first: dict
+    lookups: Lookups
+    passives: Passives
+    references: References
+    predicted: list  # corners
+    log: object = print
+    solved: dict = field(default_factory=dict)
+
+    def corner(self, name):
+        return next(corner for corner in self.predicted if corner.name == name)
+
+    def bias(self, sizes, corner):
+        key = (corner, repr(sizes["device"]), repr(sizes["resistor"]))
+        if key not in self.solved:
+            self.solved[key] = solve_bias(sizes, self.lookups, self.passives, corner, self.references)
+        return self.solved[key]
+
+    def figures(self, sizes, corner, dcm, wiring=0.0):
+        return evaluate(sizes, self.lookups, self.passives, self.first, corner, dcm, self.bias(sizes, corner), wiring)
+
+
+def wanted_ugf(limits, corner_name):
+    return limits["ugf"] * 1e6 / (1 - UGF_MISMATCH.get(corner_name, 0.0))
+
+
+def wanted_gain(limits, corner_name):
+    return limits["dc_gain"] + GAIN_MISMATCH_DB.get(corner_name, 0.0)
+
+
+def wanted_settling(limits, corner_name):
+    return limits["settling"] / SETTLING_MISMATCH.get(corner_name, 1.0)
+
+
+def trial(context, sizes, lengths, tail_fingers):
+    """Sizes for one set of lengths and tail, the pair at its gm/ID at tt in a multiple of PAIR_STEP fingers."""
+    tt = context.corner("tt")
+    reference = context.references(sizes, tt)[0]
+    _, ref_l, ref_f = _device(sizes, "ref_p")
+    half = reference * tail_fingers / ref_f / 2
+    pair_l = lengths["pair"]
+    fingers = fingers_for(context.lookups, "pfet_01v8", tt, pair_l, PAIR_GM_ID, half, "pair")
+    fingers = max(PAIR_STEP, PAIR_STEP * round(fingers / PAIR_STEP))
+    if fingers > sizing.BOUNDS["device"]["pair"]["fingers"][1]:
+        return None
+    sized = _with(sizes, pair={"l": pair_l, "fingers": fingers}, tail={"l": ref_l, "fingers": tail_fingers})
+    try:
+        sized = signal_path(sized, context.lookups, tt, half, lengths)
+    except OverBound:
+        return None
+    _, n_l, n_f = _device(sizes, "ref_n")
+    _, s_l, s_f = _device(sizes, "rep_sink")
+    return replicas(sized, half, reference * s_f / n_f)
+
+
+def speed_holds(context, sizes):
+    """ugf with the layout's wiring and settling at the sizing corner, with the DAC common mode at both ends."""
+    worst = context.corner(SIZING_CORNER)
+    for dcm in (DCM[0], DCM[-1]):
+        figures = context.figures(sizes, worst, dcm, LAYOUT_WIRING_PF * 1e-12)
+        if figures.ugf < wanted_ugf(context.limits, worst.name):
+            return False
+        if figures.settling > wanted_settling(context.limits, worst.name):
+            return False
+    return True
+
+
+def first_lengths(context):
+    """The shortest length of each device whose intrinsic gain at its gm/ID reaches what the gain target needs."""
+    tt = context.corner("tt")
+    target = max(wanted_gain(context.limits, corner.name) for corner in context.predicted)
+    needed = math.sqrt(2 * 10 ** (target / 20))
+    lengths = {}
+    for name, model, gm_id in (("pair", "pfet_01v8", PAIR_GM_ID), ("pcas", "pfet_01v8_lvt", GM_ID["pcas"]),
+                               ("ncas", "nfet_01v8", GM_ID["ncas"]), ("sink", "nfet_01v8", GM_ID["sink"])):
+        table = context.lookups.table(model, tt.process, tt.temperature)
+        reached = {}
+        for l in LENGTHS[name]:
+            if table.axes["l"][0] - 1e-9 <= l <= table.axes["l"][-1] + 1e-9:
+                context.lookups.count += 2
+                reached[l] = table.by_gm_id("gm/gds", gm_id, l, INTRINSIC_VDS[name])
+                if reached[l] >= needed:
+                    lengths[name] = l
+                    break
+        if name not in lengths:
+            # A start only: the gain check at every corner decides once the stack is placed.
+            lengths[name] = LENGTHS[name][-1]
+            context.log(f"{name}: no length reaches the intrinsic gain, starting at {lengths[name]:g} um")
+    context.log(f"intrinsic gain of at least {needed:.0f} for {target:.1f} dB: "
+                f"{', '.join(f'{name} {value:g}' for name, value in lengths.items())} um")
+    return lengths
+
+
+def choose_current(context, sizes, lengths):
+    """The least tail that holds the speed at the sizing corner with these lengths. The pair's fingers come in steps
+    of PAIR_STEP, so the speed does not rise evenly with the tail, and every tail is tried from the least."""
+    _, _, ref_f = _device(sizes, "ref_p")
+    greatest = sizing.BOUNDS["device"]["tail"]["fingers"][1]
+    for tail_fingers in range(ref_f, greatest + 1):
+        sized = trial(context, sizes, lengths, tail_fingers)
+        if sized is not None and speed_holds(context, sized):
+            return tail_fingers, sized
+    raise SizeError(f"tail: no tail of up to {greatest} fingers with the pair at L = {lengths['pair']:g} um gives ugf "
+                    f"{wanted_ugf(context.limits, SIZING_CORNER) / 1e6:.3g} MHz with {LAYOUT_WIRING_PF * 1e3:g} fF of "
+                    f"wiring and settling within {wanted_settling(context.limits, SIZING_CORNER):.3g} % at {SIZING_CORNER}")
+
+
+def gain_shortfall(context, sizes):
+    """The worst gain against its target over the predicted corners and dcm, and the device that limits it."""
+    worst = None
+    for corner in context.predicted:
+        state = context.bias(sizes, corner)
+        for dcm in DCM:
+            figures = evaluate(sizes, context.lookups, context.passives, context.first, corner, dcm, state)
+            short = wanted_gain(context.limits, corner.name) - figures.gain_db
+            if worst is None or short > worst[0]:
+                vcm = sizes["bench"]["vcm"]
+                sides = [solve_side(sizes, context.lookups, state, dcm, vcm + sign * context.first["range_v"]) for sign in (-1, 1)]
+                weak = min(sides, key=lambda side: side.resistance)
+                upper = (weak.pcas.gm + weak.pcas.gmbs) / weak.pcas.gds / weak.pair.gds
+                lower = (weak.ncas.gm + weak.ncas.gmbs) / weak.ncas.gds / weak.sink.gds
+                pair = ("pair", "pcas") if upper < lower else ("sink", "ncas")
+                # The device of the weaker half with the lower intrinsic gain is lengthened first.
+                order = sorted(pair, key=lambda name: getattr(weak, name).gm / getattr(weak, name).gds)
+                worst = (short, corner.name, dcm, figures.gain_db, order)
+    return worst
+
+
+def choose_lengths(context, sizes, lengths, tail_fingers):
+    """Lengthens the devices of the weaker half of the load until the gain holds at every corner."""
+    lengths = dict(lengths)
+    while True:
+        sized = trial(context, sizes, lengths, tail_fingers)
+        if sized is None:
+            raise SizeError(f"tail: {tail_fingers} fingers need a device beyond its bound of fingers at lengths "
+                            f"{', '.join(f'{name} {value:g}' for name, value in lengths.items())} um")
+        sized = place(context, sized, context.predicted)
+        short, corner, dcm, gain, order = gain_shortfall(context, sized)
+        if short <= 0:
+            return lengths, sized
+        grown = False
+        for name in order:
+            index = LENGTHS[name].index(lengths[name])
+            if index + 1 < len(LENGTHS[name]):
+                longer = {**lengths, name: LENGTHS[name][index + 1]}
+                if trial(context, sizes, longer, tail_fingers) is not None:
+                    lengths, grown = longer, True
+                    break
+        if not grown:
+            raise SizeError(f"{order[0]}: DC gain {gain:.1f} dB at {corner} with dcm = {dcm * 1e3:+.0f} mV misses "
+                            f"{wanted_gain(context.limits, corner):.1f} dB with every length of {' and '.join(order)} "
+                            f"that the bounds and tables allow")
+        context.log(f"gain {gain:.1f} dB at {corner} with dcm {dcm * 1e3:+.0f} mV, {order[0]} longer: {shown(sized)}")
+
+
+def shown(sizes):
+    """The signal path as fingers x length."""
+    return ", ".join(f"{name} {sizes['device'][name]['fingers']}x{sizes['device'][name]['l']:g}" for name in STACK)
+
+
+def place(context, sizes, corners):
+    """Shift segments for the tail, pair and sink margins, then vcm in the middle of the output window."""
+    swing = context.first["range_v"]
+    names = {"tail": "shift_tail", "pair": "shift_pair", "sink": "shift_ncas"}
+    least, greatest = sizing.BOUNDS["resistor"]["res_xhigh_po"]["segments"]
+    for _ in range(6):
+        needed = {name: (least, None) for name in names.values()}
+        for corner in corners:
+            state = context.bias(sizes, corner)
+            currents = {"shift_tail": state.branch_vicm + state.branch_vbpc, "shift_pair": state.branch_vbpc,
+                        "shift_ncas": state.ncas_source}
+            for dcm in (DCM[0], DCM[-1]):
+                side = solve_side(sizes, context.lookups, state, dcm, sizes["bench"]["vcm"])
+                for device, resistor in names.items():
+                    step = currents[resistor] * context.passives.segment(corner, resistor)
+                    count = sizes["resistor"][resistor]["segments"] + (SATURATION_MARGIN - getattr(side, device).margin) / step
+                    if count > needed[resistor][0]:
+                        needed[resistor] = (count, (corner.name, dcm, device, getattr(side, device).margin))
+        changes = {}
+        for resistor, (count, where) in needed.items():
+            whole = max(least, math.ceil(count - 1e-6))
+            if whole > greatest:
+                corner, dcm, device, margin = where
+                raise SizeError(f"{device}: saturation margin {margin * 1e3:.0f} mV at {corner} with dcm = {dcm * 1e3:+.0f} mV "
+                                f"needs {whole} segments of {resistor}, more than {greatest}")
+            changes[resistor] = {"segments": whole}
+        unchanged = all(sizes["resistor"][name]["segments"] == change["segments"] for name, change in changes.items())
+        sizes = _with(sizes, **changes)
+        if unchanged:
+            break
+
+    # OUTPUT WINDOW
+    top, bottom = (math.inf, None), (-math.inf, None)
+    vcm = sizes["bench"]["vcm"]
+    for corner in corners:
+        state = context.bias(sizes, corner)
+        for dcm in (DCM[0], DCM[-1]):
+            middle = solve_side(sizes, context.lookups, state, dcm, vcm)
+            shift = output_shift(state, middle)
+            high = solve_side(sizes, context.lookups, state, dcm, vcm + shift + swing)
+            low = solve_side(sizes, context.lookups, state, dcm, vcm + shift - swing)
+            ceiling = high.dn - high.pcas.vdsat - SATURATION_MARGIN - shift - swing
+            floor = low.sn + low.ncas.vdsat + SATURATION_MARGIN - shift + swing
+            if ceiling < top[0]:
+                top = (ceiling, f"pcas at {corner.name} with dcm = {dcm * 1e3:+.0f} mV")
+            if floor > bottom[0]:
+                bottom = (floor, f"ncas at {corner.name} with dcm = {dcm * 1e3:+.0f} mV")
+    low_bound, high_bound = sizing.OUTPUT_WINDOW
+    lowest = max(bottom[0], low_bound + context.first["range_v"])
+    highest = min(top[0], high_bound - context.first["range_v"])
+    if lowest > highest:
+        raise SizeError(f"vcm: the output swing of {swing * 1e3:.0f} mV a side leaves no room: {bottom[1]} needs vcm of at "
+                        f"least {bottom[0]:.3f} V and {top[1]} at most {top[0]:.3f} V, margin {SATURATION_MARGIN * 1e3:.0f} mV")
+    return _with(sizes, bench={"vcm": round((lowest + highest) / 2 / 0.005) * 0.005})
+
+
+# RUN
+
+def least(found):
+    """The headroom check with the smallest margin. An empty list is never a pass."""
+    if not found:
+        raise SizeError("headroom: no margin was computed")
+    for item in found:
+        if not math.isfinite(item.margin):
+            raise SizeError(f"{item.device}: saturation margin {item.margin} at {item.corner.name} is not a number")
+    return min(found, key=lambda item: item.margin)
+
+
+def final_headroom(context, sizes, corners):
+    """Every device that must saturate, at every headroom corner, refused below the margin with the worst named."""
+    found = headroom(sizes, context.lookups, context.passives, context.first, corners, context.references, bias=context.bias)
+    worst = least(found)
+    if worst.margin < SATURATION_MARGIN:
+        where = "" if math.isnan(worst.out) else f" with dcm = {worst.dcm * 1e3:+.0f} mV and the output at {worst.out:.3f} V"
+        raise SizeError(f"{worst.device}: saturation margin {worst.margin * 1e3:.0f} mV at {worst.corner.name}{where}, "
+                        f"below {SATURATION_MARGIN * 1e3:.0f} mV")
+    return found
+
+
+def predictions(context, sizes):
+    """Figures of the bare schematic at every predicted corner and dcm."""
+    return [context.figures(sizes, corner, dcm) for corner in context.predicted for dcm in DCM]
+
+
+def check_figures(limits, item, wired):
+    """The rows of one corner and dcm against their targets with margins, the ugf read with the layout's wiring."""
+    name = item.corner.name
+    where = f"at {name} with dcm = {item.dcm * 1e3:+.0f} mV"
+    checks = [("pair", "ugf", wired.ugf / 1e6, wanted_ugf(limits, name) / 1e6, "MHz", 1),
+              ("pcas", "DC gain", item.gain_db, wanted_gain(limits, name), "dB", 1),
+              ("pcas", "phase margin", item.phase_margin, limits["phase_margin"], "deg", 1),
+              ("tail", "settling error", item.settling, wanted_settling(limits, name), "%", -1),
+              ("tail", "supply current", item.supply * 1e6, limits["supply_current"], "uA", -1)]
+    for device, figure, value, bound, unit, sense in checks:
+        if not math.isfinite(value):
+            raise SizeError(f"{device}: {figure} {where} is {value}, not a number")
+        if sense * (value - bound) < 0:
+            word = "below" if sense > 0 else "above"
+            raise SizeError(f"{device}: {figure} {value:.6g} {unit} {where} is {word} its target of {bound:.6g} {unit}")
+
+
+def check_targets(context, sizes, figures):
+    """Every row holds with its margins at every predicted corner, or the first miss is named."""
+    for item in figures:
+        wired = context.figures(sizes, item.corner, item.dcm, LAYOUT_WIRING_PF * 1e-12)
+        check_figures(context.limits, item, wired)
+
+
+def check_fixed(base, sizes):
+    """The fixed devices, resistors and tables must leave the sizing as they came in."""
+    pairs = [(f"device.{name}", base["device"][name], sizes["device"][name]) for name in FIXED_DEVICES]
+    pairs += [(f"resistor.{name}", base["resistor"][name], sizes["resistor"][name]) for name in FIXED_RESISTORS]
+    pairs += [(name, base[name], sizes[name]) for name in FIXED_TABLES]
+    for field_name, before, after in pairs:
+        if before != after:
+            raise SizeError(f"{field_name}: is fixed, but the sizing changed it from {before} to {after}")
+
+
+def load_tables(lookups):
+    """Every table the sizing reads, so that a missing or broken one is refused before any work."""
+    for process in PROCESSES:
+        for temperature in TEMPERATURES:
+            for device in tables.DEVICES:
+                lookups.table(device, process, temperature)
+
+
+def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, out=OUT, limits_path=LIMITS, runs=RUNS,
+         workers=1, kit="sky130A", pdk_root=None, ngspice=("ngspice",), log=print):
+    """The sizes of OTA1 from the integrator specification and the gm/ID tables, written only when every check passes."""
+    started = time.perf_counter()
+    bias.model_lines("tt", "nom", kit, pdk_root)
+    files.check(out)
+    for path in (integrators, base_path, limits_path):
+        if Path(out).resolve() == Path(path).resolve():
+            raise InputError(out, "--out", f"is an input of the same command ({path})")
+    files.check_folder(runs, "run folder")
+    limits = read_limits(limits_path)
+    first = read_first(integrators)
+    base = sizing.load(base_path)
+    predicted = [corner_of(condition) for condition in conditions_by_name()]
+    lookups = Lookups(table_folder, base["finger"])
+    load_tables(lookups)
+    passives = measure_passives(base, runs, workers, kit, pdk_root, ngspice)
+    context = Context(limits, first, lookups, passives, References(lookups, passives, base), predicted, log)
+
+    # CURRENT, THEN LENGTHS FOR GAIN, THEN THE CURRENT AGAIN FOR THOSE LENGTHS
+    lengths = first_lengths(context)
+    tail_fingers, sized = choose_current(context, base, lengths)
+    for _ in range(3):
+        lengths, sized = choose_lengths(context, base, lengths, tail_fingers)
+        again, sized = choose_current(context, base, lengths)
+        if again == tail_fingers:
+            break
+        tail_fingers = again
+    lengths, sized = choose_lengths(context, base, lengths, tail_fingers)
+    log(f"tail {tail_fingers} fingers: {shown(sized)}")
+
+    # HEADROOM OVER EVERY TABLE CORNER
+    corners = headroom_corners()
+    for _ in range(2):
+        sized = place(context, sized, corners)
+    found = final_headroom(context, sized, corners)
+    stepped = headroom(sized, lookups, passives, first, corners, swing=first["range_v"] + first["step_v"] / 2,
+                       bias=context.bias)
+    figures = predictions(context, sized)
+    check_targets(context, sized, figures)
+
+    check_fixed(base, sized)
+
+    # The file is read back as every other command reads it, so a size outside the bounds is refused here.
+    text = render(sized, integrators, table_folder, base_path)
+    staged = Path(runs) / "ota1.toml"
+    staged.parent.mkdir(parents=True, exist_ok=True)
+    staged.write_text(text)
+    try:
+        sizing.load(staged)
+    except InputError as error:
+        raise SizeError(f"{error.field}: {error.problem}") from None
+    files.write_all([(out, text, "--out")], inputs=[integrators, base_path, limits_path])
+    halved = next(item for item in figures if item.corner.name == SIZING_CORNER and item.dcm == DCM[0])
+    bound = limits["ugf"] * (1 - HALVED_PAIR_ROOM)
+    worst = least(stepped)
+    notes = [f"halved pair at {SIZING_CORNER} with dcm = {DCM[0] * 1e3:+.0f} mV: {halved.halved_ugf / 1e6:.2f} MHz on nominal "
+             f"devices, {'below' if halved.halved_ugf / 1e6 < bound else 'not below'} {bound:.2f} MHz; not a check of this step",
+             f"with half the largest step beyond the output range the least margin is {worst.margin * 1e3:.0f} mV "
+             f"({worst.device}, {worst.corner.name}, dcm {worst.dcm * 1e3:+.0f} mV, output {worst.out:.3f} V); not a check"]
+    return Result(sized, figures, found, lookups.count, time.perf_counter() - started, describe(lookups), notes)
+
+
+def describe(lookups):
+    devices = sorted({key[0] for key in lookups.loaded})
+    processes = sorted({key[1] for key in lookups.loaded}, key=PROCESSES.index)
+    temperatures = sorted({key[2] for key in lookups.loaded})
+    return (f"{len(lookups.loaded)} tables in {lookups.folder}: {', '.join(devices)} at {', '.join(processes)}, "
+            f"{', '.join(f'{value:g}' for value in temperatures)} C")
+
+
+@dataclass
+class Result:
+    sizes: dict
+    figures: list
+    headroom: list
+    lookups: int
+    seconds: float
+    tables: str
+    notes: list
+
+
+# WRITER
+
+SECTIONS = (("SIGNAL PATH", ("pair", "tail", "pcas", "ncas", "sink")),
+            ("CONSTANT-GM REFERENCE, FIXED", ("ref_n", "ref_nk", "ref_p")),
+            ("START-UP, FIXED", ("start_pull", "start_sense", "start_kick")),
+            ("REPLICA AND CASCODE BIAS", ("rep_pair", "rep_pcas", "rep_sink", "ncas_src", "sink_bias")))
+
+
+def _number(value):
+    return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+
+def _shown_path(path):
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def render(sizes, integrators, table_folder, base_path):
+    lines = [f"# Written by {GENERATOR} from {_shown_path(integrators)}, the gm/ID tables in {_shown_path(table_folder)} "
+             f"and the fixed sizes of {_shown_path(base_path)}. Do not edit.",
+             f'block = "{sizes["block"]}"', "", "[finger]"]
+    lines += [f"{model} = {_number(float(width))}" for model, width in sizes["finger"].items()]
+    for title, names in SECTIONS:
+        lines += ["", f"# {title}"]
+        for name in names:
+            entry = sizes["device"][name]
+            lines += [f"[device.{name}]", f'model = "{entry["model"]}"', f"fingers = {entry['fingers']}",
+                      f"l = {_number(float(entry['l']))}", ""]
+        lines.pop()
+    lines += ["", "# CMFB SWITCHES, FIXED", "[switch]"]
+    lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {_number(float(value))}"
+              for key, value in sizes["switch"].items()]
+    lines += ["", "# RESISTORS, SEGMENTS IN SERIES; THE REFERENCE PAIR IS FIXED"]
+    for name in sizing.RESISTOR_NAMES:
+        entry = sizes["resistor"][name]
+        lines += [f"[resistor.{name}]", f'model = "{entry["model"]}"', f"w = {_number(float(entry['w']))}",
+                  f"l = {_number(float(entry['l']))}", f"segments = {entry['segments']}", ""]
+    lines += ["# CMFB CAPACITORS, FIXED"]
+    for name in sizing.CAPACITOR_NAMES:
+        entry = sizes["capacitor"][name]
+        lines += [f"[capacitor.{name}]", f'model = "{entry["model"]}"', f"w = {_number(float(entry['w']))}",
+                  f"l = {_number(float(entry['l']))}", f"units = {entry['units']}", ""]
+    lines += ["# BENCH LEVELS", "[bench]", f"vcm = {sizes['bench']['vcm']:.3f} # the middle of the output window left over every headroom corner"]
+    return "\n".join(lines) + "\n"
+
+
+# REPORT
+
+def _rst(header, rows):
+    cells = [header, *rows]
+    widths = [max(len(str(row[column])) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return text + [rule]
+
+
+def prediction_lines(figures):
+    """The predicted figures at dcm = 0 of each corner, and the saturation margins of the stack."""
+    rows, margins = [], []
+    for item in figures:
+        if item.dcm != 0.0:
+            continue
+        rows.append([item.corner.name, f"{item.gm * 1e6:.2f}", f"{item.id * 1e6:.3f}", f"{item.gain_db:.1f}", f"{item.ugf / 1e6:.2f}",
+                     f"{item.pole / 1e6:.1f}", f"{item.phase_margin:.1f}", f"{item.settling:.2g}", f"{item.tail * 1e6:.3f}",
+                     f"{item.supply * 1e6:.3f}", f"{item.halved_ugf / 1e6:.2f}"])
+        margins.append([item.corner.name, *(f"{item.margins[name] * 1e3:.0f}" for name in STACK)])
+    lines = _rst(["corner", "gm (uS)", "ID (uA)", "gain (dB)", "ugf (MHz)", "pole (MHz)", "PM (deg)", "settling (%)",
+                  "tail (uA)", "supply (uA)", "halved ugf (MHz)"], rows)
+    return lines + [""] + _rst(["corner", *(f"{name} (mV)" for name in STACK)], margins)
+
+
+def headroom_lines(found):
+    worst = least(found)
+    stack = [item for item in found if item.device in STACK]
+    return [f"least saturation margin {worst.margin * 1e3:.0f} mV ({worst.device}, {worst.corner.name}"
+            + ("" if math.isnan(worst.out) else f", dcm {worst.dcm * 1e3:+.0f} mV, output {worst.out:.3f} V") + f") over "
+            f"{len({item.corner for item in found})} corners, {len(stack)} stack checks"]
+
+
+# SECOND SIMULATION
+
+# Predicted against simulated: each must catch a factor of 2
+TOLERANCE = {"dc_gain_db": ("dB", 3.0), "ugf_mhz": ("relative", 0.15), "phase_margin_deg": ("deg", 5.0),
+             "settling_error_pct": ("relative", 0.4), "supply_current_ua": ("relative", 0.10)}
+
+
+def predicted_value(item, figure):
+    return {"dc_gain_db": item.gain_db, "ugf_mhz": item.ugf / 1e6, "phase_margin_deg": item.phase_margin,
+            "settling_error_pct": item.settling, "supply_current_ua": item.supply * 1e6}[figure]
+
+
+def error_of(figure, predicted, simulated):
+    """The prediction's error in the tolerance's own terms: a difference, or relative to the simulated figure."""
+    kind, _ = TOLERANCE[figure]
+    if kind == "relative":
+        return (predicted - simulated) / simulated if simulated else math.inf
+    return predicted - simulated
+
+
+def within(figure, error):
+    return math.isfinite(error) and abs(error) <= TOLERANCE[figure][1]
+
+
+@dataclass
+class Match:
+    corner: str
+    dcm: float
+    figure: str
+    predicted: float
+    simulated: float  # nan when the run failed
+    error: float
+    reason: str = ""
+
+    @property
+    def held(self):
+        return not self.reason and within(self.figure, self.error)
+
+
+def compare(figures, records):
+    """Every predicted figure beside its simulated one; a failed run or a missing figure is a miss with its reason."""
+    predicted = {(item.corner.name, item.dcm): item for item in figures}
+    matches = []
+    answered = {(record.condition, record.dcm, record.bench) for record in records}
+    for item in figures:
+        for bench, names in benchrun.FIGURES.items():
+            if (item.corner.name, item.dcm, bench) not in answered:
+                matches += [Match(item.corner.name, item.dcm, figure, predicted_value(item, figure), math.nan, math.nan,
+                                  f"no {bench} run") for figure in names]
+    for record in records:
+        item = predicted.get((record.condition, record.dcm))
+        if item is None:
+            raise ValueError(f"no prediction for {record.condition} at dcm = {record.dcm:g}")
+        for figure in benchrun.FIGURES[record.bench]:
+            value = predicted_value(item, figure)
+            if record.error or figure not in record.figures:
+                matches.append(Match(record.condition, record.dcm, figure, value, math.nan, math.nan,
+                                     record.error or f"{figure} not printed"))
+            else:
+                simulated = record.figures[figure]
+                matches.append(Match(record.condition, record.dcm, figure, value, simulated, error_of(figure, value, simulated)))
+    return matches
+
+
+def comparison_lines(matches):
+    rows = []
+    for match in matches:
+        kind, bound = TOLERANCE[match.figure]
+        error = "" if math.isnan(match.error) else (f"{match.error:+.1%}" if kind == "relative" else f"{match.error:+.2f}")
+        simulated = "failed" if math.isnan(match.simulated) else f"{match.simulated:.4g}"
+        rows.append([match.corner, f"{match.dcm * 1e3:+.0f}", match.figure, f"{match.predicted:.4g}", simulated, error,
+                     f"{bound:.0%}" if kind == "relative" else f"{bound:g} {kind}", "yes" if match.held else "MISS"])
+    held = sum(match.held for match in matches)
+    return _rst(["corner", "dcm (mV)", "figure", "predicted", "simulated", "error", "tolerance", "within"], rows) + \
+        ["", f"{held} of {len(matches)} figures within their tolerance"]
+
+
+def second_simulation(sizes_path, folder, integrators=INTEGRATORS, table_folder=tables.FOLDER, limits_path=LIMITS,
+                      workers=1, kit="sky130A", pdk_root=None, ngspice=("ngspice",), log=print):
+    """The sized schematic through ac.sp and settle.sp at every predicted corner and dcm, against the prediction."""
+    folder = Path(folder)
+    files.check_folder(folder, "--out")
+    files.check(folder / "comparison.rst", "--out")
+    limits = read_limits(limits_path)
+    first = read_first(integrators)
+    sizes = sizing.load(sizes_path)
+    conditions = conditions_by_name()
+    lookups = Lookups(table_folder, sizes["finger"])
+    passives = measure_passives(sizes, folder, workers, kit, pdk_root, ngspice)
+    predicted = [corner_of(condition) for condition in conditions]
+    context = Context(limits, first, lookups, passives, References(lookups, passives, sizes), predicted, log)
+    figures = predictions(context, sizes)
+    records = benchrun.run(sizes_path, conditions, DCM, folder, workers, integrators, kit=kit, ngspice=ngspice)
+    matches = compare(figures, records)
+    text = "\n".join(comparison_lines(matches)) + "\n"
+    files.write_all([(folder / "comparison.rst", text, "--out")])
+    return figures, matches
