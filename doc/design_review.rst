@@ -295,3 +295,25 @@ The same tests hold each limit just inside and just past: the output swing of 0.
 A second probe, on a copy of the tree taken during the mend, tried 249 inputs, 247 of them bad, against the same commands and readers, and found 56 more that were accepted, ended in a traceback or gave a message without the file, the field or the value. Among them were an output that is one of the command's own inputs (`spec --out` on its modulator file, `tcl --out` on its sizes file), an empty `--out ""` that fell back to cells/ota1.spice and overwrote it, a `card-view --out` inside the saved runs that overwrote a kit deck, a first-order loop whose summary line crashed after the file was written, zero or fractional values in the integrator file, a repeated or mistyped transistor in the schematic, vcm of nan or 0 in the bench values, and nan or inf among the kit figures. Each is now refused in one line, except the first-order loop, which is a legal input and is now written and summed up, and each has its test in the section of tests/test_bad_inputs.py for the second probe. The command line is refused in one line too (``spuds: (command line): ...``, exit status 2).
 
 Two finds are not mended. The integrator file bounds no load from above, so `spuds rules` takes a load of 1e308 pF (a listed miss in the tests). A key at the top of a signoff file beside the corners is not refused by `spuds bias`, because those keys are signoff's own and `signoff validate` reads them.
+
+Review of the sizing chain
+--------------------------
+
+One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2, S4 and S5 belong to the refinement and adoption steps and are added when those land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - S1
+     - ac.sp on the schematic lost its phase-1 operating point at tt with dcm = 0 and +50 mV, and every operating point at ss_cold. The supply ramp of source stepping crosses a fold where the bias reference starts (about a fifth of the supplies at tt, a third at ss_cold), and the step across it converged only by chance. After a failed ramp ngspice fell back to a transient operating point, which the 1 GH inductors keep from being a DC solution, and a failed analysis left the previous plot for the next measure.
+     - ac.sp holds each output with a 1 kohm pin that fades out as the ramp ends, gives each step 400 Newton iterations, turns off the transient operating point, starts every analysis with no plot and checks the output common mode and differential level of each operating point before it takes a figure. noise.sp shares the circuit. The figures of the extracted layout moved by at most 0.0003 dB, 0.00035 % and 0.0001 deg over 120 mismatch samples, and noise.sp reads the same 26.60, 24.96 and 28.56 uVrms at tt, ss_cold and ff_hot.
+     - tests/test_ac_schematic.py runs the schematic at tt and ss_cold at dcm = -50 mV, 0 and +50 mV and requires every figure, and tests/test_ac_operating_point.py still requires four completed source steppings and no gmin stepping in every ff_hot sample. `spuds size-check ota1` ran all 18 ac runs of the sized schematic at the six corners without a failure.
+   * - S3
+     - The first draft of the plan took the ugf margin for mismatch from dcm = 0 (13 %), while the worst of 20 samples at ss_cold with dcm = -50 mV reads 18 % below nominal ugf, 8.3 dB below nominal gain and 7.4 times the nominal settling error.
+     - spuds/size.py holds one margin per row and corner where it was measured (UGF_MISMATCH, GAIN_MISMATCH_DB, SETTLING_MISMATCH, CI run at b9ac24a), and the targets at ss_cold are 4.88 MHz of ugf with the wiring margin, 68.3 dB of gain and 0.0135 % of settling error. The OTA1 sizing note gives each constant with its reason.
+     - tests/test_size.py holds each target just inside and just past at its margin. That the margins cover the spread of a new sizing is shown only by its sampled runs, which come with the refinement step. Not covered yet.

@@ -25,9 +25,9 @@ GENERATOR = "spuds size ota1"
 UGF_MISMATCH = {"tt": 0.18, "ss_cold": 0.18, "ff_hot": 0.10}  # fraction below nominal
 GAIN_MISMATCH_DB = {"tt": 8.3, "ss_cold": 8.3, "ff_hot": 2.7}
 SETTLING_MISMATCH = {"tt": 7.4, "ss_cold": 7.4, "ff_hot": 7.4}  # times nominal; ff_hot was not measured either
-# Extracted wiring on each output beyond the schematic, about 65 fF a side (design review S2), about 9 % of ugf.
+# Extracted wiring on each output beyond the schematic, about 65 fF a side (finding S2 of the plan's design review), about 9 % of ugf.
 LAYOUT_WIRING_PF = 0.065
-# The halved pair must read below the ugf limit by 5 % on nominal devices (review rule R6).
+# The halved pair must read below the ugf limit by 5 % on nominal devices (finding R6 of the plan's design review).
 HALVED_PAIR_ROOM = 0.05
 # Least |vds| - |vdsat| of every device that must saturate, over every headroom condition
 SATURATION_MARGIN = 0.05  # V
