@@ -128,7 +128,7 @@ fs_hot_lv      +0        66.49 / 67.7 (-1.21)   8.432 / 8.153 (+3.4%)  71.96 / 7
 fs_hot_lv      +50       67.63 / 68.61 (-0.99)  8.412 / 8.143 (+3.3%)  72.02 / 72.45 (-0.43)  1.94e-06 / 0.0002859 (-99.3%) miss   7.466 / 7.412 (+0.7%)
 =============  ========  =====================  =====================  =====================  ===================================  =====================
 
-The predicted gain, ugf, phase margin and supply current agree with the simulation at every corner and dcm, within 1.3 dB, 3.7 %, 1 deg and 1.9 %. The settling error misses in 10 of 18 runs. At ff_hot and the hot low-supply crossings the single-pole model with slewing predicts about 1e-6 %, while settle.sp reads 1e-4 % to 5e-4 %. That floor did not move with temperature (the sized schematic at ff with res/cap low read 9.2e-5 %, 9.4e-5 % and 9.6e-5 % at -40 C, 27 C and 125 C) nor with vntol = 1e-9 V or reltol = 1e-5, so it is not the transient's tolerance, and its cause was not found. At tt with dcm = -50 mV the bench reads 2.3e-4 % against 1.2e-4 %. Where settling binds (ss_cold and ss_hot_lv) the prediction lies within 29 %. Every simulated error lies far under the 0.1 % limit. The misses stay in signoff/pending as spuds:size_check.
+The predicted gain, ugf, phase margin and supply current agree with the simulation at every corner and dcm, within 1.3 dB, 3.7 %, 1 deg and 1.9 %. The settling error misses in 10 of 18 runs. At ff_hot and the hot low-supply crossings the single-pole model with slewing predicts about 1e-6 %, while settle.sp reads 1e-4 % to 5e-4 %. That floor did not move with temperature (the sized schematic at ff with res/cap low read 9.2e-5 %, 9.4e-5 % and 9.6e-5 % at -40 C, 27 C and 125 C) nor with vntol = 1e-9 V or reltol = 1e-5, so it is not the transient's tolerance, and its cause was not found. At tt with dcm = -50 mV the bench reads 2.3e-4 % against 1.2e-4 %. Where settling binds (ss_cold and ss_hot_lv) the prediction lies within 29 %. Every simulated error lies far under the 0.1 % limit. The misses are listed here and in the open items below. signoff/pending takes no row that its locked list lacks, so they are not in it.
 
 Beside today's sizes
 --------------------
