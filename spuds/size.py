@@ -1064,12 +1064,7 @@ def render(sizes, integrators, table_folder, base_path):
 # REPORT
 
 def _rst(header, rows):
-    cells = [header, *rows]
-    widths = [max(len(str(row[column])) for row in cells) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return text + [rule]
+    return bias._table(header, rows)[:-1]
 
 
 def prediction_lines(figures):

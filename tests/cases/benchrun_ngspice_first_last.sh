@@ -1,5 +1,3 @@
-dcm=$(sed -n 's/^\.param dcm = //p' deck.sp | tail -n 1)
-temp=$(sed -n 's/^\.temp //p' deck.sp | tail -n 1)
 # The first run of the order waits until the last has finished, for at most 200 polls.
 if [ "$(basename "$PWD")" = "ac-tt-dcm-0.1" ]; then
   for poll in $(seq 200); do
@@ -7,12 +5,6 @@ if [ "$(basename "$PWD")" = "ac-tt-dcm-0.1" ]; then
     sleep 0.05
   done
 fi
-awk -v dcm="$dcm" -v temp="$temp" 'BEGIN {
-  printf "dc_gain_db = %.10e\n", 60 + 100*dcm
-  printf "ugf_mhz = %.10e\n", 5 + temp/100
-  printf "phase_margin_deg = 7.0e+01\n"
-  printf "settling_error_pct = %.10e\n", 0.01 + dcm
-  printf "supply_current_ua = %.10e\n", 10 + temp/100
-}'
+sh "$(dirname "$0")/benchrun_ngspice_figures.sh"
 date +%s%N > finished
 exit 0
