@@ -130,8 +130,4 @@ def table(records):
 
     # A bench that is absent from a row leaves its cells empty, never zero.
     cells = [[condition, f"{dcm:g}", *[rows[(condition, dcm)].get(name, "") for name in header[2:]]] for condition, dcm in keys]
-    widths = [max(len(row[column]) for row in [header, *cells]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells]
-    return lines + [rule]
+    return bias._table(header, cells)[:-1]
