@@ -311,8 +311,8 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - Covered by
    * - S1
      - ac.sp on the schematic lost its phase-1 operating point at tt with dcm = 0 and +50 mV, and every operating point at ss_cold. The supply ramp of source stepping crosses a fold where the bias reference starts (about a fifth of the supplies at tt, a third at ss_cold), and the step across it converged only by chance. After a failed ramp ngspice fell back to a transient operating point, which the 1 GH inductors keep from being a DC solution, and a failed analysis left the previous plot for the next measure.
-     - ac.sp holds each output with a 1 kohm pin that fades out as the ramp ends, gives each step 400 Newton iterations, turns off the transient operating point, starts every analysis with no plot and checks the output common mode and differential level of each operating point before it takes a figure. noise.sp shares the circuit. The figures of the extracted layout moved by at most 0.0003 dB, 0.00035 % and 0.0001 deg over 120 mismatch samples, and noise.sp reads the same 26.60, 24.96 and 28.56 uVrms at tt, ss_cold and ff_hot.
-     - tests/test_ac_schematic.py runs the schematic at tt and ss_cold at dcm = -50 mV, 0 and +50 mV and requires every figure, and tests/test_ac_operating_point.py still requires four completed source steppings and no gmin stepping in every ff_hot sample. `spuds size-check ota1` ran all 18 ac runs of the sized schematic at the six corners without a failure.
+     - ac.sp holds each output with a 1 kohm pin that fades out as the ramp ends, gives each step 400 Newton iterations, turns off the transient operating point, starts every analysis with no plot and checks the output common mode and differential level of each operating point before it takes a figure. noise.sp shares the circuit. With the bench before and after the mend, `signoff sim signoff/ota1.toml ac --samples 20 --at dcm=-0.05,0.05` on the extracted layout at tt, ss_cold and ff_hot (120 mismatch samples) moved by at most 0.0003 dB, 0.00035 % of ugf and 0.0001 deg, and `signoff sim signoff/ota1.toml noise --samples 0 --at dcm=0` read the same 26.60, 24.96 and 28.56 uVrms at tt, ss_cold and ff_hot.
+     - tests/test_ac_schematic.py runs the schematic at tt and ss_cold at dcm = -50 mV, 0 and +50 mV and requires every figure, and tests/test_ac_operating_point.py still requires four completed source steppings and no gmin stepping in every ff_hot sample. `spuds size-check ota1` at commit 3bf420f ran all 18 ac runs of the sized schematic at the six corners without a failure.
    * - S3
      - The first draft of the plan took the ugf margin for mismatch from dcm = 0 (13 %), while the worst of 20 samples at ss_cold with dcm = -50 mV reads 18 % below nominal ugf, 8.3 dB below nominal gain and 7.4 times the nominal settling error.
      - spuds/size.py holds one margin per row and corner where it was measured (UGF_MISMATCH, GAIN_MISMATCH_DB, SETTLING_MISMATCH, CI run at b9ac24a), and the targets at ss_cold are 4.88 MHz of ugf with the wiring margin, 68.3 dB of gain and 0.0135 % of settling error. The OTA1 sizing note gives each constant with its reason.
