@@ -118,7 +118,7 @@ Found while building
    * - B4
      - A legal start-up pull-up of 40 um stopped the layout build, because every leftover unit of a device went into the first of its rows and left another row empty. A cell that Magic saved in lambda was read at half size and shorted outn to vss, and a pair of 64 fingers made a row over 300 um wide.
      - Leftover units are spread over the rows, cells are read at their saved scale, and a wide pair is drawn as several stacked quads. spuds.sizes holds one table of bounds for every size, and a size outside it is refused by name before Magic runs.
-     - tests/test_layout_bounds.py builds and matches six sizes files at the bounds, the halved pair of the fault and the width that needed six digits in the schematic. A block taller than about 30 um still breaks the latch-up rules LU.2 and LU.3, because its only taps are in its ring, so the bounds allow sizes that build and match but are not DRC-clean. Not covered yet.
+     - tests/test_layout_bounds.py builds six sizes files at the bounds, the halved pair of the fault and the width that needed six digits in the schematic, and runs DRC and LVS on each (M11).
    * - B5
      - `spuds bias` found a false operating point, with nodes of the shift_ncas chain near -1 kV, for one sizing tried during the mismatch repair (kit view, ss -40 C, 1.71 V).
      - The card view, whose resistor bodies are plain, solves first, and its block nets seed the kit view as nodesets.
@@ -299,7 +299,7 @@ Two finds are not mended. The integrator file bounds no load from above, so `spu
 Review of the sizing chain
 --------------------------
 
-One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2, S4 and S5 belong to the refinement and adoption steps and are added when those land.
+One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2, S4 and S5 belong to the refinement and adoption steps and are added when those land. M11 was measured on the layout of the crossing repair.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,7 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - The first draft of the plan took the ugf margin for mismatch from dcm = 0 (13 %), while the worst of 20 samples at ss_cold with dcm = -50 mV reads 18 % below nominal ugf, 8.3 dB below nominal gain and 7.4 times the nominal settling error.
      - spuds/size.py holds one margin per row and corner where it was measured (UGF_MISMATCH, GAIN_MISMATCH_DB, SETTLING_MISMATCH, CI run at b9ac24a), and the targets at ss_cold are 4.88 MHz of ugf with the wiring margin, 68.3 dB of gain and 0.0135 % of settling error. The OTA1 sizing note gives each constant with its reason.
      - tests/test_size.py holds each target just inside and just past at its margin. That the margins cover the spread of a new sizing is shown only by its sampled runs, which come with the refinement step. Not covered yet.
+   * - M11
+     - A legal size failed DRC. With the PMOS cascodes at 40 fingers the cascode block is five lines and about 36 um tall, its only taps are in its ring, and Magic finds 13 LU.3 errors. The greatest sizes failed LU.2 and LU.3 in 707 places, and the greatest lengths with odd counts in 698. A draw of 16 legal sizings (seed 1225, a scratch script outside the repository) then found a second case inside the bounds: ref_nd segments much shorter than the poly segments that share their row leave the diffused heads in the middle of a tall row, and every poly segment at 40 um beside ref_nd at 2.1 um failed LU.2 in 14 places.
+     - A block whose lines would leave diffusion more than 14 um from its ring gets tap strips between its lines, and ref_nd takes a line of its own when the shared resistor row would leave its heads out of reach. No bound is narrowed. The current sizes need neither, so the cell keeps its 12784 um2.
+     - tests/test_layout_bounds.py runs `signoff run --only drc,lvs` on ten layouts, the four failing cases among them, and checks that the cascodes at 40 fingers get a strip and the long poly segments a second resistor line. tests/test_layout_taps.py holds the 14 um reach just inside and just past from below, from above and from both. All 16 sizings of the draw are clean in DRC and LVS after the repair. Sizes between the cases are covered only by that draw.

@@ -14,33 +14,33 @@ Floorplan
 ---------
 
 The blocks are stacked from the bottom, each centred on the axis and each in its own
-guard ring. The table gives them for the current sizes (``make layout``).
+guard ring. The table gives them for the current sizes, as ``make layout`` prints them
+after the tap repair.
 
 ============ ================================= ========== ===== ================
 block        devices                           ring net   lines  size (um)
 ============ ================================= ========== ===== ================
 capacitors   xccp, xccn, xcrp, xcrn            none       1     31.6 x 10.7
-switches_p   xs1np to xs4pp                    vdd        1     13.1 x 11.0
+switches_p   xs1np to xs4pp                    vdd        1     15.1 x 11.4
 switches_n   xs1nn to xs4pn                    vss        1     13.1 x 10.9
-sinks        xskn, xskp, xsinkb                vss        1     31.8 x 9.0
-cascodes_n   xncn, xncp                        vss        1     10.6 x 9.5
+sinks        xskn, xskp, xsinkb                vss        2     51.8 x 15.5
+cascodes_n   xncn, xncp                        vss        1     18.8 x 10.0
 cascodes_p   xpcn, xpcp, xrpcas                vdd        4     55.2 x 29.1
 pair         xinp, xinn                        tail       2     18.8 x 13.1
 replica      xrpair                            sr         1     8.9 x 5.5
-mirror_p     xtail, xrefp1, xrefp2, xncsrc     vdd        2     55.2 x 11.6
+mirror_p     xtail, xrefp1, xrefp2, xncsrc     vdd        3     44.6 x 15.6
 start_p      xsup1, xsup2                      vdd        1     43.6 x 7.0
-mirror_n     xrefn, xrefk, xrsk1, xrsk2        vss        1     40.1 x 9.0
+mirror_n     xrefn, xrefk, xrsk1, xrsk2        vss        2     58.2 x 15.0
 start_n      xsus, xsuk                        vss        1     9.6 x 8.5
-resistors    all res_xhigh_po, res_generic_nd  vss        1     37.3 x 36.0
+resistors    all res_xhigh_po, res_generic_nd  vss        1     48.9 x 36.5
 ============ ================================= ========== ===== ================
 
 The order keeps the low-impedance internal nodes short: the pair sits under its PMOS
 cascodes (dn, dp), and the NMOS cascodes sit on their sinks (sn, sp). The output
 nets run from the PMOS cascodes up through the CMFB switches to the capacitors. The
-cell measures 58.2 um by 218.6 um (``make layout`` after the crossing repair), and signoff gives
-``ota1.area_um2`` as 12784 (``signoff run signoff/ota1.toml``). The block sizes in the table were read
-at an earlier sizing, with a 22-finger tail, five shift_pair segments, NMOS cascodes of 2 fingers at
-0.5 um and sinks of 4 fingers at 2 um, when the cell was 55.6 um wide.
+cell measures 58.2 um by 218.6 um, and signoff gives ``ota1.area_um2`` as 12784
+(``signoff run signoff/ota1.toml --only drc,lvs``). None of the current blocks needs a
+tap strip, so the cell is the same size as before the tap repair.
 
 Rows and matching
 -----------------
@@ -72,7 +72,10 @@ outp and outn.
   their gates are long.
 - The resistors share one row. Each of ref_po, shift_tail, shift_pair, shift_ncas and
   ref_nd is a group of equal segments side by side, joined at alternate ends on
-  metal1, with a dummy segment at each end of the group shorted to vss.
+  metal1, with a dummy segment at each end of the group shorted to vss. Where the poly
+  segments are so much longer than the diffused ref_nd segments that the ref_nd heads
+  would sit out of the ring's latch-up reach, ref_nd moves to a line of its own below
+  the poly groups.
 - The MIM units of Cc and Cr fill their row from both ends at once. A capacitor with an
   even number of units is point-symmetric on its own, and the odd unit of a pair mirrors
   its partner's. With one unit each the row reads xccp, xcrp, xcrn, xccn. The top plate
@@ -89,7 +92,20 @@ own n-well with an n+ ring on the well net: vdd for the mirrors, start-up, casco
 switches, tail for the input pair and sr for the replica pair. Blocks are 2.5 um apart,
 which keeps the wells of different nets apart.
 
-The PMOS cascodes, the PMOS mirrors and the pair have several lines inside one ring.
+The sinks, the PMOS cascodes, the pair and both mirrors have several lines inside one
+ring.
+
+The latch-up rules LU.2 and LU.3 ask for a tap contact within 15 um of every N and P
+diffusion, and a ring reaches no further than that from its top and bottom edges. A
+block whose lines would leave diffusion more than 14 um from its ring therefore gets
+tap strips across the ring between two lines. Each strip is drawn as a ring side (tap
+diffusion, contacts, local interconnect and metal1) and joins both sides of the ring,
+in the track-free band between the upper tracks of one line and the lower tracks of the
+next, 0.6 um clear of both. The lines are planned from the bottom, and each strip sits
+as high as the lines below it allow, so a block gets the fewest strips. Every line
+holds equal shares of the two halves of a differential device, so a strip moves the
+halves together and keeps the common centroid. The PMOS cascodes at 40 fingers a side
+(five lines, 37.2 um) get one strip.
 
 Routing
 -------
@@ -120,17 +136,23 @@ reach all 64 interdigitated fingers.
 Verification
 ------------
 
-Last run, from the project root after ``make layout``:
+Last run, from the project root after ``make layout`` with the tap repair:
 
 ================================================ ======== =====================================
 command                                          check    result
 ================================================ ======== =====================================
 ``signoff run signoff/ota1.toml --only drc,lvs`` drc      0 violations in the kit's KLayout deck
                                                           and in Magic's full rules
-``signoff run signoff/ota1.toml --only drc,lvs`` lvs      74 devices and 13 ports match, port
+``signoff run signoff/ota1.toml --only drc,lvs`` lvs      83 devices and 13 ports match, port
                                                           order as configured
 ================================================ ======== =====================================
 
-The same two checks pass with the input pair halved to 4 fingers a side, built by
-``make netlist layout`` in a copy of the project. Antenna and density rules are not run
-by signoff on this cell.
+tests/test_layout_bounds.py runs the same two checks, through a scratch configuration,
+on ten more layouts built in copies of the project: every size at its least, every size
+at its greatest, the least lengths with the greatest counts, the greatest lengths with
+odd counts, the start-up pull-up at 40 um, odd finger widths, a tail of five-digit
+width, the input pair halved by the fault's patch, the PMOS cascodes at 40 fingers and
+every poly segment at 40 um beside ref_nd at 2.1 um. Before the tap repair the greatest
+sizes failed LU.2 and LU.3 in 707 places, the greatest lengths in 698, the cascodes at
+40 fingers in 13 and the long poly segments in 14. Antenna and density rules are not
+run by signoff on this cell.

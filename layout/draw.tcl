@@ -50,6 +50,8 @@ set route(ring_gap) [grid 0.6]
 set route(block_gap) [grid 2.5]
 set route(trunk_pitch) [grid 1.2]
 set route(trunk_width) [grid 0.4]
+# LU.2 and LU.3 allow 15 um from a tap contact to any diffusion, and 1 um of it is kept in hand
+set route(tap_reach) [grid 14.0]
 
 # GENERATED DEVICE CELLS
 
@@ -141,6 +143,27 @@ proc extent {rects {skip {checkpaint nwell properties}}} {
     return [union $boxes]
 }
 
+# Merged vertical spans of the diffusion that the latch-up rules measure, as {y1 y2 ...}
+proc diffusion_spans {rects} {
+    set spans {}
+    foreach layer {ndiff ndiffc pdiff pdiffc} {
+        if {![dict exists $rects $layer]} continue
+        foreach box [dict get $rects $layer] {
+            lappend spans [list [lindex $box 1] [lindex $box 3]]
+        }
+    }
+    set merged {}
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span low high
+        if {[llength $merged] && $low <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $high)}]
+        } else {
+            lappend merged $span
+        }
+    }
+    return $merged
+}
+
 proc generate {device parameters} {
     global cells
     set key [list $device {*}$parameters]
@@ -203,7 +226,8 @@ proc mos_cell {model w l {fingers 1}} {
     }
     lassign [lindex $diffc 0] -> cy1 -> cy2
     return [dict create kind mos cell $name model $model w $w l $l fingers $fingers \
-        stripes $terminals gates $gates extent [extent $rects] centre [middle $cy1 $cy2] split $split]
+        stripes $terminals gates $gates extent [extent $rects] centre [middle $cy1 $cy2] split $split \
+        diffusion [diffusion_spans $rects]]
 }
 
 proc resistor_cell {model w l} {
@@ -222,7 +246,7 @@ proc resistor_cell {model w l} {
     lassign $heads bottom top
     set box [extent $rects]
     set result [dict create kind res cell $name bottom [grow $bottom 6 12] top [grow $top 6 12] \
-        extent $box centre [expr {([lindex $box 1] + [lindex $box 3]) / 2}]]
+        extent $box centre [expr {([lindex $box 1] + [lindex $box 3]) / 2}] diffusion [diffusion_spans $rects]]
     # Diffused segments keep the precision resistor's 0.525 um from N+ diffusion
     if {$model eq "res_generic_nd"} {dict set result gap [grid 0.8]}
     return $result
@@ -235,7 +259,7 @@ proc capacitor_cell {w l} {
     set bottom [union [dict get $rects metal3]]
     lassign $bottom x1 y1 x2 y2
     return [dict create kind cap cell $name top [grow $plate 1 1] bottom $bottom \
-        extent [extent $rects {checkpaint properties}] centre [middle $y1 $y2] gap [grid 1.2] clearance [grid 1.4]]
+        extent [extent $rects {checkpaint properties}] centre [middle $y1 $y2] gap [grid 1.2] clearance [grid 1.4] diffusion {}]
 }
 
 # UNITS
@@ -552,57 +576,125 @@ proc ring {inner type} {
     return [list $lx1 $lx2 [list $ox1 $oy1 $ox2 $oy2]]
 }
 
+# Draws a tap strip across a ring, joined to both of its sides, with its diffusion
+# starting at y. lx1 and lx2 are the centre lines of the ring's sides.
+proc tap_strip {lx1 lx2 y type} {
+    global route
+    set t $route(tap_width)
+    set tap [expr {$type eq "n" ? "psd" : "nsd"}]
+    set contact [expr {$type eq "n" ? "psc" : "nsc"}]
+    set half [expr {$t / 2}]
+    set ly [expr {$y + $half}]
+    rect $tap [expr {$lx1 + $half}] $y [expr {$lx2 - $half}] [expr {$y + $t}]
+    foreach {layer w} {li 17 m1 32} {
+        rect $layer [expr {$lx1 - $w}] [expr {$ly - $w}] [expr {$lx2 + $w}] [expr {$ly + $w}]
+    }
+    set inset [grid 0.3]
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$lx1 + $inset}] [expr {$ly - 17}] [expr {$lx2 - $inset}] [expr {$ly + 17}]
+    }
+}
+
+# Whether taps with their contacts on the lines below and above reach every span
+proc taps_reach {spans below above} {
+    global route
+    set reach $route(tap_reach)
+    foreach span $spans {
+        lassign $span low high
+        if {$high - $below <= $reach} continue
+        if {$above - max($low, $below + $reach) > $reach} {return 0}
+    }
+    return 1
+}
+
+# Vertical plan of one row whose lowest track starts at cursor. Returns {plan end bare
+# spans}: the row's plan, the top of its upper tracks, the clearance that a row without
+# tracks above leaves to the next, and its diffusion spans.
+proc row_plan {units rail cursor} {
+    global route
+    set pitch $route(track_pitch)
+    set down [side_nets $units down $rail]
+    set up [side_nets $units up $rail]
+    lassign [row_reach $units] reach_up reach_down
+    set clearance $route(clearance)
+    foreach unit $units {
+        if {[dict exists $unit clearance]} {set clearance [expr {max($clearance, [dict get $unit clearance])}]}
+    }
+    set tracks_down [dict create]
+    set index [llength $down]
+    foreach net $down {
+        incr index -1
+        if {$net eq ""} continue
+        dict set tracks_down $net [expr {$cursor + $pitch / 2 + $index * $pitch}]
+    }
+    incr cursor [expr {[llength $down] * $pitch}]
+    if {[llength $down]} {incr cursor $clearance}
+    set centre [expr {$cursor + $reach_down}]
+    set cursor [expr {$centre + $reach_up}]
+    if {[llength $up]} {incr cursor $clearance}
+    set tracks_up [dict create]
+    set index 0
+    foreach net $up {
+        if {$net ne ""} {
+            dict set tracks_up $net [expr {$cursor + $pitch / 2 + $index * $pitch}]
+        }
+        incr index
+    }
+    incr cursor [expr {[llength $up] * $pitch}]
+    set spans {}
+    foreach unit $units {
+        set dy [expr {$centre - [dict get $unit centre]}]
+        foreach span [dict get $unit diffusion] {
+            lappend spans [list [expr {[lindex $span 0] + $dy}] [expr {[lindex $span 1] + $dy}]]
+        }
+    }
+    return [list [list $units $centre $tracks_down $tracks_up] $cursor [expr {[llength $up] ? 0 : $clearance}] $spans]
+}
+
 # Builds a block of rows of units inside one guard ring, each row with a region of
 # tracks above (gates, drains of long gates, resistor tops) and below (sources, other
 # drains, resistor bottoms, plates).
 # type is n (p+ ring on the rail), p (n+ ring and n-well on the rail) or none.
-# The block's lower edge sits at y. Returns {height buses box}, where each bus
-# is {net y x1 x2} on metal2, still to be painted with its way to a trunk.
+# The block's lower edge sits at y. Returns {height buses box strips}, where each bus
+# is {net y x1 x2} on metal2, still to be painted with its way to a trunk, and strips
+# counts the tap strips.
 proc block {rows type rail y} {
     global route
-    set pitch $route(track_pitch)
     set ringed [expr {$type ne "none"}]
     if {!$ringed} {set rail ""}
+    set t $route(tap_width)
+    set gap $route(ring_gap)
 
-    # Vertical plan, from the bottom
-    set cursor [expr {$y + ($ringed ? $route(tap_width) + $route(ring_gap) : 0)}]
+    # Vertical plan, from the bottom. A tall block gets a tap strip between two rows
+    # wherever the ring alone would leave diffusion out of the latch-up reach, and each
+    # strip goes as high as the rows below it allow.
+    set cursor [expr {$y + ($ringed ? $t + $gap : 0)}]
     set plans {}
+    set strips {}
     set bare 0
+    set tap_line [expr {$y + $t / 2}]
+    set since_tap {}
     foreach units $rows {
-        set down [side_nets $units down $rail]
-        set up [side_nets $units up $rail]
-        lassign [row_reach $units] reach_up reach_down
-        set clearance $route(clearance)
-        foreach unit $units {
-            if {[dict exists $unit clearance]} {set clearance [expr {max($clearance, [dict get $unit clearance])}]}
-        }
-        # A row with no tracks above leaves its clearance to the tracks of the next
-        incr cursor $bare
-        set bare [expr {[llength $up] ? 0 : $clearance}]
-        set tracks_down [dict create]
-        set index [llength $down]
-        foreach net $down {
-            incr index -1
-            if {$net eq ""} continue
-            dict set tracks_down $net [expr {$cursor + $pitch / 2 + $index * $pitch}]
-        }
-        incr cursor [expr {[llength $down] * $pitch}]
-        if {[llength $down]} {incr cursor $clearance}
-        set centre [expr {$cursor + $reach_down}]
-        set cursor [expr {$centre + $reach_up}]
-        if {[llength $up]} {incr cursor $clearance}
-        set tracks_up [dict create]
-        set index 0
-        foreach net $up {
-            if {$net ne ""} {
-                dict set tracks_up $net [expr {$cursor + $pitch / 2 + $index * $pitch}]
+        lassign [row_plan $units $rail [expr {$cursor + $bare}]] plan end next_bare spans
+        if {$ringed && ![taps_reach [concat $since_tap $spans] $tap_line [expr {$end + $gap + $t / 2}]]} {
+            if {[llength $since_tap]} {
+                set strip [expr {$cursor + $gap}]
+                lappend strips $strip
+                set tap_line [expr {$strip + $t / 2}]
+                set cursor [expr {$strip + $t + $gap}]
+                set since_tap {}
+                lassign [row_plan $units $rail $cursor] plan end next_bare spans
             }
-            incr index
+            if {![taps_reach $spans $tap_line [expr {$end + $gap + $t / 2}]]} {
+                error "a row is too tall for its diffusion to lie within [microns $route(tap_reach)] um of a tap"
+            }
         }
-        incr cursor [expr {[llength $up] * $pitch}]
-        lappend plans [list $units $centre $tracks_down $tracks_up]
+        lappend since_tap {*}$spans
+        lappend plans $plan
+        set cursor $end
+        set bare $next_bare
     }
-    set top [expr {$cursor + ($ringed ? $route(ring_gap) + $route(tap_width) : 0)}]
+    set top [expr {$cursor + ($ringed ? $gap + $t : 0)}]
 
     # Units, stubs, straps and vias
     set boxes {}
@@ -671,6 +763,7 @@ proc block {rows type rail y} {
     if {$ringed} {
         set inner [list $ix1 [expr {$y + $route(tap_width)}] $ix2 [expr {$top - $route(tap_width)}]]
         lassign [ring $inner $type] rx1 rx2 outer
+        foreach strip $strips {tap_strip $rx1 $rx2 $strip $type}
         if {$type eq "p"} {
             rect nwell {*}[grow $outer [grid 0.2] [grid 0.2]]
         }
@@ -687,7 +780,7 @@ proc block {rows type rail y} {
         if {$x1 eq ""} continue
         lappend result [list $net $ty $x1 $x2]
     }
-    return [list [expr {$top - $y}] $result $outer]
+    return [list [expr {$top - $y}] $result $outer [llength $strips]]
 }
 
 # Paints the buses of every block with their extensions to the trunks, and the trunks

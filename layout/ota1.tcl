@@ -330,14 +330,27 @@ proc resistor_group {role rail} {
     return [list $model $units]
 }
 
-# Every group shares one row, the diffused segments after the poly ones
+# Every group shares one row, the diffused segments after the poly ones. Poly segments
+# much longer than the diffused ones would leave the diffused heads in the middle of a
+# tall row, out of the latch-up reach of the ring, so then the diffused segments get a
+# row of their own below the poly one.
 proc resistor_rows {roles rail} {
+    global route
     set rows [dict create res_xhigh_po {} res_generic_nd {}]
     foreach role $roles {
         lassign [resistor_group $role $rail] model units
         dict lappend rows $model {*}$units
     }
-    return [list [concat {*}[dict values $rows]]]
+    set poly [dict get $rows res_xhigh_po]
+    set diffused [dict get $rows res_generic_nd]
+    set shared [concat $poly $diffused]
+    if {![llength $poly] || ![llength $diffused]} {return [list $shared]}
+    set t $route(tap_width)
+    lassign [row_plan $shared $rail [expr {$t + $route(ring_gap)}]] -> end -> spans
+    if {[taps_reach $spans [expr {$t / 2}] [expr {$end + $route(ring_gap) + $t / 2}]]} {
+        return [list $shared]
+    }
+    return [list $diffused $poly]
 }
 
 # CAPACITORS
@@ -515,11 +528,13 @@ proc build {} {
     set outside_nets {}
     set outside 0
     foreach {name type rail rows} $blocks {
-        lassign [block $rows $type $rail $y] height block_buses box
+        lassign [block $rows $type $rail $y] height block_buses box strips
+        lassign $box x1 -> x2
+        puts "ota1 layout: block $name [microns [expr {$x2 - $x1}]] um by [microns $height] um,\
+            [llength $rows] lines, $strips tap strips"
         lappend buses {*}$block_buses
         if {$name eq "capacitors"} {
             foreach bus $block_buses {lappend outside_nets [lindex $bus 0]}
-            lassign $box x1 -> x2
             # Trunks keep 1.5 um from the array, beyond the MIM rules' 1.34 um to unrelated metal3
             set outside [expr {max(-$x1, $x2) + [grid 1.5]}]
         }

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -82,28 +83,62 @@ def check_layout(done, folder):
     assert not missing, f"ports without a label: {sorted(missing)}"
 
 
-def check_matches_schematic(folder):
-    assert shutil.which("signoff"), "signoff is not on the PATH, so the layout cannot be matched against the schematic"
+def check_clean_and_matched(folder):
+    """DRC and the match against the schematic, both by signoff on a scratch configuration."""
+    assert shutil.which("signoff"), "signoff is not on the PATH, so the layout cannot be checked"
     (folder / "signoff").mkdir()
     (folder / "signoff" / "scratch.toml").write_text(SCRATCH)
-    done = subprocess.run(["signoff", "extract", "signoff/scratch.toml", "ota1"], cwd=folder,
+    done = subprocess.run(["signoff", "run", "signoff/scratch.toml", "--only", "drc,lvs"], cwd=folder,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    assert done.returncode == 0, (done.stdout + done.stderr)[-3000:]
+    output = (done.stdout + done.stderr).strip()
+    report = folder / "build" / "signoff" / "scratch" / "report.json"
+    assert report.exists(), f"signoff wrote no report:\n{output[-3000:]}"
+    checks = json.loads(report.read_text())["checks"]
+    for name in ("drc", "lvs"):
+        assert name in checks, f"signoff ran no {name}:\n{output[-3000:]}"
+        items = "\n".join(item["text"] for item in checks[name]["items"] if item["status"] != "pass")
+        assert checks[name]["status"] == "pass", f"{name} {checks[name]['status']}:\n{items}"
+    assert done.returncode == 0 and output.splitlines()[-1].startswith("SIGNOFF PARTIAL"), output[-3000:]
 
 
 # least and greatest: every size at one end of BOUNDS. short_many and long_odd: the ends mixed, with odd
 # counts. start_pull_40: the draw that stopped the layout. odd_width: cells that Magic saved in lambda.
-@pytest.mark.parametrize("case", ["least", "greatest", "short_many", "long_odd", "start_pull_40", "odd_width"])
-def test_layout_builds_and_matches(tmp_path, case):
+# pcas_40: the cascode block that broke LU.3 while its only taps were in its ring. long_poly_short_diffused:
+# the resistor row that broke LU.2 while the diffused segments shared it with much longer poly ones.
+@pytest.mark.parametrize("case", ["least", "greatest", "short_many", "long_odd", "start_pull_40", "odd_width", "pcas_40",
+                                  "long_poly_short_diffused"])
+def test_layout_is_clean_and_matches(tmp_path, case):
     done = build(CASES / f"sizes_{case}.toml", tmp_path)
     check_layout(done, tmp_path)
-    check_matches_schematic(tmp_path)
+    check_clean_and_matched(tmp_path)
 
 
 def test_width_of_five_digits_builds(tmp_path):
     done = build(CASES / "sizes_wide_odd_tail.toml", tmp_path)
     check_layout(done, tmp_path)
-    check_matches_schematic(tmp_path)
+    check_clean_and_matched(tmp_path)
+
+
+def block_lines(done):
+    """Lines and tap strips of each block, from what the build prints."""
+    found = re.findall(r"ota1 layout: block (\w+) .* (\d+) lines, (\d+) tap strips", done.stdout)
+    return {name: (int(lines), int(strips)) for name, lines, strips in found}
+
+
+def test_tall_block_gets_a_tap_strip(tmp_path):
+    done = build(CASES / "sizes_pcas_40.toml", tmp_path)
+    check_layout(done, tmp_path)
+    blocks = block_lines(done)
+    assert len(blocks) == 13, done.stdout
+    assert blocks["cascodes_p"][1] >= 1
+    # Resistors of the crossing repair's lengths keep one shared line
+    assert blocks["resistors"] == (1, 0)
+
+
+def test_short_diffused_resistors_get_their_own_line(tmp_path):
+    done = build(CASES / "sizes_long_poly_short_diffused.toml", tmp_path)
+    check_layout(done, tmp_path)
+    assert block_lines(done)["resistors"][0] == 2, done.stdout
 
 
 def test_halved_pair_of_the_fault_builds(tmp_path):
@@ -113,7 +148,7 @@ def test_halved_pair_of_the_fault_builds(tmp_path):
     patched = tmp_path / "design" / "ota1" / "sizes.toml"
     assert sizes.load(patched)["device"]["pair"]["fingers"] == 4
     check_layout(build(patched, tmp_path), tmp_path)
-    check_matches_schematic(tmp_path)
+    check_clean_and_matched(tmp_path)
 
 
 # THE CASES SIT ON THE BOUNDS

@@ -6,7 +6,7 @@ The first block is OTA1, the fully differential OTA with switched-capacitor CMFB
 
 ## Set-up
 
-The machine needs ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff` on the PATH. Python 3.11 or newer.
+The machine needs ngspice, Magic, Netgen, KLayout, tclsh and the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff` on the PATH. Python 3.11 or newer.
 
 Run the main job (integrator specifications from the default coefficients in design/modulator.toml, then netlist, layout and sign-off of OTA1):
 
