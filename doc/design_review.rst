@@ -318,6 +318,6 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - spuds/size.py holds one margin per row and corner where it was measured (UGF_MISMATCH, GAIN_MISMATCH_DB, SETTLING_MISMATCH, CI run at b9ac24a), and the targets at ss_cold are 4.88 MHz of ugf with the wiring margin, 68.3 dB of gain and 0.0135 % of settling error. The OTA1 sizing note gives each constant with its reason.
      - tests/test_size.py holds each target just inside and just past at its margin. That the margins cover the spread of a new sizing is shown only by its sampled runs, which come with the refinement step. Not covered yet.
    * - M11
-     - A legal size failed DRC. With the PMOS cascodes at 40 fingers the cascode block is five lines and about 36 um tall, its only taps are in its ring, and Magic finds 13 LU.3 errors. The greatest sizes failed LU.2 and LU.3 in 707 places, and the greatest lengths with odd counts in 698. A draw of 16 legal sizings (seed 1225, a scratch script outside the repository) then found a second case inside the bounds: ref_nd segments much shorter than the poly segments that share their row leave the diffused heads in the middle of a tall row, and every poly segment at 40 um beside ref_nd at 2.1 um failed LU.2 in 14 places.
+     - A legal size failed DRC (`signoff run --only drc,lvs` on a scratch configuration, layout of commit ef1d5f6). With the PMOS cascodes at 40 fingers the cascode block is five lines and about 36 um tall, its only taps are in its ring, and Magic finds 13 LU.3 errors. The greatest sizes failed LU.2 and LU.3 in 707 places, and the greatest lengths with odd counts in 698. A draw of 16 legal sizings (seed 1225, a scratch script outside the repository) then found a second case inside the bounds: ref_nd segments much shorter than the poly segments that share their row leave the diffused heads in the middle of a tall row. With the tap strips alone, 8 of the 16 were refused by the layout's own reach check in that row, and the first of them failed LU.2 there on the layout of ef1d5f6. Every poly segment at 40 um beside ref_nd at 2.1 um failed LU.2 in 14 places on that layout.
      - A block whose lines would leave diffusion more than 14 um from its ring gets tap strips between its lines, and ref_nd takes a line of its own when the shared resistor row would leave its heads out of reach. No bound is narrowed. The current sizes need neither, so the cell keeps its 12784 um2.
-     - tests/test_layout_bounds.py runs `signoff run --only drc,lvs` on ten layouts, the four failing cases among them, and checks that the cascodes at 40 fingers get a strip and the long poly segments a second resistor line. tests/test_layout_taps.py holds the 14 um reach just inside and just past from below, from above and from both. After the repair the 16 sizings of that draw and 16 of a second (seed 1226), which put tap strips in 111 blocks between them, are all clean in DRC and LVS (`signoff run --only drc,lvs` on a scratch configuration, outside CI). Sizes between the cases are covered only by those draws.
+     - tests/test_layout_bounds.py runs `signoff run --only drc,lvs` on ten layouts, the four failing cases among them, and checks that the cascodes at 40 fingers get a strip and the long poly segments a second resistor line. tests/test_layout_taps.py holds the 14 um reach just inside and just past from below, from above and from both. With the layout of commit 5fafae3 the 16 sizings of that draw and 16 of a second (seed 1226), which put tap strips in 111 blocks between them, are all clean in DRC and LVS (`signoff run --only drc,lvs` on a scratch configuration, outside CI). Sizes between the cases are covered only by those draws.

@@ -15,7 +15,7 @@ Floorplan
 
 The blocks are stacked from the bottom, each centred on the axis and each in its own
 guard ring. The table gives them for the current sizes, as ``make layout`` prints them
-after the tap repair.
+at commit 5fafae3.
 
 ============ ================================= ========== ===== ================
 block        devices                           ring net   lines  size (um)
@@ -102,10 +102,13 @@ tap strips across the ring between two lines. Each strip is drawn as a ring side
 diffusion, contacts, local interconnect and metal1) and joins both sides of the ring,
 in the track-free band between the upper tracks of one line and the lower tracks of the
 next, 0.6 um clear of both. The lines are planned from the bottom, and each strip sits
-as high as the lines below it allow, so a block gets the fewest strips. Every line
-holds equal shares of the two halves of a differential device, so a strip moves the
-halves together and keeps the common centroid. The PMOS cascodes at 40 fingers a side
-(five lines, 37.2 um) get one strip.
+as high as the lines below it allow, so a block gets the fewest strips. The quads of the
+input pair, and any device whose two halves divide evenly over the lines, hold equal
+shares of both halves in every line, so a strip moves the halves together and keeps the
+common centroid. Where the halves leave units over, those can sit in different lines,
+and a strip between them shifts them apart by its 1.6 um. The PMOS cascodes at 40
+fingers a side (five lines, 37.2 um, ``make layout`` on tests/cases/sizes_pcas_40.toml at
+commit 5fafae3) get one strip.
 
 Routing
 -------
@@ -152,7 +155,7 @@ on ten more layouts built in copies of the project: every size at its least, eve
 at its greatest, the least lengths with the greatest counts, the greatest lengths with
 odd counts, the start-up pull-up at 40 um, odd finger widths, a tail of five-digit
 width, the input pair halved by the fault's patch, the PMOS cascodes at 40 fingers and
-every poly segment at 40 um beside ref_nd at 2.1 um. Before the tap repair the greatest
-sizes failed LU.2 and LU.3 in 707 places, the greatest lengths in 698, the cascodes at
+every poly segment at 40 um beside ref_nd at 2.1 um. On the layout of commit ef1d5f6,
+before the tap repair, the greatest sizes failed LU.2 and LU.3 in 707 places, the greatest lengths in 698, the cascodes at
 40 fingers in 13 and the long poly segments in 14. Antenna and density rules are not
 run by signoff on this cell.

@@ -16,9 +16,10 @@ CAPACITOR_NAMES = ("cc", "cr")
 # The least and greatest value of every size that sizing and refinement may produce, as
 # (least, greatest), lengths and widths in um. The layout (layout/ota1.tcl) must build,
 # match and pass DRC for every size inside them, which tests/test_layout_bounds.py tries
-# at the bounds, and load refuses any size outside. No bound is narrowed for DRC: a block too tall for its ring to
-# meet the latch-up rules LU.2 and LU.3 gets tap strips between its lines, and diffused
-# resistor segments much shorter than the poly ones get a line of their own.
+# at the bounds, and load refuses any size outside. No bound is narrowed for DRC: a block
+# too tall for its ring to meet the latch-up rules LU.2 and LU.3 gets tap strips between
+# its lines, and diffused resistor segments much shorter than the poly ones get a line of
+# their own.
 #
 # - Lengths run from the kit's least (KIT_LEAST) to 4 um, the end of the gm/ID tables, for
 #   the signal path, mirrors and replicas. The start-up pull-up is a weak long device that
