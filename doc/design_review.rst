@@ -296,6 +296,100 @@ A second probe, on a copy of the tree taken during the mend, tried 249 inputs, 2
 
 Two finds are not mended. The integrator file bounds no load from above, so `spuds rules` takes a load of 1e308 pF (a listed miss in the tests). A key at the top of a signoff file beside the corners is not refused by `spuds bias`, because those keys are signoff's own and `signoff validate` reads them.
 
+The sizing commands
+~~~~~~~~~~~~~~~~~~~
+
+A review of ef1d5f6 tried 182 cases against `spuds tables`, `tables-check`, `size` and `size-check` and the older commands. Of them 23 were accepted, half-handled or overwrote an input, and 5 ended in a traceback. The before column below is that review's record, not run again. Each case has its input or command line in tests/cases/sizing_commands.toml, which tests/test_bad_inputs.py runs case by case, requiring the one-line refusal, exit status 1 and every file of the case's folder unchanged.
+
+Every command now calls one check before any run, files.check_apart, which refuses an output file or run folder that equals or lies inside an input (the table folder among them) and a run folder that holds an input. Each run folder that a command will make, and each of the files a run writes, is tried too, so a file in the place of a folder is refused instead of ending in a traceback. `spuds size` and `size-check` read and check the integrator file, then load every table they use, before the first passive deck.
+
+The sizing reads eight fields of the first integrator as what it sizes for (cs_pf, ci_pf, cin_pf, wiring_pf, load_integration_pf, range_v, step_v, settle_time_ns) and works out beta_integration, kick_ratio, settle_time_ns, fu_min_mhz, fu_target_mhz, gain_min_db, current_linear_ua and current_slewing_ua again from them, with the settling row of the specification in place of the modulator file's settling error. A field that differs by more than 1e-4 of its value is refused. load_integration_high_pf must lie between the nominal load and the load with every MIM capacitor 1.5 times larger, fu_target_mhz must not lie above the ugf row and gain_min_db not above the dc_gain row. The other fields of the file are not read by the sizing. The integrator reader itself now bounds both feedback factors at 1 and refuses current_linear_ua below current_slewing_ua.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 24 44
+
+   * - Case
+     - Input
+     - Before (ef1d5f6)
+     - After
+   * - 1
+     - `size --tables T --out T/nfet_01v8-tt-27C.npz`
+     - a 12 MB table replaced by the sizes text after a 228 s run, exit 0
+     - T/nfet_01v8-tt-27C.npz: --out: lies inside --tables T, an input of the same command
+   * - 2
+     - `size --base B/ota1.toml --runs B`
+     - the base sizes file overwritten by the result, exit 0
+     - B: --runs: holds --base B/ota1.toml, an input of the same command that the runs in it could overwrite
+   * - 3
+     - `size-check --sizes O/comparison.rst --out O`
+     - the sizes input overwritten by the comparison table
+     - O: --out: holds --sizes O/comparison.rst, an input of the same command that the runs in it could overwrite
+   * - 4
+     - `tables --short --device nfet_01v8 --device nfet_01v8 --out F`
+     - a good table in F replaced by one that no reader takes
+     - (command line): --device: 'nfet_01v8' is given twice, F unchanged
+   * - 5
+     - `tables --corner tt --corner tt`
+     - length axis 0.5, 0.7, 0.5, 0.7, two decks racing in one run folder
+     - (command line): --corner: 'tt' is given twice
+   * - 6
+     - `tables --temperature 27 --temperature 27.0000001`
+     - FileNotFoundError traceback
+     - (command line): --temperature: 27 C and 27.0000001 C both give the table name nfet_01v8-tt-27C.npz, so one table would overwrite the other
+   * - 7
+     - `tables --device pfet_01v8_lvt --length 0.25 --length 0.5 --length 0.7` (with 0.25 and 0.5 alone the request was already refused for too few lengths)
+     - 0.25 um dropped, exit 0
+     - (command line): --length: 0.25 um is below 0.35 um, the least length of pfet_01v8_lvt
+   * - 8
+     - `size`, load_integration_high_pf = 1e308 (size_integrators_load_high.toml)
+     - the same sizes as for the default file, exit 0
+     - integrator 1: load_integration_high_pf: 1e+308 pF lies outside the 0.581373 pF to 0.83158 pF that the load at nominal capacitors and MIM capacitors 1.5 times larger give
+   * - 8
+     - `size`, fu_min_mhz = 1e12 (size_integrators_fu_min.toml)
+     - the same sizes as for the default file, exit 0
+     - integrator 1: fu_min_mhz: 1000000000000.0 disagrees with the 3.4023 that the sizing works out from beta_integration, kick_ratio, settle_time_ns and the settling row; spuds spec writes both
+   * - 9
+     - `size`, beta_integration = 50 (size_integrators_beta_50.toml)
+     - another sizing, settling error 8.2e-307 %
+     - integrator 1: beta_integration: must be at most 1, not 50.0
+   * - 10
+     - `size`, current_linear_ua below current_slewing_ua (size_integrators_linear_below_slewing.toml)
+     - passed every input check
+     - integrator 1: current_linear_ua: 2.0 uA is below current_slewing_ua = 2.52904 uA, but a tail that never slews carries at least the least current that slews
+   * - 11
+     - `size`, range_v = 10 (size_integrators_range_10.toml)
+     - refused after 15 passive decks, neither file nor field named
+     - integrator 1: range_v: 10.0 V per side does not fit the 0.455 V per side that an output can swing from 0.4 V to 1.31 V
+   * - 12
+     - `tables-check`, a table whose width is nan or 0
+     - loaded, then ngspice failed on it
+     - T/nfet_01v8-tt-27C.npz: width: must be a finite number above 0, not nan um (not 0 um alike)
+   * - 12
+     - `tables-check` and `size`, a table whose kit is nokit
+     - used without a word
+     - T/nfet_01v8-tt-27C.npz: kit: holds 'nokit', not the kit 'sky130A' that the command runs with
+   * - 13
+     - `tables-check --corner xx`, `--temperature nan`
+     - the table file named as missing, `spuds tables` suggested
+     - (command line): --corner: 'xx' is not one of tt, ss, ff, sf, fs; (command line): --temperature: nan C is outside -55 C to 150 C
+   * - 14
+     - `size-check` with a missing, nan, truncated or other-width table
+     - tables read after 15 passive decks
+     - before the first deck, for example T/nfet_01v8-tt-27C.npz: width: is 1 um, but the sizes give nfet_01v8 fingers of 2 um
+   * - 15
+     - `size-check --sizes design/ota1/sizes.toml`, a file spuds size did not write
+     - run as a sizing without a word
+     - not refused: the first printed line says what is checked, ``checking design/ota1/sizes.toml, which spuds size did not write (its first line is 'block = "ota1"'): the sizing model predicts these sizes as they stand``
+   * - 
+     - `tables` with OUT/runs a file, `tables-check` with OUT/nfet_01v8-0 a file, `size` and `size-check` with passives-tt-nom a file
+     - FileExistsError or NotADirectoryError traceback
+     - runs/passives-tt-nom: --runs: is a file, not a folder, so the run cannot be made in it (each command alike, with its own option)
+
+A failed deck of `spuds tables` now ends the progress bar's line before the refusal is printed, and the decks not yet started are dropped, so the refusal comes without waiting for the rest of the sweep. The failed run's folder and its ngspice.log are kept on purpose and the message names both.
+
+One weakness stays. A stand-in ngspice that never ends keeps `size-check` running, because runs are bounded by count and not by time, and no count bounds a program that never returns. The real ngspice ends every analysis by its own iteration limits.
+
 Review of the sizing chain
 --------------------------
 

@@ -386,7 +386,13 @@ def parallel(jobs, workers):
     workers = max(1, min(workers or 1, os.cpu_count() or 1, len(jobs) or 1))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
-        return [future.result() for future in futures]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            # The jobs not yet started are dropped, so a failed run is reported without waiting for the rest.
+            for future in futures:
+                future.cancel()
+            raise
 
 
 # RESISTOR CHECK
@@ -606,8 +612,8 @@ def write(netlist_path, out_path, folder="build/bias", workers=None, command="sp
     # Every input and the output are checked before the first of the runs.
     inputs = [netlist_path, BENCH_VALUES, *CORNER_FILES]
     files.check(out_path)
-    if Path(out_path).resolve() in [Path(path).resolve() for path in inputs]:
-        raise InputError(out_path, "--out", "is an input of the same command")
+    files.check_apart([(out_path, "--out", "file"), (folder, "run folder", "folder")],
+                      [(netlist_path, "--netlist"), (BENCH_VALUES, "bench values"), *[(path, "corners") for path in CORNER_FILES]])
     files.check_folder(folder, "run folder")
     transistors(netlist_path)
     conditions = read_conditions() if conditions is None else conditions

@@ -114,9 +114,7 @@ def compare(folder, out, workers=1, ngspice=("ngspice",), card=bias.CARD_MODEL):
     """Reruns every saved run of a kit-view `signoff sim` in the card view. Rows of (bench, run, figure, kit, card)."""
     saved = runs(folder)
     files.check_folder(out, "--out")
-    inside = Path(out).resolve()
-    if inside == Path(folder).resolve() or Path(folder).resolve() in inside.parents:
-        raise InputError(out, "--out", f"lies inside the saved runs of {folder}, whose decks the card runs would overwrite")
+    files.check_apart([(out, "--out", "folder")], [(folder, "the saved runs"), (card, "card model")])
     if not Path(card).is_file():
         raise InputError(card, "(file)", "does not exist")
 

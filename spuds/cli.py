@@ -133,7 +133,10 @@ def main(argv=None):
             # The bench values follow the block's default files only, so a trial netlist leaves them alone.
             values = args.values or (None if args.out or args.sizes else paths["values"])
             sizes, command = args.sizes or paths["sizes"], f"spuds netlist {args.block}"
-            outputs = [(args.out or paths["netlist"], netlist.render(sizes, command), "--out")]
+            out = args.out or paths["netlist"]
+            files.check_apart([(out, "--out", "file"), *([(values, "--values", "file")] if values else [])],
+                              [(sizes, "--sizes"), *([(args.integrators, "--integrators")] if values else [])])
+            outputs = [(out, netlist.render(sizes, command), "--out")]
             if values:
                 outputs.append((values, netlist.render_values(args.integrators, sizes, command), "--values"))
             files.write_all(outputs, inputs=[sizes, *([args.integrators] if values else [])])
@@ -160,7 +163,7 @@ def main(argv=None):
         elif args.command == "tables":
             short = tables.SHORT if args.short else {}
             paths = tables.build(devices=tuple(args.device or tables.DEVICES),
-                                 lengths=tuple(args.length or short.get("lengths", tables.LENGTHS)),
+                                 lengths=tuple(args.length) if args.length else short.get("lengths"),
                                  corners=tuple(args.corner or short.get("corners", tables.CORNERS)),
                                  temperatures=tuple(args.temperature or short.get("temperatures", tables.TEMPERATURES)),
                                  out=args.out or (tables.FOLDER / "short" if args.short else tables.FOLDER),

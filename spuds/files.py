@@ -41,6 +41,33 @@ def check_folder(path, field="--out"):
     _writable(path, field, path)
 
 
+def check_apart(outputs, inputs):
+    """Refuses, before any run, an output that equals or lies inside an input, and a run folder that holds an input.
+    outputs are (path, field, kind) with kind "file" or "folder", inputs are (path, field), and either may be a folder."""
+    read = [(Path(path).resolve(), Path(path), field) for path, field in inputs]
+    for path, field, kind in outputs:
+        if kind not in ("file", "folder"):
+            raise ValueError(f"an output is a file or a folder, not {kind!r}")
+        written = Path(path).resolve()
+        for resolved, shown_path, source in read:
+            if written == resolved:
+                raise InputError(path, field, f"is an input of the same command ({source} {shown_path})")
+            if resolved in written.parents:
+                raise InputError(path, field, f"lies inside {source} {shown_path}, an input of the same command")
+            if kind == "folder" and written in resolved.parents:
+                raise InputError(path, field, f"holds {source} {shown_path}, an input of the same command that the runs in it "
+                                             "could overwrite")
+
+
+def check_runs(folder, names, field="run folder"):
+    """Refuses a run folder, or one of the named folders inside it, that is a file."""
+    check_folder(folder, field)
+    for name in names:
+        path = Path(folder) / name
+        if path.exists() and not path.is_dir():
+            raise InputError(path, field, "is a file, not a folder, so the run cannot be made in it")
+
+
 def _mode(path):
     if path.exists():
         return path.stat().st_mode & 0o7777

@@ -318,7 +318,10 @@ def compare(netlist="cells/ota1.spice", integrators="design/integrators.toml", f
     bias.transistors(netlist)
     corner = condition()
     folder = Path(folder)
-    files.check_folder(folder, "run folder")
+    files.check_apart([(folder, "run folder", "folder")],
+                      [(netlist, "--netlist"), (integrators, "--integrators"), (SETTLE_BENCH, "bench"), (AC_BENCH, "bench"),
+                       *[(path, "corners") for path in bias.CORNER_FILES]])
+    files.check_runs(folder, ("settle", "ac", "bias"))
     settle_text, settle_names = settle_deck(netlist, corner)
     ac_text, ac_names = ac_deck(netlist, corner)
 

@@ -1,4 +1,6 @@
 import math
+import os
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import benchrun, bias, files, netlist, spec, tables
 from . import sizes as sizing
-from .errors import InputError, read_toml
+from .errors import InputError, read_text, read_toml
 
 ROOT = bias.ROOT
 INTEGRATORS = ROOT / "design" / "integrators.toml"
@@ -52,6 +54,22 @@ PAIR_STEP = 8  # fingers, so that the halved pair of the fault builds as a quad
 FIXED_DEVICES = ("ref_n", "ref_nk", "ref_p", "start_pull", "start_sense", "start_kick", "rep_sink", "ncas_src")
 FIXED_RESISTORS = ("ref_po", "ref_nd")
 FIXED_TABLES = ("finger", "switch", "capacitor")
+
+# INTEGRATOR FILE
+# Fields of the first integrator that set what the sizing sizes for, and those it works out again and checks
+SIZED_FOR = ("cs_pf", "ci_pf", "cin_pf", "wiring_pf", "load_integration_pf", "range_v", "step_v", "settle_time_ns")
+CHECKED = ("beta_integration", "kick_ratio", "load_integration_high_pf", "fu_min_mhz", "fu_target_mhz", "gain_min",
+           "gain_min_db", "current_linear_ua", "current_slewing_ua")
+WORKED_FROM = {"beta_integration": "ci_pf, cs_pf, cdac_pf and cin_pf",
+               "kick_ratio": "ci_pf, cs_pf, cdac_pf, cin_pf and load_integration_pf",
+               "settle_time_ns": "loop.fs_hz and loop.nonoverlap_ns",
+               "fu_min_mhz": "beta_integration, kick_ratio, settle_time_ns and the settling row",
+               "fu_target_mhz": "fu_min_mhz and four times loop.fs_hz",
+               "gain_min_db": "gain_min",
+               "current_linear_ua": "load_integration_pf, step_v, kick_ratio and fu_target_mhz",
+               "current_slewing_ua": "load_integration_pf, step_v, kick_ratio, fu_target_mhz, settle_time_ns and the settling row"}
+AGREEMENT = 1e-4  # relative, the file holds six significant figures
+MIM_HIGH_BOUND = 1.5  # the widest capacitor corner that spuds spec takes
 
 # CONDITIONS
 PROCESSES = tables.CORNERS
@@ -101,13 +119,12 @@ def read_limits(path=LIMITS):
     return found
 
 
-def read_first(path=INTEGRATORS):
-    """The first integrator's figures, refused when one is missing or not a number."""
-    _, integrators = spec.load(path)
+def read_first(path=INTEGRATORS, limits=None):
+    """The first integrator's figures, refused when one is missing, not a number, or disagrees with what the sizing
+    works out from the others."""
+    summary, integrators = spec.load(path)
     first = integrators[0]
-    needed = ("cs_pf", "ci_pf", "cin_pf", "wiring_pf", "load_integration_high_pf", "beta_integration", "range_v",
-              "step_v", "kick_ratio", "settle_time_ns")
-    for key in needed:
+    for key in SIZED_FOR + CHECKED:
         value = first.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise InputError(path, f"integrator 1: {key}", f"must be a number above 0, not {value!r}")
@@ -115,7 +132,73 @@ def read_first(path=INTEGRATORS):
     value = second.get("cs_pf", 0.0)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
         raise InputError(path, "integrator 2: cs_pf", f"must be a number of at least 0, not {value!r}")
+    check_first(path, summary, first, read_limits() if limits is None else limits)
     return {**first, "next_cs_pf": float(value)}
+
+
+def worked_out(summary, first, limits):
+    """The checked fields of the first integrator as the sizing works them out from the fields it sizes for, with the
+    settling row of the specification in place of the modulator file's settling error."""
+    ci, cs, cin = first["ci_pf"], first["cs_pf"], first["cin_pf"]
+    inputs = cs if first["dac"] == "shared" else cs + first["cdac_pf"]
+    series = ci * (inputs + cin) / (ci + inputs + cin)
+    # The load beside Ci (CMFB capacitors, wiring, a quantizer) is what the integration load holds beyond the series pair.
+    beside = first["load_integration_pf"] - series
+    beta = ci / (ci + inputs + cin)
+    kick = spec.kick_ratio(ci, inputs, cin, beside)
+    time = first["settle_time_ns"] * 1e-9
+    error = limits["settling"] / 100
+    fu_least = spec.fu_min(beta, time, error, kick)
+    fu_target = max(fu_least, 4 * summary["fs_hz"])
+    tau = spec.time_constant(beta, fu_target)
+    load, step = first["load_integration_pf"] * 1e-12, first["step_v"]
+    try:
+        slewing = spec.slewing_current(load, step, tau, kick, time, error) * 1e6
+    except ValueError:
+        slewing = math.nan
+    return {"beta_integration": beta, "kick_ratio": kick,
+            "settle_time_ns": (1 / (2 * summary["fs_hz"])) * 1e9 - summary["nonoverlap_ns"],
+            "fu_min_mhz": fu_least / 1e6, "fu_target_mhz": fu_target / 1e6, "gain_min_db": 20 * math.log10(first["gain_min"]),
+            "current_linear_ua": spec.linear_current(load, step, tau, kick) * 1e6, "current_slewing_ua": slewing}, beside
+
+
+def check_first(path, summary, first, limits):
+    """Each field the sizing reads either sets what it sizes for or is worked out again and must agree."""
+    expected, beside = worked_out(summary, first, limits)
+    where = "integrator 1"
+    if beside < first["wiring_pf"] * (1 - AGREEMENT):
+        raise InputError(path, f"{where}: load_integration_pf",
+                         f"{first['load_integration_pf']!r} pF leaves {beside:.6g} pF beside Ci in series with Cs + Cin, "
+                         f"less than the wiring_pf = {first['wiring_pf']!r} pF it must hold")
+    for key, value in expected.items():
+        if not math.isfinite(value) or abs(first[key] - value) > AGREEMENT * abs(value):
+            raise InputError(path, f"{where}: {key}", f"{first[key]!r} disagrees with the {value:.6g} that the sizing works "
+                                                      f"out from {WORKED_FROM[key]}; spuds spec writes both")
+
+    # The capacitor corner scales the MIM capacitors only, so the high load lies between the nominal one and the
+    # load with every capacitor beside the wiring scaled by the kit's widest MIM corner.
+    ci, cin = first["ci_pf"], first["cin_pf"]
+    inputs = first["cs_pf"] if first["dac"] == "shared" else first["cs_pf"] + first["cdac_pf"]
+    scaled = MIM_HIGH_BOUND * ci * (MIM_HIGH_BOUND * inputs + cin) / (MIM_HIGH_BOUND * (ci + inputs) + cin)
+    greatest = scaled + MIM_HIGH_BOUND * (beside - first["wiring_pf"]) + first["wiring_pf"]
+    value = first["load_integration_high_pf"]
+    if not first["load_integration_pf"] * (1 - AGREEMENT) <= value <= greatest * (1 + AGREEMENT):
+        raise InputError(path, f"{where}: load_integration_high_pf",
+                         f"{value!r} pF lies outside the {first['load_integration_pf']:.6g} pF to {greatest:.6g} pF that the "
+                         f"load at nominal capacitors and MIM capacitors {MIM_HIGH_BOUND:g} times larger give")
+
+    # Rows of the specification that the sizing sizes for must cover what the integrator needs
+    if first["fu_target_mhz"] > limits["ugf"] * (1 + AGREEMENT):
+        raise InputError(path, f"{where}: fu_target_mhz", f"{first['fu_target_mhz']!r} MHz is above the ugf row's "
+                                                          f"{limits['ugf']:g} MHz, for which the sizing sizes")
+    if first["gain_min_db"] > limits["dc_gain"]:
+        raise InputError(path, f"{where}: gain_min_db", f"{first['gain_min_db']!r} dB is above the dc_gain row's "
+                                                        f"{limits['dc_gain']:g} dB, for which the sizing sizes")
+    swing = (sizing.OUTPUT_WINDOW[1] - sizing.OUTPUT_WINDOW[0]) / 2
+    if first["range_v"] > swing + 1e-9:
+        raise InputError(path, f"{where}: range_v", f"{first['range_v']!r} V per side does not fit the {swing:.4g} V per side "
+                                                    f"that an output can swing from {sizing.OUTPUT_WINDOW[0]:g} V to "
+                                                    f"{sizing.OUTPUT_WINDOW[1]:g} V")
 
 
 def conditions_by_name(names=PREDICTED):
@@ -131,16 +214,17 @@ def conditions_by_name(names=PREDICTED):
 class Lookups:
     """The tables of every process and temperature, loaded once, with a count of reads."""
 
-    def __init__(self, folder=tables.FOLDER, widths=None):
+    def __init__(self, folder=tables.FOLDER, widths=None, kit="sky130A"):
         self.folder = Path(folder)
         self.widths = widths or {}
+        self.kit = kit
         self.loaded = {}
         self.count = 0
 
     def table(self, device, process, temperature):
         key = (device, process, float(temperature))
         if key not in self.loaded:
-            table = tables.load(device, process, float(temperature), self.folder)
+            table = tables.load(device, process, float(temperature), self.folder, kit=self.kit)
             wanted = self.widths.get(device)
             if wanted is not None and abs(table.width - wanted) > 1e-9:
                 raise InputError(table.path, "width", f"is {table.width:g} um, but the sizes give {device} fingers of {wanted:g} um")
@@ -234,6 +318,10 @@ class Passives:
         return area * (side + grow) ** 2
 
 
+def passive_folders():
+    return [f"passives-{process}-{passives}" for process in PROCESSES for passives in PASSIVES]
+
+
 def measure_passives(base, folder, workers=1, kit="sky130A", pdk_root=None, ngspice=("ngspice",)):
     """Runs the passive decks, one for each process and passive corner, and gives both resistor views. The process
     matters, because the kit's diffusion resistors follow the transistors' corner."""
@@ -242,7 +330,8 @@ def measure_passives(base, folder, workers=1, kit="sky130A", pdk_root=None, ngsp
     for process in PROCESSES:
         for passives in PASSIVES:
             text, names = passives_deck(segments, process, passives, kit, pdk_root)
-            jobs.append((bias.run, (text, names, Path(folder) / f"passives-{process}-{passives}", ngspice, "passives deck")))
+            jobs.append((bias.run, (text, names, Path(folder) / f"passives-{process}-{passives}", ngspice,
+                                    f"passives deck {process} {passives}")))
             keys.append((process, passives))
     resistance, mim = {}, {}
     for (process, passives), values in zip(keys, bias.parallel(jobs, workers)):
@@ -936,15 +1025,15 @@ def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, ou
     started = time.perf_counter()
     bias.model_lines("tt", "nom", kit, pdk_root)
     files.check(out)
-    for path in (integrators, base_path, limits_path):
-        if Path(out).resolve() == Path(path).resolve():
-            raise InputError(out, "--out", f"is an input of the same command ({path})")
-    files.check_folder(runs, "run folder")
+    files.check_apart([(out, "--out", "file"), (runs, "--runs", "folder")],
+                      [(integrators, "--integrators"), (table_folder, "--tables"), (base_path, "--base"),
+                       (limits_path, "limits")])
+    files.check_runs(runs, passive_folders(), "--runs")
     limits = read_limits(limits_path)
-    first = read_first(integrators)
+    first = read_first(integrators, limits)
     base = sizing.load(base_path)
     predicted = [corner_of(condition) for condition in conditions_by_name()]
-    lookups = Lookups(table_folder, base["finger"])
+    lookups = Lookups(table_folder, base["finger"], kit)
     load_tables(lookups)
     passives = measure_passives(base, runs, workers, kit, pdk_root, ngspice)
     context = Context(limits, first, lookups, passives, References(lookups, passives, base), predicted, log)
@@ -975,13 +1064,16 @@ def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, ou
 
     # The file is read back as every other command reads it, so a size outside the bounds is refused here.
     text = render(sized, integrators, table_folder, base_path)
-    staged = Path(runs) / "ota1.toml"
-    staged.parent.mkdir(parents=True, exist_ok=True)
-    staged.write_text(text)
+    Path(runs).mkdir(parents=True, exist_ok=True)
+    handle, name = tempfile.mkstemp(dir=runs, prefix="staged-", suffix=".toml")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
     try:
-        sizing.load(staged)
+        sizing.load(name)
     except InputError as error:
         raise SizeError(f"{error.field}: {error.problem}") from None
+    finally:
+        Path(name).unlink()
     files.write_all([(out, text, "--out")], inputs=[integrators, base_path, limits_path])
     halved = next(item for item in figures if item.corner.name == SIZING_CORNER and item.dcm == DCM[0])
     bound = limits["ugf"] * (1 - HALVED_PAIR_ROOM)
@@ -1167,17 +1259,39 @@ def comparison_lines(matches):
         ["", f"{held} of {len(matches)} figures within their tolerance"]
 
 
+def origin(sizes_path):
+    """What size-check compares: the sizing's own file, or another sizes file run through the same model."""
+    first = first_line(sizes_path)
+    if first.startswith(f"# Written by {GENERATOR} from "):
+        return f"checking {sizes_path}, {first[2:].split('. Do not edit')[0].replace('Written', 'written')}"
+    return (f"checking {sizes_path}, which spuds size did not write (its first line is {first[:60]!r}): the sizing model "
+            "predicts these sizes as they stand")
+
+
+def first_line(path):
+    text = read_text(path)
+    return text.splitlines()[0] if text else ""
+
+
 def second_simulation(sizes_path, folder, integrators=INTEGRATORS, table_folder=tables.FOLDER, limits_path=LIMITS,
                       workers=1, kit="sky130A", pdk_root=None, ngspice=("ngspice",), log=print):
     """The sized schematic through ac.sp and settle.sp at every predicted corner and dcm, against the prediction."""
     folder = Path(folder)
     files.check_folder(folder, "--out")
     files.check(folder / "comparison.rst", "--out")
-    limits = read_limits(limits_path)
-    first = read_first(integrators)
-    sizes = sizing.load(sizes_path)
+    files.check_apart([(folder, "--out", "folder")],
+                      [(sizes_path, "--sizes"), (integrators, "--integrators"), (table_folder, "--tables"),
+                       (limits_path, "limits"), *[(benchrun.BENCHES / f"{bench}.sp", "bench") for bench in benchrun.FIGURES]])
     conditions = conditions_by_name()
-    lookups = Lookups(table_folder, sizes["finger"])
+    files.check_runs(folder, passive_folders() + [benchrun.run_folder(folder, bench, condition, dcm).name
+                                                  for condition in conditions for dcm in DCM for bench in benchrun.FIGURES],
+                     "--out")
+    limits = read_limits(limits_path)
+    first = read_first(integrators, limits)
+    sizes = sizing.load(sizes_path)
+    lookups = Lookups(table_folder, sizes["finger"], kit)
+    load_tables(lookups)
+    log(origin(sizes_path))
     passives = measure_passives(sizes, folder, workers, kit, pdk_root, ngspice)
     predicted = [corner_of(condition) for condition in conditions]
     context = Context(limits, first, lookups, passives, References(lookups, passives, sizes), predicted, log)

@@ -410,11 +410,13 @@ INTEGRATOR_FIELDS = ("index", "a", "b", "cs_pf", "cdac_pf", "ci_pf", "dac", "cin
                      "fu_4fs_mhz", "fu_target_mhz", "current_linear_ua", "current_slewing_ua", "current_continuous_ua",
                      "ktc_noise_uvrms", "snr_db")
 
-# Fields that the bench values read, with the bounds of the modulator file. None marks a value that must be above 0.
+# Fields that the readers rely on, with the bounds of the modulator file. None marks a value that must be above 0.
 LOOP_KEYS = {"fs_hz": (1e3, 1e9), "nonoverlap_ns": (0, None), "edge_ns": (0, None), "fullscale_v": (0.01, 2),
              "amplitude_v": (None, 2)}
 INTEGRATOR_KEYS = {"a": (None, 4), "b": (None, 4), "cs_pf": (0.01, 100), "cdac_pf": (None, None), "ci_pf": (None, None),
-                   "cin_pf": (0, 10), "wiring_pf": (0, 10), "range_v": (None, None), "step_v": (None, None)}
+                   "cin_pf": (0, 10), "wiring_pf": (0, 10), "range_v": (None, None), "step_v": (None, None),
+                   "beta_integration": (None, 1), "beta_sampling": (None, 1), "current_slewing_ua": (None, None),
+                   "current_linear_ua": (None, None)}
 
 # Significant figures of each written value, enough to catch a change and few enough to be stable across machines
 FIGURES = 6
@@ -484,6 +486,7 @@ def render(summary, integrators, command="spuds spec", source=MODULATOR):
 
 def write(source=MODULATOR, out=INTEGRATORS, command="spuds spec"):
     """Reads the modulator file and writes the integrator specifications. Nothing is written on an error."""
+    files.check_apart([(out, "--out", "file")], [(source, "--modulator")])
     modulator = read(source)
     files.check(out)
     summary, integrators = derive(modulator)
@@ -519,6 +522,10 @@ def load(path=INTEGRATORS):
             raise InputError(path, f"integrator {index + 1}: dac", f"must be shared or separate, not {table.get('dac')!r}")
         for key, bounds in INTEGRATOR_KEYS.items():
             _bounded(path, table, key, bounds, f"integrator {index + 1}: {key}")
+        if table["current_linear_ua"] < table["current_slewing_ua"]:
+            raise InputError(path, f"integrator {index + 1}: current_linear_ua",
+                             f"{table['current_linear_ua']!r} uA is below current_slewing_ua = {table['current_slewing_ua']!r} uA, "
+                             "but a tail that never slews carries at least the least current that slews")
     return summary, integrators
 
 

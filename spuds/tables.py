@@ -13,7 +13,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import bias, files, sizes
-from .errors import InputError
+from .errors import InputError, shown
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "gmid"
@@ -47,6 +47,8 @@ AXES = ("l", "vgs", "vds", "vsb")
 UNITS = {"l": "um", "vgs": "V", "vds": "V", "vsb": "V"}
 RATIOS = ("id/w", "gm/id", "gm/gds", "ft", "cgg/w")
 GENERATOR = "spuds tables"
+RUN_FILES = (".spiceinit", "deck.sp", "ngspice.log")  # written in every run folder
+RAW_FILES = ("dc.raw", "noise.raw")
 
 
 def grid(start, stop, step):
@@ -198,7 +200,7 @@ def _vector(plot, name, where):
 def sweep(job, folder, ngspice=("ngspice",), kit="sky130A", pdk_root=None):
     """Runs one deck and returns its arrays, shaped (VGS, VDS, VSB) and (noise VGS, VDS, VSB)."""
     folder = Path(folder)
-    for stale in ("dc.raw", "noise.raw"):
+    for stale in RAW_FILES:
         (folder / stale).unlink(missing_ok=True)
     text = deck(job, kit, pdk_root)
     bias.run(text, [], folder, ngspice, source=job.name)
@@ -232,7 +234,7 @@ def sweep(job, folder, ngspice=("ngspice",), kit="sky130A", pdk_root=None):
     if np.any(values["id"] <= 0):
         raise bias.RunError(f"{job.name}: the drain current is not positive at {np.count_nonzero(values['id'] <= 0)} points, "
                             f"see {folder}")
-    for stale in ("dc.raw", "noise.raw"):
+    for stale in RAW_FILES:
         (folder / stale).unlink()
     return values
 
@@ -253,17 +255,31 @@ def widths(path=SIZES):
     return {device: float(sizes.load(path)["finger"][device]) for device in DEVICES}
 
 
-def check_request(devices, lengths, corners, temperatures, where="(command line)"):
-    for device in devices:
-        if device not in DEVICES:
-            raise InputError(where, "--device", f"{device!r} is not one of {', '.join(DEVICES)}")
-    for corner in corners:
-        if corner not in CORNERS:
-            raise InputError(where, "--corner", f"{corner!r} is not one of {', '.join(CORNERS)}")
-    for temperature in temperatures:
+def check_choices(devices, corners, temperatures, where="(command line)"):
+    for field, values, known in (("--device", devices, DEVICES), ("--corner", corners, CORNERS)):
+        for index, value in enumerate(values):
+            if value not in known:
+                raise InputError(where, field, f"{value!r} is not one of {', '.join(known)}")
+            if value in values[:index]:
+                raise InputError(where, field, f"{value!r} is given twice")
+    for index, temperature in enumerate(temperatures):
         if not math.isfinite(temperature) or not bias.TEMPERATURES[0] <= temperature <= bias.TEMPERATURES[1]:
             raise InputError(where, "--temperature", f"{temperature:g} C is outside {bias.TEMPERATURES[0]:g} C to "
                                                      f"{bias.TEMPERATURES[1]:g} C")
+        # Table names give the temperature to six digits, so two close values would race for one file.
+        for earlier in temperatures[:index]:
+            if earlier == temperature:
+                raise InputError(where, "--temperature", f"{temperature:g} C is given twice")
+            if f"{earlier:g}" == f"{temperature:g}":
+                name = table_name(devices[0] if devices else DEVICES[0], corners[0] if corners else CORNERS[0], temperature)
+                raise InputError(where, "--temperature", f"{earlier:.15g} C and {temperature:.15g} C both give the table "
+                                                         f"name {name}, so one table would overwrite the other")
+
+
+def check_request(devices, lengths, corners, temperatures, where="(command line)", given=True):
+    """Refuses a bad sweep. Lengths that were given must all suit every device; the default list
+    leaves each device's short ones out instead."""
+    check_choices(devices, corners, temperatures, where)
     if len(set(lengths)) != len(lengths) or list(lengths) != sorted(lengths):
         raise InputError(where, "--length", f"{', '.join(f'{length:g}' for length in lengths)} must rise without a repeat")
     for length in lengths:
@@ -273,13 +289,28 @@ def check_request(devices, lengths, corners, temperatures, where="(command line)
         if len([length for length in lengths if length >= sizes.KIT_LEAST[device]["l"] - 1e-9]) < 2:
             raise InputError(where, "--length", f"{device} needs two lengths from {sizes.KIT_LEAST[device]['l']:g} um, "
                                                 "so that a lookup can interpolate")
+    for device in devices if given else ():
+        least = sizes.KIT_LEAST[device]["l"]
+        for length in lengths:
+            if length < least - 1e-9:
+                raise InputError(where, "--length", f"{length:g} um is below {least:g} um, the least length of {device}")
+
+
+def check_run_files(folders, names=RUN_FILES, field="--out"):
+    """Refuses a folder in place of a file that a run writes or clears."""
+    for folder in folders:
+        for name in names:
+            path = Path(folder) / name
+            if path.is_dir():
+                raise InputError(path, field, "is a folder, not a file, so the run cannot write it")
 
 
 class Progress:
     """A bar of the decks done, on stderr."""
 
-    def __init__(self, total, stream=sys.stderr, width=40):
-        self.total, self.done, self.stream, self.width = total, 0, stream, width
+    def __init__(self, total, stream=None, width=40):
+        self.total, self.done, self.width = total, 0, width
+        self.stream = stream or sys.stderr
         self.start = time.monotonic()
         self.lock = threading.Lock()
         self.show()
@@ -297,33 +328,55 @@ class Progress:
                           f"{elapsed:.0f} s{end}")
         self.stream.flush()
 
+    def end(self):
+        """Closes the line of a bar that stopped short, so that whatever follows starts on a line of its own."""
+        with self.lock:
+            if self.done != self.total:
+                self.stream.write("\n")
+                self.stream.flush()
 
-def build(devices=DEVICES, lengths=LENGTHS, corners=CORNERS, temperatures=TEMPERATURES, out=FOLDER, workers=None,
+
+def build(devices=DEVICES, lengths=None, corners=CORNERS, temperatures=TEMPERATURES, out=FOLDER, workers=None,
           sizes_path=SIZES, kit="sky130A", pdk_root=None, ngspice=("ngspice",), progress=True, timings=None):
-    """Sweeps every deck and writes one table for each device, corner and temperature."""
-    check_request(devices, lengths, corners, temperatures)
+    """Sweeps every deck and writes one table for each device, corner and temperature. Without lengths the
+    whole of LENGTHS is swept, each device from its own least length."""
+    check_request(devices, LENGTHS if lengths is None else lengths, corners, temperatures, given=lengths is not None)
+    lengths = LENGTHS if lengths is None else tuple(lengths)
     out = Path(out)
+    runs = out / "runs"
     finger = widths(sizes_path)
     for corner in corners:
         bias.model_lines(corner, "nom", kit, pdk_root)
     todo = jobs(devices, lengths, corners, temperatures, finger)
     names = sorted({table_name(job.device, job.corner, job.temperature) for job in todo})
+
+    # Outputs, all before the first deck
+    files.check_apart([*((out / name, "--out", "file") for name in names), (runs, "--out", "folder")],
+                      [(sizes_path, "--sizes")])
     files.check_folder(out, "--out")
     for name in names:
         files.check(out / name, "--out")
+    files.check_runs(runs, [job.name for job in todo], "--out")
+    check_run_files((runs / job.name for job in todo), (*RUN_FILES, *RAW_FILES))
 
     bar = Progress(len(todo)) if progress else None
 
     def one(job):
         began = time.monotonic()
-        values = sweep(job, out / "runs" / job.name, ngspice, kit, pdk_root)
+        values = sweep(job, runs / job.name, ngspice, kit, pdk_root)
         if timings is not None:
             timings[job.name] = time.monotonic() - began
         if bar:
             bar.step()
         return values
 
-    results = dict(zip(todo, bias.parallel([(one, (job,)) for job in todo], workers)))
+    # A failed deck leaves the bar part drawn, and its refusal would be printed on the same line.
+    try:
+        results = dict(zip(todo, bias.parallel([(one, (job,)) for job in todo], workers)))
+    except BaseException:
+        if bar:
+            bar.end()
+        raise
 
     written = []
     for name in names:
@@ -365,23 +418,26 @@ class Table:
             raise InputError(self.path, "(file)", "is a folder, not a table") from None
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise InputError(self.path, "(file)", f"is truncated or not a table ({error})") from None
-        wanted = ("device", "corner", "temperature", "width", *AXES, "noise_vgs", "noise_vds", "noise_vsb", *QUANTITIES, *NOISE)
+        wanted = ("device", "corner", "kit", "temperature", "width", *AXES, "noise_vgs", "noise_vds", "noise_vsb",
+                  *QUANTITIES, *NOISE)
         for key in wanted:
             if key not in stored:
                 raise InputError(self.path, key, "is missing, so the table is not complete")
-        self.device, self.corner = str(stored["device"]), str(stored["corner"])
-        self.temperature, self.width = float(stored["temperature"]), float(stored["width"])
-        self.axes = {axis: np.asarray(stored[axis], float) for axis in AXES}
-        self.noise_axes = {"l": self.axes["l"], "vgs": stored["noise_vgs"], "vds": stored["noise_vds"], "vsb": stored["noise_vsb"]}
+        self.device, self.corner, self.kit = (str(stored[key]) for key in ("device", "corner", "kit"))
+        self.temperature = self._number(stored, "temperature", "C", math.isfinite, "a finite number")
+        self.width = self._number(stored, "width", "um", lambda value: math.isfinite(value) and value > 0,
+                                  "a finite number above 0")
+        self.axes = {axis: self._floats(stored, axis) for axis in AXES}
+        self.noise_axes = {"l": self.axes["l"], **{axis: self._floats(stored, f"noise_{axis}") for axis in AXES[1:]}}
         for axes in (self.axes, self.noise_axes):
             for axis, values in axes.items():
-                if values.ndim != 1 or len(values) < 2 or not np.all(np.diff(values) > 0):
-                    raise InputError(self.path, axis, "is not a rising axis of two or more points")
+                if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)) or not np.all(np.diff(values) > 0):
+                    raise InputError(self.path, axis, "is not a rising axis of two or more finite points")
         shape = tuple(len(self.axes[axis]) for axis in AXES)
         noise_shape = tuple(len(self.noise_axes[axis]) for axis in AXES)
         self.data = {}
         for name in (*QUANTITIES, *NOISE):
-            values = np.asarray(stored[name], float)
+            values = self._floats(stored, name)
             expected = noise_shape if name in NOISE else shape
             if values.shape != expected:
                 raise InputError(self.path, name, f"has the shape {values.shape}, not {expected} of its axes")
@@ -389,6 +445,21 @@ class Table:
                 raise InputError(self.path, name, "holds a value that is not finite")
             self.data[name] = values
         self._interpolators = {}
+
+    def _floats(self, stored, key):
+        try:
+            return np.asarray(stored[key], float)
+        except (TypeError, ValueError):
+            raise InputError(self.path, key, f"holds {shown(stored[key].tolist())}, not numbers") from None
+
+    def _number(self, stored, key, unit, good, wanted):
+        try:
+            value = float(self._floats(stored, key))
+        except TypeError:
+            raise InputError(self.path, key, f"must be one number, not {shown(stored[key].tolist())}") from None
+        if not good(value):
+            raise InputError(self.path, key, f"must be {wanted}, not {value:g} {unit}")
+        return value
 
     def __repr__(self):
         return f"{self.device} {self.corner} {self.temperature:g} C"
@@ -499,13 +570,15 @@ class Table:
         return self.value(name, l, self.vgs_at(gm_id, l, vds, vsb), vds, vsb)
 
 
-def load(device, corner, temperature, folder=FOLDER):
-    """The table of one device, corner and temperature, refused when its contents are another's."""
+def load(device, corner, temperature, folder=FOLDER, kit="sky130A"):
+    """The table of one device, corner and temperature, refused when its contents are another's or another kit's."""
     table = Table(Path(folder) / table_name(device, corner, temperature))
     for field, stored, wanted in (("device", table.device, device), ("corner", table.corner, corner),
                                   ("temperature", table.temperature, temperature)):
         if stored != wanted:
             raise InputError(table.path, field, f"holds {stored!r}, not the {wanted!r} that its name gives")
+    if table.kit != kit:
+        raise InputError(table.path, "kit", f"holds {table.kit!r}, not the kit {kit!r} that the command runs with")
     return table
 
 
@@ -684,9 +757,19 @@ def pygmid_compare(table, mat_path):
 
 def check_report(folder, corner="tt", temperature=27.0, out=FOLDER / "check", kit="sky130A", pdk_root=None):
     """Both comparisons for every device, as printed lines and the count of rows beyond their tolerance."""
-    loaded = [load(device, corner, temperature, folder) for device in DEVICES]
+    check_choices(DEVICES, (corner,), (temperature,))
+    bias.model_lines(corner, "nom", kit, pdk_root)
+    loaded = [load(device, corner, temperature, folder, kit) for device in DEVICES]
+
+    # Outputs, all before the first deck
     out = Path(out)
-    files.check_folder(out, "--out")
+    files.check_apart([(out, "--out", "folder")], [(folder, "--tables"), *((table.path, "--tables") for table in loaded)])
+    runs = [f"{table.device}-{number}" for table in loaded for number in range(len(check_points(table.device)))]
+    files.check_runs(out, runs, "--out")
+    check_run_files(out / name for name in runs)
+    for table in loaded:
+        files.check(out / f"{table.device}.mat", "--out")
+
     lines = [f"second simulation: table against a single-point deck, {ON_GRID:.0%} on the grid and {OFF_GRID:.0%} between",
              f"{'device':14} {'point':28} {'quantity':8} {'table':>11} {'deck':>11} {'difference':>10}"]
     misses = 0

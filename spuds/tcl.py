@@ -27,6 +27,7 @@ def lines(sizes):
 
 
 def write(sizes_path, out_path, command="spuds tcl ota1"):
+    files.check_apart([(out_path, "--out", "file")], [(sizes_path, "--sizes")])
     sizes = sizing.load(sizes_path)
     text = "\n".join([f"# Written by {command} from {Path(sizes_path).as_posix()}", *lines(sizes)]) + "\n"
     files.write_all([(out_path, text, "--out")], inputs=[sizes_path])

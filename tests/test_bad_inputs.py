@@ -1,13 +1,17 @@
 import dataclasses
 import hashlib
+import math
 import os
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from spuds import bias, cardview, files, loop, netlist, rules, spec
+from spuds import bias, cardview, files, loop, netlist, rules, size, spec, tables
+from spuds import sizes as sizing
 from spuds.cli import main
 from spuds.errors import InputError
 
@@ -366,6 +370,161 @@ def test_output_check_leaves_nothing_behind(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+def test_output_check_picks_each_overlap_in_either_order(tmp_path):
+    folder, inside = tmp_path / "in", tmp_path / "in" / "a.toml"
+    cases = [([(inside, "--out", "file")], [(inside, "--sizes")], "is an input of the same command (--sizes"),
+             ([(inside, "--out", "file")], [(folder, "--tables")], "lies inside --tables"),
+             ([(folder, "--runs", "folder")], [(inside, "--base")], "holds --base"),
+             ([(folder / "runs", "--runs", "folder")], [(folder, "--tables")], "lies inside --tables")]
+    for outputs, inputs, words in cases:
+        with pytest.raises(InputError, match=re.escape(words)):
+            files.check_apart(outputs, inputs)
+    # An output file beside an input, or a run folder beside it, is not an overlap
+    files.check_apart([(folder / "b.toml", "--out", "file"), (tmp_path / "runs", "--runs", "folder")],
+                      [(inside, "--sizes"), (tmp_path / "tables", "--tables")])
+    files.check_apart([(inside, "--out", "file")], [(folder / "a.tom", "--sizes")])
+    with pytest.raises(ValueError):
+        files.check_apart([(inside, "--out", "link")], [])
+    assert not list(tmp_path.iterdir())
+
+
+def test_output_check_sees_through_a_link(tmp_path):
+    (tmp_path / "real").mkdir()
+    (tmp_path / "real" / "a.toml").write_text("kept\n")
+    (tmp_path / "link").symlink_to(tmp_path / "real")
+    with pytest.raises(InputError, match="is an input of the same command"):
+        files.check_apart([(tmp_path / "link" / "a.toml", "--out", "file")], [(tmp_path / "real" / "a.toml", "--sizes")])
+
+
+# SIZE AND SIZE-CHECK
+# Every case is refused before the first passive deck, so no run folder may appear.
+
+SIZING_CASES = tomllib.loads((CASES / "sizing_commands.toml").read_text())["case"]
+
+
+def sizing_tables(folder, **changes):
+    """The three tables of tt at 27 C at the sizes' finger widths, the nfet_01v8 one changed or, given "left out",
+    without that array."""
+    finger = sizing.load(SIZES)["finger"]
+    for device in tables.DEVICES:
+        path = two_point_table(folder, device, width=finger[device])
+        if device == "nfet_01v8" and changes:
+            with np.load(path) as data:
+                stored = {key: data[key] for key in data.files}
+            for key, value in changes.items():
+                stored[key] = value
+            np.savez(path, **{key: value for key, value in stored.items() if not (isinstance(value, str) and value == "left out")})
+    return folder
+
+
+@pytest.mark.parametrize("case", SIZING_CASES, ids=[case["number"] for case in SIZING_CASES])
+def test_sizing_command_case(tmp_path, capsys, monkeypatch, case):
+    for name, source in case.get("copy", {}).items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / source, tmp_path / name)
+    for name, text in case.get("write", {}).items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text + "\n")
+    if "tables" in case:
+        # The tables hold tt at 27 C only, so the sizing is told to read no other.
+        monkeypatch.setattr(size, "PROCESSES", ("tt",))
+        monkeypatch.setattr(size, "TEMPERATURES", (27.0,))
+        sizing_tables(tmp_path / "T", **case["tables"])
+    before = digest(tmp_path)
+    args = [arg.format(tmp=tmp_path, cases=CASES, root=ROOT) for arg in case["args"]]
+    refused(capsys, args, *case["words"])
+    assert digest(tmp_path) == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted({Path(name).parts[0] for name in
+                                                                      [*case.get("copy", {}), *case.get("write", {})]}
+                                                                     | ({"T"} if "tables" in case else set()))
+
+
+def test_every_case_of_the_review_is_listed():
+    numbers = [case["number"] for case in SIZING_CASES]
+    assert len(numbers) == len(set(numbers))
+    assert {number.rstrip("abcd") for number in numbers} >= {str(number) for number in range(1, 15)}
+
+
+@pytest.mark.parametrize("key, factor, held", [
+    ("beta_integration", 1 + 0.9e-4, True), ("beta_integration", 1 + 1.1e-4, False), ("beta_integration", 1 - 1.1e-4, False),
+    ("fu_min_mhz", 1 - 0.9e-4, True), ("fu_min_mhz", 1 - 1.1e-4, False),
+    ("current_slewing_ua", 1 + 1.1e-4, False), ("current_linear_ua", 1 + 1.1e-4, False), ("kick_ratio", 1.0 - 1.1e-4, False),
+    ("settle_time_ns", 1 + 1.1e-4, False), ("gain_min_db", 1 + 1.1e-4, False)])
+def test_each_worked_out_field_just_inside_and_just_past_its_agreement(tmp_path, key, factor, held):
+    summary, integrators = spec.load(INTEGRATORS)
+    first = dict(integrators[0])
+    expected, _ = size.worked_out(summary, first, size.read_limits())
+    first[key] = expected[key] * factor
+    call = lambda: size.check_first(tmp_path / "i.toml", summary, first, size.read_limits())
+    if held:
+        call()
+    else:
+        with pytest.raises(InputError, match=rf"integrator 1: {key}: .* disagrees with the"):
+            call()
+
+
+@pytest.mark.parametrize("edit, field", [
+    ({"load_integration_high_pf": 0.581373 * (1 - 1.1e-4)}, "load_integration_high_pf"),
+    ({"load_integration_high_pf": "greatest+"}, "load_integration_high_pf"),
+    ({"load_integration_pf": 0.431373 + 0.05 * (1 - 2e-4)}, "load_integration_pf"),
+    ({"fu_target_mhz": 4.0 * (1 + 2e-4)}, "fu_target_mhz"),
+    ({"gain_min_db": 60.01}, "gain_min_db"),
+    ({"range_v": 0.4551}, "range_v")])
+def test_bounds_of_the_integrator_fields_just_past(tmp_path, edit, field):
+    summary, integrators = spec.load(INTEGRATORS)
+    first = dict(integrators[0])
+    limits = {**size.read_limits()}
+    if edit.get("load_integration_high_pf") == "greatest+":
+        # The load with every MIM capacitor 1.5 times larger, worked out here from the file's own capacitors
+        ci, inputs, cin, wiring = 1.5 * 2.0, 1.5 * 0.5, 0.05, 0.05
+        beside = first["load_integration_pf"] - 2.0 * 0.55 / 2.55
+        greatest = ci * (inputs + cin) / (ci + inputs + cin) + 1.5 * (beside - wiring) + wiring
+        edit = {"load_integration_high_pf": greatest * (1 + 2e-4)}
+    if field in ("fu_target_mhz", "gain_min_db"):
+        # Only the check against the row is wanted, so the figures it was worked out from move too
+        limits = {**limits}
+        first.update(edit)
+        expected, _ = size.worked_out(summary, first, limits)
+        if field == "fu_target_mhz":
+            limits["ugf"] = 4.0 * (1 - 1e-4) / (1 + 1e-4)
+            first["fu_target_mhz"] = 4.0
+        else:
+            first["gain_min"] = 10 ** (60.01 / 20)
+    else:
+        first.update(edit)
+    with pytest.raises(InputError, match=rf"integrator 1: {field}: "):
+        size.check_first(tmp_path / "i.toml", summary, first, limits)
+
+
+def test_default_integrator_file_passes_every_check():
+    summary, integrators = spec.load(INTEGRATORS)
+    size.check_first(INTEGRATORS, summary, integrators[0], size.read_limits())
+
+
+def test_size_check_says_what_it_checks_before_the_first_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "PROCESSES", ("tt",))
+    monkeypatch.setattr(size, "TEMPERATURES", (27.0,))
+    sizing_tables(tmp_path / "gmid")
+    said = []
+    with pytest.raises(bias.RunError, match="passives deck tt nom"):
+        size.second_simulation(SIZES, tmp_path / "runs", table_folder=tmp_path / "gmid", ngspice=("sh", str(CASES / "ngspice_fails.sh")),
+                               log=said.append)
+    assert said == [f"checking {SIZES}, which spuds size did not write (its first line is 'block = \"ota1\"'): the sizing model "
+                    "predicts these sizes as they stand"]
+
+
+def test_size_check_names_the_sizing_it_checks(tmp_path):
+    path = tmp_path / "ota1.toml"
+    path.write_text("# Written by spuds size ota1 from design/integrators.toml, the gm/ID tables in build/gmid and the fixed "
+                    "sizes of design/ota1/sizes.toml. Do not edit.\n" + SIZES.read_text())
+    assert size.origin(path) == (f"checking {path}, written by spuds size ota1 from design/integrators.toml, the gm/ID tables "
+                                 "in build/gmid and the fixed sizes of design/ota1/sizes.toml")
+    (tmp_path / "empty.toml").write_text("")
+    assert "which spuds size did not write (its first line is '')" in size.origin(tmp_path / "empty.toml")
+    with pytest.raises(InputError, match="does not exist"):
+        size.origin(tmp_path / "none.toml")
+
+
 # FOUND BY A SECOND PROBE
 # Faults tried after the mend, each one edit of a committed input.
 
@@ -542,10 +701,13 @@ def test_card_view_refuses_a_kit_figure_that_is_not_finite(tmp_path, capsys, sav
     assert not (tmp_path / "card").exists()
 
 
-@pytest.mark.parametrize("inside", ["runs", "runs/spec", f"runs/spec/ac/{RUN}"])
-def test_card_view_refuses_an_output_inside_the_saved_runs(tmp_path, capsys, saved, inside):
+@pytest.mark.parametrize("inside, words", [
+    ("runs", "--out: is an input of the same command (the saved runs"),
+    ("runs/spec", "--out: lies inside the saved runs"),
+    (f"runs/spec/ac/{RUN}", "--out: lies inside the saved runs")])
+def test_card_view_refuses_an_output_inside_the_saved_runs(tmp_path, capsys, saved, inside, words):
     before = digest(tmp_path / "runs")
-    refused(capsys, ["card-view", tmp_path / "runs", "--out", tmp_path / inside], "--out: lies inside the saved runs")
+    refused(capsys, ["card-view", tmp_path / "runs", "--out", tmp_path / inside], words)
     assert digest(tmp_path / "runs") == before
 
 
@@ -558,3 +720,168 @@ def test_card_view_refuses_an_output_inside_the_saved_runs(tmp_path, capsys, sav
 def test_card_view_names_what_stands_in_place_of_the_runs(tmp_path, capsys, make, words):
     make(tmp_path / "runs")
     refused(capsys, ["card-view", tmp_path / "runs", "--out", tmp_path / "card"], words)
+
+
+# TABLES AND TABLES-CHECK
+# Every case is refused before the first deck: no table is replaced and no run folder is made.
+
+TABLE_SOURCE = CASES / "tables_tiny.toml"
+JOB = "nfet_01v8-tt-27C-l0.5"
+
+
+def two_point_table(folder, device="nfet_01v8", **changes):
+    """The table of tables_tiny.toml for one device, with fields changed or, given None, left out."""
+    import tomllib
+    source = {**tomllib.loads(TABLE_SOURCE.read_text()), "device": device, **changes}
+    shape = tuple(len(source[axis]) for axis in tables.AXES)
+    noise = (shape[0], *(len(source[f"noise_{axis}"]) for axis in tables.AXES[1:]))
+    arrays = {**{name: np.ones(shape) for name in tables.QUANTITIES}, **{name: np.full(noise, 1e-20) for name in tables.NOISE}}
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / tables.table_name(device, "tt", 27.0)
+    np.savez(path, **{key: value for key, value in source.items() if value is not None}, **arrays)
+    return path
+
+
+def three_tables(folder, **changes):
+    """The three tables of tt at 27 C, the nfet_01v8 one changed."""
+    for device in tables.DEVICES:
+        two_point_table(folder, device, **(changes if device == "nfet_01v8" else {}))
+    return folder
+
+
+@pytest.mark.parametrize("option, value", [("--device", "nfet_01v8"), ("--corner", "tt")])
+def test_tables_refuse_a_device_or_corner_given_twice(tmp_path, capsys, option, value):
+    two_point_table(tmp_path / "gmid")
+    before = digest(tmp_path)
+    refused(capsys, ["tables", "--short", option, value, option, value, "--out", tmp_path / "gmid"],
+            f"spuds: (command line): {option}: '{value}' is given twice")
+    assert digest(tmp_path) == before
+
+
+@pytest.mark.parametrize("first, second, words", [
+    ("27", "27.0000001", "27 C and 27.0000001 C both give the table name nfet_01v8-tt-27C.npz"),
+    ("27.0000001", "27", "27.0000001 C and 27 C both give the table name nfet_01v8-tt-27C.npz"),
+    ("27", "27.0", "27 C is given twice"),
+])
+def test_tables_refuse_two_temperatures_of_one_table_name(tmp_path, capsys, first, second, words):
+    refused(capsys, ["tables", "--short", "--device", "nfet_01v8", "--temperature", first, "--temperature", second,
+                     "--out", tmp_path / "gmid"], f"(command line): --temperature: {words}")
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("devices, lengths, words", [
+    (["pfet_01v8_lvt"], ["0.25", "0.5", "0.7"], "0.25 um is below 0.35 um, the least length of pfet_01v8_lvt"),
+    (["nfet_01v8", "pfet_01v8_lvt"], ["0.349", "0.5", "0.7"], "0.349 um is below 0.35 um, the least length of pfet_01v8_lvt"),
+    (["pfet_01v8_lvt", "nfet_01v8"], ["0.15", "0.5", "0.7"], "0.15 um is below 0.35 um, the least length of pfet_01v8_lvt"),
+    (["pfet_01v8_lvt"], ["0.25", "0.5"], "pfet_01v8_lvt needs two lengths from 0.35 um"),
+])
+def test_tables_refuse_a_given_length_below_the_least_of_a_device(tmp_path, capsys, devices, lengths, words):
+    args = [word for device in devices for word in ("--device", device)] + [word for length in lengths for word in ("--length", length)]
+    refused(capsys, ["tables", *args, "--corner", "tt", "--temperature", "27", "--out", tmp_path / "gmid"],
+            f"(command line): --length: {words}")
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"width": float("nan")}, "width: must be a finite number above 0, not nan um"),
+    ({"width": 0.0}, "width: must be a finite number above 0, not 0 um"),
+    ({"width": -1.0}, "width: must be a finite number above 0, not -1 um"),
+    ({"width": float("inf")}, "width: must be a finite number above 0, not inf um"),
+    ({"temperature": float("nan")}, "temperature: must be a finite number, not nan C"),
+    ({"temperature": float("inf")}, "temperature: must be a finite number, not inf C"),
+    ({"kit": "nokit"}, "kit: holds 'nokit', not the kit 'sky130A' that the command runs with"),
+    ({"kit": None}, "kit: is missing"),
+])
+def test_tables_check_refuses_a_table_field(tmp_path, capsys, changes, words):
+    folder = three_tables(tmp_path / "gmid", **changes)
+    before = digest(tmp_path)
+    refused(capsys, ["tables-check", "--tables", folder, "--out", tmp_path / "check"], f"nfet_01v8-tt-27C.npz: {words}")
+    assert digest(tmp_path) == before
+
+
+@pytest.mark.parametrize("option, value, words", [
+    ("--corner", "xx", "--corner: 'xx' is not one of tt, ss, ff, sf, fs"),
+    ("--temperature", "nan", "--temperature: nan C is outside -55 C to 150 C"),
+    ("--temperature", "150.1", "--temperature: 150.1 C is outside -55 C to 150 C"),
+    ("--temperature", "-55.1", "--temperature: -55.1 C is outside -55 C to 150 C"),
+])
+def test_tables_check_names_its_option_before_looking_for_a_table(tmp_path, capsys, option, value, words):
+    line = refused(capsys, ["tables-check", "--tables", tmp_path / "gmid", option, value, "--out", tmp_path / "check"],
+                   f"spuds: (command line): {words}")
+    assert "spuds tables" not in line
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("command, place, kind, words", [
+    ("tables", "runs", "file", "is a file, not a folder"),
+    ("tables", f"runs/{JOB}", "file", "is a file, not a folder, so the run cannot be made in it"),
+    ("tables", f"runs/{JOB}/dc.raw", "folder", "is a folder, not a file, so the run cannot write it"),
+    ("tables", f"runs/{JOB}/deck.sp", "folder", "is a folder, not a file, so the run cannot write it"),
+    ("tables-check", "nfet_01v8-0", "file", "is a file, not a folder, so the run cannot be made in it"),
+    ("tables-check", "pfet_01v8_lvt-3", "file", "is a file, not a folder, so the run cannot be made in it"),
+    ("tables-check", "pfet_01v8-2/ngspice.log", "folder", "is a folder, not a file, so the run cannot write it"),
+    ("tables-check", "pfet_01v8.mat", "folder", "is a folder, not a file"),
+])
+def test_tables_refuse_a_run_folder_in_the_way(tmp_path, capsys, command, place, kind, words):
+    out = tmp_path / "out"
+    path = out / place
+    if kind == "file":
+        path.parent.mkdir(parents=True)
+        path.write_text("kept\n")
+    else:
+        path.mkdir(parents=True)
+    three_tables(tmp_path / "gmid")
+    before = digest(tmp_path)
+    args = ["tables", "--short"] if command == "tables" else ["tables-check", "--tables", tmp_path / "gmid"]
+    refused(capsys, [*args, "--out", out], f"out/{place}: --out: {words}")
+    assert digest(tmp_path) == before
+
+
+@pytest.mark.parametrize("sizes, out, words", [
+    ("gmid/runs/s.toml", "gmid/runs/..", "gmid/runs/../runs: --out: holds --sizes"),
+    (f"gmid/runs/{JOB}/s.toml", "gmid", "gmid/runs: --out: holds --sizes"),
+    ("gmid/nfet_01v8-tt-27C.npz", "gmid", "gmid/nfet_01v8-tt-27C.npz: --out: is an input of the same command (--sizes"),
+])
+def test_tables_refuse_a_sweep_over_its_sizes(tmp_path, capsys, sizes, out, words):
+    path = tmp_path / sizes
+    path.parent.mkdir(parents=True)
+    shutil.copy(CASES / "sizes_fixed.toml", path)
+    before = digest(tmp_path)
+    refused(capsys, ["tables", "--short", "--sizes", path, "--out", tmp_path / out], words)
+    assert digest(tmp_path) == before
+
+
+@pytest.mark.parametrize("out, words", [
+    ("gmid", "gmid: --out: is an input of the same command (--tables"),
+    ("gmid/check", "gmid/check: --out: lies inside --tables"),
+    ("gmid/..", "gmid/..: --out: holds --tables"),
+])
+def test_tables_check_refuses_an_output_over_its_tables(tmp_path, capsys, out, words):
+    three_tables(tmp_path / "gmid")
+    before = digest(tmp_path)
+    refused(capsys, ["tables-check", "--tables", tmp_path / "gmid", "--out", tmp_path / out], words)
+    assert digest(tmp_path) == before
+
+
+def test_tables_end_the_bar_before_a_failed_deck(tmp_path, capsys, monkeypatch):
+    import io
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    stand_in.write_text(f'#!/bin/sh\nexec sh "{CASES / "ngspice_fails.sh"}" "$@"\n')
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
+    stream, progress = io.StringIO(), tables.Progress
+    monkeypatch.setattr(tables, "Progress", lambda total: progress(total, stream))
+    out = tmp_path / "gmid"
+    two_point_table(out)
+    before = digest(out)
+
+    run = out / "runs" / JOB
+    refused(capsys, ["tables", "--device", "nfet_01v8", "--corner", "tt", "--temperature", "27", "--length", "0.5",
+                     "--length", "1", "--workers", "1", "--out", out],
+            f"{JOB}: ngspice stopped in {run} (Error: too few nodes: rbias pb), see {run / 'ngspice.log'}")
+    assert re.fullmatch(r"(\rtables \[\.+\] 0/2 decks, \d+ s)+\n", stream.getvalue()), stream.getvalue()
+
+    # The failed run stays for its log, and no table is written.
+    assert "too few nodes" in (run / "ngspice.log").read_text()
+    assert {path: value for path, value in digest(out).items() if path.parts[0] != "runs"} == before

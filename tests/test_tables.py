@@ -1,4 +1,5 @@
 import io
+import re
 import shutil
 import sys
 
@@ -16,7 +17,7 @@ def short(tmp_path_factory):
     return folder
 
 
-def synthetic(path, curve, scale=1.0, lengths=(0.5, 1.0), corner="tt"):
+def synthetic(path, curve, scale=1.0, lengths=(0.5, 1.0), corner="tt", width=1.0, temperature=27.0, kit="sky130A"):
     """A table whose gm/ID follows curve along VGS everywhere, with the current density scaled."""
     vgs = tables.grid(*tables.VGS)
     shape = (len(lengths), len(vgs), len(tables.grid(*tables.VDS)), len(tables.grid(*tables.VSB)))
@@ -24,7 +25,7 @@ def synthetic(path, curve, scale=1.0, lengths=(0.5, 1.0), corner="tt"):
     current = scale * np.broadcast_to(1e-7 * np.exp(np.linspace(0, 6, len(vgs)))[None, :, None, None], shape)
     arrays = {name: np.ones(shape) for name in tables.QUANTITIES}
     arrays.update(id=current, gm=current * np.asarray(curve, float)[None, :, None, None], sth=np.ones(noise), sfl=np.ones(noise))
-    return tables.Table(tables.save(path, "nfet_01v8", corner, 27.0, 1.0, lengths, arrays))
+    return tables.Table(tables.save(path, "nfet_01v8", corner, temperature, width, lengths, arrays, kit))
 
 
 def ramp(points):
@@ -92,6 +93,58 @@ def test_command_refuses_a_bad_request(tmp_path, capsys, arguments, message):
     assert not (tmp_path / "gmid").exists()
 
 
+def test_default_lengths_sweep_each_device_from_its_least():
+    widths = {device: 1.0 for device in tables.DEVICES}
+    swept = {device: [job.length for job in tables.jobs((device,), tables.LENGTHS, ("tt",), (27.0,), widths)]
+             for device in tables.DEVICES}
+    assert swept["pfet_01v8_lvt"] == [length for length in tables.LENGTHS if length >= 0.35]
+    assert swept["nfet_01v8"] == swept["pfet_01v8"] == list(tables.LENGTHS)
+    tables.check_request(tables.DEVICES, tables.LENGTHS, ("tt",), (27.0,), given=False)
+    with pytest.raises(InputError, match="--length: 0.15 um is below 0.35 um, the least length of pfet_01v8_lvt"):
+        tables.check_request(tables.DEVICES, tables.LENGTHS, ("tt",), (27.0,))
+
+
+def test_sweep_without_lengths_passes_the_request(tmp_path):
+    # The kit is checked after the request, so its refusal shows that the default list went through.
+    with pytest.raises(InputError, match="nokit is not installed"):
+        tables.build(devices=("pfet_01v8_lvt",), corners=("tt",), temperatures=(27.0,), out=tmp_path, kit="nokit",
+                     progress=False)
+    with pytest.raises(InputError, match="--length: 0.15 um is below 0.35 um"):
+        tables.build(devices=("pfet_01v8_lvt",), lengths=tables.LENGTHS, corners=("tt",), temperatures=(27.0,), out=tmp_path,
+                     kit="nokit", progress=False)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("devices", [("nfet_01v8", "pfet_01v8_lvt"), ("pfet_01v8_lvt", "nfet_01v8")])
+def test_given_length_just_below_the_least_is_refused(devices):
+    tables.check_request(devices, (0.35, 0.5), ("tt",), (27.0,))
+    with pytest.raises(InputError, match="--length: 0.349 um is below 0.35 um, the least length of pfet_01v8_lvt"):
+        tables.check_request(devices, (0.349, 0.5, 0.7), ("tt",), (27.0,))
+
+
+@pytest.mark.parametrize("temperatures", [(27.0, 27.0001), (27.0001, 27.0), (-40.0, 27.0, 125.0)])
+def test_temperatures_with_their_own_table_names_are_taken(temperatures):
+    tables.check_request(("nfet_01v8",), (0.5, 1.0), ("tt",), temperatures)
+
+
+@pytest.mark.parametrize("temperatures, words", [
+    ((27.0, 27.000001), "27 C and 27.000001 C both give the table name pfet_01v8-ss-27C.npz"),
+    ((27.000001, 27.0), "27.000001 C and 27 C both give the table name pfet_01v8-ss-27C.npz"),
+    ((27.0, -40.0, 27.0), "27 C is given twice"),
+])
+def test_temperatures_of_one_table_name_are_refused(temperatures, words):
+    with pytest.raises(InputError, match=re.escape(f"--temperature: {words}")):
+        tables.check_request(("pfet_01v8",), (0.5, 1.0), ("ss",), temperatures)
+
+
+@pytest.mark.parametrize("field, values", [("--device", ("nfet_01v8", "pfet_01v8", "nfet_01v8")), ("--corner", ("tt", "ss", "tt"))])
+def test_device_or_corner_given_twice_is_refused(field, values):
+    request = {"--device": values if field == "--device" else ("nfet_01v8",),
+               "--corner": values if field == "--corner" else ("tt",)}
+    with pytest.raises(InputError, match=f"{field}: '{values[0]}' is given twice"):
+        tables.check_request(request["--device"], (0.5, 1.0), request["--corner"], (27.0,))
+
+
 def test_progress_counts_the_decks():
     stream = io.StringIO()
     bar = tables.Progress(3, stream, width=6)
@@ -99,6 +152,20 @@ def test_progress_counts_the_decks():
         bar.step()
     text = stream.getvalue()
     assert "0/3 decks" in text and "[##....] 1/3 decks" in text and text.endswith("3/3 decks, 0 s\n")
+
+
+def test_progress_ends_a_bar_that_stopped_short():
+    stream = io.StringIO()
+    bar = tables.Progress(3, stream, width=6)
+    bar.step()
+    bar.end()
+    assert stream.getvalue().endswith("1/3 decks, 0 s\n") and stream.getvalue().count("\n") == 1
+
+    stream = io.StringIO()
+    bar = tables.Progress(1, stream, width=6)
+    bar.step()
+    bar.end()
+    assert stream.getvalue().endswith("1/1 decks, 0 s\n") and stream.getvalue().count("\n") == 1
 
 
 # READING A TABLE
@@ -123,6 +190,43 @@ def test_table_under_another_name_is_refused(tmp_path, short, device, corner, te
     shutil.copy(short / "nfet_01v8-tt-27C.npz", tmp_path / name)
     with pytest.raises(InputError, match=rf"{name}: {field}: holds .*, not the .* that its name gives"):
         tables.load(device, corner, temperature, tmp_path)
+
+
+def test_table_of_another_kit_is_refused(tmp_path):
+    synthetic(tmp_path / "nfet_01v8-tt-27C.npz", ramp([(0, 10), (1.8, 4)]), kit="sky130A")
+    assert tables.load("nfet_01v8", "tt", 27.0, tmp_path, kit="sky130A").kit == "sky130A"
+    with pytest.raises(InputError, match="nfet_01v8-tt-27C.npz: kit: holds 'sky130A', not the kit 'nokit' that the command runs with"):
+        tables.load("nfet_01v8", "tt", 27.0, tmp_path, kit="nokit")
+
+
+def test_table_without_a_kit_is_refused(tmp_path):
+    synthetic(tmp_path / "kit.npz", ramp([(0, 10), (1.8, 4)]))
+    with np.load(tmp_path / "kit.npz") as data:
+        stored = {key: data[key] for key in data.files if key != "kit"}
+    np.savez(tmp_path / "nfet_01v8-tt-27C.npz", **stored)
+    with pytest.raises(InputError, match="nfet_01v8-tt-27C.npz: kit: is missing"):
+        tables.load("nfet_01v8", "tt", 27.0, tmp_path)
+
+
+@pytest.mark.parametrize("field, value", [("width", 1e-9), ("temperature", -40.0)])
+def test_table_width_just_above_zero_is_taken(tmp_path, field, value):
+    table = synthetic(tmp_path / "edge.npz", ramp([(0, 10), (1.8, 4)]), **{field: value})
+    assert getattr(table, field) == value
+
+
+@pytest.mark.parametrize("field, value, words", [
+    ("width", 0.0, "width: must be a finite number above 0, not 0 um"),
+    ("width", -1e-9, "width: must be a finite number above 0, not -1e-09 um"),
+    ("width", float("nan"), "width: must be a finite number above 0, not nan um"),
+    ("width", float("inf"), "width: must be a finite number above 0, not inf um"),
+    ("width", "wide", "width: holds 'wide', not numbers"),
+    ("width", [1.0, 2.0], "width: must be one number, not [1.0, 2.0]"),
+    ("temperature", float("nan"), "temperature: must be a finite number, not nan C"),
+    ("temperature", float("-inf"), "temperature: must be a finite number, not -inf C"),
+])
+def test_table_width_or_temperature_that_is_no_finite_number_is_refused(tmp_path, field, value, words):
+    with pytest.raises(InputError, match=re.escape(f"bad.npz: {words}")):
+        synthetic(tmp_path / "bad.npz", ramp([(0, 10), (1.8, 4)]), **{field: value})
 
 
 def test_table_without_an_array_is_refused(tmp_path, short):
