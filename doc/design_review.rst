@@ -393,7 +393,7 @@ One weakness stays. A stand-in ngspice that never ends keeps `size-check` runnin
 Review of the sizing chain
 --------------------------
 
-One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2, S4 and S5 belong to the refinement and adoption steps and are added when those land. M11 was measured on the layout of the crossing repair.
+One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2, S4 and S5 belong to the refinement and adoption steps and are added when those land. M11 was measured on the layout of the crossing repair, and M12 on the sizing commands of ef1d5f6.
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +415,7 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - A legal size failed DRC (`signoff run --only drc,lvs` on a scratch configuration, layout of commit ef1d5f6). With the PMOS cascodes at 40 fingers the cascode block is five lines and about 36 um tall, its only taps are in its ring, and Magic finds 13 LU.3 errors. The greatest sizes failed LU.2 and LU.3 in 707 places, and the greatest lengths with odd counts in 698. A draw of 16 legal sizings (seed 1225, a scratch script outside the repository) then found a second case inside the bounds: ref_nd segments much shorter than the poly segments that share their row leave the diffused heads in the middle of a tall row. With the tap strips alone, 8 of the 16 were refused by the layout's own reach check in that row, and the first of them failed LU.2 there on the layout of ef1d5f6. Every poly segment at 40 um beside ref_nd at 2.1 um failed LU.2 in 14 places on that layout.
      - A block whose lines would leave diffusion more than 14 um from its ring gets tap strips between its lines, and ref_nd takes a line of its own when the shared resistor row would leave its heads out of reach. No bound is narrowed. The current sizes need neither, so the cell keeps its 12784 um2.
      - tests/test_layout_bounds.py runs `signoff run --only drc,lvs` on ten layouts, the four failing cases among them, and checks that the cascodes at 40 fingers get a strip and the long poly segments a second resistor line. tests/test_layout_taps.py holds the 14 um reach just inside and just past from below, from above and from both. With the layout of commit 5fafae3 the 16 sizings of that draw and 16 of a second (seed 1226), which put tap strips in 111 blocks between them, are all clean in DRC and LVS (`signoff run --only drc,lvs` on a scratch configuration, outside CI). Sizes between the cases are covered only by those draws.
+   * - M12
+     - Outputs of the sizing commands could replace their inputs, and inputs that the sizing cannot meet or ignores were accepted: `spuds size --out` on one of its own tables replaced it after a full run, `--runs` on the base file's folder overwrote the base, size-check overwrote its sizes input, a device given twice to `spuds tables` wrote a table that no reader takes, and load_integration_high_pf = 1e308 gave the same sizes as the default file. 23 of 182 cases were mishandled and 5 ended in a traceback.
+     - One check before any run refuses an output that lies in or on an input and a run folder that holds one. Repeated devices, corners and temperatures of one table name are refused, and so is a given length below a device's least. Each field of the integrator file that the sizing reads is either what it sizes for or worked out again and compared. The tables are read before the first passive deck. The cases and their messages are in the table of the section on bad inputs.
+     - tests/test_bad_inputs.py runs every case of tests/cases/sizing_commands.toml and requires the one-line refusal with every file unchanged, and holds each worked-out field just inside and just past its agreement of 1e-4.
