@@ -4,7 +4,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bias, files, netlist, rules, spec
+from . import bias, cardview, files, netlist, rules, spec
 from . import sizes as sizing
 from .errors import InputError, shown
 
@@ -15,6 +15,10 @@ NETLIST = "ota1.spice"
 VALUES = "ota1_values.spice"
 
 
+VIEWS = ("kit", "card")
+WIRING_RANGE = (0.0, 1e-12)  # F a side, an estimate of the layout's wiring
+
+
 @dataclass(frozen=True)
 class Record:
     condition: str
@@ -22,18 +26,24 @@ class Record:
     bench: str
     figures: dict
     error: str = None
+    view: str = "kit"
 
 
-def run_folder(folder, bench, condition, dcm):
-    return Path(folder) / f"{bench}-{condition.name}-dcm{dcm:g}"
+def run_folder(folder, bench, condition, dcm, view="kit"):
+    return Path(folder) / f"{bench}-{condition.name}-dcm{dcm:g}{'' if view == 'kit' else '-' + view}"
 
 
 # INPUTS
 
-def _arguments(conditions, dcms, benches, workers, ngspice, command):
+def _arguments(conditions, dcms, benches, workers, ngspice, command, wiring=0.0, view="kit"):
     """Every argument of a run, refused in one line naming the command, the argument and its value."""
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise InputError(command, "workers", f"must be a whole number from 1, not {shown(workers)}")
+    if isinstance(wiring, bool) or not isinstance(wiring, numbers.Real) or not WIRING_RANGE[0] <= wiring <= WIRING_RANGE[1]:
+        raise InputError(command, "wiring", f"must be a capacitance from {WIRING_RANGE[0]:g} F to {WIRING_RANGE[1]:g} F, "
+                                            f"not {shown(wiring)}")
+    if view not in VIEWS:
+        raise InputError(command, "view", f"must be one of {', '.join(VIEWS)}, not {shown(view)}")
     if not isinstance(ngspice, (tuple, list)) or not ngspice or not shutil.which(str(ngspice[0])):
         raise InputError(command, "ngspice", f"{shown(ngspice)} is not a program on this machine")
 
@@ -76,20 +86,29 @@ def _arguments(conditions, dcms, benches, workers, ngspice, command):
 
 # RUNS
 
-def _one(text, bench, condition, dcm, folder, ngspice):
+def _one(text, bench, condition, dcm, folder, ngspice, view="kit"):
     """One bench run as a record. A failed run keeps its reason and is never dropped."""
     try:
         values = bias.run(text, FIGURES[bench], folder, ngspice, f"{bench}.sp")
+        if view == "card" and cardview.IGNORED not in (Path(folder) / "ngspice.log").read_text():
+            raise bias.RunError(f"{bench}.sp: ngspice did not report the kit's res_xhigh_po as redefined, so the card did not "
+                                f"act, see {Path(folder) / 'ngspice.log'}")
     except bias.RunError as error:
-        return Record(condition.name, dcm, bench, {}, " ".join(str(error).split()))
-    return Record(condition.name, dcm, bench, {name: values[name] for name in FIGURES[bench]})
+        return Record(condition.name, dcm, bench, {}, " ".join(str(error).split()), view)
+    return Record(condition.name, dcm, bench, {name: values[name] for name in FIGURES[bench]}, view=view)
+
+
+def wiring_cards(wiring):
+    """The layout's wiring as a capacitor on each output, which the bare schematic leaves out."""
+    return [f"cwiringp outp 0 {wiring:.6g}", f"cwiringn outn 0 {wiring:.6g}"] if wiring else []
 
 
 def run(sizes_path, conditions, dcms, folder, workers=1, integrators_path="design/integrators.toml", benches=("ac", "settle"),
-        kit="sky130A", ngspice=("ngspice",), command="spuds size ota1"):
-    """OTA1's benches on the schematic of a sizing, one record for each condition, dcm and bench in that order."""
+        kit="sky130A", ngspice=("ngspice",), command="spuds size ota1", wiring=0.0, view="kit"):
+    """OTA1's benches on the schematic of a sizing, one record for each condition, dcm and bench in that order, in the
+    kit's or the model card's resistor view. wiring adds that capacitance on each output."""
     # Every input is checked and every deck built before anything is written.
-    conditions, dcms, benches = _arguments(conditions, dcms, benches, workers, ngspice, command)
+    conditions, dcms, benches = _arguments(conditions, dcms, benches, workers, ngspice, command, wiring, view)
     sizing.load(sizes_path)
     spec.load(integrators_path)
     folder = Path(folder)
@@ -100,9 +119,11 @@ def run(sizes_path, conditions, dcms, folder, workers=1, integrators_path="desig
     for condition in conditions:
         for dcm in dcms:
             for bench in benches:
-                text = rules.bench_deck(BENCHES / f"{bench}.sp", netlist_path, condition, cards=[f".param dcm = {dcm:g}"],
-                                        values=values_path, kit=kit)
-                jobs.append((_one, (text, bench, condition, dcm, run_folder(folder, bench, condition, dcm), tuple(ngspice))))
+                text = rules.bench_deck(BENCHES / f"{bench}.sp", netlist_path, condition,
+                                        cards=[f".param dcm = {dcm:g}", *wiring_cards(wiring)], values=values_path, kit=kit,
+                                        view=view)
+                jobs.append((_one, (text, bench, condition, dcm, run_folder(folder, bench, condition, dcm, view), tuple(ngspice),
+                                    view)))
     outputs = [(netlist_path, netlist.render(sizes_path, command), "netlist"),
                (values_path, netlist.render_values(integrators_path, sizes_path, command), "bench values")]
     files.write_all(outputs, inputs=[sizes_path, integrators_path])

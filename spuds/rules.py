@@ -86,8 +86,9 @@ def read_integrator(path, index=1):
 
 # DECKS
 
-def bench_deck(bench, netlist, condition, control=(), cards=(), values=bias.BENCH_VALUES, kit="sky130A"):
-    """A bench with the kit's models, whole include paths, the condition's levels and extra lines."""
+def bench_deck(bench, netlist, condition, control=(), cards=(), values=bias.BENCH_VALUES, kit="sky130A", view="kit"):
+    """A bench with the kit's models (the model card's res_xhigh_po ahead of them in the card view), whole include
+    paths, the condition's levels and extra lines."""
     bench = Path(bench)
     try:
         lines = bench.read_text().splitlines()
@@ -97,7 +98,7 @@ def bench_deck(bench, netlist, condition, control=(), cards=(), values=bias.BENC
         raise InputError(bench, "title", "the bench is empty")
     includes = {NETLIST_INCLUDE: Path(netlist).resolve(), VALUES_INCLUDE: Path(values).resolve()}
 
-    out = [lines[0], *bias.model_lines(condition.process, condition.passives, kit)]
+    out = [lines[0], *bias.view_lines(view, condition, kit, None)]
     seen = []
     for line in lines[1:]:
         words = line.split()

@@ -47,13 +47,14 @@ LENGTHS = {"pair": (0.5, 0.7, 1.0, 1.5), "pcas": (1.0, 1.5, 2.0, 3.0, 4.0), "nca
 INTRINSIC_VDS = {"pair": 0.2, "pcas": 0.4, "ncas": 0.25, "sink": 0.15}  # V
 PAIR_STEP = 8  # fingers, so that the halved pair of the fault builds as a quad
 
-# Devices and resistors that keep the base file's values: the constant-gm core, whose composite resistor cancels
-# its first-order temperature coefficient at this ratio and already has its greatest count of segments, the
-# start-up branch, the branch mirrors (each replica sink half of ref_n, the NMOS cascode source half of ref_p),
-# the CMFB switches and capacitors, and the finger widths at which the tables were swept.
-FIXED_DEVICES = ("ref_n", "ref_nk", "ref_p", "start_pull", "start_sense", "start_kick", "rep_sink", "ncas_src")
-FIXED_RESISTORS = ("ref_po", "ref_nd")
+# Devices and tables that keep the base file's values: the start-up branch, the CMFB switches and capacitors, and
+# the finger widths at which the tables were swept. spuds size also copies the constant-gm core, the branch
+# mirrors and the reference resistors from the base file (CORE), and spuds refine searches them.
+FIXED_DEVICES = ("start_pull", "start_sense", "start_kick")
+FIXED_RESISTORS = ()
 FIXED_TABLES = ("finger", "switch", "capacitor")
+CORE = ("ref_n", "ref_nk", "ref_p", "rep_sink", "ncas_src")
+CORE_RESISTORS = ("ref_po", "ref_nd")
 
 # INTEGRATOR FILE
 # Fields of the first integrator that set what the sizing sizes for, and those it works out again and checks
@@ -309,6 +310,18 @@ def passives_deck(segments, process, passives, kit="sky130A", pdk_root=None):
 class Passives:
     resistance: dict  # (process, passives, view, temperature, resistor) to ohm a segment
     mim: dict  # (process, passives) to (F/um^2, um added to each side)
+    segments: dict = field(default_factory=dict)  # resistor to the (model, w, l) of the segment measured
+
+    def covers(self, sizes):
+        return all(self.segments.get(name) == (entry["model"], entry["w"], entry["l"])
+                   for name, entry in sizes["resistor"].items())
+
+    def check(self, name, entry):
+        """A segment of another geometry than the one measured must be measured again, never read from these."""
+        measured = self.segments.get(name)
+        if measured is not None and measured != (entry["model"], entry["w"], entry["l"]):
+            raise SizeError(f"{name}: the passive decks measured a {measured[0]} segment of {measured[1]:g} by {measured[2]:g} um, "
+                            f"not the {entry['w']:g} by {entry['l']:g} um of these sizes, so they must run again")
 
     def segment(self, corner, name):
         return self.resistance[(corner.process, corner.passives, corner.view, float(corner.temperature), name)]
@@ -345,7 +358,7 @@ def measure_passives(base, folder, workers=1, kit="sky130A", pdk_root=None, ngsp
                 resistance[(process, passives, "kit", temperature, name)] = ohms
                 factor = bias.card_factor(values["sheet"], temperature) if model == "res_xhigh_po" else 1.0
                 resistance[(process, passives, "card", temperature, name)] = ohms * factor
-    return Passives(resistance, mim)
+    return Passives(resistance, mim, dict(segments))
 
 
 # CONDITION
@@ -379,7 +392,9 @@ def _device(sizes, name):
 
 
 def _resistor(sizes, passives, corner, name):
-    return sizes["resistor"][name]["segments"] * passives.segment(corner, name)
+    entry = sizes["resistor"][name]
+    passives.check(name, entry)
+    return entry["segments"] * passives.segment(corner, name)
 
 
 @dataclass
@@ -671,17 +686,22 @@ def headroom(sizes, lookups, passives, first, corners, references=None, swing=No
 
 # SIZING
 
-class References:
-    """The constant-gm core of every corner, solved once: it keeps the base file's sizes whatever else changes."""
+CORE_DEVICES = ("ref_n", "ref_nk", "ref_p")
 
-    def __init__(self, lookups, passives, base):
-        self.lookups, self.passives, self.base = lookups, passives, base
+
+class References:
+    """The constant-gm core of each corner, solved once for each core that a sizing gives it."""
+
+    def __init__(self, lookups, passives):
+        self.lookups, self.passives = lookups, passives
         self.solved = {}
 
     def __call__(self, sizes, corner):
-        if corner not in self.solved:
-            self.solved[corner] = solve_reference(self.base, self.lookups, self.passives, corner)
-        return self.solved[corner]
+        core = (corner, *(repr(sizes["device"][name]) for name in CORE_DEVICES),
+                *(repr(sizes["resistor"][name]) for name in CORE_RESISTORS))
+        if core not in self.solved:
+            self.solved[core] = solve_reference(sizes, self.lookups, self.passives, corner)
+        return self.solved[core]
 
 
 def _with(sizes, **changes):
@@ -1001,10 +1021,10 @@ def check_targets(context, sizes, figures):
         check_figures(context.limits, item, wired)
 
 
-def check_fixed(base, sizes):
+def check_fixed(base, sizes, devices=FIXED_DEVICES, resistors=FIXED_RESISTORS):
     """The fixed devices, resistors and tables must leave the sizing as they came in."""
-    pairs = [(f"device.{name}", base["device"][name], sizes["device"][name]) for name in FIXED_DEVICES]
-    pairs += [(f"resistor.{name}", base["resistor"][name], sizes["resistor"][name]) for name in FIXED_RESISTORS]
+    pairs = [(f"device.{name}", base["device"][name], sizes["device"][name]) for name in devices]
+    pairs += [(f"resistor.{name}", base["resistor"][name], sizes["resistor"][name]) for name in resistors]
     pairs += [(name, base[name], sizes[name]) for name in FIXED_TABLES]
     for field_name, before, after in pairs:
         if before != after:
@@ -1036,7 +1056,7 @@ def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, ou
     lookups = Lookups(table_folder, base["finger"], kit)
     load_tables(lookups)
     passives = measure_passives(base, runs, workers, kit, pdk_root, ngspice)
-    context = Context(limits, first, lookups, passives, References(lookups, passives, base), predicted, log)
+    context = Context(limits, first, lookups, passives, References(lookups, passives), predicted, log)
 
     # CURRENT, THEN LENGTHS FOR GAIN, THEN THE CURRENT AGAIN FOR THOSE LENGTHS
     lengths = first_lengths(context)
@@ -1060,7 +1080,7 @@ def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, ou
     figures = predictions(context, sized)
     check_targets(context, sized, figures)
 
-    check_fixed(base, sized)
+    check_fixed(base, sized, FIXED_DEVICES + CORE, CORE_RESISTORS)
 
     # The file is read back as every other command reads it, so a size outside the bounds is refused here.
     text = render(sized, integrators, table_folder, base_path)
@@ -1294,7 +1314,7 @@ def second_simulation(sizes_path, folder, integrators=INTEGRATORS, table_folder=
     log(origin(sizes_path))
     passives = measure_passives(sizes, folder, workers, kit, pdk_root, ngspice)
     predicted = [corner_of(condition) for condition in conditions]
-    context = Context(limits, first, lookups, passives, References(lookups, passives, sizes), predicted, log)
+    context = Context(limits, first, lookups, passives, References(lookups, passives), predicted, log)
     figures = predictions(context, sizes)
     records = benchrun.run(sizes_path, conditions, DCM, folder, workers, integrators, kit=kit, ngspice=ngspice)
     matches = compare(figures, records)

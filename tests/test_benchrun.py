@@ -94,6 +94,20 @@ def test_deck_includes_its_own_files_and_ends_with_the_dcm_card(tmp_path):
     assert (folder / "ac-tt-dcm-0.05" / ".spiceinit").read_text().count("set num_threads=1") == 1
 
 
+def test_wiring_estimate_sits_on_both_outputs_and_the_card_comes_first(tmp_path):
+    folder = tmp_path / "runs"
+    records = run(folder, dcms=(0.0,), benches=("ac",), wiring=130e-15, view="card")
+    assert records[0].view == "card" and records[0].error and "card did not act" in records[0].error
+    lines = (folder / "ac-tt-dcm0-card" / "deck.sp").read_text().splitlines()
+    assert lines[-4:] == [".param dcm = 0", "cwiringp outp 0 1.3e-13", "cwiringn outn 0 1.3e-13", ".end"]
+    # The card's res_xhigh_po must come ahead of the kit's, because ngspice keeps the first definition
+    assert lines[1] == f'.include "{bias.CARD_MODEL}"'
+    assert all(index > 1 for index, line in enumerate(lines) if line.startswith(".include") and "/combined/" in line)
+    run(folder, dcms=(0.0,), benches=("ac",))
+    kit = (folder / "ac-tt-dcm0" / "deck.sp").read_text()
+    assert "cwiring" not in kit and bias.CARD_MODEL.name not in kit
+
+
 # INPUTS
 
 @pytest.mark.parametrize("change, words", [
@@ -111,6 +125,10 @@ def test_deck_includes_its_own_files_and_ends_with_the_dcm_card(tmp_path):
     ({"kit": "nokit"}, "kit nokit is not installed"),
     ({"ngspice": ("nongspice",)}, "ngspice: ('nongspice',) is not a program"),
     ({"workers": 0}, "workers: must be a whole number from 1, not 0"),
+    ({"wiring": -1e-18}, "wiring: must be a capacitance from 0 F to 1e-12 F, not -1e-18"),
+    ({"wiring": 1.001e-12}, "wiring: must be a capacitance from 0 F to 1e-12 F, not 1.001e-12"),
+    ({"wiring": math.nan}, "wiring: must be a capacitance from 0 F to 1e-12 F, not nan"),
+    ({"view": "schematic"}, "view: must be one of kit, card, not 'schematic'"),
 ])
 def test_bad_input_is_refused_in_one_line_and_nothing_is_written(tmp_path, change, words):
     folder = tmp_path / "runs"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spuds import benchrun, size, tables
+from spuds import benchrun, bias, netlist, size, tables
 from spuds import sizes as sizing
 from spuds.errors import InputError
 
@@ -40,7 +40,7 @@ def passives(tmp_path_factory):
 
 def context(small, passives, limits, log=lambda *a: None):
     lookups = size.Lookups(small, BASE["finger"])
-    return size.Context(limits, FIRST, lookups, passives, size.References(lookups, passives, BASE), [TT], log=log)
+    return size.Context(limits, FIRST, lookups, passives, size.References(lookups, passives), [TT], log=log)
 
 
 def refusal(call, *arguments):
@@ -309,6 +309,50 @@ def test_ugf_at_tt_by_hand(small, passives):
     assert predicted.ugf == pytest.approx(ugf, rel=1e-6)
     assert load == pytest.approx(0.58e-12, rel=0.10)
     assert ugf == pytest.approx(6.7e6, rel=0.15)
+
+
+# REFERENCE OF THE TRIAL'S OWN CORE
+
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_reference_follows_the_core_and_matches_an_operating_point(small, passives, tmp_path, fingers):
+    # ref_n at 4 fingers halves K = ref_nk/ref_n from 16 to 8, and the reference falls by about a quarter
+    sizes = size._with(BASE, ref_n={"fingers": fingers})
+    lookups = size.Lookups(small, BASE["finger"])
+    solved = size.References(lookups, passives)(sizes, TT)[0]
+
+    path = tmp_path / "sizes.toml"
+    path.write_text(size.render(sizes, size.INTEGRATORS, small, size.BASE))
+    netlist.write(path, tmp_path / "ota1.spice")
+    condition = size.conditions_by_name(("tt",))[0]
+    point = bias.operating_points(tmp_path / "ota1.spice", tmp_path / "runs", (condition,), ("kit",), workers=1)[0]
+    assert solved == pytest.approx(point.reference, rel=0.03)
+
+
+def test_reference_of_a_smaller_k_is_lower(small, passives):
+    lookups = size.Lookups(small, BASE["finger"])
+    references = size.References(lookups, passives)
+    base = references(BASE, TT)[0]
+    halved = references(size._with(BASE, ref_n={"fingers": 4}), TT)[0]
+    assert 0.65 < halved / base < 0.85
+    assert references(BASE, TT)[0] == base
+
+
+def test_passives_of_another_segment_are_refused(passives):
+    longer = size._with(BASE, ref_nd={"l": BASE["resistor"]["ref_nd"]["l"] + 1.0})
+    assert passives.covers(BASE) and not passives.covers(longer)
+    with pytest.raises(size.SizeError, match="ref_nd: the passive decks measured a res_generic_nd segment of 0.42 by 27 um"):
+        size._resistor(longer, passives, TT, "ref_nd")
+    assert size._resistor(size._with(BASE, ref_nd={"segments": 8}), passives, TT, "ref_nd") == pytest.approx(
+        size._resistor(BASE, passives, TT, "ref_nd") / 2)
+
+
+def test_fixed_devices_are_the_start_up_branch_only():
+    assert size.FIXED_DEVICES == ("start_pull", "start_sense", "start_kick") and size.FIXED_RESISTORS == ()
+    size.check_fixed(BASE, size._with(BASE, ref_n={"fingers": 4}, ref_nd={"segments": 8}))
+    with pytest.raises(size.SizeError, match="device.start_kick: is fixed"):
+        size.check_fixed(BASE, size._with(BASE, start_kick={"fingers": 2}))
+    with pytest.raises(size.SizeError, match="device.ref_n: is fixed"):
+        size.check_fixed(BASE, size._with(BASE, ref_n={"fingers": 4}), size.FIXED_DEVICES + size.CORE, size.CORE_RESISTORS)
 
 
 # WRITER
