@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES = design/ota1/sizes.toml
 
-.PHONY: design spec tables tables-check size size-check netlist layout bias rules crossings signoff test clean
+.PHONY: design spec tables tables-check size size-check refine netlist layout bias rules crossings signoff test clean
 
 design: spec netlist layout bias signoff
 
@@ -27,6 +27,12 @@ size:
 
 size-check:
 	$(PYTHON) -m spuds size-check ota1
+
+# Outside CI: the search stage of refinement, from build/size/ota1.toml
+TRIALS = 40
+SEED = 1
+refine:
+	$(PYTHON) -m spuds refine ota1 --trials $(TRIALS) --seed $(SEED)
 
 netlist: cells/ota1.spice benches/ota1_values.spice
 

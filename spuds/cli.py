@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias, cardview, files, netlist, rules, size, spec, tables, tcl
+from . import bias, cardview, files, netlist, refine, rules, size, spec, tables, tcl
 from .errors import InputError
 
 BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "values": "benches/ota1_values.spice",
@@ -33,6 +33,13 @@ def _path(text):
     if not text.strip():
         raise argparse.ArgumentTypeError(f"must name a file or folder, not {text!r}")
     return text
+
+
+def _whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a whole number, not {text!r}") from None
 
 
 def _number(text):
@@ -115,6 +122,17 @@ def main(argv=None):
     command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
     command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
 
+    command = commands.add_parser("refine", help="search the sizes with ngspice in the loop, from the sizes of spuds size")
+    command.add_argument("block", choices=sorted(BLOCKS))
+    command.add_argument("--trials", type=_whole, required=True, help="count of trials, the enqueued start among them")
+    command.add_argument("--seed", type=_whole, default=1, help="sampler seed (default: 1)")
+    command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+    command.add_argument("--sampler", choices=refine.SAMPLERS, default="tpe", help="Optuna sampler (default: tpe)")
+    command.add_argument("--start", type=_path, default=str(refine.START), help="sizes of the first trial (default: build/size/ota1.toml)")
+    command.add_argument("--corner", action="append", help=f"corner, repeated for more, the hardest first (default: {' '.join(refine.CORNERS)})")
+    command.add_argument("--out", type=_path, default=str(refine.FOLDER), help="study folder (default: build/refine/ota1)")
+    command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
+
     args = parser.parse_args(argv)
     paths = BLOCKS.get(getattr(args, "block", None), {})
     try:
@@ -184,6 +202,17 @@ def main(argv=None):
                 print(note)
             print(f"read {result.tables}; {result.lookups} table lookups in {result.seconds:.1f} s")
             print(f"wrote {args.out}")
+        elif args.command == "refine":
+            result = refine.refine(args.trials, args.seed, args.workers, args.sampler, args.start, args.out,
+                                   tuple(args.corner or refine.CORNERS), kit=args.kit)
+            feasible = [outcome for outcome in result.outcomes if outcome.feasible]
+            print(f"{len(result.outcomes)} trials, {len(feasible)} feasible, "
+                  f"{sum(bool(outcome.failure) for outcome in result.outcomes)} failed; {result.runs} ngspice runs, "
+                  f"{result.seconds:.0f} s of ngspice CPU time in this run")
+            for outcome in refine.candidates(result.outcomes):
+                print(f"trial {outcome.number:4d}  worst-corner supply {outcome.current:.3f} uA  halved pair "
+                      + ", ".join(f"{value:.2f}" for value in outcome.halved.values()) + f" MHz  {outcome.folder}")
+            print(f"wrote {result.candidates}")
         elif args.command == "size-check":
             figures, matches = size.second_simulation(args.sizes, args.out, args.integrators, args.tables,
                                                       workers=args.workers, kit=args.kit)

@@ -1144,10 +1144,10 @@ def _shown_path(path):
         return path.as_posix()
 
 
-def render(sizes, integrators, table_folder, base_path):
-    lines = [f"# Written by {GENERATOR} from {_shown_path(integrators)}, the gm/ID tables in {_shown_path(table_folder)} "
-             f"and the fixed sizes of {_shown_path(base_path)}. Do not edit.",
-             f'block = "{sizes["block"]}"', "", "[finger]"]
+def render(sizes, integrators, table_folder, base_path, head=None):
+    head = head or (f"# Written by {GENERATOR} from {_shown_path(integrators)}, the gm/ID tables in {_shown_path(table_folder)} "
+                    f"and the fixed sizes of {_shown_path(base_path)}. Do not edit.")
+    lines = [head, f'block = "{sizes["block"]}"', "", "[finger]"]
     lines += [f"{model} = {_number(float(width))}" for model, width in sizes["finger"].items()]
     for title, names in SECTIONS:
         lines += ["", f"# {title}"]

@@ -1,0 +1,433 @@
+import json
+import math
+import re
+import resource
+import sys
+import threading
+import time
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import benchrun, bias, files, size, spec
+from . import sizes as sizing
+from .errors import InputError, read_text, shown
+
+ROOT = bias.ROOT
+START = ROOT / "build" / "size" / "ota1.toml"
+FOLDER = ROOT / "build" / "refine" / "ota1"
+INTEGRATORS = size.INTEGRATORS
+LIMITS = size.LIMITS
+GENERATOR = "spuds refine ota1"
+
+# CONDITIONS
+# ss_cold binds ugf and settling for every sizing so far, so it runs first and a trial that misses a row there stops.
+CORNERS = ("ss_cold", "tt", "ff_hot", "ss_hot_lv", "ss_hot_lv_low", "fs_hot_lv")
+CARD = ("ss_cold",)  # also run in the model-card resistor view
+HALVED = "ss_cold"  # the halved pair's corner
+DCM = size.DCM
+# Wiring of the extracted layout on each output beyond the schematic, calibrated on the extraction of the tool sizing
+# at ss_cold. It also stands in for the parasitics of the internal nodes, so the phase margin reads about 8 deg high.
+WIRING_PF = 0.14
+
+# SEARCH SPACE
+SIGNAL = ("pair", "tail", "pcas", "ncas", "sink")
+CORE = ("ref_n", "ref_nk", "ref_p")
+MIRRORS = ("rep_sink", "ncas_src", "sink_bias", "rep_pair", "rep_pcas")
+SEARCHED = SIGNAL + CORE + MIRRORS
+LENGTH_STEP = 0.05  # um, ten times the layout grid
+PAIR_STEP = size.PAIR_STEP
+CANDIDATES = 5
+SAMPLERS = ("tpe", "random")
+
+# ROWS
+FIGURE = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "phase_margin_deg", "settling": "settling_error_pct",
+          "supply_current": "supply_current_ua"}
+ROW = {figure: row for row, figure in FIGURE.items()}
+
+
+class TrialFailed(Exception):
+    """A trial whose sizes or runs gave no figure to judge, with its reason."""
+
+
+# START FILE
+
+def grid_length(value):
+    return round(round(value / LENGTH_STEP) * LENGTH_STEP, 2)
+
+
+def read_start(path):
+    """The sizes to start from, refused when they lie off the search grid that the first trial must sit on."""
+    sizes = sizing.load(path)
+    for name in SEARCHED:
+        entry = sizes["device"][name]
+        if abs(entry["l"] - grid_length(entry["l"])) > 1e-9:
+            raise InputError(path, f"device.{name}.l", f"{entry['l']!r} um is off the {LENGTH_STEP:g} um grid of the search")
+    if sizes["device"]["pair"]["fingers"] % PAIR_STEP:
+        raise InputError(path, "device.pair.fingers", f"must be a multiple of {PAIR_STEP} for the search, not "
+                                                      f"{sizes['device']['pair']['fingers']}")
+    return sizes
+
+
+def start_params(sizes):
+    """The start as the parameters of a trial."""
+    params = {}
+    for name in SEARCHED:
+        entry = sizes["device"][name]
+        params[f"{name}.fingers"] = entry["fingers"]
+        params[f"{name}.l"] = entry["l"]
+    for name in sizing.RESISTOR_NAMES:
+        params[f"{name}.segments"] = sizes["resistor"][name]["segments"]
+    return params
+
+
+def suggest(trial, start):
+    """One trial's sizes: the start with every searched device and resistor count drawn inside the bounds."""
+    changes = {}
+    for name in SEARCHED:
+        bounds = sizing.BOUNDS["device"][name]
+        least, greatest = bounds["fingers"]
+        step = PAIR_STEP if name == "pair" else 1
+        fingers = trial.suggest_int(f"{name}.fingers", max(least, step), greatest, step=step)
+        length = trial.suggest_float(f"{name}.l", bounds["l"][0], bounds["l"][1], step=LENGTH_STEP)
+        changes[name] = {"fingers": fingers, "l": grid_length(length)}
+    for name in sizing.RESISTOR_NAMES:
+        model = start["resistor"][name]["model"]
+        least, greatest = sizing.BOUNDS["resistor"][model]["segments"]
+        changes[name] = {"segments": trial.suggest_int(f"{name}.segments", least, greatest)}
+    return size._with(start, **changes)
+
+
+# JUDGING
+
+@dataclass
+class Verdict:
+    current: float  # uA, the greatest supply current of the runs made
+    misses: list  # (row, condition, view, dcm, value, limit)
+    violations: dict  # row to its worst shortfall against the limit, at most 0 when the row holds
+    failures: list  # reasons of runs without figures
+
+
+def shortfall(row, value, limit):
+    """How far a figure lies past its limit, in the limit's own scale: above 0 misses, at most 0 holds."""
+    if row == "settling":
+        return math.log10(value / limit) if value > 0 else -math.inf
+    if size.ROWS[row] == "min":
+        return (limit - value) / abs(limit)
+    return (value - limit) / abs(limit)
+
+
+def judge(records, limits):
+    """Every figure of the runs against its row. A run without figures is a failure, never a pass or a zero."""
+    misses, failures, current = [], [], -math.inf
+    violations = {row: -math.inf for row in size.ROWS}
+    for record in records:
+        where = f"{record.bench} {record.condition} {record.view} dcm {record.dcm * 1e3:+.0f} mV"
+        if record.error:
+            failures.append(f"{where}: {record.error}")
+            continue
+        for figure in benchrun.FIGURES[record.bench]:
+            value = record.figures.get(figure)
+            if value is None or not math.isfinite(value):
+                failures.append(f"{where}: {figure} is {value!r}")
+                continue
+            row = ROW[figure]
+            gap = shortfall(row, value, limits[row])
+            violations[row] = max(violations[row], gap)
+            if gap > 0:
+                misses.append((row, record.condition, record.view, record.dcm, value, limits[row]))
+            if figure == "supply_current_ua":
+                current = max(current, value)
+    return Verdict(current, misses, violations, failures)
+
+
+def best(trials):
+    """The feasible trial with the least worst-corner current, the earlier one on a tie, or None."""
+    feasible = [trial for trial in trials if trial.feasible]
+    if not feasible:
+        return None
+    return min(feasible, key=lambda trial: (trial.current, trial.number))
+
+
+# TRIALS
+
+@dataclass
+class Outcome:
+    number: int
+    feasible: bool
+    current: float
+    runs: int
+    records: list = field(default_factory=list)
+    halved: dict = field(default_factory=dict)  # dcm to ugf in MHz
+    misses: list = field(default_factory=list)
+    failure: str = ""
+    folder: str = ""
+
+
+def halved_text(text):
+    """A sizes file with the input pair at half its fingers, the generator of the half_input_pair fault."""
+    found = re.search(r"^\[device\.pair\]\n(?:[^\[\n].*\n)*?fingers = (\d+)$", text, re.MULTILINE)
+    if not found:
+        raise InputError("(sizes)", "device.pair.fingers", "has no line of its own to halve")
+    fingers = int(found.group(1))
+    if fingers % 8:
+        raise InputError("(sizes)", "device.pair.fingers", f"must be a multiple of 8 to halve into a quad, not {fingers}")
+    start, end = found.span(1)
+    return text[:start] + str(fingers // 2) + text[end:]
+
+
+def record_rows(records):
+    return [{"bench": record.bench, "condition": record.condition, "view": record.view, "dcm": record.dcm,
+             "figures": record.figures, "error": record.error or ""} for record in records]
+
+
+class Runner:
+    """Runs the trials of one study: every trial in its own folder, W ngspice runs at a time."""
+
+    def __init__(self, start_path, folder, limits, conditions, workers, integrators=INTEGRATORS, kit="sky130A",
+                 ngspice=("ngspice",), wiring=WIRING_PF * 1e-12, card=CARD, halved=HALVED):
+        self.start_path, self.folder, self.limits = Path(start_path), Path(folder), limits
+        self.start = read_start(start_path)
+        self.conditions = conditions
+        self.workers, self.integrators, self.kit, self.ngspice = workers, integrators, kit, ngspice
+        self.wiring, self.card, self.halved = wiring, [name for name in card if name in [c.name for c in conditions]], halved
+        self.runs = 0
+
+    def bench(self, sizes_path, folder, conditions, view="kit", benches=("ac", "settle")):
+        records = benchrun.run(sizes_path, conditions, DCM, folder, self.workers, self.integrators, benches, self.kit,
+                               self.ngspice, GENERATOR, self.wiring, view)
+        self.runs += len(records)
+        return records
+
+    def evaluate(self, number, sizes):
+        """Runs one trial and returns its outcome. A trial that misses a row at the first corner stops there."""
+        folder = self.folder / f"trial-{number:04d}"
+        runs_before = self.runs
+        text = size.render(sizes, self.integrators, None, self.start_path,
+                           head=f"# Written by {GENERATOR} from {self.start_path}, trial {number}. Do not edit.")
+        outcome = Outcome(number, False, math.nan, 0, folder=str(folder))
+        try:
+            size.check_fixed(self.start, sizes)
+        except size.SizeError as error:
+            raise TrialFailed(str(error)) from None
+        files.write_all([(folder / "sizes.toml", text, "trial sizes")])
+        try:
+            sizing.load(folder / "sizes.toml")
+        except InputError as error:
+            raise TrialFailed(f"{error.field}: {error.problem}") from None
+
+        first, rest = self.conditions[:1], self.conditions[1:]
+        records = self.bench(folder / "sizes.toml", folder, first)
+        verdict = judge(records, self.limits)
+        if not verdict.failures and not verdict.misses:
+            records += self.bench(folder / "sizes.toml", folder, rest) if rest else []
+            cards = [condition for condition in self.conditions if condition.name in self.card]
+            records += self.bench(folder / "sizes.toml", folder, cards, "card") if cards else []
+            verdict = judge(records, self.limits)
+        outcome.records, outcome.misses, outcome.current = record_rows(records), verdict.misses, verdict.current
+        outcome.runs = self.runs - runs_before
+        if verdict.failures:
+            outcome.failure = verdict.failures[0]
+            return outcome, verdict
+        outcome.feasible = not verdict.misses
+
+        # HALVED PAIR
+        if outcome.feasible:
+            halved = folder / "halved"
+            files.write_all([(halved / "sizes.toml", halved_text(text), "halved sizes")])
+            condition = [condition for condition in self.conditions if condition.name == self.halved][:1] or first
+            found = self.bench(halved / "sizes.toml", halved, condition, benches=("ac",))
+            outcome.runs = self.runs - runs_before
+            for record in found:
+                if record.error or "ugf_mhz" not in record.figures:
+                    outcome.failure = f"halved pair, dcm {record.dcm * 1e3:+.0f} mV: {record.error or 'no ugf_mhz'}"
+                    outcome.feasible = False
+                    return outcome, verdict
+                outcome.halved[record.dcm] = record.figures["ugf_mhz"]
+        return outcome, verdict
+
+
+# STUDY
+
+def storage(folder):
+    import optuna
+    from optuna.storages.journal import JournalFileBackend
+    return optuna.storages.JournalStorage(JournalFileBackend(str(Path(folder) / "study.log")))
+
+
+def sampler(name, seed):
+    import optuna
+    if name == "tpe":
+        # Constraints in TPE are marked experimental in Optuna 4, and its warning would break the progress bar.
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+            return optuna.samplers.TPESampler(seed=seed, constraints_func=lambda trial: trial.user_attrs["constraints"])
+    return optuna.samplers.RandomSampler(seed=seed)
+
+
+def study_name(sampler_name, seed):
+    return f"ota1-{sampler_name}-seed{seed}"
+
+
+class Progress:
+    """A bar of the trials done and the best so far, on stderr."""
+
+    def __init__(self, total, stream=None, width=30):
+        self.total, self.width = total, width
+        self.stream = stream or sys.stderr
+        self.lock = threading.Lock()
+        self.started = time.monotonic()
+
+    def show(self, done, best_trial, runs):
+        with self.lock:
+            filled = self.width * done // max(self.total, 1)
+            text = "none feasible" if best_trial is None else f"best {best_trial.current:.3f} uA (trial {best_trial.number})"
+            self.stream.write(f"\rrefine [{'#' * filled}{'.' * (self.width - filled)}] {done}/{self.total} trials, {text}, "
+                              f"{runs} ngspice runs, {time.monotonic() - self.started:.0f} s" + ("\n" if done == self.total else ""))
+            self.stream.flush()
+
+    def end(self, done):
+        if done != self.total:
+            self.stream.write("\n")
+            self.stream.flush()
+
+
+def outcome_of(frozen):
+    """A finished trial of the storage as an Outcome."""
+    attrs = frozen.user_attrs
+    return Outcome(frozen.number, bool(attrs.get("feasible")), attrs.get("current", math.nan), attrs.get("runs", 0),
+                   attrs.get("records", []), {float(key): value for key, value in attrs.get("halved", {}).items()},
+                   attrs.get("misses", []), attrs.get("failure", ""), attrs.get("folder", ""))
+
+
+def check_request(trials, seed, workers, sampler_name, corners, where="(command line)"):
+    for field_name, value, least in (("--trials", trials, 1), ("--seed", seed, 0), ("--workers", workers, 1)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise InputError(where, field_name, f"must be a whole number from {least}, not {shown(value)}")
+    if sampler_name not in SAMPLERS:
+        raise InputError(where, "--sampler", f"must be one of {', '.join(SAMPLERS)}, not {shown(sampler_name)}")
+    for index, corner in enumerate(corners):
+        if corner not in CORNERS:
+            raise InputError(where, "--corner", f"{corner!r} is not one of {', '.join(CORNERS)}")
+        if corner in corners[:index]:
+            raise InputError(where, "--corner", f"{corner!r} is given twice")
+    if not corners:
+        raise InputError(where, "--corner", "names no corner")
+
+
+def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDER, corners=CORNERS, integrators=INTEGRATORS,
+           limits_path=LIMITS, kit="sky130A", ngspice=("ngspice",), progress=True, log=print):
+    """The search stage: trials of the signal path, the bias core, its mirrors and the resistor counts, judged by
+    ngspice on the schematic with the wiring estimate, the study kept in out so that a stopped run goes on."""
+    import optuna
+    check_request(trials, seed, workers, sampler_name, tuple(corners))
+    bias.model_lines("tt", "nom", kit)
+    out = Path(out)
+    study_folder = out / study_name(sampler_name, seed)
+    files.check_apart([(out, "--out", "folder")],
+                      [(start, "--start"), (integrators, "--integrators"), (limits_path, "limits"),
+                       *[(benchrun.BENCHES / f"{bench}.sp", "bench") for bench in benchrun.FIGURES]])
+    files.check_folder(study_folder, "--out")
+    files.check(out / "candidates.toml", "--out")
+    limits = size.read_limits(limits_path)
+    spec.load(integrators)
+    conditions = size.conditions_by_name(tuple(corners))
+    runner = Runner(start, study_folder, limits, conditions, workers, integrators, kit, ngspice)
+
+    # A failed trial is counted and kept with its reason, so Optuna's own warning of it is not printed.
+    optuna.logging.set_verbosity(optuna.logging.ERROR)
+    study_folder.mkdir(parents=True, exist_ok=True)
+    study = optuna.create_study(study_name=study_name(sampler_name, seed), storage=storage(study_folder),
+                                sampler=sampler(sampler_name, seed), direction="minimize", load_if_exists=True)
+    # A trial left running by a stopped run is failed, so that the count goes on from the trials that finished.
+    for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        study._storage.set_trial_user_attr(frozen._trial_id, "failure", "the run stopped during this trial")
+        study._storage.set_trial_state_values(frozen._trial_id, optuna.trial.TrialState.FAIL)
+    if not study.trials:
+        study.enqueue_trial(start_params(runner.start))
+    done = (optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.FAIL, optuna.trial.TrialState.PRUNED)
+    finished = [outcome_of(frozen) for frozen in study.get_trials(deepcopy=False, states=done)]
+    runner.runs = sum(outcome.runs for outcome in finished)
+    bar = Progress(trials) if progress else None
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def objective(trial):
+        sizes = suggest(trial, runner.start)
+        try:
+            outcome, verdict = runner.evaluate(trial.number, sizes)
+        except TrialFailed as error:
+            trial.set_user_attr("failure", str(error))
+            trial.set_user_attr("runs", 0)
+            raise
+        for key, value in (("feasible", outcome.feasible), ("current", outcome.current), ("runs", outcome.runs),
+                           ("records", outcome.records), ("halved", {f"{key:g}": value for key, value in outcome.halved.items()}),
+                           ("misses", [list(miss) for miss in outcome.misses]), ("failure", outcome.failure),
+                           ("folder", outcome.folder),
+                           ("constraints", [max(value, -1.0) for value in verdict.violations.values()])):
+            trial.set_user_attr(key, value)
+        if outcome.failure:
+            raise TrialFailed(outcome.failure)
+        return outcome.current
+
+    def count(study_, frozen):
+        finished.append(outcome_of(frozen))
+        if bar:
+            bar.show(len(finished), best(finished), runner.runs)
+
+    left = trials - len(finished)
+    if bar:
+        bar.show(len(finished), best(finished), runner.runs)
+    try:
+        if left > 0:
+            study.optimize(objective, n_trials=left, catch=(TrialFailed,), callbacks=[count])
+    finally:
+        if bar:
+            bar.end(len(finished))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = cpu.ru_utime + cpu.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
+
+    outcomes = [outcome_of(frozen) for frozen in study.get_trials(deepcopy=False, states=done)]
+    text = render_candidates(outcomes, sampler_name, seed, len(outcomes), start)
+    files.write_all([(out / "candidates.toml", text, "--out")])
+    return Result(outcomes, runner.runs, seconds, out / "candidates.toml")
+
+
+@dataclass
+class Result:
+    outcomes: list
+    runs: int
+    seconds: float  # CPU time of the ngspice runs of this call
+    candidates: Path
+
+
+# CANDIDATES
+
+def candidates(outcomes, count=CANDIDATES):
+    """The feasible trials with the least worst-corner current, the earlier one first on a tie."""
+    return sorted((outcome for outcome in outcomes if outcome.feasible), key=lambda outcome: (outcome.current, outcome.number))[:count]
+
+
+def _value(value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+
+def render_candidates(outcomes, sampler_name, seed, count, start):
+    picked = candidates(outcomes)
+    lines = [f"# Written by {GENERATOR} --sampler {sampler_name} --seed {seed}, {count} trials. Do not edit.",
+             f"start = {_value(str(start))}", f"trials = {count}",
+             f"feasible = {sum(outcome.feasible for outcome in outcomes)}",
+             f"runs = {sum(outcome.runs for outcome in outcomes)}"]
+    for outcome in picked:
+        lines += ["", "[[candidate]]", f"trial = {outcome.number}", f"current_ua = {_value(outcome.current)}",
+                  f"folder = {_value(outcome.folder)}", f"sizes = {_value(str(Path(outcome.folder) / 'sizes.toml'))}",
+                  "halved_ugf_mhz = {" + ", ".join(f'"{dcm:g}" = {_value(value)}' for dcm, value in outcome.halved.items()) + "}",
+                  f"halved_folder = {_value(str(Path(outcome.folder) / 'halved'))}"]
+        for row in outcome.records:
+            figures = ", ".join(f"{name} = {_value(value)}" for name, value in row["figures"].items())
+            lines += ["[[candidate.run]]", f"bench = {_value(row['bench'])}", f"condition = {_value(row['condition'])}",
+                      f"view = {_value(row['view'])}", f"dcm = {_value(float(row['dcm']))}", f"figures = {{{figures}}}"]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,216 @@
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import optuna
+import pytest
+
+from spuds import benchrun, refine, size
+from spuds import sizes as sizing
+from spuds.cli import main
+from spuds.errors import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+START = CASES / "refine_start.toml"
+LIMITS = size.read_limits()
+
+
+def fake(name):
+    return ("sh", str(CASES / name))
+
+
+def record(bench, condition="ss_cold", dcm=0.0, view="kit", error=None, **figures):
+    return benchrun.Record(condition, dcm, bench, figures, error, view)
+
+
+GOOD = {"ac": {"dc_gain_db": 70.0, "ugf_mhz": 5.0, "phase_margin_deg": 70.0},
+        "settle": {"settling_error_pct": 0.01, "supply_current_ua": 5.0}}
+
+
+def good(**changes):
+    return [record("ac", **{**GOOD["ac"], **changes.get("ac", {})}),
+            record("settle", **{**GOOD["settle"], **changes.get("settle", {})})]
+
+
+# JUDGING
+
+@pytest.mark.parametrize("row, bench, figure, inside, past", [
+    ("dc_gain", "ac", "dc_gain_db", 60.0, 59.999),
+    ("ugf", "ac", "ugf_mhz", 4.0, 3.9999),
+    ("phase_margin", "ac", "phase_margin_deg", 60.0, 59.999),
+    ("settling", "settle", "settling_error_pct", 0.1, 0.10001),
+    ("supply_current", "settle", "supply_current_ua", 10.0, 10.0001)])
+def test_a_figure_just_past_its_limit_makes_a_trial_infeasible(row, bench, figure, inside, past):
+    held = refine.judge(good(**{bench: {figure: inside}}), LIMITS)
+    assert not held.misses and not held.failures and held.violations[row] <= 0
+    missed = refine.judge(good(**{bench: {figure: past}}), LIMITS)
+    assert [miss[0] for miss in missed.misses] == [row] and missed.violations[row] > 0
+
+
+def test_worst_current_is_the_greatest_in_either_order():
+    runs = [good(settle={"supply_current_ua": 5.5}), good(settle={"supply_current_ua": 6.5})]
+    for order in (runs, runs[::-1]):
+        assert refine.judge(order[0] + order[1], LIMITS).current == 6.5
+
+
+@pytest.mark.parametrize("records, words", [
+    ([record("ac", error="ngspice stopped in run (Error: singular matrix)")], "singular matrix"),
+    ([record("ac", dc_gain_db=70.0, ugf_mhz=math.nan, phase_margin_deg=70.0)], "ugf_mhz is nan"),
+    ([record("settle", settling_error_pct=0.01)], "supply_current_ua is None")])
+def test_a_run_without_figures_is_a_failure_never_a_pass(records, words):
+    verdict = refine.judge(records, LIMITS)
+    assert verdict.failures and words in verdict.failures[0]
+
+
+def outcome(number, current, feasible=True):
+    return refine.Outcome(number, feasible, current, 1)
+
+
+@pytest.mark.parametrize("currents", [(5.2, 4.9), (4.9, 5.2)])
+def test_best_pick_takes_the_least_current_in_either_order(currents):
+    outcomes = [outcome(1, currents[0]), outcome(2, currents[1]), outcome(3, 1.0, feasible=False)]
+    assert refine.best(outcomes).current == 4.9
+    assert [item.current for item in refine.candidates(outcomes)] == [4.9, 5.2]
+    assert refine.best([outcome(3, 1.0, feasible=False)]) is None
+
+
+def test_candidates_keep_the_five_least_and_the_earlier_on_a_tie():
+    outcomes = [outcome(number, current) for number, current in enumerate((6.0, 5.0, 5.0, 7.0, 4.0, 8.0, 4.5))]
+    assert [item.number for item in refine.candidates(outcomes)] == [4, 6, 1, 2, 0]
+
+
+# HALVED PAIR
+
+def test_halved_pair_generator_halves_only_the_pair(tmp_path):
+    text = START.read_text()
+    halved = refine.halved_text(text)
+    path = tmp_path / "halved.toml"
+    path.write_text(halved)
+    before, after = sizing.load(START), sizing.load(path)
+    assert after["device"]["pair"]["fingers"] * 2 == before["device"]["pair"]["fingers"]
+    after["device"]["pair"]["fingers"] = before["device"]["pair"]["fingers"]
+    assert after == before
+    with pytest.raises(InputError, match="must be a multiple of 8 to halve into a quad, not 12"):
+        refine.halved_text(text.replace("[device.pair]\nmodel = \"pfet_01v8\"\nfingers = 16", "[device.pair]\nmodel = \"pfet_01v8\"\nfingers = 12"))
+
+
+# SAMPLING
+
+def first_trials(seed, count=4, name="tpe"):
+    start = refine.read_start(START)
+    study = optuna.create_study(sampler=refine.sampler(name, seed))
+    study.enqueue_trial(refine.start_params(start))
+    drawn = []
+
+    def objective(trial):
+        sizes = refine.suggest(trial, start)
+        trial.set_user_attr("constraints", [0.0])
+        drawn.append(sizes)
+        return sizes["device"]["tail"]["fingers"]
+
+    optuna.logging.set_verbosity(optuna.logging.ERROR)
+    study.optimize(objective, n_trials=count)
+    return drawn
+
+
+def test_the_same_seed_gives_the_same_first_trials():
+    first, again, other = first_trials(3), first_trials(3), first_trials(4)
+    assert first == again
+    assert first[0] == other[0] == refine.read_start(START)
+    assert first[1:] != other[1:]
+
+
+def test_drawn_sizes_lie_inside_the_bounds_with_the_pair_in_eights(tmp_path):
+    for index, sizes in enumerate(first_trials(5, count=12, name="random")):
+        assert sizes["device"]["pair"]["fingers"] % 8 == 0
+        path = tmp_path / f"{index}.toml"
+        path.write_text(size.render(sizes, size.INTEGRATORS, None, START, head="# a drawn trial"))
+        sizing.load(path)
+        size.check_fixed(sizing.load(START), sizes)
+
+
+# INPUTS
+
+@pytest.mark.parametrize("make, words", [
+    ("missing", "start.toml: (file): does not exist"),
+    ("garbled", "start.toml: (file): is not TOML"),
+    ("off grid", "start.toml: device.tail.l: 2.02 um is off the 0.05 um grid of the search"),
+    ("odd pair", "start.toml: device.pair.fingers: must be a multiple of 8 for the search, not 12")])
+def test_a_bad_start_file_is_refused_and_nothing_is_written(tmp_path, capsys, make, words):
+    start = tmp_path / "start.toml"
+    text = START.read_text()
+    if make == "garbled":
+        start.write_text(text.replace("[finger]", "[finger"))
+    elif make == "off grid":
+        start.write_text(text.replace("[device.tail]\nmodel = \"pfet_01v8\"\nfingers = 31\nl = 2", "[device.tail]\nmodel = \"pfet_01v8\"\nfingers = 31\nl = 2.02"))
+    elif make == "odd pair":
+        start.write_text(text.replace("[device.pair]\nmodel = \"pfet_01v8\"\nfingers = 16", "[device.pair]\nmodel = \"pfet_01v8\"\nfingers = 12"))
+    before = sorted(tmp_path.iterdir())
+    assert main(["refine", "ota1", "--trials", "2", "--start", str(start), "--out", str(tmp_path / "refine")]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and words in error, error
+    assert sorted(tmp_path.iterdir()) == before
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--trials", "0"], "--trials: must be a whole number from 1, not 0"),
+    (["--trials", "2", "--corner", "ss_hot"], "--corner: 'ss_hot' is not one of"),
+    (["--trials", "2", "--corner", "tt", "--corner", "tt"], "--corner: 'tt' is given twice")])
+def test_a_bad_request_is_refused(tmp_path, capsys, args, words):
+    assert main(["refine", "ota1", *args, "--start", str(START), "--out", str(tmp_path / "refine")]) == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "refine").exists()
+
+
+def test_an_output_over_the_start_is_refused(tmp_path, capsys):
+    shutil.copy(START, tmp_path / "start.toml")
+    assert main(["refine", "ota1", "--trials", "2", "--start", str(tmp_path / "start.toml"), "--out", str(tmp_path)]) == 1
+    assert "--out: holds --start" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["start.toml"]
+
+
+# STAND-IN RUNS
+
+def test_a_garbled_run_is_a_failed_trial(tmp_path):
+    result = refine.refine(2, 1, 2, start=START, out=tmp_path / "refine", corners=("tt",), ngspice=fake("refine_ngspice_garbled.sh"),
+                           progress=False)
+    assert [bool(item.failure) for item in result.outcomes] == [True, True]
+    assert not any(item.feasible for item in result.outcomes)
+    assert "ugf_mhz is not a number (five)" in result.outcomes[0].failure
+    assert "[[candidate]]" not in result.candidates.read_text()
+
+
+def test_a_stopped_study_goes_on_from_its_storage(tmp_path):
+    options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
+               "progress": False}
+    first = refine.refine(2, 7, 2, **options)
+    assert [item.number for item in first.outcomes] == [0, 1]
+    again = refine.refine(4, 7, 2, **options)
+    assert [item.number for item in again.outcomes] == [0, 1, 2, 3]
+    assert again.outcomes[:2] == first.outcomes
+    # The stand-in reads the tail's fingers as the current, so the start's 31 fingers give 3.1 uA.
+    assert again.outcomes[0].feasible and again.outcomes[0].current == pytest.approx(3.1)
+    text = result_text = again.candidates.read_text()
+    assert result_text.splitlines()[0] == "# Written by spuds refine ota1 --sampler tpe --seed 7, 4 trials. Do not edit."
+    picked = tomllib.loads(text)["candidate"]
+    assert [item["current_ua"] for item in picked] == sorted(item["current_ua"] for item in picked)
+
+
+# SHORT FORM ON NGSPICE
+
+def test_short_search_keeps_a_feasible_start_and_a_failed_trial(tmp_path):
+    # Three trials at tt with real ngspice, about a minute on two cores. The stand-in ngspice is the real one
+    # except in trial 2, where a deliberate test fault stops every run.
+    result = refine.refine(3, 1, 2, start=START, out=tmp_path / "refine", corners=("tt",),
+                           ngspice=fake("refine_ngspice_trial_two_fails.sh"), progress=False)
+    start, drawn, failed = result.outcomes
+    assert start.feasible and not start.failure, start.misses or start.failure
+    assert start.current == pytest.approx(5.5, rel=0.05)
+    assert set(start.halved) == set(refine.DCM) and all(3.0 < value < 6.0 for value in start.halved.values())
+    assert failed.failure and "deliberate test fault in trial 2" in failed.failure and not failed.feasible
+    assert not drawn.failure or "deliberate" not in drawn.failure
+    assert result.runs == sum(item.runs for item in result.outcomes) > 0
+    picked = tomllib.loads(result.candidates.read_text())["candidate"]
+    assert picked[0]["trial"] == 0 and len(picked[0]["run"]) == 2 * len(refine.DCM)
