@@ -32,7 +32,7 @@ Sizing
 5. Each shift resistor gets the least number of segments that gives its device (tail, pair, sink) the saturation margin at every headroom corner, and vcm is placed in the middle of what is left between the PMOS cascodes at the top and the NMOS cascodes at the bottom, rounded to 5 mV and kept inside the 0.4 V to 1.31 V window of spuds.sizes with the range about it.
 6. Every device that must saturate is checked at every headroom corner, the targets at the six corners, and the file is read back through spuds.sizes.load, which refuses any size outside the bounds. Only then is it written.
 
-Fixed: ref_n, ref_nk, ref_p and the reference resistor (ref_po, ref_nd), because the composite resistor cancels its first-order temperature coefficient at this ratio and ref_nd already has its greatest count of segments; the branch mirrors rep_sink and ncas_src; the start-up devices; the CMFB switches and capacitors; the finger widths, at which the tables were swept; the segment geometry of every resistor. All come from design/ota1/sizes.toml (`--base`).
+Fixed: ref_n, ref_nk, ref_p and the reference resistor (ref_po, ref_nd), because the composite resistor cancels its first-order temperature coefficient at this ratio and ref_nd already has its greatest count of segments; the branch mirrors rep_sink and ncas_src; the start-up devices; the CMFB switches and capacitors; the finger widths, at which the tables were swept; the segment geometry of every resistor. All come from design/ota1/sizes.toml (`--base`). Of these, only the start-up devices, the CMFB switches and capacitors and the finger widths stay fixed in `spuds refine`, which searches the core, its mirrors and every resistor's count of segments. The reference is solved from the core of the sizes at hand, and the passive decks refuse a segment geometry they did not measure.
 
 Targets and margins
 -------------------

@@ -70,7 +70,7 @@ def plot(histories, path, trials, seed):
         axes.step([runs for runs, _ in shown], [best for _, best in shown], where="post", label=name)
     axes.set_xlabel("ngspice runs")
     axes.set_ylabel("least feasible worst-corner supply (uA)")
-    axes.set_title(f"OTA1 search stage, {trials} trials, seed {seed}", fontsize=10)
+    axes.set_title(f"OTA1 search stage, {trials} trials, seed {seed}, sizes from half to twice the start's", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -82,13 +82,15 @@ def main():
     parser.add_argument("--trials", type=int, default=50)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=3, help="ngspice runs of each sampler at a time")
+    parser.add_argument("--span", type=float, default=refine.SPAN, help="as spuds refine --span")
     parser.add_argument("--out", default=str(ROOT / "build" / "refine" / "benchmark"))
     parser.add_argument("--plot", default=str(PLOT))
     args = parser.parse_args()
 
     # Both samplers run side by side, each in its own process, so that each counts the CPU time of its own runs.
     commands = {name: [sys.executable, "-m", "spuds", "refine", "ota1", "--trials", str(args.trials), "--seed", str(args.seed),
-                       "--workers", str(args.workers), "--sampler", name, "--out", str(Path(args.out) / name)]
+                       "--workers", str(args.workers), "--sampler", name, "--span", f"{args.span:g}",
+                       "--out", str(Path(args.out) / name)]
                 for name in refine.SAMPLERS}
     running = {name: subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
                for name, command in commands.items()}
@@ -101,14 +103,15 @@ def main():
         cpu[name] = float(found.group(1))
 
     # Called again with the same count, the search runs nothing and reads every trial back from its storage.
-    results = {name: refine.refine(args.trials, args.seed, args.workers, name, out=Path(args.out) / name, progress=False)
+    results = {name: refine.refine(args.trials, args.seed, args.workers, name, out=Path(args.out) / name, progress=False,
+                                   span=args.span)
                for name in refine.SAMPLERS}
     report = {name: summary(result.outcomes, cpu[name]) for name, result in results.items()}
     report["ratio"] = {"runs_to_first_drawn_feasible": ratio(report["random"]["runs_to_first_drawn_feasible"],
                                                               report["tpe"]["runs_to_first_drawn_feasible"]),
                        "runs_to_first_better": ratio(report["random"]["runs_to_first_better"], report["tpe"]["runs_to_first_better"]),
                        "best_current": ratio(report["random"]["best_current"], report["tpe"]["best_current"])}
-    report["commit"], report["trials"], report["seed"] = commit(), args.trials, args.seed
+    report["commit"], report["trials"], report["seed"], report["span"] = commit(), args.trials, args.seed, args.span
     print(json.dumps(report, indent=2))
     (Path(args.out) / "benchmark.json").write_text(json.dumps(report, indent=2) + "\n")
     plot({name: history(result.outcomes) for name, result in results.items()}, args.plot, args.trials, args.seed)

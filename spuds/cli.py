@@ -131,6 +131,8 @@ def main(argv=None):
     command.add_argument("--start", type=_path, default=str(refine.START), help="sizes of the first trial (default: build/size/ota1.toml)")
     command.add_argument("--corner", action="append", help=f"corner, repeated for more, the hardest first (default: {' '.join(refine.CORNERS)})")
     command.add_argument("--out", type=_path, default=str(refine.FOLDER), help="study folder (default: build/refine/ota1)")
+    command.add_argument("--span", type=_number, default=refine.SPAN,
+                         help=f"each size from 1/span to span times the start's, 0 for the whole bounds (default: {refine.SPAN:g})")
     command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
 
     args = parser.parse_args(argv)
@@ -204,7 +206,7 @@ def main(argv=None):
             print(f"wrote {args.out}")
         elif args.command == "refine":
             result = refine.refine(args.trials, args.seed, args.workers, args.sampler, args.start, args.out,
-                                   tuple(args.corner or refine.CORNERS), kit=args.kit)
+                                   tuple(args.corner or refine.CORNERS), kit=args.kit, span=args.span)
             feasible = [outcome for outcome in result.outcomes if outcome.feasible]
             print(f"{len(result.outcomes)} trials, {len(feasible)} feasible, "
                   f"{sum(bool(outcome.failure) for outcome in result.outcomes)} failed; {result.runs} ngspice runs, "

@@ -36,6 +36,9 @@ CORE = ("ref_n", "ref_nk", "ref_p")
 MIRRORS = ("rep_sink", "ncas_src", "sink_bias", "rep_pair", "rep_pcas")
 SEARCHED = SIGNAL + CORE + MIRRORS
 LENGTH_STEP = 0.05  # um, ten times the layout grid
+# Each size is drawn from half to twice the start's. Over the whole bounds 43 of 49 drawn trials failed to settle or
+# to find an operating point, and none held every row (benchmark at commit 1586b36).
+SPAN = 2.0
 PAIR_STEP = size.PAIR_STEP
 CANDIDATES = 5
 SAMPLERS = ("tpe", "random")
@@ -44,6 +47,9 @@ SAMPLERS = ("tpe", "random")
 FIGURE = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "phase_margin_deg", "settling": "settling_error_pct",
           "supply_current": "supply_current_ua"}
 ROW = {figure: row for row, figure in FIGURE.items()}
+
+
+FAILED_VIOLATION = 10.0  # the shortfall of every row that the sampler is told for a trial whose run failed
 
 
 class TrialFailed(Exception):
@@ -81,20 +87,33 @@ def start_params(sizes):
     return params
 
 
-def suggest(trial, start):
-    """One trial's sizes: the start with every searched device and resistor count drawn inside the bounds."""
+def around(value, bounds, span, step=1):
+    """The range from value/span to value*span on a grid of step, inside the bounds; the whole bounds without a span."""
+    least, greatest = bounds
+    least = math.ceil(max(least, step) / step - 1e-9) * step
+    greatest = math.floor(greatest / step + 1e-9) * step
+    if span:
+        least = max(least, math.ceil(value / span / step - 1e-9) * step)
+        greatest = min(greatest, math.floor(value * span / step + 1e-9) * step)
+    return least, greatest
+
+
+def suggest(trial, start, span=SPAN):
+    """One trial's sizes: the start with every searched device and resistor count drawn from value/span to value*span
+    of the start's, inside the bounds, or from the whole bounds when span is 0."""
     changes = {}
     for name in SEARCHED:
-        bounds = sizing.BOUNDS["device"][name]
-        least, greatest = bounds["fingers"]
+        bounds, entry = sizing.BOUNDS["device"][name], start["device"][name]
         step = PAIR_STEP if name == "pair" else 1
-        fingers = trial.suggest_int(f"{name}.fingers", max(least, step), greatest, step=step)
-        length = trial.suggest_float(f"{name}.l", bounds["l"][0], bounds["l"][1], step=LENGTH_STEP)
+        fingers = trial.suggest_int(f"{name}.fingers", *around(entry["fingers"], bounds["fingers"], span, step), step=step)
+        least, greatest = (round(value * LENGTH_STEP, 2) for value in
+                           around(entry["l"] / LENGTH_STEP, [value / LENGTH_STEP for value in bounds["l"]], span))
+        length = trial.suggest_float(f"{name}.l", least, greatest, step=LENGTH_STEP)
         changes[name] = {"fingers": fingers, "l": grid_length(length)}
     for name in sizing.RESISTOR_NAMES:
-        model = start["resistor"][name]["model"]
-        least, greatest = sizing.BOUNDS["resistor"][model]["segments"]
-        changes[name] = {"segments": trial.suggest_int(f"{name}.segments", least, greatest)}
+        entry = start["resistor"][name]
+        bounds = sizing.BOUNDS["resistor"][entry["model"]]["segments"]
+        changes[name] = {"segments": trial.suggest_int(f"{name}.segments", *around(entry["segments"], bounds, span))}
     return size._with(start, **changes)
 
 
@@ -261,12 +280,13 @@ def sampler(name, seed):
         # Constraints in TPE are marked experimental in Optuna 4, and its warning would break the progress bar.
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
-            return optuna.samplers.TPESampler(seed=seed, constraints_func=lambda trial: trial.user_attrs["constraints"])
+            return optuna.samplers.TPESampler(seed=seed, multivariate=True,
+                                              constraints_func=lambda trial: trial.user_attrs["constraints"])
     return optuna.samplers.RandomSampler(seed=seed)
 
 
-def study_name(sampler_name, seed):
-    return f"ota1-{sampler_name}-seed{seed}"
+def study_name(sampler_name, seed, span=SPAN):
+    return f"ota1-{sampler_name}-seed{seed}-" + (f"span{span:g}" if span else "bounds")
 
 
 class Progress:
@@ -300,7 +320,9 @@ def outcome_of(frozen):
                    attrs.get("misses", []), attrs.get("failure", ""), attrs.get("folder", ""))
 
 
-def check_request(trials, seed, workers, sampler_name, corners, where="(command line)"):
+def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where="(command line)"):
+    if isinstance(span, bool) or not isinstance(span, (int, float)) or not (span == 0 or 1 < span <= 64):
+        raise InputError(where, "--span", f"must be 0 for the whole bounds or a factor above 1 and at most 64, not {shown(span)}")
     for field_name, value, least in (("--trials", trials, 1), ("--seed", seed, 0), ("--workers", workers, 1)):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise InputError(where, field_name, f"must be a whole number from {least}, not {shown(value)}")
@@ -316,14 +338,14 @@ def check_request(trials, seed, workers, sampler_name, corners, where="(command 
 
 
 def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDER, corners=CORNERS, integrators=INTEGRATORS,
-           limits_path=LIMITS, kit="sky130A", ngspice=("ngspice",), progress=True, log=print):
+           limits_path=LIMITS, kit="sky130A", ngspice=("ngspice",), progress=True, span=SPAN):
     """The search stage: trials of the signal path, the bias core, its mirrors and the resistor counts, judged by
     ngspice on the schematic with the wiring estimate, the study kept in out so that a stopped run goes on."""
     import optuna
-    check_request(trials, seed, workers, sampler_name, tuple(corners))
+    check_request(trials, seed, workers, sampler_name, tuple(corners), span)
     bias.model_lines("tt", "nom", kit)
     out = Path(out)
-    study_folder = out / study_name(sampler_name, seed)
+    study_folder = out / study_name(sampler_name, seed, span)
     files.check_apart([(out, "--out", "folder")],
                       [(start, "--start"), (integrators, "--integrators"), (limits_path, "limits"),
                        *[(benchrun.BENCHES / f"{bench}.sp", "bench") for bench in benchrun.FIGURES]])
@@ -337,7 +359,7 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     # A failed trial is counted and kept with its reason, so Optuna's own warning of it is not printed.
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     study_folder.mkdir(parents=True, exist_ok=True)
-    study = optuna.create_study(study_name=study_name(sampler_name, seed), storage=storage(study_folder),
+    study = optuna.create_study(study_name=study_name(sampler_name, seed, span), storage=storage(study_folder),
                                 sampler=sampler(sampler_name, seed), direction="minimize", load_if_exists=True)
     # A trial left running by a stopped run is failed, so that the count goes on from the trials that finished.
     for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
@@ -352,7 +374,7 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     def objective(trial):
-        sizes = suggest(trial, runner.start)
+        sizes = suggest(trial, runner.start, span)
         try:
             outcome, verdict = runner.evaluate(trial.number, sizes)
         except TrialFailed as error:
@@ -366,7 +388,10 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
                            ("constraints", [max(value, -1.0) for value in verdict.violations.values()])):
             trial.set_user_attr(key, value)
         if outcome.failure:
-            raise TrialFailed(outcome.failure)
+            # The sampler is told that a trial whose run failed lies far outside every row, so that it learns to
+            # leave the region, while the study's record keeps the trial as failed with its reason.
+            trial.set_user_attr("constraints", [FAILED_VIOLATION] * len(size.ROWS))
+            return math.inf
         return outcome.current
 
     def count(study_, frozen):
@@ -387,7 +412,7 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     seconds = cpu.ru_utime + cpu.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
 
     outcomes = [outcome_of(frozen) for frozen in study.get_trials(deepcopy=False, states=done)]
-    text = render_candidates(outcomes, sampler_name, seed, len(outcomes), start)
+    text = render_candidates(outcomes, sampler_name, seed, len(outcomes), start, span)
     files.write_all([(out / "candidates.toml", text, "--out")])
     return Result(outcomes, runner.runs, seconds, out / "candidates.toml")
 
@@ -415,9 +440,9 @@ def _value(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
-def render_candidates(outcomes, sampler_name, seed, count, start):
+def render_candidates(outcomes, sampler_name, seed, count, start, span=SPAN):
     picked = candidates(outcomes)
-    lines = [f"# Written by {GENERATOR} --sampler {sampler_name} --seed {seed}, {count} trials. Do not edit.",
+    lines = [f"# Written by {GENERATOR} --sampler {sampler_name} --seed {seed} --span {span:g}, {count} trials. Do not edit.",
              f"start = {_value(str(start))}", f"trials = {count}",
              f"feasible = {sum(outcome.feasible for outcome in outcomes)}",
              f"runs = {sum(outcome.runs for outcome in outcomes)}"]

@@ -131,6 +131,27 @@ def test_drawn_sizes_lie_inside_the_bounds_with_the_pair_in_eights(tmp_path):
         size.check_fixed(sizing.load(START), sizes)
 
 
+@pytest.mark.parametrize("value, bounds, span, step, expected", [
+    (16, (4, 64), 2.0, 8, (8, 32)),
+    (31, (1, 64), 2.0, 1, (16, 62)),
+    (47, (1, 64), 2.0, 1, (24, 64)),
+    (1, (1, 16), 2.0, 1, (1, 2)),
+    (16, (1, 16), 2.0, 1, (8, 16)),
+    (16, (4, 64), 0, 8, (8, 64)),
+    (40, (3, 80), 0, 1, (3, 80))])
+def test_the_drawn_range_spans_half_to_twice_inside_the_bounds(value, bounds, span, step, expected):
+    assert refine.around(value, bounds, span, step) == expected
+
+
+def test_every_drawn_size_lies_within_the_span_of_the_start():
+    start = refine.read_start(START)
+    for sizes in first_trials(6, count=8, name="random"):
+        for name in refine.SEARCHED:
+            for key in ("fingers", "l"):
+                ratio = sizes["device"][name][key] / start["device"][name][key]
+                assert 1 / refine.SPAN - 1e-9 <= ratio <= refine.SPAN + 1e-9, (name, key, ratio)
+
+
 # INPUTS
 
 @pytest.mark.parametrize("make, words", [
@@ -157,7 +178,8 @@ def test_a_bad_start_file_is_refused_and_nothing_is_written(tmp_path, capsys, ma
 @pytest.mark.parametrize("args, words", [
     (["--trials", "0"], "--trials: must be a whole number from 1, not 0"),
     (["--trials", "2", "--corner", "ss_hot"], "--corner: 'ss_hot' is not one of"),
-    (["--trials", "2", "--corner", "tt", "--corner", "tt"], "--corner: 'tt' is given twice")])
+    (["--trials", "2", "--corner", "tt", "--corner", "tt"], "--corner: 'tt' is given twice"),
+    (["--trials", "2", "--span", "1"], "--span: must be 0 for the whole bounds or a factor above 1 and at most 64, not 1.0")])
 def test_a_bad_request_is_refused(tmp_path, capsys, args, words):
     assert main(["refine", "ota1", *args, "--start", str(START), "--out", str(tmp_path / "refine")]) == 1
     assert words in capsys.readouterr().err
@@ -193,7 +215,7 @@ def test_a_stopped_study_goes_on_from_its_storage(tmp_path):
     # The stand-in reads the tail's fingers as the current, so the start's 31 fingers give 3.1 uA.
     assert again.outcomes[0].feasible and again.outcomes[0].current == pytest.approx(3.1)
     text = result_text = again.candidates.read_text()
-    assert result_text.splitlines()[0] == "# Written by spuds refine ota1 --sampler tpe --seed 7, 4 trials. Do not edit."
+    assert result_text.splitlines()[0] == "# Written by spuds refine ota1 --sampler tpe --seed 7 --span 2, 4 trials. Do not edit."
     picked = tomllib.loads(text)["candidate"]
     assert [item["current_ua"] for item in picked] == sorted(item["current_ua"] for item in picked)
 
