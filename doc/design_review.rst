@@ -393,7 +393,7 @@ One weakness stays. A stand-in ngspice that never ends keeps `size-check` runnin
 Review of the sizing chain
 --------------------------
 
-One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2, S4 and S5 belong to the refinement and adoption steps and are added when those land. M11 was measured on the layout of the crossing repair, and M12 on the sizing commands of ef1d5f6.
+One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2 and S4 came with the search stage of refinement, and S5 belongs to the adoption. M11 was measured on the layout of the crossing repair, and M12 on the sizing commands of ef1d5f6.
 
 .. list-table::
    :header-rows: 1
@@ -411,6 +411,14 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - The first draft of the plan took the ugf margin for mismatch from dcm = 0 (13 %), while the worst of 20 samples at ss_cold with dcm = -50 mV reads 18 % below nominal ugf, 8.3 dB below nominal gain and 7.4 times the nominal settling error.
      - spuds/size.py holds one margin per row and corner where it was measured (UGF_MISMATCH, GAIN_MISMATCH_DB, SETTLING_MISMATCH, CI run at b9ac24a), and the targets at ss_cold are 4.88 MHz of ugf with the wiring margin, 68.3 dB of gain and 0.0135 % of settling error. The OTA1 sizing note gives each constant with its reason.
      - tests/test_size.py holds each target just inside and just past at its margin. That the margins cover the spread of a new sizing is shown only by its sampled runs, which come with the refinement step. Not covered yet.
+   * - S2
+     - Trials run the schematic with a wiring estimate, while the match runs `signoff sim --schematic` without it. About 65 fF a side on a 0.65 pF load moves ugf by about 9 %, so claims against the bare schematic miss by construction.
+     - The search stage judges trials with the estimate (spuds.refine.WIRING_PF, 140 fF a side, added by spuds/benchrun.py as a capacitor on each output) and treats those figures as a prediction of the extracted layout. The claimed trial is rerun on the bare schematic for the match, which comes with the claim stage and the adoption.
+     - tests/test_benchrun.py requires the capacitor on both outputs of the estimated decks and none in the bare ones. The bare rerun and the 2 % match are not covered yet.
+   * - S4
+     - With the spread of the hand sizing the real pair needs at least 4.88 MHz at ss_cold with dcm = -50 mV, and the halved pair (about 20 % lower) is caught on nominal devices only below 5.0 MHz, a window of 2.5 %.
+     - The search stage searches the bias core and its mirrors with the signal path, so that the claim stage can shrink the spread, and runs the halved pair (spuds.refine.halved_text, the pair's fingers halved in a copy of the sizes file) at ss_cold on nominal devices for every feasible trial. The candidates file carries its ugf at each dcm value. The preference among candidates within 2 % of the least current is the claim stage's.
+     - tests/test_refine.py checks that the generator halves only the pair and refuses a count that does not halve into a quad, and the short search on ngspice requires the halved pair's figures of the feasible start. The benchmark run of the OTA1 refinement note gives the halved ugf of each candidate.
    * - M11
      - A legal size failed DRC (`signoff run --only drc,lvs` on a scratch configuration, layout of commit ef1d5f6). With the PMOS cascodes at 40 fingers the cascode block is five lines and about 36 um tall, its only taps are in its ring, and Magic finds 13 LU.3 errors. The greatest sizes failed LU.2 and LU.3 in 707 places, and the greatest lengths with odd counts in 698. A draw of 16 legal sizings (seed 1225, a scratch script outside the repository) then found a second case inside the bounds: ref_nd segments much shorter than the poly segments that share their row leave the diffused heads in the middle of a tall row. With the tap strips alone, 8 of the 16 were refused by the layout's own reach check in that row, and the first of them failed LU.2 there on the layout of ef1d5f6. Every poly segment at 40 um beside ref_nd at 2.1 um failed LU.2 in 14 places on that layout.
      - A block whose lines would leave diffusion more than 14 um from its ring gets tap strips between its lines, and ref_nd takes a line of its own when the shared resistor row would leave its heads out of reach. No bound is narrowed. The current sizes need neither, so the cell keeps its 12784 um2.
@@ -419,3 +427,25 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - Outputs of the sizing commands could replace their inputs, and inputs that the sizing cannot meet or ignores were accepted: `spuds size --out` on one of its own tables replaced it after a full run, `--runs` on the base file's folder overwrote the base, size-check overwrote its sizes input, a device given twice to `spuds tables` wrote a table that no reader takes, and load_integration_high_pf = 1e308 gave the same sizes as the default file. 23 of 182 cases were mishandled and 5 ended in a traceback.
      - One check before any run refuses an output that lies in or on an input and a run folder that holds one. Repeated devices, corners and temperatures of one table name are refused, and so is a given length below a device's least. Each field of the integrator file that the sizing reads is either what it sizes for or worked out again and compared. The tables are read before the first passive deck. The cases and their messages are in the table of the section on bad inputs.
      - tests/test_bad_inputs.py runs every case of tests/cases/sizing_commands.toml and requires the one-line refusal with every file unchanged, and holds each worked-out field just inside and just past its agreement of 1e-4.
+
+Review of the refinement plan
+-----------------------------
+
+A review round sampled and extracted the first tool sizing and read the plan for refinement against those runs. Rows Q3 and Q6 came with the search stage. Q1, Q2, Q4, Q5 and Q7 are the claim stage's and are added when it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - Q3
+     - ugf fell by 16.5 % to 20.3 % from the bare schematic to the extracted layout of the tool sizing at the six CI corners, of which the 65 fF wiring estimate accounted for about 9 %.
+     - The estimate of the search stage is calibrated on the extraction of that sizing (tail 31x2, pair 16x1.5 um, pcas 47x2, as `spuds size ota1` writes it again on the full tables, laid out at commit 6423b84 with the bench runner's wiring option of commit 18a5506, `signoff sim signoff/ota1.toml ac --corner ss_cold --samples 0 --at dcm=-0.05,0,0.05` with and without `--schematic`, and spuds.benchrun.run with the wiring swept from 0 to 160 fF). Extraction took 17.2 % of ugf off the schematic at ss_cold (6.216 to 5.145 MHz at dcm = 0). With 140 fF a side the schematic reads 5.120, 5.140 and 5.127 MHz against 5.129, 5.145 and 5.133 MHz extracted at dcm = -50 mV, 0 and +50 mV (within 0.2 %), 2.0 % low at tt and 3.3 % low at ff_hot. The extracted netlist holds 84 fF on outp and 83 fF on outn, 97 fF a side with the coupling between them counted twice. The rest of the 140 fF stands for the parasitics of internal nodes and the junction areas of the extracted devices, so the estimate reads the phase margin about 8 deg high (84 against 76 deg) and the settling error about 1.5 times high. spuds size keeps its own 65 fF (LAYOUT_WIRING_PF).
+     - The calibration run (outside CI, described here). The candidates are extracted and sampled in the claim stage, which is not built yet.
+   * - Q6
+     - spuds size solved the reference current from the base file whatever sizes it was given and refused a change to the core, so with ref_n at 4 fingers (K from 16 to 8) the solver still returned the old current.
+     - The reference is solved from the core of the sizes at hand and cached per core. The passive decks record the segment geometry they measured and refuse another, so a changed segment runs them again, while a changed count of segments does not. check_fixed keeps only the start-up devices, the CMFB switches and capacitors and the finger widths, and spuds size alone still copies the core, its mirrors and the reference resistors from its base file.
+     - tests/test_size.py solves the reference at tt from the small tables with ref_n at 2 and 4 fingers and requires an ngspice operating point of each core (spuds.bias.operating_points on the netlist of those sizes) to confirm it within 3 %. At commit 18a5506 it read 0.4902 against 0.4905 uA at 2 fingers and 0.3597 against 0.3605 uA at 4 fingers (-0.21 %), 27 % lower. The headroom check over 270 corners and startup.sp on each candidate are the claim stage's.

@@ -60,7 +60,7 @@ def ratio(random, tpe):
     return None if random is None or tpe is None else random / tpe
 
 
-def plot(histories, path, trials, seed):
+def plot(histories, path, trials, seed, span):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -70,7 +70,7 @@ def plot(histories, path, trials, seed):
         axes.step([runs for runs, _ in shown], [best for _, best in shown], where="post", label=name)
     axes.set_xlabel("ngspice runs")
     axes.set_ylabel("least feasible worst-corner supply (uA)")
-    axes.set_title(f"OTA1 search stage, {trials} trials, seed {seed}, sizes from half to twice the start's", fontsize=10)
+    axes.set_title(f"OTA1 search stage, {trials} trials, seed {seed}, each size within {span:g} times the start's", fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -114,7 +114,7 @@ def main():
     report["commit"], report["trials"], report["seed"], report["span"] = commit(), args.trials, args.seed, args.span
     print(json.dumps(report, indent=2))
     (Path(args.out) / "benchmark.json").write_text(json.dumps(report, indent=2) + "\n")
-    plot({name: history(result.outcomes) for name, result in results.items()}, args.plot, args.trials, args.seed)
+    plot({name: history(result.outcomes) for name, result in results.items()}, args.plot, args.trials, args.seed, args.span)
 
 
 if __name__ == "__main__":

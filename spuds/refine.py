@@ -36,9 +36,9 @@ CORE = ("ref_n", "ref_nk", "ref_p")
 MIRRORS = ("rep_sink", "ncas_src", "sink_bias", "rep_pair", "rep_pcas")
 SEARCHED = SIGNAL + CORE + MIRRORS
 LENGTH_STEP = 0.05  # um, ten times the layout grid
-# Each size is drawn from half to twice the start's. Over the whole bounds 43 of 49 drawn trials failed to settle or
-# to find an operating point, and none held every row (benchmark at commit 1586b36).
-SPAN = 2.0
+# Each size is drawn from 1/1.3 to 1.3 times the start's. No drawn trial held every row in 49 over the whole bounds
+# (commit 1586b36) nor in 49 from half to twice the start's (commit 38aa560), with either sampler.
+SPAN = 1.3
 PAIR_STEP = size.PAIR_STEP
 CANDIDATES = 5
 SAMPLERS = ("tpe", "random")

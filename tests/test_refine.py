@@ -215,7 +215,7 @@ def test_a_stopped_study_goes_on_from_its_storage(tmp_path):
     # The stand-in reads the tail's fingers as the current, so the start's 31 fingers give 3.1 uA.
     assert again.outcomes[0].feasible and again.outcomes[0].current == pytest.approx(3.1)
     text = result_text = again.candidates.read_text()
-    assert result_text.splitlines()[0] == "# Written by spuds refine ota1 --sampler tpe --seed 7 --span 2, 4 trials. Do not edit."
+    assert result_text.splitlines()[0] == "# Written by spuds refine ota1 --sampler tpe --seed 7 --span 1.3, 4 trials. Do not edit."
     picked = tomllib.loads(text)["candidate"]
     assert [item["current_ua"] for item in picked] == sorted(item["current_ua"] for item in picked)
 
