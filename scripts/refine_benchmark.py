@@ -74,7 +74,8 @@ def plot(histories, path, trials, seed, span):
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Description": f"Written by scripts/refine_benchmark.py --trials {trials} --seed {seed} "
+                                                  f"--span {span:g}"})
 
 
 def main():
