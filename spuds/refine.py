@@ -315,9 +315,11 @@ class Progress:
 def outcome_of(frozen):
     """A finished trial of the storage as an Outcome."""
     attrs = frozen.user_attrs
-    return Outcome(frozen.number, bool(attrs.get("feasible")), attrs.get("current", math.nan), attrs.get("runs", 0),
-                   attrs.get("records", []), {float(key): value for key, value in attrs.get("halved", {}).items()},
-                   attrs.get("misses", []), attrs.get("failure", ""), attrs.get("folder", ""))
+    failure = attrs.get("failure") or ("the trial did not finish" if frozen.state.name == "FAIL" else "")
+    return Outcome(frozen.number, bool(attrs.get("feasible")) and not failure, attrs.get("current", math.nan),
+                   attrs.get("runs", 0), attrs.get("records", []),
+                   {float(key): value for key, value in attrs.get("halved", {}).items()}, attrs.get("misses", []), failure,
+                   attrs.get("folder", ""))
 
 
 def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where="(command line)"):
@@ -363,8 +365,7 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
                                 sampler=sampler(sampler_name, seed), direction="minimize", load_if_exists=True)
     # A trial left running by a stopped run is failed, so that the count goes on from the trials that finished.
     for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
-        study._storage.set_trial_user_attr(frozen._trial_id, "failure", "the run stopped during this trial")
-        study._storage.set_trial_state_values(frozen._trial_id, optuna.trial.TrialState.FAIL)
+        study.tell(frozen.number, state=optuna.trial.TrialState.FAIL)
     if not study.trials:
         study.enqueue_trial(start_params(runner.start))
     done = (optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.FAIL, optuna.trial.TrialState.PRUNED)

@@ -220,6 +220,19 @@ def test_a_stopped_study_goes_on_from_its_storage(tmp_path):
     assert [item["current_ua"] for item in picked] == sorted(item["current_ua"] for item in picked)
 
 
+def test_a_trial_left_running_is_failed_and_the_count_goes_on(tmp_path):
+    options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
+               "progress": False}
+    refine.refine(1, 7, 2, **options)
+    folder = tmp_path / "refine" / refine.study_name("tpe", 7)
+    study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(folder))
+    study.ask()
+    result = refine.refine(3, 7, 2, **options)
+    assert [item.number for item in result.outcomes] == [0, 1, 2]
+    assert result.outcomes[1].failure == "the trial did not finish" and not result.outcomes[1].feasible
+    assert result.outcomes[0].feasible and not result.outcomes[2].failure
+
+
 # SHORT FORM ON NGSPICE
 
 def test_short_search_keeps_a_feasible_start_and_a_failed_trial(tmp_path):
