@@ -43,4 +43,4 @@ doc/gmid_tables.rst describes the tables, their lookup, both comparisons and the
 
 ## Packages
 
-All Python packages come from PyPI: numpy, scipy, optuna and matplotlib, with pytest and pygmid 1.2.12 for the tests. The tests read the short gm/ID tables with pygmid's Lookup as a second implementation of the lookup. pygmid's own sweep needs Spectre, which is not on the machine, so it is not used.
+All Python packages come from PyPI: numpy, scipy, optuna 4.6.0 and matplotlib, with pytest and pygmid 1.2.12 for the tests. Optuna is pinned because its samplers draw other trials from the same seed in another version, and the refinement benchmark ran on 4.6.0. The tests read the short gm/ID tables with pygmid's Lookup as a second implementation of the lookup. pygmid's own sweep needs Spectre, which is not on the machine, so it is not used.
