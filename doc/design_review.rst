@@ -299,7 +299,7 @@ Two finds are not mended. The integrator file bounds no load from above, so `spu
 The sizing commands
 ~~~~~~~~~~~~~~~~~~~
 
-A review of ef1d5f6 tried 182 cases against `spuds tables`, `tables-check`, `size` and `size-check` and the older commands. Of them 23 were accepted, half-handled or overwrote an input, and 5 ended in a traceback. The before column below is that review's record, not run again. Each case has its input or command line in tests/cases/sizing_commands.toml, which tests/test_bad_inputs.py runs case by case, requiring the one-line refusal, exit status 1 and every file of the case's folder unchanged.
+A review of ef1d5f6 tried 182 cases against `spuds tables`, `tables-check`, `size` and `size-check` and the older commands. Of them 23 were accepted, half-handled or overwrote an input, and 5 ended in a traceback. The before column below is that review's record, not run again, and the after column is what the commands printed on the tree of commit 361c56c. Each case has its input or command line in tests/cases/sizing_commands.toml, which tests/test_bad_inputs.py runs case by case, requiring the one-line refusal, exit status 1 and every file of the case's folder unchanged.
 
 Every command now calls one check before any run, files.check_apart, which refuses an output file or run folder that equals or lies inside an input (the table folder among them) and a run folder that holds an input. Each run folder that a command will make, and each of the files a run writes, is tried too, so a file in the place of a folder is refused instead of ending in a traceback. `spuds size` and `size-check` read and check the integrator file, then load every table they use, before the first passive deck.
 

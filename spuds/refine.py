@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import benchrun, bias, files, size, spec
 from . import sizes as sizing
-from .errors import InputError, read_text, shown
+from .errors import InputError, shown
 
 ROOT = bias.ROOT
 START = ROOT / "build" / "size" / "ota1.toml"
