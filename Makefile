@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES = design/ota1/sizes.toml
 
-.PHONY: design spec tables tables-check size size-check refine netlist layout bias rules crossings signoff test clean
+.PHONY: design spec tables tables-check size size-check refine claim netlist layout bias rules crossings signoff test clean
 
 design: spec netlist layout bias signoff
 
@@ -33,6 +33,10 @@ TRIALS = 40
 SEED = 1
 refine:
 	$(PYTHON) -m spuds refine ota1 --trials $(TRIALS) --seed $(SEED)
+
+# Outside CI: the claim stage, from build/refine/ota1/candidates.toml and the full tables
+claim:
+	$(PYTHON) -m spuds claim ota1 --trials $(TRIALS) --seed $(SEED)
 
 netlist: cells/ota1.spice benches/ota1_values.spice
 

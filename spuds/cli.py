@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import bias, cardview, files, netlist, refine, rules, size, spec, tables, tcl
+from . import bias, cardview, claim, files, netlist, refine, rules, size, spec, tables, tcl
 from .errors import InputError
 
 BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "values": "benches/ota1_values.spice",
@@ -133,7 +133,25 @@ def main(argv=None):
     command.add_argument("--out", type=_path, default=str(refine.FOLDER), help="study folder (default: build/refine/ota1)")
     command.add_argument("--span", type=_number, default=refine.SPAN,
                          help=f"each size from 1/span to span times the start's, 0 for the whole bounds (default: {refine.SPAN:g})")
+    command.add_argument("--margins", type=_path, help="nominal margins of each row, as spuds claim writes them when no candidate holds")
     command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
+
+    command = commands.add_parser("claim", help="lay out, extract and sample the candidates of spuds refine, and claim one")
+    command.add_argument("block", choices=sorted(BLOCKS))
+    command.add_argument("--candidates", type=_path, default=str(claim.CANDIDATES),
+                         help="candidates of the search stage (default: build/refine/ota1/candidates.toml)")
+    command.add_argument("--samples", type=_whole, default=claim.LEAST_SAMPLES,
+                         help=f"mismatch samples at each sampled corner and dcm, at least {claim.LEAST_SAMPLES} (default: {claim.LEAST_SAMPLES})")
+    command.add_argument("--confirm", type=_whole, default=claim.CONFIRM,
+                         help=f"samples of the claimed design at its worst point (default: {claim.CONFIRM})")
+    command.add_argument("--rounds", type=_whole, default=claim.ROUNDS,
+                         help=f"rounds of search and claim while no candidate holds (default: {claim.ROUNDS})")
+    command.add_argument("--trials", type=_whole, default=40, help="trials of each new search (default: 40)")
+    command.add_argument("--seed", type=_whole, default=1, help="sampler seed of each new search (default: 1)")
+    command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
+    command.add_argument("--tables", type=_path, default=str(tables.FOLDER), help="table folder (default: build/gmid)")
+    command.add_argument("--out", type=_path, default=str(claim.FOLDER), help="run folder (default: build/claim/ota1)")
+    command.add_argument("--claimed", type=_path, default=str(claim.CLAIMED), help="claimed design (default: design/ota1/claimed.toml)")
 
     args = parser.parse_args(argv)
     paths = BLOCKS.get(getattr(args, "block", None), {})
@@ -206,7 +224,7 @@ def main(argv=None):
             print(f"wrote {args.out}")
         elif args.command == "refine":
             result = refine.refine(args.trials, args.seed, args.workers, args.sampler, args.start, args.out,
-                                   tuple(args.corner or refine.CORNERS), kit=args.kit, span=args.span)
+                                   tuple(args.corner or refine.CORNERS), kit=args.kit, span=args.span, margins=args.margins)
             feasible = [outcome for outcome in result.outcomes if outcome.feasible]
             print(f"{len(result.outcomes)} trials, {len(feasible)} feasible, "
                   f"{sum(bool(outcome.failure) for outcome in result.outcomes)} failed; {result.runs} ngspice runs, "
@@ -215,6 +233,20 @@ def main(argv=None):
                 print(f"trial {outcome.number:4d}  worst-corner supply {outcome.current:.3f} uA  halved pair "
                       + ", ".join(f"{value:.2f}" for value in outcome.halved.values()) + f" MHz  {outcome.folder}")
             print(f"wrote {result.candidates}")
+        elif args.command == "claim":
+            result = claim.claim(args.candidates, args.out, args.claimed, args.samples, args.workers, args.confirm,
+                                 args.rounds, args.trials, args.seed, args.tables)
+            print(Path(result.record).read_text())
+            if result.chosen is None:
+                print(f"spuds: claim ota1: no candidate holds after {len(result.rounds)} rounds, see {result.record}",
+                      file=sys.stderr)
+                return 1
+            confirmed = result.confirmation
+            print(f"claimed trial {result.chosen.trial} at {result.chosen.current:.3f} uA; {confirmed.samples} samples at "
+                  f"{confirmed.corner}: {len(confirmed.misses)} miss a row")
+            print(f"wrote {result.claimed}")
+            if confirmed.misses:
+                return 1
         elif args.command == "size-check":
             figures, matches = size.second_simulation(args.sizes, args.out, args.integrators, args.tables,
                                                       workers=args.workers, kit=args.kit)
@@ -226,6 +258,9 @@ def main(argv=None):
         return 1
     except (InputError, bias.RunError) as error:
         print(f"spuds: {error}", file=sys.stderr)
+        return 1
+    except claim.ClaimError as error:
+        print(f"spuds: claim {getattr(args, 'block', '')}: {error}", file=sys.stderr)
         return 1
     return 0
 

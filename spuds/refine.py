@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import benchrun, bias, files, size, spec
 from . import sizes as sizing
-from .errors import InputError, shown
+from .errors import InputError, read_toml, shown
 
 ROOT = bias.ROOT
 START = ROOT / "build" / "size" / "ota1.toml"
@@ -49,6 +49,7 @@ FIGURE = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "phase_marg
 ROW = {figure: row for row, figure in FIGURE.items()}
 
 
+OFFSETS = ("dc_gain", "phase_margin")  # margins in dB and deg; the other rows' margins are factors
 FAILED_VIOLATION = 10.0  # the shortfall of every row that the sampler is told for a trial whose run failed
 
 
@@ -136,8 +137,19 @@ def shortfall(row, value, limit):
     return (value - limit) / abs(limit)
 
 
-def judge(records, limits):
-    """Every figure of the runs against its row. A run without figures is a failure, never a pass or a zero."""
+def derated(row, value, margins=None):
+    """A nominal figure moved by the margin that the claim stage measured for its row: down by an offset in dB or deg
+    for gain and phase margin, divided by a factor for ugf and multiplied by one for settling and supply current."""
+    if not margins or row not in margins:
+        return value
+    if row in OFFSETS:
+        return value - margins[row]
+    return value / margins[row] if row == "ugf" else value * margins[row]
+
+
+def judge(records, limits, margins=None):
+    """Every figure of the runs against its row, moved by its margin. A run without figures is a failure, never a
+    pass or a zero."""
     misses, failures, current = [], [], -math.inf
     violations = {row: -math.inf for row in size.ROWS}
     for record in records:
@@ -151,7 +163,7 @@ def judge(records, limits):
                 failures.append(f"{where}: {figure} is {value!r}")
                 continue
             row = ROW[figure]
-            gap = shortfall(row, value, limits[row])
+            gap = shortfall(row, derated(row, value, margins), limits[row])
             violations[row] = max(violations[row], gap)
             if gap > 0:
                 misses.append((row, record.condition, record.view, record.dcm, value, limits[row]))
@@ -204,12 +216,13 @@ class Runner:
     """Runs the trials of one study: every trial in its own folder, W ngspice runs at a time."""
 
     def __init__(self, start_path, folder, limits, conditions, workers, integrators=INTEGRATORS, kit="sky130A",
-                 ngspice=("ngspice",), wiring=WIRING_PF * 1e-12, card=CARD, halved=HALVED):
+                 ngspice=("ngspice",), wiring=WIRING_PF * 1e-12, card=CARD, halved=HALVED, margins=None):
         self.start_path, self.folder, self.limits = Path(start_path), Path(folder), limits
         self.start = read_start(start_path)
         self.conditions = conditions
         self.workers, self.integrators, self.kit, self.ngspice = workers, integrators, kit, ngspice
         self.wiring, self.card, self.halved = wiring, [name for name in card if name in [c.name for c in conditions]], halved
+        self.margins = margins or {}
         self.runs = 0
 
     def bench(self, sizes_path, folder, conditions, view="kit", benches=("ac", "settle")):
@@ -237,12 +250,12 @@ class Runner:
 
         first, rest = self.conditions[:1], self.conditions[1:]
         records = self.bench(folder / "sizes.toml", folder, first)
-        verdict = judge(records, self.limits)
+        verdict = judge(records, self.limits, self.margins)
         if not verdict.failures and not verdict.misses:
             records += self.bench(folder / "sizes.toml", folder, rest) if rest else []
             cards = [condition for condition in self.conditions if condition.name in self.card]
             records += self.bench(folder / "sizes.toml", folder, cards, "card") if cards else []
-            verdict = judge(records, self.limits)
+            verdict = judge(records, self.limits, self.margins)
         outcome.records, outcome.misses, outcome.current = record_rows(records), verdict.misses, verdict.current
         outcome.runs = self.runs - runs_before
         if verdict.failures:
@@ -285,8 +298,34 @@ def sampler(name, seed):
     return optuna.samplers.RandomSampler(seed=seed)
 
 
-def study_name(sampler_name, seed, span=SPAN):
-    return f"ota1-{sampler_name}-seed{seed}-" + (f"span{span:g}" if span else "bounds")
+def study_name(sampler_name, seed, span=SPAN, round_=1):
+    return f"ota1-{sampler_name}-seed{seed}-" + (f"span{span:g}" if span else "bounds") + (f"-round{round_}" if round_ > 1 else "")
+
+
+# MARGINS
+
+def read_margins(path):
+    """The round and the nominal margin of each row that the claim stage wrote from its samples."""
+    data = read_toml(path)
+    unknown = sorted(set(data) - {"round", "margin"})
+    if unknown:
+        raise InputError(path, unknown[0], "is not a key of a margins file")
+    round_ = data.get("round")
+    if isinstance(round_, bool) or not isinstance(round_, int) or round_ < 2:
+        raise InputError(path, "round", f"must be a whole number from 2, the round these margins are for, not {shown(round_)}")
+    found = data.get("margin")
+    if not isinstance(found, dict):
+        raise InputError(path, "margin", f"must be a table of the rows' margins, not {shown(found)}")
+    for row in FIGURE:
+        if row not in found:
+            raise InputError(path, f"margin.{row}", "is missing")
+    for row, value in found.items():
+        if row not in FIGURE:
+            raise InputError(path, f"margin.{row}", "is not a binding row")
+        least = 0.0 if row in OFFSETS else 1.0
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < least:
+            raise InputError(path, f"margin.{row}", f"must be a number from {least:g}, not {shown(value)}")
+    return round_, {row: float(value) for row, value in found.items()}
 
 
 class Progress:
@@ -340,28 +379,30 @@ def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where
 
 
 def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDER, corners=CORNERS, integrators=INTEGRATORS,
-           limits_path=LIMITS, kit="sky130A", ngspice=("ngspice",), progress=True, span=SPAN):
+           limits_path=LIMITS, kit="sky130A", ngspice=("ngspice",), progress=True, span=SPAN, margins=None):
     """The search stage: trials of the signal path, the bias core, its mirrors and the resistor counts, judged by
     ngspice on the schematic with the wiring estimate, the study kept in out so that a stopped run goes on."""
     import optuna
     check_request(trials, seed, workers, sampler_name, tuple(corners), span)
     bias.model_lines("tt", "nom", kit)
     out = Path(out)
-    study_folder = out / study_name(sampler_name, seed, span)
+    round_, found_margins = read_margins(margins) if margins else (1, None)
+    study_folder = out / study_name(sampler_name, seed, span, round_)
     files.check_apart([(out, "--out", "folder")],
                       [(start, "--start"), (integrators, "--integrators"), (limits_path, "limits"),
-                       *[(benchrun.BENCHES / f"{bench}.sp", "bench") for bench in benchrun.FIGURES]])
+                       *[(benchrun.BENCHES / f"{bench}.sp", "bench") for bench in benchrun.FIGURES],
+                       *([(margins, "--margins")] if margins else [])])
     files.check_folder(study_folder, "--out")
     files.check(out / "candidates.toml", "--out")
     limits = size.read_limits(limits_path)
     spec.load(integrators)
     conditions = size.conditions_by_name(tuple(corners))
-    runner = Runner(start, study_folder, limits, conditions, workers, integrators, kit, ngspice)
+    runner = Runner(start, study_folder, limits, conditions, workers, integrators, kit, ngspice, margins=found_margins)
 
     # A failed trial is counted and kept with its reason, so Optuna's own warning of it is not printed.
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     study_folder.mkdir(parents=True, exist_ok=True)
-    study = optuna.create_study(study_name=study_name(sampler_name, seed, span), storage=storage(study_folder),
+    study = optuna.create_study(study_name=study_name(sampler_name, seed, span, round_), storage=storage(study_folder),
                                 sampler=sampler(sampler_name, seed), direction="minimize", load_if_exists=True)
     # A trial left running by a stopped run is failed, so that the count goes on from the trials that finished.
     for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
@@ -413,7 +454,7 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     seconds = cpu.ru_utime + cpu.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
 
     outcomes = [outcome_of(frozen) for frozen in study.get_trials(deepcopy=False, states=done)]
-    text = render_candidates(outcomes, sampler_name, seed, len(outcomes), start, span)
+    text = render_candidates(outcomes, sampler_name, seed, len(outcomes), start, span, margins)
     files.write_all([(out / "candidates.toml", text, "--out")])
     return Result(outcomes, runner.runs, seconds, out / "candidates.toml")
 
@@ -441,9 +482,10 @@ def _value(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
-def render_candidates(outcomes, sampler_name, seed, count, start, span=SPAN):
+def render_candidates(outcomes, sampler_name, seed, count, start, span=SPAN, margins=None):
     picked = candidates(outcomes)
-    lines = [f"# Written by {GENERATOR} --sampler {sampler_name} --seed {seed} --span {span:g}, {count} trials. Do not edit.",
+    given = f" --margins {margins}" if margins else ""
+    lines = [f"# Written by {GENERATOR} --sampler {sampler_name} --seed {seed} --span {span:g}{given}, {count} trials. Do not edit.",
              f"start = {_value(str(start))}", f"trials = {count}",
              f"feasible = {sum(outcome.feasible for outcome in outcomes)}",
              f"runs = {sum(outcome.runs for outcome in outcomes)}"]

@@ -249,3 +249,30 @@ def test_short_search_keeps_a_feasible_start_and_a_failed_trial(tmp_path):
     assert result.runs == sum(item.runs for item in result.outcomes) > 0
     picked = tomllib.loads(result.candidates.read_text())["candidate"]
     assert picked[0]["trial"] == 0 and len(picked[0]["run"]) == 2 * len(refine.DCM)
+
+
+# MARGINS OF THE CLAIM STAGE
+
+def margins_file(path, **rows):
+    values = {"dc_gain": 0.0, "ugf": 1.0, "phase_margin": 0.0, "settling": 1.0, "supply_current": 1.0, **rows}
+    path.write_text("round = 2\n\n[margin]\n" + "".join(f"{row} = {value}\n" for row, value in values.items()))
+    return path
+
+
+@pytest.mark.parametrize("ugf_margin, feasible", [(1.2, True), (1.26, False)])
+def test_a_search_with_margins_judges_the_derated_figures_in_a_study_of_its_own(tmp_path, ugf_margin, feasible):
+    # The stand-in prints 5 MHz everywhere, so a factor of 1.25 puts the start exactly on the 4 MHz limit.
+    margins = margins_file(tmp_path / "margins.toml", ugf=ugf_margin)
+    result = refine.refine(1, 7, 2, start=START, out=tmp_path / "refine", corners=("tt",),
+                           ngspice=fake("refine_ngspice_figures.sh"), progress=False, margins=margins)
+    assert result.outcomes[0].feasible is feasible
+    assert (tmp_path / "refine" / refine.study_name("tpe", 7, refine.SPAN, 2) / "study.log").is_file()
+    assert f"--margins {margins}" in result.candidates.read_text().splitlines()[0]
+
+
+def test_a_bad_margins_file_is_refused_before_any_run(tmp_path, capsys):
+    margins = margins_file(tmp_path / "margins.toml", settling=0.5)
+    assert main(["refine", "ota1", "--trials", "1", "--start", str(START), "--out", str(tmp_path / "refine"),
+                 "--margins", str(margins)]) == 1
+    assert capsys.readouterr().err.strip() == f"spuds: {margins}: margin.settling: must be a number from 1, not 0.5"
+    assert not (tmp_path / "refine").exists()

@@ -32,6 +32,7 @@ Pass the tests (pytest, then the whole sign-off run):
 | OTA1 sized from the integrator specification and the tables, outside CI | `make size` (`spuds size ota1`) | build/size/ota1.toml |
 | the sized schematic through ac.sp and settle.sp against its prediction, outside CI | `make size-check` (`spuds size-check ota1`) | build/size/check/comparison.rst |
 | search stage of refinement from the sizing, with ngspice in the loop, outside CI | `make refine` (`spuds refine ota1 --trials 40 --seed 1`) | build/refine/ota1/candidates.toml |
+| claim stage of refinement: each candidate laid out, extracted and sampled, the claimed one confirmed over 100 samples, outside CI | `make claim` (`spuds claim ota1`) | design/ota1/claimed.toml, build/claim/ota1/record.rst |
 | schematic and bench values | `make netlist` (`spuds netlist ota1`) | cells/ota1.spice, benches/ota1_values.spice |
 | layout | `make layout` (`spuds tcl ota1`, then Magic) | build/gds/ota1.gds |
 | operating point in both resistor views | `spuds bias ota1` | doc/ota1_op.rst |
@@ -39,7 +40,7 @@ Pass the tests (pytest, then the whole sign-off run):
 | integrator rules against a transistor-level transient at tt | `make rules` (`spuds rules ota1`) | build/rules |
 | sign-off | `make signoff` | build/signoff/ota1/report.json |
 
-doc/gmid_tables.rst describes the tables, their lookup, both comparisons and the benchmark, doc/ota1_sizing.rst the sizing, its margins and its prediction against the schematic, and doc/ota1_refine.rst the search stage of refinement and its benchmark against random search. design/ota1/sizes.toml is not yet the output of `spuds size`. The loop coefficients, clock, levels and capacitor estimates live in design/modulator.toml, and doc/integrator_rules.rst derives what `spuds spec` computes from them. The sizes and the output common mode vcm live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them. Every command checks all its inputs and outputs before it runs or writes anything, refuses a bad one in one line that names the file, the field and the value, and writes its outputs only once all of them can be written.
+doc/gmid_tables.rst describes the tables, their lookup, both comparisons and the benchmark, doc/ota1_sizing.rst the sizing, its margins and its prediction against the schematic, and doc/ota1_refine.rst both stages of refinement, the benchmark of the search against random search and the claim table. design/ota1/sizes.toml is not yet the output of `spuds size`. The loop coefficients, clock, levels and capacitor estimates live in design/modulator.toml, and doc/integrator_rules.rst derives what `spuds spec` computes from them. The sizes and the output common mode vcm live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them. Every command checks all its inputs and outputs before it runs or writes anything, refuses a bad one in one line that names the file, the field and the value, and writes its outputs only once all of them can be written.
 
 ## Packages
 
