@@ -1,7 +1,7 @@
-OTA1 refinement, search stage
-=============================
+OTA1 refinement
+===============
 
-`spuds refine ota1 --trials N --seed S --workers W` (spuds/refine.py, `make refine`) improves the sizing of `spuds size` with ngspice in the loop. It is the first of two stages. The search stage screens trials cheaply on the schematic and writes a short list of candidates to build/refine/ota1/candidates.toml. The claim stage, which lays out, extracts and samples each candidate before one is claimed, is not built yet, so no refined design has been adopted.
+`spuds refine ota1 --trials N --seed S --workers W` (spuds/refine.py, `make refine`) improves the sizing of `spuds size` with ngspice in the loop, and `spuds claim ota1` (spuds/claim.py, `make claim`) decides which of its results the tool stands behind. The search stage screens trials cheaply on the schematic and writes a short list of candidates to build/refine/ota1/candidates.toml. The claim stage lays out, extracts and samples each candidate and writes the one it claims to design/ota1/claimed.toml. The claimed design is not yet adopted as design/ota1/sizes.toml.
 
 Search
 ------
@@ -91,7 +91,30 @@ Random trial 35 holds the gain row by only 0.49 dB on nominal devices (60.49 dB)
 
 Two earlier runs of the same benchmark drew from wider ranges and found no feasible trial besides the start in 50 trials of either sampler. Over the whole bounds (commit 1586b36) 43 of the 49 drawn trials failed to settle or to find an operating point, and TPE then treated failed trials as absent, so it never left its random start-up and drew the same trials as random search. From half to twice the start's (commit 38aa560), with failed trials told to the sampler as missing every row, 12 (TPE) and 17 (random) of 49 failed, most of the others missed the gain row at ss_cold, and the two used 591 and 375 runs. Hence the span of 1.3.
 
+Claim
+-----
+
+`spuds claim ota1 --workers W` takes the candidates in order of their worst-corner current. Each is copied with the project's sources into its own folder under build/claim/ota1/round-R/trial-NNNN/project, built there with `make netlist layout`, and run through `signoff sim` in its design mode on the extracted netlist. The stages below run in this order, and a candidate that misses one stops there:
+
+1. ss_cold with 30 mismatch samples (fixed seeds) at dcm = -50 mV and +50 mV, in the kit resistor view.
+2. The same runs in the model-card resistor view, through the reruns of `spuds card-view`.
+3. ff_hot, ss_hot_lv, ss_hot_lv_low and fs_hot_lv with 30 samples at the same two dcm values.
+4. Every crossing of signoff/ota1_crossings.toml on nominal devices at dcm = -50 mV, 0 and +50 mV, in both resistor views. Every binding row must hold at each.
+5. startup.sp at 1.71 V and 1.8 V at the six corners of signoff/ota1.toml, against the start-up row.
+6. The saturation margin of every device at the 270 headroom corners of `spuds size` (five processes, three temperatures, three supplies, three passive corners and both resistor views, each at dcm = -50 mV and +50 mV and both ends of the output range), with the constant-gm core of the candidate solved from the full gm/ID tables. The least margin must be at least 50 mV.
+7. The halved pair (spuds.refine.halved_text, the generator of the half_input_pair fault) built and run through ac.sp over the same samples at ss_cold.
+
+A binding row holds at a sampled corner, view and dcm value when its point lies inside the limit. The point is the mean less three standard deviations (SIGMAS in spuds/claim.py) for gain, ugf and phase margin, and the exponential of the mean plus three standard deviations of the natural log for the settling error, because that error falls exponentially with the tail current and its spread is far from normal on a linear scale. The supply current is judged at its greatest sample. The standard deviation is the sample one, over n - 1.
+
+Among the candidates that hold every stage, the one with the least greatest sampled supply current is claimed. If others lie within 2 % of that current, the one whose halved pair reads the lowest mean ugf over the samples is claimed instead, so that CI's draw is the surer to catch the fault. Once a candidate holds, a later one is assessed only if its search-stage current lies within 2 % of the holding one's. The claimed design is then run once more on the bare schematic by the project's own runner (spuds/benchrun.py, no wiring estimate) at the six corners and three dcm values, which is what the adoption matches signoff's schematic runs against, and with 100 samples at whichever of ss_cold and ss_hot_lv its statistics put nearest a limit, at dcm = -50 mV. Every one of those samples must hold every row.
+
+design/ota1/claimed.toml begins with a line that names the command, the candidates file with its sampler, seed and trial count, the round and the sample count. It holds the sizes of the claimed candidate under [sizes], the bare-schematic and extracted figures, the start-up currents, for each row, corner, view and dcm the nominal run, mean, standard deviation, point and worst sample, the halved pair's nominal and sampled ugf, the least saturation margin and the confirmation's counts. build/claim/ota1/record.rst keeps the claim table of every round.
+
+When no candidate of a round holds, the spread each row showed between its nominal extracted run and its point becomes a nominal margin of the search stage: an offset in dB or degrees for gain and phase margin, and a factor for ugf, settling and supply current, the worst over every statistic of the round. `spuds claim` writes them to round-R/margins.toml and runs the search again into round-R+1/search with `--margins`, in a study of its own, where every nominal figure of a trial is moved by its margin before it is judged. After three rounds without a claim the command stops, and the best candidate's figures stand in signoff/pending as unmet. A claim that is stopped goes on when it is started again, because each `signoff sim` run and card-view rerun that finished on the same sizes, schematic and layout is read back.
+
 Tests
 -----
 
 tests/test_refine.py judges planted figures just inside and just past each row, picks the least current and the worst run in both orders, requires a failed or garbled run to make a failed trial, refuses a missing, garbled or off-grid start file with nothing written, and requires the same seed to draw the same first trials. One short search in CI runs three trials at tt on ngspice from tests/cases/refine_start.toml, with a stand-in that stops every run of trial 2 as a deliberate test fault. It requires a feasible start with the halved pair's figures and the failed trial with its reason.
+
+tests/test_claim.py holds planted sample sets just inside and just past the point of each row (tests/cases/claim_samples.toml, with its generator), works the point of ugf and of the settling error out by hand from the committed samples as a second computation, and shows that the log rule, not the linear one, judges the settling error. It picks the worst statistic and the claimed candidate in both orders, with the 2 % band just inside and just past, requires a missing sample, a stopped run, a run without figures or without its nominal run to fail, and refuses a missing or garbled candidates file or margins file with nothing written. tests/test_claim_flow.py runs the stages with stand-ins for signoff, make and ngspice: a candidate that holds reaches every stage, a planted error in one sample or a make or signoff that fails makes a failed candidate, a card view with a low ugf stops at the second stage, a second round is searched with the margins of the first, and a finished run is read back only for the same sizes.

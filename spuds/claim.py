@@ -743,6 +743,8 @@ def render_record(rounds, chosen):
     header = ["round", "trial", "search current (uA)", "sampled current (uA)", "reached", "limiting row, corner and margin"]
     rows = []
     for round_, assessments in rounds:
+        if not assessments:
+            rows.append([str(round_), "-", "-", "-", "search", "no trial of the search held with the margins of the round before"])
         for item in assessments:
             reached = "claimed" if item is chosen else ("holds" if item.holds else item.stage)
             rows.append([str(round_), str(item.trial), f"{item.search_current:.3f}",
@@ -828,6 +830,10 @@ def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST
         log(f"round {round_}: no candidate holds; searching again with the margins of {margins_path}")
         result = search(trials, seed, workers, out=out / f"round-{round_ + 1}" / "search", margins=margins_path)
         candidates_path = result.candidates
+        if not read_toml(candidates_path).get("candidate"):
+            log(f"round {round_ + 1}: the search found no trial that holds with these margins, so there is nothing to claim")
+            record.append((round_ + 1, []))
+            break
         candidates = read_candidates(candidates_path)
         origin = described_origin(candidates_path)
 

@@ -306,3 +306,21 @@ def test_a_claim_made_in_a_later_round_names_the_candidates_file_of_its_trial(tm
     source = tmp_path / "claim" / "round-2" / "search" / "candidates.toml"
     head = (tmp_path / "claimed.toml").read_text().splitlines()[0]
     assert head.startswith(f"# Written by spuds claim ota1 from {source} (")
+
+
+def test_a_search_that_finds_nothing_ends_the_claim_with_its_round_recorded(tmp_path, monkeypatch):
+    monkeypatch.setattr(claim, "LEAST_SAMPLES", SAMPLES)
+    empty = tmp_path / "empty.toml"
+    empty.write_text("# Written by spuds refine ota1 --sampler tpe --seed 1 --span 1.3, 2 trials. Do not edit.\n"
+                     "start = \"x\"\ntrials = 2\nfeasible = 0\nruns = 12\n")
+    path = tmp_path / "candidates.toml"
+    shutil.copy(START, tmp_path / "sizes.toml")
+    path.write_text((CASES / "claim_candidates.toml").read_text().replace("@SIZES@", str(tmp_path / "sizes.toml"))
+                    .replace("@FOLDER@", str(tmp_path / "refine")))
+    result = claim.claim(path, tmp_path / "out", tmp_path / "claimed.toml", samples=SAMPLES, workers=WORKERS, confirm=SAMPLES,
+                         rounds=3, signoff=stand_in("claim_signoff_holds.sh"), ngspice=stand_in("claim_ngspice_card_low_ugf.sh"),
+                         make=MAKE, saturation_check=False, search=lambda *args, **kwargs: SimpleNamespace(candidates=empty),
+                         log=lambda line: None)
+    assert result.chosen is None and [round_ for round_, _ in result.rounds] == [1, 2]
+    assert "no trial of the search held" in result.record.read_text()
+    assert not (tmp_path / "claimed.toml").exists()
