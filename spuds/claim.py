@@ -376,6 +376,16 @@ def assess(candidate, folder, settings, log=print):
         stage("build")
         project = make_project(candidate.text, folder / "project", settings.python, settings.source, settings.make)
 
+        # The table check is cheap and runs first, so a candidate out of saturation costs no sampled run.
+        if settings.saturation:
+            stage("saturation at every headroom corner")
+            outcome.saturation = saturation(project / "design" / "ota1" / "sizes.toml", folder / "passives", settings)
+            if outcome.saturation.margin < size.SATURATION_MARGIN:
+                item = outcome.saturation
+                outcome.reason = (f"saturation of {item.device} at {item.corner.name}: {item.margin * 1e3:.0f} mV against "
+                                  f"at least {size.SATURATION_MARGIN * 1e3:.0f} mV")
+                return outcome
+
         stage(f"{SAMPLED[0]} kit, {samples} samples")
         runs = sim_runs(signoff_sim(project, CONFIG, ("ac", "settle"), folder / "sampled-cold", workers, CARD, samples,
                                     [("dcm", DCM)], settings.signoff))
@@ -415,15 +425,6 @@ def assess(candidate, folder, settings, log=print):
             outcome.reason = (f"startup_current at {low[0]} {low[1]:g} V: {outcome.startup[low]:.4g} uA against at least "
                               f"{limits['startup_current']:g} uA")
             return outcome
-
-        if settings.saturation:
-            stage("saturation at every headroom corner")
-            outcome.saturation = saturation(project / "design" / "ota1" / "sizes.toml", folder / "passives", settings)
-            if outcome.saturation.margin < size.SATURATION_MARGIN:
-                item = outcome.saturation
-                outcome.reason = (f"saturation of {item.device} at {item.corner.name}: {item.margin * 1e3:.0f} mV against "
-                                  f"at least {size.SATURATION_MARGIN * 1e3:.0f} mV")
-                return outcome
 
         stage(f"halved pair at {HALVED}, {samples} samples")
         halved_project = make_project(refine.halved_text(candidate.text), folder / "halved-project", settings.python,
@@ -496,7 +497,7 @@ class Candidate:
     halved: dict
 
 
-CANDIDATE_KEYS = {"trial", "current_ua", "folder", "sizes", "halved_ugf_mhz", "halved_folder", "run"}
+CANDIDATE_KEYS = {"trial", "current_ua", "folder", "sizes", "halved_ugf_mhz", "halved_folder", "saturation_mv", "run"}
 TOP_KEYS = {"start", "trials", "feasible", "runs", "candidate"}
 
 
@@ -828,7 +829,8 @@ def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST
         margins_path = folder / "margins.toml"
         files.write_all([(margins_path, render_margins(found, round_ + 1, candidates_path), "--out")])
         log(f"round {round_}: no candidate holds; searching again with the margins of {margins_path}")
-        result = search(trials, seed, workers, out=out / f"round-{round_ + 1}" / "search", margins=margins_path)
+        result = search(trials, seed, workers, out=out / f"round-{round_ + 1}" / "search", margins=margins_path,
+                        table_folder=table_folder)
         candidates_path = result.candidates
         if not read_toml(candidates_path).get("candidate"):
             log(f"round {round_ + 1}: the search found no trial that holds with these margins, so there is nothing to claim")

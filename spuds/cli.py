@@ -134,6 +134,8 @@ def main(argv=None):
     command.add_argument("--span", type=_number, default=refine.SPAN,
                          help=f"each size from 1/span to span times the start's, 0 for the whole bounds (default: {refine.SPAN:g})")
     command.add_argument("--margins", type=_path, help="nominal margins of each row, as spuds claim writes them when no candidate holds")
+    command.add_argument("--tables", type=_path, default=str(tables.FOLDER),
+                         help="full gm/ID tables for the headroom check of each trial (default: build/gmid)")
     command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
 
     command = commands.add_parser("claim", help="lay out, extract and sample the candidates of spuds refine, and claim one")
@@ -224,7 +226,8 @@ def main(argv=None):
             print(f"wrote {args.out}")
         elif args.command == "refine":
             result = refine.refine(args.trials, args.seed, args.workers, args.sampler, args.start, args.out,
-                                   tuple(args.corner or refine.CORNERS), kit=args.kit, span=args.span, margins=args.margins)
+                                   tuple(args.corner or refine.CORNERS), kit=args.kit, span=args.span, margins=args.margins,
+                                   table_folder=args.tables)
             feasible = [outcome for outcome in result.outcomes if outcome.feasible]
             print(f"{len(result.outcomes)} trials, {len(feasible)} feasible, "
                   f"{sum(bool(outcome.failure) for outcome in result.outcomes)} failed; {result.runs} ngspice runs, "

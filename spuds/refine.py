@@ -9,7 +9,7 @@ import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benchrun, bias, files, size, spec
+from . import benchrun, bias, files, size, spec, tables
 from . import sizes as sizing
 from .errors import InputError, read_toml, shown
 
@@ -193,6 +193,7 @@ class Outcome:
     misses: list = field(default_factory=list)
     failure: str = ""
     folder: str = ""
+    saturation: float = math.nan  # V, the least margin over the headroom corners, when the tables were given
 
 
 def halved_text(text):
@@ -212,17 +213,35 @@ def record_rows(records):
              "figures": record.figures, "error": record.error or ""} for record in records]
 
 
+class Saturation:
+    """The least saturation margin of a sizing at every headroom corner of spuds size, from the full gm/ID tables,
+    with the passives measured once for the start's segments and each core solved once."""
+
+    def __init__(self, table_folder, start, folder, workers=1, kit="sky130A", ngspice=("ngspice",), integrators=INTEGRATORS,
+                 limits_path=LIMITS):
+        self.first = size.read_first(integrators, size.read_limits(limits_path))
+        self.lookups = size.Lookups(table_folder, start["finger"], kit)
+        size.load_tables(self.lookups)
+        self.passives = size.measure_passives(start, folder, workers, kit, ngspice=ngspice)
+        self.references = size.References(self.lookups, self.passives)
+        self.corners = size.headroom_corners()
+
+    def __call__(self, sizes):
+        return size.least(size.headroom(sizes, self.lookups, self.passives, self.first, self.corners, self.references))
+
+
 class Runner:
     """Runs the trials of one study: every trial in its own folder, W ngspice runs at a time."""
 
     def __init__(self, start_path, folder, limits, conditions, workers, integrators=INTEGRATORS, kit="sky130A",
-                 ngspice=("ngspice",), wiring=WIRING_PF * 1e-12, card=CARD, halved=HALVED, margins=None):
+                 ngspice=("ngspice",), wiring=WIRING_PF * 1e-12, card=CARD, halved=HALVED, margins=None, saturation=None):
         self.start_path, self.folder, self.limits = Path(start_path), Path(folder), limits
         self.start = read_start(start_path)
         self.conditions = conditions
         self.workers, self.integrators, self.kit, self.ngspice = workers, integrators, kit, ngspice
         self.wiring, self.card, self.halved = wiring, [name for name in card if name in [c.name for c in conditions]], halved
         self.margins = margins or {}
+        self.saturation = saturation
         self.runs = 0
 
     def bench(self, sizes_path, folder, conditions, view="kit", benches=("ac", "settle")):
@@ -248,6 +267,22 @@ class Runner:
         except InputError as error:
             raise TrialFailed(f"{error.field}: {error.problem}") from None
 
+        # HEADROOM
+        # The table check costs no ngspice run, so a trial that leaves a device out of saturation stops here.
+        if self.saturation is not None:
+            try:
+                worst = self.saturation(sizes)
+            except size.SizeError as error:
+                outcome.failure = f"saturation: {error}"
+                return outcome, Verdict(math.nan, [], {**{row: FAILED_VIOLATION for row in size.ROWS}, "saturation": FAILED_VIOLATION},
+                                        [outcome.failure])
+            outcome.saturation = worst.margin
+            gap = (size.SATURATION_MARGIN - worst.margin) / size.SATURATION_MARGIN
+            if gap > 0:
+                outcome.misses = [("saturation", worst.corner.name, worst.corner.view, worst.dcm, worst.margin,
+                                   size.SATURATION_MARGIN)]
+                return outcome, Verdict(math.nan, outcome.misses, {**{row: -math.inf for row in size.ROWS}, "saturation": gap}, [])
+
         first, rest = self.conditions[:1], self.conditions[1:]
         records = self.bench(folder / "sizes.toml", folder, first)
         verdict = judge(records, self.limits, self.margins)
@@ -256,6 +291,8 @@ class Runner:
             cards = [condition for condition in self.conditions if condition.name in self.card]
             records += self.bench(folder / "sizes.toml", folder, cards, "card") if cards else []
             verdict = judge(records, self.limits, self.margins)
+        if self.saturation is not None:
+            verdict.violations["saturation"] = (size.SATURATION_MARGIN - outcome.saturation) / size.SATURATION_MARGIN
         outcome.records, outcome.misses, outcome.current = record_rows(records), verdict.misses, verdict.current
         outcome.runs = self.runs - runs_before
         if verdict.failures:
@@ -358,7 +395,7 @@ def outcome_of(frozen):
     return Outcome(frozen.number, bool(attrs.get("feasible")) and not failure, attrs.get("current", math.nan),
                    attrs.get("runs", 0), attrs.get("records", []),
                    {float(key): value for key, value in attrs.get("halved", {}).items()}, attrs.get("misses", []), failure,
-                   attrs.get("folder", ""))
+                   attrs.get("folder", ""), attrs.get("saturation", math.nan))
 
 
 def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where="(command line)"):
@@ -379,7 +416,8 @@ def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where
 
 
 def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDER, corners=CORNERS, integrators=INTEGRATORS,
-           limits_path=LIMITS, kit="sky130A", ngspice=("ngspice",), progress=True, span=SPAN, margins=None):
+           limits_path=LIMITS, kit="sky130A", ngspice=("ngspice",), progress=True, span=SPAN, margins=None,
+           table_folder=tables.FOLDER):
     """The search stage: trials of the signal path, the bias core, its mirrors and the resistor counts, judged by
     ngspice on the schematic with the wiring estimate, the study kept in out so that a stopped run goes on."""
     import optuna
@@ -391,13 +429,17 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     files.check_apart([(out, "--out", "folder")],
                       [(start, "--start"), (integrators, "--integrators"), (limits_path, "limits"),
                        *[(benchrun.BENCHES / f"{bench}.sp", "bench") for bench in benchrun.FIGURES],
-                       *([(margins, "--margins")] if margins else [])])
+                       *([(margins, "--margins")] if margins else []), *([(table_folder, "--tables")] if table_folder else [])])
     files.check_folder(study_folder, "--out")
     files.check(out / "candidates.toml", "--out")
     limits = size.read_limits(limits_path)
     spec.load(integrators)
     conditions = size.conditions_by_name(tuple(corners))
     runner = Runner(start, study_folder, limits, conditions, workers, integrators, kit, ngspice, margins=found_margins)
+    # The headroom check needs the full tables, which CI lacks, so its short searches pass no table folder.
+    if table_folder:
+        runner.saturation = Saturation(table_folder, runner.start, study_folder / "passives", workers, kit, ngspice, integrators,
+                                       limits_path)
 
     # A failed trial is counted and kept with its reason, so Optuna's own warning of it is not printed.
     optuna.logging.set_verbosity(optuna.logging.ERROR)
@@ -426,15 +468,15 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
         for key, value in (("feasible", outcome.feasible), ("current", outcome.current), ("runs", outcome.runs),
                            ("records", outcome.records), ("halved", {f"{key:g}": value for key, value in outcome.halved.items()}),
                            ("misses", [list(miss) for miss in outcome.misses]), ("failure", outcome.failure),
-                           ("folder", outcome.folder),
+                           ("folder", outcome.folder), ("saturation", outcome.saturation),
                            ("constraints", [max(value, -1.0) for value in verdict.violations.values()])):
             trial.set_user_attr(key, value)
         if outcome.failure:
             # The sampler is told that a trial whose run failed lies far outside every row, so that it learns to
             # leave the region, while the study's record keeps the trial as failed with its reason.
-            trial.set_user_attr("constraints", [FAILED_VIOLATION] * len(size.ROWS))
+            trial.set_user_attr("constraints", [FAILED_VIOLATION] * len(verdict.violations))
             return math.inf
-        return outcome.current
+        return outcome.current if math.isfinite(outcome.current) else math.inf
 
     def count(study_, frozen):
         finished.append(outcome_of(frozen))
@@ -494,6 +536,8 @@ def render_candidates(outcomes, sampler_name, seed, count, start, span=SPAN, mar
                   f"folder = {_value(outcome.folder)}", f"sizes = {_value(str(Path(outcome.folder) / 'sizes.toml'))}",
                   "halved_ugf_mhz = {" + ", ".join(f'"{dcm:g}" = {_value(value)}' for dcm, value in outcome.halved.items()) + "}",
                   f"halved_folder = {_value(str(Path(outcome.folder) / 'halved'))}"]
+        if math.isfinite(outcome.saturation):
+            lines.append(f"saturation_mv = {_value(outcome.saturation * 1e3)}")
         for row in outcome.records:
             figures = ", ".join(f"{name} = {_value(value)}" for name, value in row["figures"].items())
             lines += ["[[candidate.run]]", f"bench = {_value(row['bench'])}", f"condition = {_value(row['condition'])}",

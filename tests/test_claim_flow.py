@@ -208,9 +208,9 @@ class Search:
     def __init__(self, small):
         self.small, self.calls = small, []
 
-    def __call__(self, trials, seed, workers, out, margins):
+    def __call__(self, trials, seed, workers, out, margins, table_folder):
         self.calls.append({"trials": trials, "seed": seed, "workers": workers, "out": out, "margins": margins,
-                           "read": refine.read_margins(margins)})
+                           "read": refine.read_margins(margins), "tables": table_folder})
         return SimpleNamespace(candidates=candidates(Path(out), self.small, offset=20))
 
 

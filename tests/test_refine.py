@@ -197,7 +197,7 @@ def test_an_output_over_the_start_is_refused(tmp_path, capsys):
 
 def test_a_garbled_run_is_a_failed_trial(tmp_path):
     result = refine.refine(2, 1, 2, start=START, out=tmp_path / "refine", corners=("tt",), ngspice=fake("refine_ngspice_garbled.sh"),
-                           progress=False)
+                           progress=False, table_folder=None)
     assert [bool(item.failure) for item in result.outcomes] == [True, True]
     assert not any(item.feasible for item in result.outcomes)
     assert "ugf_mhz is not a number (five)" in result.outcomes[0].failure
@@ -206,7 +206,7 @@ def test_a_garbled_run_is_a_failed_trial(tmp_path):
 
 def test_a_stopped_study_goes_on_from_its_storage(tmp_path):
     options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
-               "progress": False}
+               "progress": False, "table_folder": None}
     first = refine.refine(2, 7, 2, **options)
     assert [item.number for item in first.outcomes] == [0, 1]
     again = refine.refine(4, 7, 2, **options)
@@ -222,7 +222,7 @@ def test_a_stopped_study_goes_on_from_its_storage(tmp_path):
 
 def test_a_trial_left_running_is_failed_and_the_count_goes_on(tmp_path):
     options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
-               "progress": False}
+               "progress": False, "table_folder": None}
     refine.refine(1, 7, 2, **options)
     folder = tmp_path / "refine" / refine.study_name("tpe", 7)
     study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(folder))
@@ -239,7 +239,7 @@ def test_short_search_keeps_a_feasible_start_and_a_failed_trial(tmp_path):
     # Three trials at tt with real ngspice, about a minute on two cores. The stand-in ngspice is the real one
     # except in trial 2, where a deliberate test fault stops every run.
     result = refine.refine(3, 1, 2, start=START, out=tmp_path / "refine", corners=("tt",),
-                           ngspice=fake("refine_ngspice_trial_two_fails.sh"), progress=False)
+                           ngspice=fake("refine_ngspice_trial_two_fails.sh"), progress=False, table_folder=None)
     start, drawn, failed = result.outcomes
     assert start.feasible and not start.failure, start.misses or start.failure
     assert start.current == pytest.approx(5.5, rel=0.05)
@@ -264,7 +264,7 @@ def test_a_search_with_margins_judges_the_derated_figures_in_a_study_of_its_own(
     # The stand-in prints 5 MHz everywhere, so a factor of 1.25 puts the start exactly on the 4 MHz limit.
     margins = margins_file(tmp_path / "margins.toml", ugf=ugf_margin)
     result = refine.refine(1, 7, 2, start=START, out=tmp_path / "refine", corners=("tt",),
-                           ngspice=fake("refine_ngspice_figures.sh"), progress=False, margins=margins)
+                           ngspice=fake("refine_ngspice_figures.sh"), progress=False, margins=margins, table_folder=None)
     assert result.outcomes[0].feasible is feasible
     assert (tmp_path / "refine" / refine.study_name("tpe", 7, refine.SPAN, 2) / "study.log").is_file()
     assert f"--margins {margins}" in result.candidates.read_text().splitlines()[0]
@@ -276,3 +276,22 @@ def test_a_bad_margins_file_is_refused_before_any_run(tmp_path, capsys):
                  "--margins", str(margins)]) == 1
     assert capsys.readouterr().err.strip() == f"spuds: {margins}: margin.settling: must be a number from 1, not 0.5"
     assert not (tmp_path / "refine").exists()
+
+
+# HEADROOM OF THE SEARCH
+
+def least_margin(margin):
+    corner = size.Corner("ff_125C_1.71V_low_card", "ff", 125.0, 1.71, "low", "card")
+    return lambda sizes: size.Headroom(corner, 0.05, 0.84, "tail", margin)
+
+
+@pytest.mark.parametrize("margin, feasible", [(0.0501, True), (0.0499, False)])
+def test_a_trial_short_of_saturation_margin_stops_before_any_run(tmp_path, margin, feasible):
+    runner = refine.Runner(START, tmp_path / "study", LIMITS, size.conditions_by_name(("tt",)), 2,
+                           ngspice=fake("refine_ngspice_figures.sh"), saturation=least_margin(margin))
+    outcome, verdict = runner.evaluate(0, refine.read_start(START))
+    assert outcome.feasible is feasible and outcome.saturation == margin
+    assert (runner.runs > 0) is feasible
+    assert verdict.violations["saturation"] == pytest.approx((0.05 - margin) / 0.05)
+    if not feasible:
+        assert outcome.misses == [("saturation", "ff_125C_1.71V_low_card", "card", 0.05, margin, 0.05)]
