@@ -477,14 +477,8 @@ def halved(runs, limits, samples):
 
 def saturation(sizes_path, folder, settings):
     """The least saturation margin of the candidate at every headroom corner, its own core solved from the tables."""
-    limits = size.read_limits()
-    first = size.read_first(size.INTEGRATORS, limits)
     sizes = sizing.load(sizes_path)
-    lookups = size.Lookups(settings.tables, sizes["finger"])
-    size.load_tables(lookups)
-    passives = size.measure_passives(sizes, folder, settings.workers, ngspice=settings.ngspice)
-    references = size.References(lookups, passives)
-    return size.least(size.headroom(sizes, lookups, passives, first, size.headroom_corners(), references))
+    return refine.Saturation(settings.tables, sizes, folder, settings.workers, ngspice=settings.ngspice)(sizes)
 
 
 # CANDIDATES FILE

@@ -1,5 +1,6 @@
 import json
 import math
+import multiprocessing
 import re
 import resource
 import sys
@@ -225,9 +226,28 @@ class Saturation:
         self.passives = size.measure_passives(start, folder, workers, kit, ngspice=ngspice)
         self.references = size.References(self.lookups, self.passives)
         self.corners = size.headroom_corners()
+        self.workers = workers
+
+    def part(self, sizes, corners):
+        return size.headroom(sizes, self.lookups, self.passives, self.first, corners, self.references)
 
     def __call__(self, sizes):
-        return size.least(size.headroom(sizes, self.lookups, self.passives, self.first, self.corners, self.references))
+        """The least margin, the corners shared among forked workers that inherit the loaded tables."""
+        global _SATURATION
+        if self.workers == 1:
+            return size.least(self.part(sizes, self.corners))
+        _SATURATION = self
+        parts = [self.corners[index::self.workers] for index in range(self.workers)]
+        with multiprocessing.get_context("fork").Pool(self.workers) as pool:
+            found = pool.starmap(_saturation_part, [(sizes, part) for part in parts])
+        return size.least([item for items in found for item in items])
+
+
+_SATURATION = None  # the check that forked workers of Saturation inherit
+
+
+def _saturation_part(sizes, corners):
+    return _SATURATION.part(sizes, corners)
 
 
 class Runner:

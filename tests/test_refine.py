@@ -295,3 +295,22 @@ def test_a_trial_short_of_saturation_margin_stops_before_any_run(tmp_path, margi
     assert verdict.violations["saturation"] == pytest.approx((0.05 - margin) / 0.05)
     if not feasible:
         assert outcome.misses == [("saturation", "ff_125C_1.71V_low_card", "card", 0.05, margin, 0.05)]
+
+
+class PlantedSaturation(refine.Saturation):
+    """The check's sharing among workers, with each corner's margin planted in place of the tables."""
+
+    def __init__(self, margins, workers):
+        self.corners, self.workers, self.margins = list(margins), workers, margins
+
+    def part(self, sizes, corners):
+        return [size.Headroom(corner, 0.0, math.nan, "tail", self.margins[corner]) for corner in corners]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("workers", [1, 3])
+def test_the_least_saturation_margin_is_found_whatever_the_sharing_and_order(order, workers):
+    corners = size.headroom_corners()[:7][::order]
+    margins = {corner: 0.1 + 0.01 * index for index, corner in enumerate(corners)}
+    margins[corners[4]] = 0.02
+    assert PlantedSaturation(margins, workers)({}).corner == corners[4]
