@@ -431,7 +431,7 @@ One review round read the plan for tables, sizing, refinement and adoption besid
 Review of the refinement plan
 -----------------------------
 
-A review round sampled and extracted the first tool sizing and read the plan for refinement against those runs. Rows Q3 and Q6 came with the search stage. Q1, Q2, Q4, Q5 and Q7 are the claim stage's and are added when it lands.
+A review round sampled and extracted the first tool sizing and read the plan for refinement against those runs. Rows Q3 and Q6 came with the search stage, and Q1, Q2, Q4, Q5 and Q7 with the claim stage (`spuds claim ota1`, OTA1 refinement note, section Claim). No candidate has been claimed yet, so the rows below are covered by the claim stage's tests and its first run, not by a claimed design.
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +441,26 @@ A review round sampled and extracted the first tool sizing and read the plan for
      - Case
      - Fix
      - Covered by
+   * - Q1
+     - 100 samples of the tool sizing at ss_cold with dcm = -50 mV, extracted, settled to 0.118 % at worst against a nominal 0.0102 %. The log of the settling error had a standard deviation of 0.88, so 20 samples had shown only 5.7 times nominal, and the fixed 7.4-times margin came from another design.
+     - A candidate is claimed only when every binding row holds at three standard deviations (spuds.claim.SIGMAS) over at least 30 samples of each sampled corner, view and dcm value: the mean less 3 sigma for gain, ugf and phase margin, the mean plus 3 sigma of the natural log for the settling error, and the greatest sample for the supply current. The claimed design is confirmed with 100 samples at its worst point. When no candidate holds, the spread from each row's nominal run to its point becomes a nominal margin of the next search.
+     - tests/test_claim.py: planted sample sets just inside and just past the point of each row, the point of ugf and of the settling error worked out by hand from the committed samples, and a set that holds by the linear rule but misses by the log rule. tests/test_refine.py: margins moving each row in its sense. `spuds claim ota1 --workers 6` at commit 34954e2 (build/claim/ota1, outside CI) read the tool sizing (trial 0) at ss_cold with dcm = -50 mV over 30 samples: supply current sigma 7.0 %, ugf sigma 6.3 %, log settling sigma 0.87 and a 3-sigma settling point of 0.179 % against a nominal 0.0102 %, so it is not claimed. No candidate has been claimed, so no 100-sample confirmation has run.
+   * - Q2
+     - With 20 samples at each crossing corner of CI, the gain row fell below 60 dB in 4 of 40 runs at ss_hot_lv, ss_hot_lv_low and fs_hot_lv for the hand sizing and in 7 of 40 at ss_hot_lv for the tool sizing, all at the ends of the output range.
+     - The claim stage samples ss_hot_lv, ss_hot_lv_low and fs_hot_lv with ff_hot, 30 samples at dcm = -50 mV and +50 mV on the extracted candidate, after ss_cold. The own sampled rows of signoff/ota1.toml at those corners come with the adoption.
+     - tests/test_claim_flow.py requires a candidate that holds to bring statistics from every sampled corner. No real candidate has reached this stage yet, so spuds:crossing_mismatch stays in signoff/pending.
+   * - Q4
+     - ss_cold read 4.71 MHz and 0.0260 % in the card view against 4.94 MHz and 0.0132 % in the kit view, so a trial claimed at the kit view's bound lands near 3.8 MHz and 0.2 % at three standard deviations in the card view.
+     - The claim samples ss_cold again in the card view (`spuds card-view` reruns of the same extracted decks), runs every crossing in both views, and the headroom check covers both views.
+     - tests/test_claim_flow.py: a card view whose ugf misses its point stops the candidate at that stage while the kit view holds. A first run of `spuds claim ota1` on the tree of commit ce910fe (before the headroom check moved first) read TPE trial 27 over 30 samples at ss_cold: kit view 4.29 MHz and 0.089 % at the 3-sigma points with dcm = +50 mV, card view 3.91 MHz and 0.217 %, so it stopped at the card view, as the case predicted.
+   * - Q5
+     - The crossing tt 125 C 1.71 V with resistors and capacitors high read 4.48 MHz against 4.58 MHz at ss_hot_lv and settled worse than every CI corner, so a current cut that stops at ss_hot_lv leaves it under 4 MHz.
+     - Every crossing of signoff/ota1_crossings.toml runs on each candidate on nominal devices at dcm = -50 mV, 0 and +50 mV in both views, and every binding row must hold at each.
+     - tests/test_claim_flow.py runs the stage with stand-ins. No real candidate has reached it yet.
+   * - Q7
+     - Halving a 48-finger pair costs 8.3 % of gm against 18.1 % at 16 fingers, so a wide pair claimed at 4.90 MHz leaves its halved version near 4.49 MHz, which CI's 20 samples catch with a probability of about one half.
+     - No restriction of the pair. The halved pair (spuds.refine.halved_text) is built and run over the candidate's own samples at ss_cold, and among candidates within 2 % of the least current the one with the lowest mean halved-pair ugf is claimed. claimed.toml keeps its nominal and sampled ugf.
+     - tests/test_claim.py picks the claimed candidate in both orders with the 2 % band just inside and just past. tests/test_claim_flow.py builds and samples the halved pair with stand-ins. No real candidate has reached it yet.
    * - Q3
      - ugf fell by 16.5 % to 20.3 % from the bare schematic to the extracted layout of the tool sizing at the six CI corners, of which the 65 fF wiring estimate accounted for about 9 %.
      - The estimate of the search stage is calibrated on the extraction of that sizing (tail 31x2, pair 16x1.5 um, pcas 47x2, as `spuds size ota1` writes it again on the full tables, laid out at commit 6423b84 with the bench runner's wiring option of commit 18a5506, `signoff sim signoff/ota1.toml ac --corner ss_cold --samples 0 --at dcm=-0.05,0,0.05` with and without `--schematic`, and spuds.benchrun.run with the wiring swept from 0 to 160 fF). Extraction took 17.2 % of ugf off the schematic at ss_cold (6.216 to 5.145 MHz at dcm = 0). With 140 fF a side the schematic reads 5.120, 5.140 and 5.127 MHz against 5.129, 5.145 and 5.133 MHz extracted at dcm = -50 mV, 0 and +50 mV (within 0.2 %), 2.0 % low at tt and 3.3 % low at ff_hot. The extracted netlist holds 84 fF on outp and 83 fF on outn, 97 fF a side with the coupling between them counted twice. The rest of the 140 fF stands for the parasitics of internal nodes and the junction areas of the extracted devices, so the estimate reads the phase margin about 8 deg high (84 against 76 deg) and the settling error about 1.5 times high. spuds size keeps its own 65 fF (LAYOUT_WIRING_PF).
@@ -448,4 +468,4 @@ A review round sampled and extracted the first tool sizing and read the plan for
    * - Q6
      - spuds size solved the reference current from the base file whatever sizes it was given and refused a change to the core, so with ref_n at 4 fingers (K from 16 to 8) the solver still returned the old current.
      - The reference is solved from the core of the sizes at hand and cached per core. The passive decks record the segment geometry they measured and refuse another, so a changed segment runs them again, while a changed count of segments does not. check_fixed keeps only the start-up devices, the CMFB switches and capacitors and the finger widths, and spuds size alone still copies the core, its mirrors and the reference resistors from its base file.
-     - tests/test_size.py solves the reference at tt from the small tables with ref_n at 2 and 4 fingers and requires an ngspice operating point of each core (spuds.bias.operating_points on the netlist of those sizes) to confirm it within 3 %. At commit 18a5506 it read 0.4902 against 0.4905 uA at 2 fingers and 0.3597 against 0.3605 uA at 4 fingers (-0.21 %), 27 % lower. The headroom check over 270 corners and startup.sp on each candidate are the claim stage's.
+     - tests/test_size.py solves the reference at tt from the small tables with ref_n at 2 and 4 fingers and requires an ngspice operating point of each core (spuds.bias.operating_points on the netlist of those sizes) to confirm it within 3 %. At commit 18a5506 it read 0.4902 against 0.4905 uA at 2 fingers and 0.3597 against 0.3605 uA at 4 fingers (-0.21 %), 27 % lower. The search stage now checks the saturation margin of every trial at the 270 headroom corners from the full tables before its first run, and the claim stage checks each candidate again first, then runs startup.sp at 1.71 V and 1.8 V (OTA1 refinement note, section Claim). tests/test_refine.py plants a margin just either side of 50 mV.

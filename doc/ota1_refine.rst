@@ -12,9 +12,10 @@ Optuna's TPE sampler (multivariate, with the rows as constraints) or its random 
 
 Each trial writes its sizes, schematic and bench values into its own folder and runs ac.sp and settle.sp through spuds/benchrun.py, one ngspice thread a run and W runs at a time:
 
-1. ss_cold at dcm = -50 mV, 0 and +50 mV. ss_cold binds ugf and settling for every sizing so far, so a trial that misses a row there stops.
-2. tt, ff_hot, ss_hot_lv, ss_hot_lv_low and fs_hot_lv at the same three dcm values, and ss_cold again in the model-card resistor view.
-3. For a trial that holds every row, ac.sp at ss_cold on the halved pair: spuds.refine.halved_text halves the pair's fingers in a copy of the sizes file, and the adoption will write the fault's patch with it.
+1. The saturation margin of every device at the 270 headroom corners of `spuds size`, from the full gm/ID tables (`--tables`, build/gmid by default). It needs no ngspice run, and a trial under 50 mV stops here. It was added with the claim stage, after the benchmark below, and takes about 30 s a trial with the corners shared among the workers.
+2. ss_cold at dcm = -50 mV, 0 and +50 mV. ss_cold binds ugf and settling for every sizing so far, so a trial that misses a row there stops.
+3. tt, ff_hot, ss_hot_lv, ss_hot_lv_low and fs_hot_lv at the same three dcm values, and ss_cold again in the model-card resistor view.
+4. For a trial that holds every row, ac.sp at ss_cold on the halved pair: spuds.refine.halved_text halves the pair's fingers in a copy of the sizes file, and the adoption will write the fault's patch with it.
 
 A trial is feasible when every binding row (dc_gain, ugf, phase_margin, settling, supply_current) holds on nominal devices at every corner, dcm value and view. The objective is the supply current at the worst of them. A run that stops or prints no figure makes the trial failed, with the first such reason kept. The sampler is told that a failed trial misses every row by far, so that it leaves the region, and it never counts as feasible.
 
@@ -26,7 +27,7 @@ Every deck of a trial carries 140 fF on each output (spuds.refine.WIRING_PF). Th
 Candidates
 ----------
 
-build/refine/ota1/candidates.toml begins with a line that names the command, the sampler, the seed, the span and the trial count. It holds the five feasible trials with the least worst-corner current, each with its folder and sizes file, the halved pair's ugf at each dcm value and the figures of every run.
+build/refine/ota1/candidates.toml begins with a line that names the command, the sampler, the seed, the span and the trial count. It holds the five feasible trials with the least worst-corner current, each with its folder and sizes file, the halved pair's ugf at each dcm value, its least saturation margin and the figures of every run. With `--margins` (written by the claim stage) every nominal figure is moved by its row's margin before it is judged, and the study is kept apart as ota1-SAMPLER-seedS-spanX-roundR.
 
 Benchmark
 ---------
@@ -96,12 +97,12 @@ Claim
 
 `spuds claim ota1 --workers W` takes the candidates in order of their worst-corner current. Each is copied with the project's sources into its own folder under build/claim/ota1/round-R/trial-NNNN/project, built there with `make netlist layout`, and run through `signoff sim` in its design mode on the extracted netlist. The stages below run in this order, and a candidate that misses one stops there:
 
-1. ss_cold with 30 mismatch samples (fixed seeds) at dcm = -50 mV and +50 mV, in the kit resistor view.
-2. The same runs in the model-card resistor view, through the reruns of `spuds card-view`.
-3. ff_hot, ss_hot_lv, ss_hot_lv_low and fs_hot_lv with 30 samples at the same two dcm values.
-4. Every crossing of signoff/ota1_crossings.toml on nominal devices at dcm = -50 mV, 0 and +50 mV, in both resistor views. Every binding row must hold at each.
-5. startup.sp at 1.71 V and 1.8 V at the six corners of signoff/ota1.toml, against the start-up row.
-6. The saturation margin of every device at the 270 headroom corners of `spuds size` (five processes, three temperatures, three supplies, three passive corners and both resistor views, each at dcm = -50 mV and +50 mV and both ends of the output range), with the constant-gm core of the candidate solved from the full gm/ID tables. The least margin must be at least 50 mV.
+1. The saturation margin of every device at the 270 headroom corners of `spuds size` (five processes, three temperatures, three supplies, three passive corners and both resistor views, each at dcm = -50 mV and +50 mV and both ends of the output range), with the constant-gm core of the candidate solved from the full gm/ID tables. The least margin must be at least 50 mV. It needs no ngspice run, so it comes first.
+2. ss_cold with 30 mismatch samples (fixed seeds) at dcm = -50 mV and +50 mV, in the kit resistor view.
+3. The same runs in the model-card resistor view, through the reruns of `spuds card-view`.
+4. ff_hot, ss_hot_lv, ss_hot_lv_low and fs_hot_lv with 30 samples at the same two dcm values.
+5. Every crossing of signoff/ota1_crossings.toml on nominal devices at dcm = -50 mV, 0 and +50 mV, in both resistor views. Every binding row must hold at each.
+6. startup.sp at 1.71 V and 1.8 V at the six corners of signoff/ota1.toml, against the start-up row.
 7. The halved pair (spuds.refine.halved_text, the generator of the half_input_pair fault) built and run through ac.sp over the same samples at ss_cold.
 
 A binding row holds at a sampled corner, view and dcm value when its point lies inside the limit. The point is the mean less three standard deviations (SIGMAS in spuds/claim.py) for gain, ugf and phase margin, and the exponential of the mean plus three standard deviations of the natural log for the settling error, because that error falls exponentially with the tail current and its spread is far from normal on a linear scale. The supply current is judged at its greatest sample. The standard deviation is the sample one, over n - 1.
@@ -110,7 +111,111 @@ Among the candidates that hold every stage, the one with the least greatest samp
 
 design/ota1/claimed.toml begins with a line that names the command, the candidates file with its sampler, seed and trial count, the round and the sample count. It holds the sizes of the claimed candidate under [sizes], the bare-schematic and extracted figures, the start-up currents, for each row, corner, view and dcm the nominal run, mean, standard deviation, point and worst sample, the halved pair's nominal and sampled ugf, the least saturation margin and the confirmation's counts. build/claim/ota1/record.rst keeps the claim table of every round.
 
-When no candidate of a round holds, the spread each row showed between its nominal extracted run and its point becomes a nominal margin of the search stage: an offset in dB or degrees for gain and phase margin, and a factor for ugf, settling and supply current, the worst over every statistic of the round. `spuds claim` writes them to round-R/margins.toml and runs the search again into round-R+1/search with `--margins`, in a study of its own, where every nominal figure of a trial is moved by its margin before it is judged. After three rounds without a claim the command stops, and the best candidate's figures stand in signoff/pending as unmet. A claim that is stopped goes on when it is started again, because each `signoff sim` run and card-view rerun that finished on the same sizes, schematic and layout is read back.
+When no candidate of a round holds, the spread each row showed between its nominal extracted run and its point becomes a nominal margin of the search stage: an offset in dB or degrees for gain and phase margin, and a factor for ugf, settling and supply current, the worst over every statistic of the round. `spuds claim` writes them to round-R/margins.toml and runs the search again into round-R+1/search with `--margins`, in a study of its own, where every nominal figure of a trial is moved by its margin before it is judged. After three rounds without a claim, or sooner when a search finds no trial that holds its margins, the command stops, and the best candidate's figures stand in signoff/pending as unmet. A claim that is stopped goes on when it is started again, because each `signoff sim` run and card-view rerun that finished on the same sizes, schematic and layout is read back.
+
+First claim
+-----------
+
+`spuds claim ota1 --workers 6 --rounds 3 --trials 40 --seed 1` ran at commit 34954e2 on the five TPE candidates of the benchmark's study (seed 1, span 1.3, 40 trials, read into build/refine/ota1 by `spuds refine ota1 --trials 40 --seed 1`, which ran no new trial). It claimed nothing. The table is build/claim/ota1/record.rst of that run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 14 26 44
+
+   * - Round
+     - Trial
+     - Search current (uA)
+     - Stopped at
+     - Limiting row, corner and margin
+   * - 1
+     - 27
+     - 7.987
+     - saturation
+     - tail at ff, 125 C, 1.71 V, passives low, card view: -9 mV against 50 mV
+   * - 1
+     - 0 (the tool sizing)
+     - 8.079
+     - ss_cold kit, 30 samples
+     - settling at dcm = -50 mV: 3-sigma point 0.1785 % against 0.1 %
+   * - 1
+     - 11
+     - 8.248
+     - saturation
+     - tail at sf, 125 C, 1.71 V, passives low, card view: 44 mV
+   * - 1
+     - 29
+     - 8.334
+     - saturation
+     - tail at ff, 125 C, 1.71 V, passives low, card view: -54 mV
+   * - 1
+     - 24
+     - 8.383
+     - saturation
+     - tail at ff, 125 C, 1.71 V, passives low, card view: -1 mV
+   * - 2
+     - none
+     - 
+     - search
+     - none of 40 trials held with the margins of round 1
+
+Only the tool sizing keeps 50 mV of saturation margin at every headroom corner (51.8 mV, pcas at ss, 125 C, 1.71 V), because `spuds size` places the level-shift segments and vcm for the sizes it chose, while the search draws the segment counts and keeps the start's vcm. The search stage did not check headroom when these candidates were drawn. It does now, and so every one of them would have been refused there.
+
+The tool sizing at ss_cold over 30 samples, extracted, kit view (round 1):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 16 18
+
+   * - Row, dcm
+     - Nominal
+     - Mean
+     - Sigma
+     - Point
+     - Worst sample
+   * - gain (dB), -50 mV
+     - 74.47
+     - 73.34
+     - 1.69
+     - 68.27
+     - 68.04
+   * - ugf (MHz), -50 mV
+     - 5.129
+     - 5.039
+     - 0.318
+     - 4.086
+     - 4.421
+   * - phase margin (deg), -50 mV
+     - 75.85
+     - 75.80
+     - 0.107
+     - 75.48
+     - 75.61
+   * - settling (%), -50 mV
+     - 0.0102
+     - 0.0132 (geometric)
+     - 0.867 (log)
+     - 0.1785
+     - 0.0706
+   * - supply current (uA), -50 mV
+     - 4.360
+     - 4.284
+     - 0.299
+     - 4.800 (greatest)
+     - 4.800
+   * - settling (%), +50 mV
+     - 0.0104
+     - 0.0129 (geometric)
+     - 0.870 (log)
+     - 0.1751
+     - 0.0711
+
+The spread matches the review's 100 samples of the same sizing (log sigma 0.88, current sigma 7.3 %). Trial 27 has a smaller spread, because the search changed its core and mirrors: a first run of the same command on the tree of commit ce910fe, before the headroom check moved first, read it over 30 samples at ss_cold with a log sigma of the settling error of 0.53 and a current sigma of 4.3 % to 4.5 % in the kit view, and it held there (3-sigma points 4.29 MHz and 0.089 % at dcm = +50 mV). In the card view the same samples read 3.91 MHz and 0.217 %, so it stopped at the card view, and in the run above at the headroom check.
+
+The margins that round 1 fed back (build/claim/ota1/round-1/margins.toml) are those of the tool sizing, the only candidate sampled: 6.2 dB of gain, 0.36 deg of phase margin, a factor of 1.255 on ugf, 17.5 on the settling error and 1.102 on the supply current. Of the 40 trials of the second search (build/claim/ota1/round-2/search), 37 missed the headroom check before any run, the start missed the settling margin at ss_cold, and trial 32 missed ugf and settling there, in 12 ngspice runs. With no candidate, there was nothing to sample in round 2, and a third round with the same margins would search the same way, so the command stopped after two rounds.
+
+What stops the claim today is headroom, before the spread: most drawn sizes leave the tail or a cascode out of saturation at the hot 1.71 V corners. Placing the level shifts and vcm for each trial, as `spuds size` does (spuds.size.place), took 112 s on one core for one trial, and on another trial it found no vcm window at all (ncas at ss, 125 C, 1.89 V needs at least 0.629 V and pcas at ss, 125 C, 1.71 V at most 0.609 V), so it is not yet part of the search. spuds:refine stays in signoff/pending with the tool sizing's figures.
+
+When the study of round 2 was stopped and started again, its seeded sampler drew the first trials of its random start-up once more (trials 8 to 10 repeat trials 1 to 3), so a stopped search spends some trials on repeats.
 
 Tests
 -----
