@@ -444,7 +444,7 @@ A review round sampled and extracted the first tool sizing and read the plan for
    * - Q1
      - 100 samples of the tool sizing at ss_cold with dcm = -50 mV, extracted, settled to 0.118 % at worst against a nominal 0.0102 %. The log of the settling error had a standard deviation of 0.88, so 20 samples had shown only 5.7 times nominal, and the fixed 7.4-times margin came from another design.
      - A candidate is claimed only when every binding row holds at three standard deviations (spuds.claim.SIGMAS) over at least 30 samples of each sampled corner, view and dcm value: the mean less 3 sigma for gain, ugf and phase margin, the mean plus 3 sigma of the natural log for the settling error, and the greatest sample for the supply current. The claimed design is confirmed with 100 samples at its worst point. When no candidate holds, the spread from each row's nominal run to its point becomes a nominal margin of the next search.
-     - tests/test_claim.py: planted sample sets just inside and just past the point of each row, the point of ugf and of the settling error worked out by hand from the committed samples, and a set that holds by the linear rule but misses by the log rule. tests/test_refine.py: margins moving each row in its sense. `spuds claim ota1 --workers 6` at commit 34954e2 (build/claim/ota1, outside CI) read the tool sizing (trial 0) at ss_cold with dcm = -50 mV over 30 samples: supply current sigma 7.0 %, ugf sigma 6.3 %, log settling sigma 0.87 and a 3-sigma settling point of 0.179 % against a nominal 0.0102 %, so it is not claimed. No candidate has been claimed, so no 100-sample confirmation has run.
+     - tests/test_claim.py: planted sample sets just inside and just past the point of each row, the point of ugf and of the settling error worked out again in the test with explicit sums over the committed samples, and a set that holds by the linear rule but misses by the log rule. tests/test_refine.py: margins moving each row in its sense. `spuds claim ota1 --workers 6` at commit 34954e2 (build/claim/ota1, outside CI) read the tool sizing (trial 0) at ss_cold with dcm = -50 mV over 30 samples: supply current sigma 7.0 %, ugf sigma 6.3 %, log settling sigma 0.87 and a 3-sigma settling point of 0.179 % against a nominal 0.0102 %, so it is not claimed. No candidate has been claimed, so no 100-sample confirmation has run.
    * - Q2
      - With 20 samples at each crossing corner of CI, the gain row fell below 60 dB in 4 of 40 runs at ss_hot_lv, ss_hot_lv_low and fs_hot_lv for the hand sizing and in 7 of 40 at ss_hot_lv for the tool sizing, all at the ends of the output range.
      - The claim stage samples ss_hot_lv, ss_hot_lv_low and fs_hot_lv with ff_hot, 30 samples at dcm = -50 mV and +50 mV on the extracted candidate, after ss_cold. The own sampled rows of signoff/ota1.toml at those corners come with the adoption.

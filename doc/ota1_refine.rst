@@ -111,7 +111,7 @@ Among the candidates that hold every stage, the one with the least greatest samp
 
 design/ota1/claimed.toml begins with a line that names the command, the candidates file with its sampler, seed and trial count, the round and the sample count. It holds the sizes of the claimed candidate under [sizes], the bare-schematic and extracted figures, the start-up currents, for each row, corner, view and dcm the nominal run, mean, standard deviation, point and worst sample, the halved pair's nominal and sampled ugf, the least saturation margin and the confirmation's counts. build/claim/ota1/record.rst keeps the claim table of every round.
 
-When no candidate of a round holds, the spread each row showed between its nominal extracted run and its point becomes a nominal margin of the search stage: an offset in dB or degrees for gain and phase margin, and a factor for ugf, settling and supply current, the worst over every statistic of the round. `spuds claim` writes them to round-R/margins.toml and runs the search again into round-R+1/search with `--margins`, in a study of its own, where every nominal figure of a trial is moved by its margin before it is judged. After three rounds without a claim, or sooner when a search finds no trial that holds its margins, the command stops, and the best candidate's figures stand in signoff/pending as unmet. A claim that is stopped goes on when it is started again, because each `signoff sim` run and card-view rerun that finished on the same sizes, schematic and layout is read back.
+When no candidate of a round holds, the spread each row showed between its nominal extracted run and its point becomes a nominal margin of the search stage: an offset in dB or degrees for gain and phase margin, and a factor for ugf, settling and supply current, the worst over every statistic of the round. `spuds claim` writes them to round-R/margins.toml and runs the search again into round-R+1/search with `--margins`, in a study of its own, where every nominal figure of a trial is moved by its margin before it is judged. After three rounds without a claim, or sooner when a search finds no trial that holds its margins, the command stops, and the best candidate's figures stand in signoff/pending as unmet. A claim that is stopped goes on when it is started again, because each `signoff sim` run and card-view rerun that finished with the same arguments and the same project sources, sizes and layout script is read back.
 
 First claim
 -----------
@@ -222,4 +222,4 @@ Tests
 
 tests/test_refine.py judges planted figures just inside and just past each row, picks the least current and the worst run in both orders, requires a failed or garbled run to make a failed trial, refuses a missing, garbled or off-grid start file with nothing written, and requires the same seed to draw the same first trials. One short search in CI runs three trials at tt on ngspice from tests/cases/refine_start.toml, with a stand-in that stops every run of trial 2 as a deliberate test fault. It requires a feasible start with the halved pair's figures and the failed trial with its reason.
 
-tests/test_claim.py holds planted sample sets just inside and just past the point of each row (tests/cases/claim_samples.toml, with its generator), works the point of ugf and of the settling error out by hand from the committed samples as a second computation, and shows that the log rule, not the linear one, judges the settling error. It picks the worst statistic and the claimed candidate in both orders, with the 2 % band just inside and just past, requires a missing sample, a stopped run, a run without figures or without its nominal run to fail, and refuses a missing or garbled candidates file or margins file with nothing written. tests/test_claim_flow.py runs the stages with stand-ins for signoff, make and ngspice: a candidate that holds reaches every stage, a planted error in one sample or a make or signoff that fails makes a failed candidate, a card view with a low ugf stops at the second stage, a second round is searched with the margins of the first, and a finished run is read back only for the same sizes.
+tests/test_claim.py holds planted sample sets just inside and just past the point of each row (tests/cases/claim_samples.toml, with its generator), works the point of ugf and of the settling error out again with explicit sums over the committed samples, as a second computation, and shows that the log rule, not the linear one, judges the settling error. It picks the worst statistic and the claimed candidate in both orders, with the 2 % band just inside and just past, requires a missing sample, a stopped run, a run without figures or without its nominal run to fail, and refuses a missing or garbled candidates file or margins file with nothing written. tests/test_claim_flow.py runs the stages with stand-ins for signoff, make and ngspice: a candidate that holds reaches every stage, a planted error in one sample or a make or signoff that fails makes a failed candidate, a card view with a low ugf stops at the second stage, a second round is searched with the margins of the first, and a finished run is read back only for the same sources and sizes.

@@ -271,11 +271,13 @@ CLOSING = "Not a sign-off."
 
 
 def run_key(project, arguments):
-    """What a finished run must share with a new one to be read back: its arguments, less the core count, and the
-    project's sizes, schematic and layout script."""
+    """What a finished run must share with a new one to be read back: its arguments, less the core count, and every
+    source file of the project copy (sizes, schematic, benches, signoff files, layout scripts) with its sizes' Tcl."""
     digest = hashlib.sha256()
-    for name in ("design/ota1/sizes.toml", "cells/ota1.spice", "benches/ota1_values.spice", "build/layout/ota1_sizes.tcl"):
-        path = Path(project) / name
+    sources = [path for name in PROJECT for path in sorted((Path(project) / name).rglob("*"))
+               if path.is_file() and "__pycache__" not in path.parts]
+    for path in [*sources, Path(project) / "build" / "layout" / "ota1_sizes.tcl"]:
+        name = path.relative_to(project).as_posix()
         digest.update(name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"(missing)") + b"\0")
     kept = [value for index, value in enumerate(arguments) if value != "-j" and (index == 0 or arguments[index - 1] != "-j")]
     return f"{' '.join(kept)}\nproject {digest.hexdigest()}\n"
@@ -614,7 +616,7 @@ def read_limits(limits_path=size.LIMITS, config=ROOT / CONFIG):
 
 # FEEDBACK
 
-OFFSETS = ("dc_gain", "phase_margin")  # in dB and deg; the other rows take a factor
+OFFSETS = refine.OFFSETS
 
 
 def margins(assessments):
@@ -745,11 +747,7 @@ def render_record(rounds, chosen):
             rows.append([str(round_), str(item.trial), f"{item.search_current:.3f}",
                          f"{item.current:.3f}" if math.isfinite(item.current) else "-", reached,
                          item.reason or (described(limiting(item.statistics)) if item.statistics else "-")])
-    widths = [max(len(row[index]) for row in [header, *rows]) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows] + [rule]
-    return f".. Written by {GENERATOR}. Do not edit.\n\n" + "\n".join(lines) + "\n"
+    return f".. Written by {GENERATOR}. Do not edit.\n\n" + "\n".join(bias._table(header, rows))
 
 
 # COMMAND

@@ -324,3 +324,12 @@ def test_a_search_that_finds_nothing_ends_the_claim_with_its_round_recorded(tmp_
     assert result.chosen is None and [round_ for round_, _ in result.rounds] == [1, 2]
     assert "no trial of the search held" in result.record.read_text()
     assert not (tmp_path / "claimed.toml").exists()
+
+
+def test_a_changed_bench_deck_changes_the_key_of_a_finished_run(tmp_path):
+    first = claim.make_project(START.read_text(), tmp_path / "first", make=MAKE)
+    second = claim.make_project(START.read_text(), tmp_path / "second", make=MAKE)
+    assert claim.run_key(first, ["signoff"]) == claim.run_key(second, ["signoff"])
+    deck = second / "benches" / "settle.sp"
+    deck.write_text(deck.read_text() + "* changed\n")
+    assert claim.run_key(first, ["signoff"]) != claim.run_key(second, ["signoff"])
