@@ -12,7 +12,7 @@ Optuna's TPE sampler (multivariate, with the rows as constraints) or its random 
 
 Each trial writes its sizes, schematic and bench values into its own folder and runs ac.sp and settle.sp through spuds/benchrun.py, one ngspice thread a run and W runs at a time:
 
-1. The saturation margin of every device at the 270 headroom corners of `spuds size`, from the full gm/ID tables (`--tables`, build/gmid by default). It needs no ngspice run, and a trial under 50 mV stops here. It was added with the claim stage, after the benchmark below, and takes about 30 s a trial with the corners shared among the workers.
+1. The saturation margin of every device at the 270 headroom corners of `spuds size`, from the full gm/ID tables (`--tables`, build/gmid by default). It needs no ngspice run, and a trial under 50 mV stops here. It was added with the claim stage, after the benchmark below, and took about 30 s a trial with the corners shared among six workers in the second search of the first claim (section First claim).
 2. ss_cold at dcm = -50 mV, 0 and +50 mV. ss_cold binds ugf and settling for every sizing so far, so a trial that misses a row there stops.
 3. tt, ff_hot, ss_hot_lv, ss_hot_lv_low and fs_hot_lv at the same three dcm values, and ss_cold again in the model-card resistor view.
 4. For a trial that holds every row, ac.sp at ss_cold on the halved pair: spuds.refine.halved_text halves the pair's fingers in a copy of the sizes file, and the adoption will write the fault's patch with it.
@@ -213,7 +213,7 @@ The spread matches the review's 100 samples of the same sizing (log sigma 0.88, 
 
 The margins that round 1 fed back (build/claim/ota1/round-1/margins.toml) are those of the tool sizing, the only candidate sampled: 6.2 dB of gain, 0.36 deg of phase margin, a factor of 1.255 on ugf, 17.5 on the settling error and 1.102 on the supply current. Of the 40 trials of the second search (build/claim/ota1/round-2/search), 37 missed the headroom check before any run, the start missed the settling margin at ss_cold, and trial 32 missed ugf and settling there, in 12 ngspice runs. With no candidate, there was nothing to sample in round 2, and a third round with the same margins would search the same way, so the command stopped after two rounds.
 
-What stops the claim today is headroom, before the spread: most drawn sizes leave the tail or a cascode out of saturation at the hot 1.71 V corners. Placing the level shifts and vcm for each trial, as `spuds size` does (spuds.size.place), took 112 s on one core for one trial, and on another trial it found no vcm window at all (ncas at ss, 125 C, 1.89 V needs at least 0.629 V and pcas at ss, 125 C, 1.71 V at most 0.609 V), so it is not yet part of the search. spuds:refine stays in signoff/pending with the tool sizing's figures.
+What stops the claim today is headroom, before the spread: most drawn sizes leave the tail or a cascode out of saturation at the hot 1.71 V corners. Placing the level shifts and vcm for each trial, as `spuds size` does (spuds.size.place), took 112 s on one core for trial 32 of the second search, in a scratch script at commit 34954e2, and for trial 27 it found no vcm window at all (ncas at ss, 125 C, 1.89 V needs at least 0.629 V and pcas at ss, 125 C, 1.71 V at most 0.609 V), so it is not yet part of the search. spuds:refine stays in signoff/pending with the tool sizing's figures.
 
 When the study of round 2 was stopped and started again, its seeded sampler drew the first trials of its random start-up once more (trials 8 to 10 repeat trials 1 to 3), so a stopped search spends some trials on repeats.
 
