@@ -393,7 +393,7 @@ One weakness stays. A stand-in ngspice that never ends keeps `size-check` runnin
 Review of the sizing chain
 --------------------------
 
-One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2 and S4 came with the search stage of refinement, and S5 belongs to the adoption. M11 was measured on the layout of the crossing repair, and M12 on the sizing commands of ef1d5f6.
+One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2 and S4 came with the search stage of refinement, and S5 belongs to the adoption. M11 was measured on the layout of the crossing repair, M12 on the sizing commands of ef1d5f6, and M15 on a random draw of size mutations at 197d270.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +427,10 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - Outputs of the sizing commands could replace their inputs, and inputs that the sizing cannot meet or ignores were accepted: `spuds size --out` on one of its own tables replaced it after a full run, `--runs` on the base file's folder overwrote the base, size-check overwrote its sizes input, a device given twice to `spuds tables` wrote a table that no reader takes, and load_integration_high_pf = 1e308 gave the same sizes as the default file. 23 of 182 cases were mishandled and 5 ended in a traceback.
      - One check before any run refuses an output that lies in or on an input and a run folder that holds one. Repeated devices, corners and temperatures of one table name are refused, and so is a given length below a device's least. Each field of the integrator file that the sizing reads is either what it sizes for or worked out again and compared. The tables are read before the first passive deck. The cases and their messages are in the table of the section on bad inputs.
      - tests/test_bad_inputs.py runs every case of tests/cases/sizing_commands.toml and requires the one-line refusal with every file unchanged, and holds each worked-out field just inside and just past its agreement of 1e-4.
+   * - M15
+     - A random draw of four size mutations of the hand sizing (seed 1227, `signoff run --only faults` at commit 197d270) set start_pull to L = 40 um, inside the bounds of spuds.sizes, and every run of that mutant stopped with "could not find a valid modelname". The longest pfet_01v8 bin of the kit's models ends at 20.2 um, and so do those of nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. None of the four finds a bin at 20.2 um itself, since a bin holds its least length and not its greatest (ngspice-45 on a scratch deck, 20.199 um passes).
+     - Every bound of spuds.sizes lies inside the kit's model bins, and start_pull is at most 20 um. A longer pull-up, if ever needed, is a series of devices. The bins of the four transistor models were read from the kit's continuous models: L from 0.15 um (0.35 um for pfet_01v8_lvt) to 20.2 um, W from 0.42 um to 1010 um a finger, with no holes between them. No other bound lay outside.
+     - tests/test_model_bins.py, test_every_legal_end_simulates: one ngspice deck at tt gives each transistor model an operating point at the least and greatest length that any device or switch of it may take, with the least finger width at one finger and the greatest at the greatest count, and res_xhigh_po, res_generic_nd and cap_mim_m3_1 at the ends of their widths and lengths. Every current, including those of the resistors at 1 V, must be finite and above 1 nA, and every capacitance finite and above zero. test_just_past_the_longest_bin_fails requires a pfet_01v8 at 20.21 um to fail the same judge, and garbled, short or zero output and a missing ngspice fail too. With the bound at 40 um the test stops on an nfet_01v8 at 40 um (run once with the bound patched, outside CI). tests/test_layout_bounds.py refuses the case at 40 um and runs DRC and LVS on the pull-up at 20 um. Sizes between the ends are covered by the bins having no holes, which was read and not simulated.
 
 Review of the refinement plan
 -----------------------------

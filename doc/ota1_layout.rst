@@ -153,9 +153,10 @@ command                                          check    result
 tests/test_layout_bounds.py runs the same two checks, through a scratch configuration,
 on ten more layouts built in copies of the project: every size at its least, every size
 at its greatest, the least lengths with the greatest counts, the greatest lengths with
-odd counts, the start-up pull-up at 40 um, odd finger widths, a tail of five-digit
-width, the input pair halved by the fault's patch, the PMOS cascodes at 40 fingers and
-every poly segment at 40 um beside ref_nd at 2.1 um. On the layout of commit ef1d5f6,
+odd counts, the start-up pull-up at its greatest length of 20 um in two units that take
+a line each, odd finger widths, a tail of five-digit width, the input pair halved by the
+fault's patch, the PMOS cascodes at 40 fingers and every poly segment at 40 um beside
+ref_nd at 2.1 um. On the layout of commit ef1d5f6,
 before the tap repair, the greatest sizes failed LU.2 and LU.3 in 707 places, the greatest lengths in 698, the cascodes at
 40 fingers in 13 and the long poly segments in 14. Antenna and density rules are not
 run by signoff on this cell.

@@ -8,7 +8,11 @@ Search
 
 The study starts from build/size/ota1.toml, which is enqueued as trial 0. Each later trial draws the fingers and length of every device of the signal path (pair, tail, pcas, ncas, sink), of the constant-gm core (ref_n, ref_nk, ref_p) and of its mirrors and replicas (rep_sink, ncas_src, sink_bias, rep_pair, rep_pcas), and the count of segments of every resistor. The pair is drawn in multiples of 8 fingers, lengths on a 0.05 um grid, and every size from 1/1.3 to 1.3 times the start's and inside the bounds of spuds.sizes (`--span`, 0 for the whole bounds). The start-up devices, the CMFB switches and capacitors, the finger widths and the segment geometry stay as in the start.
 
-Optuna's TPE sampler (multivariate, with the rows as constraints) or its random sampler (`--sampler random`) draws the trials with a fixed seed, and the run is limited by the count of trials only. The study is kept in a journal file in build/refine/ota1/ota1-SAMPLER-seedS-spanX/, so a stopped run goes on from its finished trials when it is started again with the same options, and a trial left running is marked failed. A progress bar shows the trials done, the best feasible current so far and the ngspice runs.
+Optuna's TPE sampler (multivariate, with the rows as constraints) or its random sampler (`--sampler random`) draws the trials with a fixed seed, and the run is limited by the count of trials only. The study is kept in a journal file in build/refine/ota1/ota1-SAMPLER-seedS-spanX/, so a stopped run goes on from its finished trials when it is started again. On a terminal a progress bar shows the trials done, the best feasible current so far and the ngspice runs.
+
+The study records what its trials were judged by: the start, integrator and limits files (by their SHA-256), the margins file, the corners, span, sampler, seed, kit, the table folder of the headroom check and the wiring estimate. A study whose journal is cut short or garbled, or whose trials were judged by other options, is refused in one line before anything is written, and so is a study made by a spuds that recorded no options. A lock file (study.lock) holds the folder while a run goes on, so that a second run into it is refused with the process that holds it. Ctrl-C stops the run with one line that names the trial it stopped in, and the ngspice runs in flight are killed, because ngspice in batch mode ignores SIGINT. When the command is started again, every trial that a stop left unfinished (failed by the Ctrl-C, or left running by a run that was killed) is queued once more with its own sizes before any new draw, so the start is never lost, and it gets a new trial number. The interrupted trial stays in the journal as failed and is not counted.
+
+`--integrators` takes another integrator file, so another coefficient set is searched without overwriting design/integrators.toml.
 
 Each trial writes its sizes, schematic and bench values into its own folder and runs ac.sp and settle.sp through spuds/benchrun.py, one ngspice thread a run and W runs at a time:
 
@@ -27,7 +31,7 @@ Every deck of a trial carries 140 fF on each output (spuds.refine.WIRING_PF). Th
 Candidates
 ----------
 
-build/refine/ota1/candidates.toml begins with a line that names the command, the sampler, the seed, the span and the trial count. It holds the five feasible trials with the least worst-corner current, each with its folder and sizes file, the halved pair's ugf at each dcm value, its least saturation margin and the figures of every run. With `--margins` (written by the claim stage) every nominal figure is moved by its row's margin before it is judged, and the study is kept apart as ota1-SAMPLER-seedS-spanX-roundR.
+build/refine/ota1/candidates.toml begins with a line that names the command, the sampler, the seed, the span and the trial count. Its paths (the start, each candidate's folder and sizes file) are given from the folder of the file, and the claim stage reads them the same way. It holds the five feasible trials with the least worst-corner current, each with its folder and sizes file, the halved pair's ugf at each dcm value, its least saturation margin and the figures of every run. With `--margins` (written by the claim stage) every nominal figure is moved by its row's margin before it is judged, and the study is kept apart as ota1-SAMPLER-seedS-spanX-roundR.
 
 Benchmark
 ---------
@@ -111,7 +115,7 @@ Among the candidates that hold every stage, the one with the least greatest samp
 
 design/ota1/claimed.toml begins with a line that names the command, the candidates file with its sampler, seed and trial count, the round and the sample count. It holds the sizes of the claimed candidate under [sizes], the bare-schematic and extracted figures, the start-up currents, for each row, corner, view and dcm the nominal run, mean, standard deviation, point and worst sample, the halved pair's nominal and sampled ugf, the least saturation margin and the confirmation's counts. build/claim/ota1/record.rst keeps the claim table of every round.
 
-When no candidate of a round holds, the spread each row showed between its nominal extracted run and its point becomes a nominal margin of the search stage: an offset in dB or degrees for gain and phase margin, and a factor for ugf, settling and supply current, the worst over every statistic of the round. `spuds claim` writes them to round-R/margins.toml and runs the search again into round-R+1/search with `--margins`, in a study of its own, where every nominal figure of a trial is moved by its margin before it is judged. After three rounds without a claim, or sooner when a search finds no trial that holds its margins, the command stops, and the best candidate's figures stand in signoff/pending as unmet. A claim that is stopped goes on when it is started again, because each `signoff sim` run and card-view rerun that finished with the same arguments and the same project sources, sizes and layout script is read back.
+When no candidate of a round holds, the spread each row showed between its nominal extracted run and its point becomes a nominal margin of the search stage: an offset in dB or degrees for gain and phase margin, and a factor for ugf, settling and supply current, the worst over every statistic of the round. `spuds claim` writes them to round-R/margins.toml and runs the search again into round-R+1/search with `--margins`, in a study of its own, where every nominal figure of a trial is moved by its margin before it is judged. After three rounds without a claim, or sooner when a search finds no trial that holds its margins, the command stops, and the best candidate's figures stand in signoff/pending as unmet. A later round starts from the sizes that the candidates' own search started from (the file's start), with the same integrator file. A claim that is stopped goes on when it is started again, because each `signoff sim` run and card-view rerun that finished with the same arguments and the same project sources, sizes and layout script is read back. Ctrl-C stops it with one line that names the round, the trial and the stage, and claim.lock in the run folder refuses a second claim into it. `--integrators` gives the integrator file of the project copies, the bare schematic runs and each new search. Before the first build the claim reads every gm/ID table that its saturation stage needs, and it refuses a run folder inside the project's own tree outside build/ (a project copy made there would copy itself) and a claimed file inside the run folder.
 
 First claim
 -----------
@@ -215,7 +219,7 @@ The margins that round 1 fed back (build/claim/ota1/round-1/margins.toml) are th
 
 What stops the claim today is headroom, before the spread: most drawn sizes leave the tail or a cascode out of saturation at the hot 1.71 V corners. Placing the level shifts and vcm for each trial, as `spuds size` does (spuds.size.place), took 112 s on one core for trial 32 of the second search, in a scratch script at commit 34954e2, and for trial 27 it found no vcm window at all (ncas at ss, 125 C, 1.89 V needs at least 0.629 V and pcas at ss, 125 C, 1.71 V at most 0.609 V), so it is not yet part of the search. spuds:refine stays in signoff/pending with the tool sizing's figures.
 
-When the study of round 2 was stopped and started again, its seeded sampler drew the first trials of its random start-up once more (trials 8 to 10 repeat trials 1 to 3), so a stopped search spends some trials on repeats.
+When the study of round 2 was stopped and started again, its seeded sampler drew the first trials of its random start-up once more (trials 8 to 10 repeat trials 1 to 3), so a stopped search spends some trials on repeats. This run was made before interrupted trials were queued again (commit 34954e2), and the repeats of the random start-up are not changed by that.
 
 Tests
 -----
@@ -223,3 +227,5 @@ Tests
 tests/test_refine.py judges planted figures just inside and just past each row, picks the least current and the worst run in both orders, requires a failed or garbled run to make a failed trial, refuses a missing, garbled or off-grid start file with nothing written, and requires the same seed to draw the same first trials. One short search in CI runs three trials at tt on ngspice from tests/cases/refine_start.toml, with a stand-in that stops every run of trial 2 as a deliberate test fault. It requires a feasible start with the halved pair's figures and the failed trial with its reason.
 
 tests/test_claim.py holds planted sample sets just inside and just past the point of each row (tests/cases/claim_samples.toml, with its generator), works the point of ugf and of the settling error out again with explicit sums over the committed samples, as a second computation, and shows that the log rule, not the linear one, judges the settling error. It picks the worst statistic and the claimed candidate in both orders, with the 2 % band just inside and just past, requires a missing sample, a stopped run, a run without figures or without its nominal run to fail, and refuses a missing or garbled candidates file or margins file with nothing written. tests/test_claim_flow.py runs the stages with stand-ins for signoff, make and ngspice: a candidate that holds reaches every stage, a planted error in one sample or a make or signoff that fails makes a failed candidate, a card view with a low ugf stops at the second stage, a second round is searched with the margins of the first, and a finished run is read back only for the same sources and sizes.
+
+tests/test_bad_inputs.py runs every case of tests/cases/refine_commands.toml: the bad inputs, stops and doubled runs of both commands that the design review's row M14 lists. The refused cases must give one line with exit status 1 and leave every file of the case's folder unchanged. The Ctrl-C, restart and two-at-once cases run the command line in a process group of its own with stand-ins for ngspice, make and signoff, one of which sends SIGINT to the group as a terminal would, and tests/cases/spuds_planted_headroom.py plants the headroom check, because CI has no full gm/ID tables. tests/test_refine.py also requires a trial left running to run again, the passive decks to run only at the first headroom check, and the study's options to be recorded and compared.

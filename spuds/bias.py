@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -342,7 +343,7 @@ def run(text, names, folder, ngspice=("ngspice",), source=None):
     log = folder / "ngspice.log"
     blame = f"{source}: " if source else ""
     try:
-        done = subprocess.run([*ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        done = call([*ngspice, "-b", "deck.sp"], folder)
     except FileNotFoundError:
         raise RunError(f"{blame}ngspice ({ngspice[0]}) is not installed") from None
     output = done.stdout + done.stderr
@@ -381,6 +382,34 @@ def check_rails(values, supply, folder, slack=RAIL_SLACK):
                        "so the operating point is false")
 
 
+_RUNNING = set()  # programs started by call() that have not ended
+_RUNNING_LOCK = threading.Lock()
+
+
+def call(arguments, folder, environment=None):
+    """A program run to its end in a folder, its output captured. It is killed when the run is stopped, because
+    ngspice in batch mode ignores the Ctrl-C that reaches it with the rest of its process group."""
+    with subprocess.Popen(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                          env=environment) as process:
+        with _RUNNING_LOCK:
+            _RUNNING.add(process)
+        try:
+            stdout, stderr = process.communicate()
+        except BaseException:
+            process.kill()
+            raise
+        finally:
+            with _RUNNING_LOCK:
+                _RUNNING.discard(process)
+    return subprocess.CompletedProcess(arguments, process.returncode, stdout, stderr)
+
+
+def stop_running():
+    with _RUNNING_LOCK:
+        for process in _RUNNING:
+            process.kill()
+
+
 def parallel(jobs, workers):
     """Runs (function, arguments) jobs over threads, results in job order."""
     workers = max(1, min(workers or 1, os.cpu_count() or 1, len(jobs) or 1))
@@ -388,10 +417,12 @@ def parallel(jobs, workers):
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         try:
             return [future.result() for future in futures]
-        except BaseException:
+        except BaseException as error:
             # The jobs not yet started are dropped, so a failed run is reported without waiting for the rest.
             for future in futures:
                 future.cancel()
+            if isinstance(error, KeyboardInterrupt):
+                stop_running()
             raise
 
 

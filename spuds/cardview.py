@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 from . import bias, files
@@ -92,7 +91,7 @@ def rerun(run, folder, ngspice=("ngspice",), card=bias.CARD_MODEL, deck=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run([*ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+        done = bias.call([*ngspice, "-b", "run.sp"], folder, environment)
     except FileNotFoundError:
         raise RunError(f"ngspice ({ngspice[0]}) is not installed") from None
     output = done.stdout + done.stderr

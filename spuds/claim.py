@@ -6,12 +6,13 @@ import statistics
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benchrun, bias, cardview, files, refine, size, tables
+from . import benchrun, bias, cardview, files, refine, size, spec, tables
 from . import sizes as sizing
-from .errors import InputError, read_text, read_toml, shown
+from .errors import InputError, Stopped, read_text, read_toml, shown
 
 ROOT = bias.ROOT
 CANDIDATES = refine.FOLDER / "candidates.toml"
@@ -238,8 +239,9 @@ def nominal_misses(runs, limits, where):
 
 # COMMANDS
 
-def make_project(sizes_text, folder, python=sys.executable, source=ROOT, make=("make",)):
-    """A scratch copy of the project with these sizes, its netlist and layout built."""
+def make_project(sizes_text, folder, python=sys.executable, source=ROOT, make=("make",), integrators_text=None):
+    """A scratch copy of the project with these sizes, and these integrator specifications when given, its netlist
+    and layout built."""
     folder = Path(folder)
     try:
         if folder.exists():
@@ -251,6 +253,8 @@ def make_project(sizes_text, folder, python=sys.executable, source=ROOT, make=("
             else:
                 shutil.copy2(Path(source) / name, folder / name)
         (folder / "design" / "ota1" / "sizes.toml").write_text(sizes_text)
+        if integrators_text is not None:
+            (folder / "design" / "integrators.toml").write_text(integrators_text)
     except OSError as error:
         raise ClaimError(f"{folder}: the project cannot be copied ({error.strerror}: {error.filename})") from None
     # The copied netlist is removed, so that make builds it from these sizes whatever the files' times.
@@ -354,6 +358,9 @@ class Settings:
     make: tuple = ("make",)
     limits: dict = None
     saturation: bool = True
+    integrators: Path = size.INTEGRATORS
+    lookups: object = None  # the gm/ID tables, read once before the first build
+    place: dict = field(default_factory=dict)  # round, trial and stage of the run, for a stop
 
 
 def assess(candidate, folder, settings, log=print):
@@ -363,7 +370,7 @@ def assess(candidate, folder, settings, log=print):
     limits, samples, workers = settings.limits, settings.samples, settings.workers
 
     def stage(name):
-        outcome.stage = name
+        outcome.stage = settings.place["stage"] = name
         log(f"{time.strftime('%H:%M:%S')} trial {candidate.trial}: {name}")
 
     def judged(found):
@@ -376,7 +383,9 @@ def assess(candidate, folder, settings, log=print):
 
     try:
         stage("build")
-        project = make_project(candidate.text, folder / "project", settings.python, settings.source, settings.make)
+        integrators_text = read_text(settings.integrators)
+        project = make_project(candidate.text, folder / "project", settings.python, settings.source, settings.make,
+                               integrators_text)
 
         # The table check is cheap and runs first, so a candidate out of saturation costs no sampled run.
         if settings.saturation:
@@ -430,7 +439,7 @@ def assess(candidate, folder, settings, log=print):
 
         stage(f"halved pair at {HALVED}, {samples} samples")
         halved_project = make_project(refine.halved_text(candidate.text), folder / "halved-project", settings.python,
-                                      settings.source, settings.make)
+                                      settings.source, settings.make, integrators_text)
         runs = sim_runs(signoff_sim(halved_project, CONFIG, ("ac",), folder / "halved", workers, (HALVED,), samples,
                                     [("dcm", DCM)], settings.signoff))
         outcome.halved, outcome.halved_nominal = halved(runs, limits, samples)
@@ -480,7 +489,8 @@ def halved(runs, limits, samples):
 def saturation(sizes_path, folder, settings):
     """The least saturation margin of the candidate at every headroom corner, its own core solved from the tables."""
     sizes = sizing.load(sizes_path)
-    return refine.Saturation(settings.tables, sizes, folder, settings.workers, ngspice=settings.ngspice)(sizes)
+    return refine.Saturation(settings.tables, sizes, folder, settings.workers, ngspice=settings.ngspice,
+                             integrators=settings.integrators, lookups=settings.lookups)(sizes)
 
 
 # CANDIDATES FILE
@@ -494,7 +504,21 @@ class Candidate:
 
 
 CANDIDATE_KEYS = {"trial", "current_ua", "folder", "sizes", "halved_ugf_mhz", "halved_folder", "saturation_mv", "run"}
+RUN_KEYS = {"bench", "condition", "view", "dcm", "figures"}
 TOP_KEYS = {"start", "trials", "feasible", "runs", "candidate"}
+
+
+def read_start(path):
+    """The sizes that the search of a candidates file started from, which a later round starts from again."""
+    value = read_toml(path).get("start")
+    if not isinstance(value, str) or not value:
+        raise InputError(path, "start", f"must be the path of the sizes the search started from, not {shown(value)}")
+    start = Path(path).parent / value
+    try:
+        refine.read_start(start)
+    except InputError as error:
+        raise InputError(path, "start", str(error)) from None
+    return start
 
 
 def read_candidates(path):
@@ -534,6 +558,22 @@ def read_candidates(path):
         halved_values = entry.get("halved_ugf_mhz", {})
         if not isinstance(halved_values, dict):
             raise InputError(path, f"{where}.halved_ugf_mhz", f"must be a table, not {shown(halved_values)}")
+        for dcm, value in halved_values.items():
+            try:
+                float(dcm)
+            except ValueError:
+                raise InputError(path, f"{where}.halved_ugf_mhz", f"key {dcm!r} is not a dcm in volts") from None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise InputError(path, f"{where}.halved_ugf_mhz.{dcm}", f"must be a ugf above 0 MHz, not {shown(value)}")
+        for key in ("folder", "halved_folder"):
+            if key in entry and not isinstance(entry[key], str):
+                raise InputError(path, f"{where}.{key}", f"must be the path of a folder, not {shown(entry[key])}")
+        value = entry.get("saturation_mv", 0.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(path, f"{where}.saturation_mv", f"must be a margin in mV, not {shown(value)}")
+        runs = entry.get("run", [])
+        if not isinstance(runs, list) or not all(isinstance(run, dict) and set(run) <= RUN_KEYS for run in runs):
+            raise InputError(path, f"{where}.run", f"must be tables with the keys {', '.join(sorted(RUN_KEYS))}, not {shown(runs)}")
         found.append(Candidate(trial, float(current), text, halved_values))
     trials = [candidate.trial for candidate in found]
     repeated = [trial for index, trial in enumerate(trials) if trial in trials[:index]]
@@ -774,28 +814,67 @@ def check_request(samples, workers, confirm, rounds, trials, seed, where="(comma
             raise InputError(where, name, f"must be a whole number from {least}, not {shown(value)}")
     if rounds > ROUNDS:
         raise InputError(where, "--rounds", f"must be at most {ROUNDS}, not {rounds}")
+    if seed > refine.SEED_MOST:
+        raise InputError(where, "--seed", f"must be a whole number from 0 to {refine.SEED_MOST}, not {seed}")
+
+
+def read_tables(table_folder, candidates):
+    """Every gm/ID table that the saturation stage reads, at the candidates' finger widths, which they all share."""
+    folder = Path(table_folder)
+    if not folder.is_dir():
+        raise InputError(folder, "--tables", "is a file, not a folder of gm/ID tables" if folder.exists() else "does not exist")
+    fingers = [tomllib.loads(candidate.text)["finger"] for candidate in candidates]
+    for candidate, finger in zip(candidates, fingers):
+        if finger != fingers[0]:
+            raise InputError(f"trial {candidate.trial}", "finger", f"{finger} differs from the {fingers[0]} of trial "
+                                                                   f"{candidates[0].trial}, and the tables hold one width a device")
+    lookups = size.Lookups(folder, fingers[0])
+    size.load_tables(lookups)
+    return lookups
 
 
 def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST_SAMPLES, workers=1, confirm=CONFIRM,
           rounds=ROUNDS, trials=40, seed=1, table_folder=tables.FOLDER, signoff=("signoff",), ngspice=("ngspice",),
-          log=print, saturation_check=True, search=None, make=("make",)):
+          log=print, saturation_check=True, search=None, make=("make",), integrators=size.INTEGRATORS):
     """The claim stage: the candidates built, extracted and sampled in order of current, the claimed one confirmed and
     written to claimed.toml. When none holds, the spread is fed back to the search stage for another round."""
     check_request(samples, workers, confirm, rounds, trials, seed)
     out, claimed = Path(out), Path(claimed)
+    files.check_built(out, "--out", ROOT)
     files.check_folder(out, "--out")
     files.check(claimed, "--claimed")
     files.check(out / "record.rst", "--out")
+    if claimed.resolve() == out.resolve() or out.resolve() in claimed.resolve().parents:
+        raise InputError(claimed, "--claimed", f"lies inside --out {out}, where the claim writes its runs and records")
     files.check_apart([(out, "--out", "folder"), (claimed, "--claimed", "file")],
                       [(candidates_path, "--candidates"), (size.LIMITS, "limits"), (ROOT / CONFIG, "configuration"),
-                       (table_folder, "--tables")])
+                       (table_folder, "--tables"), (integrators, "--integrators")])
     limits = read_limits()
+    spec.load(integrators)
     candidates = read_candidates(candidates_path)
+    start = read_start(candidates_path) if rounds > 1 else None
     origin = described_origin(candidates_path)
+    lookups = read_tables(table_folder, candidates) if saturation_check else None
     settings = Settings(samples, workers, Path(table_folder), tuple(signoff), tuple(ngspice), make=tuple(make),
-                        limits=limits, saturation=saturation_check)
+                        limits=limits, saturation=saturation_check, integrators=Path(integrators), lookups=lookups)
     search = search or refine.refine
 
+    with files.Lock(out / "claim.lock", "--out", f"spuds claim ota1 into {out}") as lock:
+        lock.hold()
+        try:
+            return rounds_of(candidates, candidates_path, origin, start, out, claimed, confirm, rounds, trials, seed,
+                             table_folder, settings, search, log)
+        except KeyboardInterrupt:
+            place = settings.place
+            where = (f"in round {place['round']}" + (f", trial {place['trial']}" if "trial" in place else "")
+                     + (f", at the stage {place['stage']}" if "stage" in place else "")) if place else "before the first build"
+            raise Stopped(f"claim ota1: stopped by Ctrl-C {where}; the same command goes on from {out}, reading back the "
+                          "signoff runs that finished") from None
+
+
+def rounds_of(candidates, candidates_path, origin, start, out, claimed, confirm, rounds, trials, seed, table_folder, settings,
+              search, log):
+    workers, samples, limits, place = settings.workers, settings.samples, settings.limits, settings.place
     record, chosen = [], None
     for round_ in range(1, rounds + 1):
         folder = out / f"round-{round_}"
@@ -805,6 +884,8 @@ def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST
                 log(f"trial {candidate.trial}: not assessed, its search current lies more than {NEAR:.0%} above a "
                     "candidate that holds")
                 continue
+            place.clear()
+            place.update({"round": round_, "trial": candidate.trial})
             assessment = assess(candidate, folder / f"trial-{candidate.trial:04d}", settings, log)
             assessments.append(assessment)
             log(f"trial {candidate.trial}: " + (f"holds, {assessment.current:.3f} uA" if assessment.holds else
@@ -820,9 +901,11 @@ def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST
         found = margins(assessments)
         margins_path = folder / "margins.toml"
         files.write_all([(margins_path, render_margins(found, round_ + 1, candidates_path), "--out")])
-        log(f"round {round_}: no candidate holds; searching again with the margins of {margins_path}")
+        log(f"round {round_}: no candidate holds; searching again from {start} with the margins of {margins_path}")
+        place.clear()
+        place.update({"round": round_ + 1, "stage": "search"})
         result = search(trials, seed, workers, out=out / f"round-{round_ + 1}" / "search", margins=margins_path,
-                        table_folder=table_folder)
+                        table_folder=table_folder, start=start, integrators=settings.integrators)
         candidates_path = result.candidates
         if not read_toml(candidates_path).get("candidate"):
             log(f"round {round_ + 1}: the search found no trial that holds with these margins, so there is nothing to claim")
@@ -837,17 +920,19 @@ def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST
         return Result(None, record, None, record_path)
 
     # CLAIMED: THE BARE SCHEMATIC AND THE CONFIRMATION
+    place.update({"stage": "bare schematic of the claimed trial"})
     folder = out / "claimed"
     sizes_path = Path(chosen.folder) / "project" / "design" / "ota1" / "sizes.toml"
-    bare = benchrun.run(sizes_path, size.conditions_by_name(), size.DCM, folder / "schematic", workers, size.INTEGRATORS,
-                        ngspice=ngspice, command=GENERATOR)
+    bare = benchrun.run(sizes_path, size.conditions_by_name(), size.DCM, folder / "schematic", workers, settings.integrators,
+                        ngspice=settings.ngspice, command=GENERATOR)
     failed = [record for record in bare if record.error]
     if failed:
         raise ClaimError(f"bare schematic, {failed[0].bench} at {failed[0].condition}: {failed[0].error}")
     corner = worst_point(chosen)
     log(f"trial {chosen.trial}: confirming with {confirm} samples at {corner} dcm {CONFIRM_DCM * 1e3:+.0f} mV")
+    place.update({"stage": f"confirmation at {corner}"})
     runs = sim_runs(signoff_sim(Path(chosen.folder) / "project", CONFIG, ("ac", "settle"), folder / "confirm", workers,
-                                (corner,), confirm, [("dcm", (CONFIRM_DCM,))], signoff))
+                                (corner,), confirm, [("dcm", (CONFIRM_DCM,))], settings.signoff))
     confirmed = confirmation(runs, limits, corner, confirm)
     text = render_claimed(chosen, record[-1][0], samples, origin, bare, confirmed)
     files.write_all([(claimed, text, "--claimed"), (record_path, render_record(record, chosen), "--out")],

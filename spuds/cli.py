@@ -4,11 +4,14 @@ import sys
 from pathlib import Path
 
 from . import bias, cardview, claim, files, netlist, refine, rules, size, spec, tables, tcl
-from .errors import InputError
+from .errors import InputError, Stopped
 
 BLOCKS = {"ota1": {"sizes": "design/ota1/sizes.toml", "netlist": "cells/ota1.spice", "values": "benches/ota1_values.spice",
                    "tcl": "build/layout/ota1_sizes.tcl",
                    "op": "doc/ota1_op.rst", "bias": "build/bias/ota1", "rules": "build/rules/ota1"}}
+
+
+STOPPED = 130  # the shell's status for a command stopped by Ctrl-C
 
 
 class Parser(argparse.ArgumentParser):
@@ -136,6 +139,8 @@ def main(argv=None):
     command.add_argument("--margins", type=_path, help="nominal margins of each row, as spuds claim writes them when no candidate holds")
     command.add_argument("--tables", type=_path, default=str(tables.FOLDER),
                          help="full gm/ID tables for the headroom check of each trial (default: build/gmid)")
+    command.add_argument("--integrators", type=_path, default=str(size.INTEGRATORS),
+                         help="integrator file (default: design/integrators.toml)")
     command.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default: sky130A)")
 
     command = commands.add_parser("claim", help="lay out, extract and sample the candidates of spuds refine, and claim one")
@@ -154,6 +159,8 @@ def main(argv=None):
     command.add_argument("--tables", type=_path, default=str(tables.FOLDER), help="table folder (default: build/gmid)")
     command.add_argument("--out", type=_path, default=str(claim.FOLDER), help="run folder (default: build/claim/ota1)")
     command.add_argument("--claimed", type=_path, default=str(claim.CLAIMED), help="claimed design (default: design/ota1/claimed.toml)")
+    command.add_argument("--integrators", type=_path, default=str(size.INTEGRATORS),
+                         help="integrator file of the benches and of each new search (default: design/integrators.toml)")
 
     args = parser.parse_args(argv)
     paths = BLOCKS.get(getattr(args, "block", None), {})
@@ -226,8 +233,8 @@ def main(argv=None):
             print(f"wrote {args.out}")
         elif args.command == "refine":
             result = refine.refine(args.trials, args.seed, args.workers, args.sampler, args.start, args.out,
-                                   tuple(args.corner or refine.CORNERS), kit=args.kit, span=args.span, margins=args.margins,
-                                   table_folder=args.tables)
+                                   tuple(args.corner or refine.CORNERS), integrators=args.integrators, kit=args.kit,
+                                   span=args.span, margins=args.margins, table_folder=args.tables)
             feasible = [outcome for outcome in result.outcomes if outcome.feasible]
             print(f"{len(result.outcomes)} trials, {len(feasible)} feasible, "
                   f"{sum(bool(outcome.failure) for outcome in result.outcomes)} failed; {result.runs} ngspice runs, "
@@ -238,7 +245,7 @@ def main(argv=None):
             print(f"wrote {result.candidates}")
         elif args.command == "claim":
             result = claim.claim(args.candidates, args.out, args.claimed, args.samples, args.workers, args.confirm,
-                                 args.rounds, args.trials, args.seed, args.tables)
+                                 args.rounds, args.trials, args.seed, args.tables, integrators=args.integrators)
             print(Path(result.record).read_text())
             if result.chosen is None:
                 print(f"spuds: claim ota1: no candidate holds after {len(result.rounds)} rounds, see {result.record}",
@@ -265,6 +272,12 @@ def main(argv=None):
     except claim.ClaimError as error:
         print(f"spuds: claim {getattr(args, 'block', '')}: {error}", file=sys.stderr)
         return 1
+    except Stopped as error:
+        print(f"spuds: {error}", file=sys.stderr)
+        return STOPPED
+    except KeyboardInterrupt:
+        print(f"spuds: {args.command}: stopped by Ctrl-C; the same command starts again", file=sys.stderr)
+        return STOPPED
     return 0
 
 

@@ -64,3 +64,7 @@ def known_keys(path, table, allowed, prefix=""):
     for key, value in table.items():
         if key not in allowed:
             raise InputError(path, f"{prefix}{key}", f"is not a known key (value {shown(value)}); known keys: {', '.join(allowed)}")
+
+
+class Stopped(Exception):
+    """A run stopped by Ctrl-C, with where it stopped and how to go on."""

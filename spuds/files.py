@@ -1,3 +1,4 @@
+import fcntl
 import os
 import tempfile
 from pathlib import Path
@@ -104,3 +105,62 @@ def write_all(outputs, inputs=()):
         raise InputError(path, field, f"cannot be written ({error.strerror})") from None
     for temporary, path in staged:
         os.replace(temporary, path)
+
+
+def check_built(path, field, root):
+    """Refuses a run folder inside the project's own tree but outside its build folder, where the runs would land
+    among the sources, and a copy of the project made in it would copy itself."""
+    resolved, root = Path(path).resolve(), Path(root).resolve()
+    build = root / "build"
+    if (resolved == root or root in resolved.parents) and not (resolved == build or build in resolved.parents):
+        place = resolved.relative_to(root).as_posix()
+        raise InputError(path, field, f"lies inside the project's own tree ({place if place != '.' else 'its top'}), where "
+                                      "the runs would be written among its sources; give a folder under build/ or outside "
+                                      "the project")
+
+
+class Lock:
+    """Holds a run folder for one process. A second run into the folder is refused and told which process holds it.
+    take() writes nothing, so that a run refused by a later check leaves the folder as it was, and hold() makes the
+    lock file and names this process in it."""
+
+    def __init__(self, path, field, command):
+        self.path, self.field, self.command, self.handle = Path(path), field, command, None
+
+    def _grab(self, handle):
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "another process"
+            handle.close()
+            raise InputError(self.path.parent, self.field, f"is in use by {holder}, and a second run into it would corrupt "
+                                                           f"it; wait for that run to end or give another {self.field}") from None
+        self.handle = handle
+
+    def take(self):
+        if self.handle is None and self.path.is_file():
+            self._grab(open(self.path, "r+"))
+        return self
+
+    def hold(self):
+        if self.handle is None:
+            self.path.parent.mkdir(parents=True, exist_ok=True)
+            self._grab(open(self.path, "a+"))
+        self.handle.seek(0)
+        self.handle.truncate()
+        self.handle.write(f"process {os.getpid()} ({self.command})\n")
+        self.handle.flush()
+        return self
+
+    def release(self):
+        if self.handle is not None:
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+            self.handle = None
+
+    def __enter__(self):
+        return self.take()
+
+    def __exit__(self, *exception):
+        self.release()

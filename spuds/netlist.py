@@ -75,35 +75,53 @@ def _um(value):
     return f"{value:.6g}"
 
 
+# ONE DEVICE
+
+def transistor_line(instance, nodes, model, width, length, fingers=None):
+    """One kit transistor on drain, gate, source and bulk, width the total of its fingers."""
+    size = f"w={_um(width)} l={_um(length)}" + ("" if fingers is None else f" nf={fingers}")
+    return f"{instance} {' '.join(nodes)} {PREFIX}{model} {size}"
+
+
+def resistor_line(instance, nodes, model, width, length):
+    """One resistor segment, both ends and the body. The res_xhigh_po cell fixes its own width."""
+    size = f"l={_um(length)}" if model == "res_xhigh_po" else f"w={_um(width)} l={_um(length)}"
+    return f"{instance} {' '.join(nodes)} {PREFIX}{RESISTOR_CELLS[model]} {size}"
+
+
+def capacitor_line(instance, nodes, model, width, length):
+    return f"{instance} {' '.join(nodes)} {PREFIX}{model} w={_um(width)} l={_um(length)}"
+
+
+# BLOCK
+
 def lines(sizes, name="ota1"):
     out = [f".subckt {name} " + " ".join(PORTS)]
 
-    for instance, role, drain, gate, source, bulk in TRANSISTORS:
+    for instance, role, *nodes in TRANSISTORS:
         entry = sizes["device"][role]
-        out.append(f"{instance} {drain} {gate} {source} {bulk} {PREFIX}{entry['model']} "
-                   f"w={_um(sizing.width(sizes, role))} l={_um(entry['l'])} nf={entry['fingers']}")
+        out.append(transistor_line(instance, nodes, entry["model"], sizing.width(sizes, role), entry["l"], entry["fingers"]))
 
     for role, first, last in RESISTORS:
         entry = sizes["resistor"][role]
         count = entry["segments"]
         nodes = [first] + [f"{role}_{index}" for index in range(1, count)] + [last]
-        cell = PREFIX + RESISTOR_CELLS[entry["model"]]
         for index in range(count):
-            size = f"l={_um(entry['l'])}" if entry["model"] == "res_xhigh_po" else f"w={_um(entry['w'])} l={_um(entry['l'])}"
-            out.append(f"xr{role}{index + 1} {nodes[index]} {nodes[index + 1]} vss {cell} {size}")
+            out.append(resistor_line(f"xr{role}{index + 1}", (nodes[index], nodes[index + 1], "vss"), entry["model"],
+                                     entry["w"], entry["l"]))
 
     for instance, role, top, bottom in CAPACITORS:
         entry = sizes["capacitor"][role]
         for unit in range(entry["units"]):
             suffix = "" if entry["units"] == 1 else f"_{unit + 1}"
-            out.append(f"{instance}{suffix} {top} {bottom} {PREFIX}cap_mim_m3_1 w={_um(entry['w'])} l={_um(entry['l'])}")
+            out.append(capacitor_line(f"{instance}{suffix}", (top, bottom), entry["model"], entry["w"], entry["l"]))
 
     switch = sizes["switch"]
     for instance, plate, phase, other in SWITCHES:
-        out.append(f"{instance}n {plate} {phase} {other} vss {PREFIX}{switch['nfet_model']} "
-                   f"w={_um(switch['nfet_w'])} l={_um(switch['nfet_l'])}")
-        out.append(f"{instance}p {plate} {phase}b {other} vdd {PREFIX}{switch['pfet_model']} "
-                   f"w={_um(switch['pfet_w'])} l={_um(switch['pfet_l'])}")
+        out.append(transistor_line(f"{instance}n", (plate, phase, other, "vss"), switch["nfet_model"], switch["nfet_w"],
+                                   switch["nfet_l"]))
+        out.append(transistor_line(f"{instance}p", (plate, f"{phase}b", other, "vdd"), switch["pfet_model"], switch["pfet_w"],
+                                   switch["pfet_l"]))
 
     out.append(f".ends {name}")
     return out

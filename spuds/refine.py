@@ -1,8 +1,11 @@
+import hashlib
 import json
 import math
 import multiprocessing
+import os
 import re
 import resource
+import signal
 import sys
 import threading
 import time
@@ -12,7 +15,7 @@ from pathlib import Path
 
 from . import benchrun, bias, files, size, spec, tables
 from . import sizes as sizing
-from .errors import InputError, read_toml, shown
+from .errors import InputError, Stopped, read_toml, shown
 
 ROOT = bias.ROOT
 START = ROOT / "build" / "size" / "ota1.toml"
@@ -43,6 +46,7 @@ SPAN = 1.3
 PAIR_STEP = size.PAIR_STEP
 CANDIDATES = 5
 SAMPLERS = ("tpe", "random")
+SEED_MOST = 2**32 - 1  # the seeds that numpy, and so every Optuna sampler, takes
 
 # ROWS
 FIGURE = {"dc_gain": "dc_gain_db", "ugf": "ugf_mhz", "phase_margin": "phase_margin_deg", "settling": "settling_error_pct",
@@ -219,14 +223,21 @@ class Saturation:
     with the passives measured once for the start's segments and each core solved once."""
 
     def __init__(self, table_folder, start, folder, workers=1, kit="sky130A", ngspice=("ngspice",), integrators=INTEGRATORS,
-                 limits_path=LIMITS):
+                 limits_path=LIMITS, lookups=None):
         self.first = size.read_first(integrators, size.read_limits(limits_path))
-        self.lookups = size.Lookups(table_folder, start["finger"], kit)
-        size.load_tables(self.lookups)
-        self.passives = size.measure_passives(start, folder, workers, kit, ngspice=ngspice)
-        self.references = size.References(self.lookups, self.passives)
+        if lookups is None:
+            lookups = size.Lookups(table_folder, start["finger"], kit)
+            size.load_tables(lookups)
+        self.lookups = lookups
         self.corners = size.headroom_corners()
-        self.workers = workers
+        self.start, self.folder, self.workers, self.kit, self.ngspice = start, folder, workers, kit, ngspice
+        self.passives = self.references = None
+
+    def measure(self):
+        """The passive decks, run at the first check only, so that a study with no trial left runs none."""
+        if self.passives is None:
+            self.passives = size.measure_passives(self.start, self.folder, self.workers, self.kit, ngspice=self.ngspice)
+            self.references = size.References(self.lookups, self.passives)
 
     def part(self, sizes, corners):
         return size.headroom(sizes, self.lookups, self.passives, self.first, corners, self.references)
@@ -234,16 +245,22 @@ class Saturation:
     def __call__(self, sizes):
         """The least margin, the corners shared among forked workers that inherit the loaded tables."""
         global _SATURATION
+        self.measure()
         if self.workers == 1:
             return size.least(self.part(sizes, self.corners))
         _SATURATION = self
         parts = [self.corners[index::self.workers] for index in range(self.workers)]
-        with multiprocessing.get_context("fork").Pool(self.workers) as pool:
+        with multiprocessing.get_context("fork").Pool(self.workers, initializer=quiet) as pool:
             found = pool.starmap(_saturation_part, [(sizes, part) for part in parts])
         return size.least([item for items in found for item in items])
 
 
 _SATURATION = None  # the check that forked workers of Saturation inherit
+
+
+def quiet():
+    """A forked worker leaves Ctrl-C to the parent, which stops the pool, so that no worker prints a traceback."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
 
 
 def _saturation_part(sizes, corners):
@@ -386,15 +403,18 @@ def read_margins(path):
 
 
 class Progress:
-    """A bar of the trials done and the best so far, on stderr."""
+    """A bar of the trials done and the best so far, drawn on stderr when it is a terminal."""
 
     def __init__(self, total, stream=None, width=30):
         self.total, self.width = total, width
         self.stream = stream or sys.stderr
+        self.shown = self.stream.isatty()
         self.lock = threading.Lock()
         self.started = time.monotonic()
 
     def show(self, done, best_trial, runs):
+        if not self.shown:
+            return
         with self.lock:
             filled = self.width * done // max(self.total, 1)
             text = "none feasible" if best_trial is None else f"best {best_trial.current:.3f} uA (trial {best_trial.number})"
@@ -403,7 +423,7 @@ class Progress:
             self.stream.flush()
 
     def end(self, done):
-        if done != self.total:
+        if self.shown and done != self.total:
             self.stream.write("\n")
             self.stream.flush()
 
@@ -424,6 +444,8 @@ def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where
     for field_name, value, least in (("--trials", trials, 1), ("--seed", seed, 0), ("--workers", workers, 1)):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise InputError(where, field_name, f"must be a whole number from {least}, not {shown(value)}")
+    if seed > SEED_MOST:
+        raise InputError(where, "--seed", f"must be a whole number from 0 to {SEED_MOST}, not {seed}")
     if sampler_name not in SAMPLERS:
         raise InputError(where, "--sampler", f"must be one of {', '.join(SAMPLERS)}, not {shown(sampler_name)}")
     for index, corner in enumerate(corners):
@@ -433,6 +455,105 @@ def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where
             raise InputError(where, "--corner", f"{corner!r} is given twice")
     if not corners:
         raise InputError(where, "--corner", "names no corner")
+
+
+# STUDY FOLDER
+
+JOURNAL_OPERATIONS = range(10)  # CREATE_STUDY to SET_TRIAL_SYSTEM_ATTR of Optuna's journal
+
+
+def check_journal(path, name):
+    """A study journal that the search can go on from: whole lines, each an operation of an Optuna journal, the first
+    creating the study of this folder."""
+    path = Path(path)
+    problem = "so the study cannot go on from it; give another --out"
+    try:
+        text = path.read_bytes().decode()
+    except UnicodeDecodeError:
+        raise InputError(path, "(file)", "is not text, so no study can go on from it as an Optuna journal; give another "
+                                         "--out") from None
+    except OSError as error:
+        raise InputError(path, "(file)", f"cannot be read ({error.strerror})") from None
+    if not text:
+        return
+    lines = text.split("\n")
+    if lines[-1]:
+        raise InputError(path, f"line {len(lines)}", f"is cut short ({shown(lines[-1])}), {problem}")
+    for number, line in enumerate(lines[:-1], 1):
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise InputError(path, f"line {number}", f"is not a record of an Optuna journal ({error.msg}: {shown(line)}), "
+                                                     f"{problem}") from None
+        operation = record.get("op_code") if isinstance(record, dict) else None
+        if isinstance(operation, bool) or operation not in JOURNAL_OPERATIONS or not isinstance(record.get("worker_id"), str):
+            raise InputError(path, f"line {number}", f"is not an operation of an Optuna journal ({shown(line)}), {problem}")
+        if number == 1 and (operation != 0 or record.get("study_name") != name):
+            raise InputError(path, "line 1", f"does not create the study {name} of this folder ({shown(line)}), {problem}")
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def study_options(start, integrators, limits_path, margins, corners, span, sampler_name, seed, kit, table_folder):
+    """What every trial of a study is judged by. A study goes on only with the same, so that its trials compare."""
+    return {"start": [str(start), digest(start)], "integrators": [str(integrators), digest(integrators)],
+            "limits": [str(limits_path), digest(limits_path)],
+            "margins": [str(margins), digest(margins)] if margins else ["none", ""],
+            "corners": list(corners), "span": span, "sampler": sampler_name, "seed": seed, "kit": kit,
+            "headroom": str(Path(table_folder).resolve()) if table_folder else "none", "wiring_pf": WIRING_PF}
+
+
+def check_options(found, options, trials, path):
+    """Refuses a study that the same options did not make, naming the first that differs."""
+    if not trials:
+        return
+    if found is None:
+        raise InputError(path, "options", f"its {trials} trials were made by an earlier spuds that recorded no start "
+                                          "and options, so new trials would not compare with them; give another --out")
+    for key, value in options.items():
+        if key not in found:
+            raise InputError(path, f"options.{key}", "is not recorded, so new trials would not compare with the study's; "
+                                                     "give another --out")
+        old = found[key]
+        if isinstance(value, list) and key != "corners":
+            same, told = old[1] == value[1], (f"{old[0]} (sha256 {old[1][:12]})", f"{value[0]} (sha256 {value[1][:12]})")
+        else:
+            same, told = old == value, (shown(old), shown(value))
+        if not same:
+            raise InputError(path, f"options.{key}", f"the study's {trials} trials were judged with {told[0]}, not "
+                                                     f"{told[1]}; give another --out, or the options of the study")
+
+
+def open_study(folder, name):
+    """The study of a folder whose journal has been checked, read without writing to it."""
+    import optuna
+    try:
+        return optuna.load_study(study_name=name, storage=storage(folder))
+    except (KeyError, ValueError, TypeError) as error:
+        raise InputError(Path(folder) / "study.log", "(file)", f"cannot be read as an Optuna journal ({shown(error)}); "
+                                                               "give another --out") from None
+
+
+def stopped_trials(study, requeued):
+    """Trials that a stop left unfinished: still running, or failed by Ctrl-C."""
+    return [frozen for frozen in study.get_trials(deepcopy=False) if frozen.number not in requeued and
+            (frozen.state.name == "RUNNING" or (frozen.state.name == "FAIL" and frozen.user_attrs.get("interrupted")))]
+
+
+def requeue(study):
+    """Queues every trial that a stop left unfinished to run again with its parameters, the start among them, and
+    returns the numbers of every trial so replaced."""
+    import optuna
+    requeued = set(study.user_attrs.get("requeued", []))
+    for frozen in stopped_trials(study, requeued):
+        if frozen.state == optuna.trial.TrialState.RUNNING:
+            study.tell(frozen.number, state=optuna.trial.TrialState.FAIL)
+        study.enqueue_trial(frozen.system_attrs.get("fixed_params") or frozen.params, user_attrs={"rerun_of": frozen.number})
+        requeued.add(frozen.number)
+        study.set_user_attr("requeued", sorted(requeued))
+    return requeued
 
 
 def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDER, corners=CORNERS, integrators=INTEGRATORS,
@@ -445,7 +566,9 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     bias.model_lines("tt", "nom", kit)
     out = Path(out)
     round_, found_margins = read_margins(margins) if margins else (1, None)
-    study_folder = out / study_name(sampler_name, seed, span, round_)
+    name = study_name(sampler_name, seed, span, round_)
+    study_folder = out / name
+    files.check_built(out, "--out", ROOT)
     files.check_apart([(out, "--out", "folder")],
                       [(start, "--start"), (integrators, "--integrators"), (limits_path, "limits"),
                        *[(benchrun.BENCHES / f"{bench}.sp", "bench") for bench in benchrun.FIGURES],
@@ -460,24 +583,54 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     if table_folder:
         runner.saturation = Saturation(table_folder, runner.start, study_folder / "passives", workers, kit, ngspice, integrators,
                                        limits_path)
+    options = study_options(start, integrators, limits_path, margins, corners, span, sampler_name, seed, kit, table_folder)
 
     # A failed trial is counted and kept with its reason, so Optuna's own warning of it is not printed.
     optuna.logging.set_verbosity(optuna.logging.ERROR)
-    study_folder.mkdir(parents=True, exist_ok=True)
-    study = optuna.create_study(study_name=study_name(sampler_name, seed, span, round_), storage=storage(study_folder),
-                                sampler=sampler(sampler_name, seed), direction="minimize", load_if_exists=True)
-    # A trial left running by a stopped run is failed, so that the count goes on from the trials that finished.
-    for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
-        study.tell(frozen.number, state=optuna.trial.TrialState.FAIL)
+    journal = study_folder / "study.log"
+    with files.Lock(study_folder / "study.lock", "--out", f"spuds refine ota1 into {study_folder}") as lock:
+        if journal.exists():
+            check_journal(journal, name)
+            found = open_study(study_folder, name)
+            check_options(found.user_attrs.get("options"), options, len(found.trials), journal)
+        lock.hold()
+        try:
+            return search(trials, runner, study_folder, name, options, sampler_name, seed, span, start, margins, out,
+                          progress)
+        except KeyboardInterrupt:
+            raise Stopped(f"refine ota1: stopped by Ctrl-C outside a trial; the same command goes on from {study_folder}") from None
+
+
+def search(trials, runner, study_folder, name, options, sampler_name, seed, span, start, margins, out, progress):
+    """The trials of one locked study folder, those that a stop left unfinished run again first."""
+    import optuna
+    study = optuna.create_study(study_name=name, storage=storage(study_folder), sampler=sampler(sampler_name, seed),
+                                direction="minimize", load_if_exists=True)
+    if study.user_attrs.get("options") != options:
+        study.set_user_attr("options", options)
+    requeued = requeue(study)
     if not study.trials:
         study.enqueue_trial(start_params(runner.start))
     done = (optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.FAIL, optuna.trial.TrialState.PRUNED)
-    finished = [outcome_of(frozen) for frozen in study.get_trials(deepcopy=False, states=done)]
+
+    def finished_trials():
+        return [outcome_of(frozen) for frozen in study.get_trials(deepcopy=False, states=done) if frozen.number not in requeued]
+
+    finished = finished_trials()
     runner.runs = sum(outcome.runs for outcome in finished)
     bar = Progress(trials) if progress else None
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    running = []
 
     def objective(trial):
+        running[:] = [trial.number]
+        try:
+            return judged(trial)
+        except KeyboardInterrupt:
+            trial.set_user_attr("interrupted", True)
+            raise
+
+    def judged(trial):
         sizes = suggest(trial, runner.start, span)
         try:
             outcome, verdict = runner.evaluate(trial.number, sizes)
@@ -509,14 +662,19 @@ def refine(trials, seed=1, workers=1, sampler_name="tpe", start=START, out=FOLDE
     try:
         if left > 0:
             study.optimize(objective, n_trials=left, catch=(TrialFailed,), callbacks=[count])
+    except KeyboardInterrupt:
+        where = f"in trial {running[0]}" if running else "between trials"
+        again = f", which runs trial {running[0]} again with its sizes" if running else ""
+        raise Stopped(f"refine ota1: stopped by Ctrl-C {where}, with {len(finished)} of {trials} trials finished; the same "
+                      f"command goes on from {study_folder}{again}") from None
     finally:
         if bar:
             bar.end(len(finished))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = cpu.ru_utime + cpu.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime
+    seconds = max(0.0, cpu.ru_utime + cpu.ru_stime - cpu_before.ru_utime - cpu_before.ru_stime)
 
-    outcomes = [outcome_of(frozen) for frozen in study.get_trials(deepcopy=False, states=done)]
-    text = render_candidates(outcomes, sampler_name, seed, len(outcomes), start, span, margins)
+    outcomes = finished_trials()
+    text = render_candidates(outcomes, sampler_name, seed, len(outcomes), start, span, margins, out, study_folder)
     files.write_all([(out / "candidates.toml", text, "--out")])
     return Result(outcomes, runner.runs, seconds, out / "candidates.toml")
 
@@ -544,18 +702,25 @@ def _value(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
-def render_candidates(outcomes, sampler_name, seed, count, start, span=SPAN, margins=None):
+def relative(path, folder):
+    """A path as the candidates file gives it, from the folder that holds the file."""
+    return os.path.relpath(Path(path).resolve(), Path(folder).resolve())
+
+
+def render_candidates(outcomes, sampler_name, seed, count, start, span, margins, out, study_folder):
     picked = candidates(outcomes)
     given = f" --margins {margins}" if margins else ""
     lines = [f"# Written by {GENERATOR} --sampler {sampler_name} --seed {seed} --span {span:g}{given}, {count} trials. Do not edit.",
-             f"start = {_value(str(start))}", f"trials = {count}",
+             "# Paths are given from the folder of this file.",
+             f"start = {_value(relative(start, out))}", f"trials = {count}",
              f"feasible = {sum(outcome.feasible for outcome in outcomes)}",
              f"runs = {sum(outcome.runs for outcome in outcomes)}"]
     for outcome in picked:
+        folder = relative(Path(study_folder) / f"trial-{outcome.number:04d}", out)
         lines += ["", "[[candidate]]", f"trial = {outcome.number}", f"current_ua = {_value(outcome.current)}",
-                  f"folder = {_value(outcome.folder)}", f"sizes = {_value(str(Path(outcome.folder) / 'sizes.toml'))}",
+                  f"folder = {_value(folder)}", f"sizes = {_value(str(Path(folder) / 'sizes.toml'))}",
                   "halved_ugf_mhz = {" + ", ".join(f'"{dcm:g}" = {_value(value)}' for dcm, value in outcome.halved.items()) + "}",
-                  f"halved_folder = {_value(str(Path(outcome.folder) / 'halved'))}"]
+                  f"halved_folder = {_value(str(Path(folder) / 'halved'))}"]
         if math.isfinite(outcome.saturation):
             lines.append(f"saturation_mv = {_value(outcome.saturation * 1e3)}")
         for row in outcome.records:

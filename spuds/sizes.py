@@ -16,14 +16,17 @@ CAPACITOR_NAMES = ("cc", "cr")
 # The least and greatest value of every size that sizing and refinement may produce, as
 # (least, greatest), lengths and widths in um. The layout (layout/ota1.tcl) must build,
 # match and pass DRC for every size inside them, which tests/test_layout_bounds.py tries
-# at the bounds, and load refuses any size outside. No bound is narrowed for DRC: a block
-# too tall for its ring to meet the latch-up rules LU.2 and LU.3 gets tap strips between
-# its lines, and diffused resistor segments much shorter than the poly ones get a line of
-# their own.
+# at the bounds, and load refuses any size outside. Every size also lies inside a bin of
+# the kit's models, which tests/test_model_bins.py simulates at the ends of each model's
+# lengths and widths, because ngspice stops on a device that no bin holds. No bound is
+# narrowed for DRC: a block too tall for its ring to meet the latch-up rules LU.2 and LU.3
+# gets tap strips between its lines, and diffused resistor segments much shorter than the
+# poly ones get a line of their own.
 #
 # - Lengths run from the kit's least (KIT_LEAST) to 4 um, the end of the gm/ID tables, for
 #   the signal path, mirrors and replicas. The start-up pull-up is a weak long device that
-#   no table covers, and goes to 40 um, twice its first sizing.
+#   no table covers, and goes to 20 um, inside the kit's longest model bin, which holds
+#   lengths below 20.2 um. A longer pull, if ever needed, is a series of devices.
 # - Fingers run to 64 in the signal path, twice the cascodes' 32, and to 32 in the
 #   reference, replica and bias branches, which carry a fraction of its current. The
 #   start-up devices only switch and need at most 8, and the pull-up at most 4, because
@@ -64,7 +67,7 @@ BOUNDS = {
         "ref_n": _BIAS,
         "ref_nk": _BIAS,
         "ref_p": _BIAS,
-        "start_pull": {"l": (0.15, 40.0), "fingers": (1, 4)},
+        "start_pull": {"l": (0.15, 20.0), "fingers": (1, 4)},
         "start_sense": _START,
         "start_kick": _START,
         "rep_pair": _BIAS,

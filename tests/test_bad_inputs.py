@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spuds import bias, cardview, files, loop, netlist, rules, size, spec, tables
+from spuds import bias, cardview, claim, files, loop, netlist, refine, rules, size, spec, tables
 from spuds import sizes as sizing
 from spuds.cli import main
 from spuds.errors import InputError
@@ -885,3 +885,157 @@ def test_tables_end_the_bar_before_a_failed_deck(tmp_path, capsys, monkeypatch):
     # The failed run stays for its log, and no table is written.
     assert "too few nodes" in (run / "ngspice.log").read_text()
     assert {path: value for path, value in digest(out).items() if path.parts[0] != "runs"} == before
+
+
+# REFINE AND CLAIM
+# Every case of the table runs one by one. The search and the claim need the full gm/ID tables for their headroom
+# check, which CI lacks, so tests/cases/spuds_planted_headroom.py plants it, and stand-ins take the place of ngspice,
+# make and signoff.
+
+REFINE_CASES = tomllib.loads((CASES / "refine_commands.toml").read_text())["case"]
+PLANTED = CASES / "spuds_planted_headroom.py"
+STUDY = "ota1-tpe-seed1-span1.3"
+
+
+def planted_module():
+    import importlib.util
+    found = importlib.util.spec_from_file_location("spuds_planted_headroom", PLANTED)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def stand_ins(folder, ngspice="refine_ngspice_figures.sh", signoff="claim_signoff_interrupt.sh"):
+    """A folder of stand-in programs to put first on PATH."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, script in (("ngspice", ngspice), ("make", "claim_make_ok.sh"), ("signoff", signoff)):
+        (folder / name).write_text(f'#!/bin/sh\nexec sh "{CASES / script}" "$@"\n')
+        (folder / name).chmod(0o755)
+    return folder
+
+
+def prepare(tmp_path, case, monkeypatch):
+    """The case's files and study in tmp_path, and its arguments."""
+    for name, source in case.get("copy", {}).items():
+        text = (ROOT / source).read_text()
+        for old, new in case.get("edits", {}).get(name, []):
+            assert old in text, old
+            text = text.replace(old, new, 1)
+        (tmp_path / name).write_text(text)
+    for name, text in case.get("write", {}).items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    if "candidates" in case:
+        shutil.copy(CASES / "refine_start.toml", tmp_path / "sizes.toml")
+        text = (CASES / "claim_candidates.toml").read_text()
+        for old, new in case["candidates"]:
+            assert old in text, old
+            text = text.replace(old, new, 1)
+        (tmp_path / "candidates.toml").write_text(text.replace("@SIZES@", str(tmp_path / "sizes.toml"))
+                                                  .replace("@FOLDER@", str(tmp_path / "refine"))
+                                                  .replace("@START@", str(tmp_path / "sizes.toml")))
+    if case.get("study"):
+        monkeypatch.setenv("PATH", f"{stand_ins(tmp_path / 'bin')}{os.pathsep}{os.environ['PATH']}")
+        assert main(["refine", "ota1", "--workers", "2", "--corner", "tt", "--start", str(tmp_path / "start.toml"),
+                     "--trials", "2", "--out", str(tmp_path / "R")]) == 0
+        shutil.rmtree(tmp_path / "bin")
+        journal = tmp_path / "R" / STUDY / "study.log"
+        lines = journal.read_bytes().splitlines(keepends=True)
+        last = {"cut": lines[-1][:-9], "garbled": b"{op_code: 4}\n", "foreign": b'{"trial": 2, "value": 3.1}\n'}
+        if case.get("journal") == "binary":
+            journal.write_bytes(b"\x89PNG\r\n\x1a\n\xff\xfe")
+        elif "journal" in case:
+            journal.write_bytes(b"".join(lines[:-1]) + last[case["journal"]])
+    return [arg.format(tmp=tmp_path, cases=CASES, root=ROOT) for arg in case["args"]]
+
+
+def run_planted(tmp_path, args, ngspice, **environment):
+    """The command line with the planted headroom check, in a process group of its own as a terminal would start it."""
+    import subprocess
+    import sys
+    env = dict(os.environ, PATH=f"{stand_ins(tmp_path / 'bin', ngspice)}{os.pathsep}{os.environ['PATH']}", **environment)
+    return subprocess.run([sys.executable, str(PLANTED), *args], cwd=tmp_path, env=env, capture_output=True, text=True,
+                          start_new_session=True)
+
+
+def one_line(done, status, words):
+    lines = done.stderr.splitlines()
+    assert done.returncode == status, (done.returncode, done.stdout[-2000:], done.stderr[-3000:])
+    assert "Traceback" not in done.stderr and len(lines) == 1 and lines[0].startswith("spuds: "), done.stderr[-3000:]
+    for word in words:
+        assert word in lines[0], lines[0]
+    return lines[0]
+
+
+@pytest.mark.parametrize("case", REFINE_CASES, ids=[case["letter"] for case in REFINE_CASES])
+def test_refine_and_claim_case(tmp_path, capsys, monkeypatch, case):
+    kind = case.get("kind", "refused")
+    monkeypatch.setattr(refine, "Saturation", planted_module().Planted)
+    if not case.get("real_tables"):
+        monkeypatch.setattr(claim, "read_tables", lambda table_folder, candidates: None)
+    args = prepare(tmp_path, case, monkeypatch)
+    if kind == "refused":
+        before = digest(tmp_path)
+        refused(capsys, args, *case["words"])
+        assert digest(tmp_path) == before
+    elif kind == "relative":
+        monkeypatch.setenv("PATH", f"{stand_ins(tmp_path / 'bin')}{os.pathsep}{os.environ['PATH']}")
+        monkeypatch.chdir(tmp_path)
+        assert main(args) == 0
+        path = tmp_path / "build" / "rel" / "candidates.toml"
+        data = tomllib.loads(path.read_text())
+        assert data["start"] == "../../start.toml"
+        assert sorted(entry["sizes"] for entry in data["candidate"]) == [f"{STUDY}/trial-000{number}/sizes.toml" for number in (0, 1)]
+        found = {item.trial: item.text for item in claim.read_candidates(path)}
+        assert found == {number: (path.parent / STUDY / f"trial-000{number}" / "sizes.toml").read_text() for number in (0, 1)}
+        assert claim.read_start(path).resolve() == (tmp_path / "start.toml").resolve()
+    elif kind == "interrupt":
+        environment = {"PLANTED_HEADROOM_INTERRUPT": "1"} if case.get("headroom_interrupt") else {}
+        done = run_planted(tmp_path, args, "refine_ngspice_interrupt.sh", **environment)
+        one_line(done, 130, case["words"])
+    elif kind == "restart":
+        one_line(run_planted(tmp_path, args, "refine_ngspice_interrupt.sh"), 130, case["words"])
+        done = run_planted(tmp_path, args, "refine_ngspice_figures.sh")
+        assert done.returncode == 0 and done.stderr == "", done.stderr
+        assert "2 trials, 2 feasible, 0 failed" in done.stdout, done.stdout
+        import optuna
+        study = optuna.load_study(study_name=STUDY, storage=refine.storage(tmp_path / "R" / STUDY))
+        assert study.user_attrs["requeued"] == [0]
+        rerun = study.trials[1]
+        assert rerun.user_attrs["rerun_of"] == 0 and rerun.user_attrs["feasible"]
+        start = refine.read_start(tmp_path / "start.toml")
+        assert rerun.params == pytest.approx(refine.start_params(start))
+        picked = tomllib.loads((tmp_path / "R" / "candidates.toml").read_text())
+        assert picked["trials"] == 2 and 1 in [entry["trial"] for entry in picked["candidate"]]
+    elif kind == "twice":
+        import sys
+        second = tmp_path / "second"
+        done = run_planted(tmp_path, args, "refine_ngspice_second_run.sh", SECOND_RESULT=str(second),
+                           SECOND_COMMAND=" ".join([sys.executable, str(PLANTED), *args]))
+        assert done.returncode == 0, done.stderr
+        assert second.read_text().strip() == "1"
+        line = Path(f"{second}.err").read_text().strip()
+        assert len(line.splitlines()) == 1 and line.startswith("spuds: ") and "Traceback" not in line, line
+        for word in case["words"]:
+            assert word in line, line
+        holder = int(re.search(r"is in use by process (\d+)", line).group(1))
+        lock = (tmp_path / "R" / STUDY / "study.lock").read_text()
+        assert lock.startswith(f"process {holder} ")
+        assert "2 trials, 2 feasible, 0 failed" in done.stdout
+
+
+def test_every_case_of_the_probe_is_listed():
+    letters = [case["letter"] for case in REFINE_CASES]
+    assert len(letters) == len(set(letters))
+    assert {letter.rstrip("0123456789") for letter in letters} >= set("ABCDEFGHIJK")
+
+
+def test_a_second_claim_into_a_held_folder_is_refused(tmp_path, capsys, monkeypatch):
+    args = prepare(tmp_path, {"candidates": [], "args": ["claim", "ota1", "--candidates", "{tmp}/candidates.toml", "--out",
+                                                          "{tmp}/C", "--claimed", "{tmp}/claimed.toml"]}, monkeypatch)
+    monkeypatch.setattr(claim, "read_tables", lambda table_folder, candidates: None)
+    with files.Lock(tmp_path / "C" / "claim.lock", "--out", "a claim").hold():
+        before = digest(tmp_path)
+        line = refused(capsys, args, f"C: --out: is in use by process {os.getpid()} (a claim)")
+        assert digest(tmp_path) == before
+    assert "a second run into it would corrupt it" in line

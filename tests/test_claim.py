@@ -187,7 +187,8 @@ def candidates(tmp_path, edit=None):
     if edit is None:
         return path
     text = edit((CASES / "claim_candidates.toml").read_text())
-    path.write_text(text.replace("@SIZES@", str(tmp_path / "sizes.toml")).replace("@FOLDER@", str(tmp_path / "refine")))
+    path.write_text(text.replace("@SIZES@", str(tmp_path / "sizes.toml")).replace("@FOLDER@", str(tmp_path / "refine"))
+                    .replace("@START@", str(tmp_path / "sizes.toml")))
     return path
 
 

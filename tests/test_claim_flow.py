@@ -197,7 +197,8 @@ def candidates(folder, small=(), offset=0):
         block = block.replace("@SIZES@", str(sizes))
         blocks[index] = re.sub(r"^trial = \d+$", f"trial = {trial}", block, flags=re.MULTILINE)
     path = folder / "candidates.toml"
-    path.write_text("[[candidate]]".join([head, *blocks]).replace("@FOLDER@", str(folder / "refine")))
+    path.write_text("[[candidate]]".join([head, *blocks]).replace("@FOLDER@", str(folder / "refine"))
+                    .replace("@START@", str(folder / "sizes.toml")))
     return path
 
 
@@ -208,9 +209,10 @@ class Search:
     def __init__(self, small):
         self.small, self.calls = small, []
 
-    def __call__(self, trials, seed, workers, out, margins, table_folder):
+    def __call__(self, trials, seed, workers, out, margins, table_folder, start, integrators):
         self.calls.append({"trials": trials, "seed": seed, "workers": workers, "out": out, "margins": margins,
-                           "read": refine.read_margins(margins), "tables": table_folder})
+                           "read": refine.read_margins(margins), "tables": table_folder, "start": start,
+                           "integrators": integrators})
         return SimpleNamespace(candidates=candidates(Path(out), self.small, offset=20))
 
 
@@ -288,6 +290,9 @@ def test_a_round_where_none_holds_feeds_its_margins_to_the_search(tmp_path, few_
     assert len(search.calls) == 1
     called = search.calls[0]
     assert called["margins"] == margins_path and called["out"] == tmp_path / "claim" / "round-2" / "search"
+    # A later round starts from the sizes that the candidates' own search started from.
+    assert called["start"] == tmp_path / "refine" / "sizes.toml"
+    assert called["integrators"] == claim.size.INTEGRATORS
     round_, found = refine.read_margins(margins_path)
     assert round_ == 2 and found == pytest.approx(claim.margins(result.rounds[0][1]), rel=1e-5)
     assert called["read"] == (round_, found)
@@ -316,7 +321,7 @@ def test_a_search_that_finds_nothing_ends_the_claim_with_its_round_recorded(tmp_
     path = tmp_path / "candidates.toml"
     shutil.copy(START, tmp_path / "sizes.toml")
     path.write_text((CASES / "claim_candidates.toml").read_text().replace("@SIZES@", str(tmp_path / "sizes.toml"))
-                    .replace("@FOLDER@", str(tmp_path / "refine")))
+                    .replace("@FOLDER@", str(tmp_path / "refine")).replace("@START@", str(tmp_path / "sizes.toml")))
     result = claim.claim(path, tmp_path / "out", tmp_path / "claimed.toml", samples=SAMPLES, workers=WORKERS, confirm=SAMPLES,
                          rounds=3, signoff=stand_in("claim_signoff_holds.sh"), ngspice=stand_in("claim_ngspice_card_low_ugf.sh"),
                          make=MAKE, saturation_check=False, search=lambda *args, **kwargs: SimpleNamespace(candidates=empty),
@@ -333,3 +338,12 @@ def test_a_changed_bench_deck_changes_the_key_of_a_finished_run(tmp_path):
     deck = second / "benches" / "settle.sp"
     deck.write_text(deck.read_text() + "* changed\n")
     assert claim.run_key(first, ["signoff"]) != claim.run_key(second, ["signoff"])
+
+
+def test_the_project_copy_takes_the_given_integrator_file(tmp_path):
+    text = (claim.ROOT / "design" / "integrators.toml").read_text().replace("# Written by", "# Another coefficient set, written by")
+    project = claim.make_project(START.read_text(), tmp_path / "project", make=MAKE, integrators_text=text)
+    assert (project / "design" / "integrators.toml").read_text() == text
+    plain = claim.make_project(START.read_text(), tmp_path / "plain", make=MAKE)
+    assert (plain / "design" / "integrators.toml").read_bytes() == (claim.ROOT / "design" / "integrators.toml").read_bytes()
+    assert claim.run_key(project, ["signoff"]) != claim.run_key(plain, ["signoff"])

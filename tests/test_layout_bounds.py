@@ -102,10 +102,11 @@ def check_clean_and_matched(folder):
 
 
 # least and greatest: every size at one end of BOUNDS. short_many and long_odd: the ends mixed, with odd
-# counts. start_pull_40: the draw that stopped the layout. odd_width: cells that Magic saved in lambda.
-# pcas_40: the cascode block that broke LU.3 while its only taps were in its ring. long_poly_short_diffused:
-# the resistor row that broke LU.2 while the diffused segments shared it with much longer poly ones.
-@pytest.mark.parametrize("case", ["least", "greatest", "short_many", "long_odd", "start_pull_40", "odd_width", "pcas_40",
+# counts. start_pull_20: the draw that stopped the layout at 40 um, at the pull-up's greatest length, with
+# two units that again need a row each. odd_width: cells that Magic saved in lambda. pcas_40: the cascode
+# block that broke LU.3 while its only taps were in its ring. long_poly_short_diffused: the resistor row
+# that broke LU.2 while the diffused segments shared it with much longer poly ones.
+@pytest.mark.parametrize("case", ["least", "greatest", "short_many", "long_odd", "start_pull_20", "odd_width", "pcas_40",
                                   "long_poly_short_diffused"])
 def test_layout_is_clean_and_matches(tmp_path, case):
     done = build(CASES / f"sizes_{case}.toml", tmp_path)
@@ -139,6 +140,12 @@ def test_short_diffused_resistors_get_their_own_line(tmp_path):
     done = build(CASES / "sizes_long_poly_short_diffused.toml", tmp_path)
     check_layout(done, tmp_path)
     assert block_lines(done)["resistors"][0] == 2, done.stdout
+
+
+def test_longest_pull_up_takes_a_line_a_unit(tmp_path):
+    done = build(CASES / "sizes_start_pull_20.toml", tmp_path)
+    check_layout(done, tmp_path)
+    assert block_lines(done)["start_p"] == (2, 0), done.stdout
 
 
 def test_halved_pair_of_the_fault_builds(tmp_path):
@@ -232,7 +239,7 @@ def past(tmp_path, case, field, new):
 
 PAST = [
     # lengths
-    ("greatest", "device.start_pull.l", 40.01),
+    ("greatest", "device.start_pull.l", 20.01),
     ("greatest", "device.tail.l", 4.01),
     ("least", "device.sink.l", 0.145),
     ("least", "device.pcas.l", 0.345),
@@ -281,11 +288,23 @@ def test_past_a_bound_is_refused(tmp_path, case, field, new):
 
 @pytest.mark.parametrize("command", ["tcl", "netlist"])
 def test_cli_refuses_before_writing(tmp_path, capsys, command):
-    path = past(tmp_path, "greatest", "device.start_pull.l", 40.5)
+    path = past(tmp_path, "greatest", "device.start_pull.l", 20.5)
     out = tmp_path / "out"
     assert main([command, "ota1", "--sizes", str(path), "--out", str(out)]) == 1
-    assert "device.start_pull.l: must be 0.15 to 40" in capsys.readouterr().err
+    assert "device.start_pull.l: must be 0.15 to 20" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_pull_up_past_the_model_bins_is_refused(tmp_path):
+    path = CASES / "sizes_start_pull_40.toml"
+    with pytest.raises(InputError, match=r"device\.start_pull\.l: must be 0\.15 to 20, not 40\.0") as refused:
+        sizes.load(path)
+    assert refused.value.field == "device.start_pull.l"
+    for writer in (tcl.write, netlist.write):
+        out = tmp_path / "out"
+        with pytest.raises(InputError, match=r"device\.start_pull\.l"):
+            writer(path, out)
+        assert not out.exists()
 
 
 def test_lvt_length_is_refused_below_the_kit_least(tmp_path):

@@ -2,6 +2,7 @@ import math
 import shutil
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import optuna
 import pytest
@@ -220,17 +221,21 @@ def test_a_stopped_study_goes_on_from_its_storage(tmp_path):
     assert [item["current_ua"] for item in picked] == sorted(item["current_ua"] for item in picked)
 
 
-def test_a_trial_left_running_is_failed_and_the_count_goes_on(tmp_path):
+def test_a_trial_left_running_runs_again_and_the_count_goes_on(tmp_path):
     options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
                "progress": False, "table_folder": None}
     refine.refine(1, 7, 2, **options)
     folder = tmp_path / "refine" / refine.study_name("tpe", 7)
     study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(folder))
-    study.ask()
+    left = study.ask()
+    left.suggest_int("tail.fingers", 30, 32)
     result = refine.refine(3, 7, 2, **options)
-    assert [item.number for item in result.outcomes] == [0, 1, 2]
-    assert result.outcomes[1].failure == "the trial did not finish" and not result.outcomes[1].feasible
-    assert result.outcomes[0].feasible and not result.outcomes[2].failure
+    assert [item.number for item in result.outcomes] == [0, 2, 3]
+    study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(folder))
+    rerun = study.trials[2]
+    assert rerun.user_attrs["rerun_of"] == 1 and rerun.params["tail.fingers"] == left.params["tail.fingers"]
+    assert study.trials[1].state == optuna.trial.TrialState.FAIL and study.user_attrs["requeued"] == [1]
+    assert all(item.feasible and not item.failure for item in result.outcomes)
 
 
 # SHORT FORM ON NGSPICE
@@ -302,6 +307,7 @@ class PlantedSaturation(refine.Saturation):
 
     def __init__(self, margins, workers):
         self.corners, self.workers, self.margins = list(margins), workers, margins
+        self.passives = "planted"
 
     def part(self, sizes, corners):
         return [size.Headroom(corner, 0.0, math.nan, "tail", self.margins[corner]) for corner in corners]
@@ -314,3 +320,93 @@ def test_the_least_saturation_margin_is_found_whatever_the_sharing_and_order(ord
     margins = {corner: 0.1 + 0.01 * index for index, corner in enumerate(corners)}
     margins[corners[4]] = 0.02
     assert PlantedSaturation(margins, workers)({}).corner == corners[4]
+
+
+# STOPS AND RESTARTS
+
+def test_the_passive_decks_run_at_the_first_check_only(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(size, "measure_passives", lambda *arguments, **options: calls.append(arguments) or "passives")
+    monkeypatch.setattr(size, "References", lambda lookups, passives: "references")
+    check = refine.Saturation(None, refine.read_start(START), tmp_path / "passives", lookups="the tables")
+    assert calls == [] and not (tmp_path / "passives").exists()
+    check.measure()
+    check.measure()
+    assert len(calls) == 1 and check.passives == "passives"
+
+
+class Counted(PlantedSaturation):
+    """The planted check with a count of the passive measurements it was asked for."""
+
+    measured = []
+
+    def __init__(self, *arguments, **options):
+        super().__init__({corner: 0.08 for corner in size.headroom_corners()[:3]}, 1)
+
+    def measure(self):
+        Counted.measured.append(1)
+
+
+def test_a_study_with_no_trial_left_measures_no_passives(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(refine, "Saturation", Counted)
+    monkeypatch.setattr(Counted, "measured", [])
+    options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
+               "progress": False, "table_folder": tmp_path / "gmid"}
+    refine.refine(2, 7, 2, **options)
+    assert len(Counted.measured) == 2
+    refine.refine(2, 7, 2, **options)
+    assert len(Counted.measured) == 2
+
+
+def test_cpu_time_of_a_run_with_nothing_to_do_is_never_negative(tmp_path, monkeypatch, capsys):
+    options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
+               "progress": False, "table_folder": None}
+    refine.refine(1, 7, 2, **options)
+    readings = iter([SimpleNamespace(ru_utime=1.0000001, ru_stime=0.5), SimpleNamespace(ru_utime=1.0, ru_stime=0.5)])
+    monkeypatch.setattr(refine.resource, "getrusage", lambda who: next(readings))
+    result = refine.refine(1, 7, 2, **options)
+    assert result.seconds == 0.0 and f"{result.seconds:.0f}" == "0"
+
+
+def test_the_study_records_every_option_that_judges_its_trials(tmp_path):
+    refine.refine(1, 7, 2, start=START, out=tmp_path / "refine", corners=("tt",), ngspice=fake("refine_ngspice_figures.sh"),
+                  progress=False, table_folder=None)
+    study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(tmp_path / "refine" / refine.study_name("tpe", 7)))
+    options = study.user_attrs["options"]
+    assert set(options) == {"start", "integrators", "limits", "margins", "corners", "span", "sampler", "seed", "kit", "headroom",
+                            "wiring_pf"}
+    assert options["start"][1] == refine.digest(START) and options["corners"] == ["tt"] and options["headroom"] == "none"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_options_name_the_first_that_differs_in_either_order(order):
+    base = {"start": ["a.toml", "1" * 64], "corners": ["tt"], "span": 1.3}
+    changed = {"start": ["b.toml", "2" * 64], "corners": ["ff_hot"], "span": 1.3}
+    keys = list(base)[::order]
+    found, given = {key: base[key] for key in keys}, {key: changed[key] for key in keys}
+    with pytest.raises(InputError) as error:
+        refine.check_options(found, given, 2, "study.log")
+    assert error.value.field == f"options.{keys[0] if order == 1 else 'corners'}"
+    refine.check_options(found, {key: base[key] for key in keys}, 2, "study.log")
+    refine.check_options(None, given, 0, "study.log")
+    with pytest.raises(InputError, match="recorded no start and options"):
+        refine.check_options(None, given, 1, "study.log")
+
+
+def test_a_journal_that_creates_another_study_is_refused(tmp_path):
+    path = tmp_path / "study.log"
+    path.write_text('{"op_code": 0, "worker_id": "w", "study_name": "ota1-random-seed1-span1.3", "directions": [1]}\n')
+    with pytest.raises(InputError, match="does not create the study ota1-tpe-seed1-span1.3 of this folder"):
+        refine.check_journal(path, "ota1-tpe-seed1-span1.3")
+    path.write_text("")
+    refine.check_journal(path, "ota1-tpe-seed1-span1.3")
+
+
+def test_candidate_paths_are_given_from_the_candidates_folder(tmp_path):
+    result = refine.refine(1, 7, 2, start=START, out=tmp_path / "refine", corners=("tt",), ngspice=fake("refine_ngspice_figures.sh"),
+                           progress=False, table_folder=None)
+    data = tomllib.loads(result.candidates.read_text())
+    assert not Path(data["start"]).is_absolute() and (result.candidates.parent / data["start"]).resolve() == START.resolve()
+    entry = data["candidate"][0]
+    assert entry["sizes"] == f"{refine.study_name('tpe', 7)}/trial-0000/sizes.toml"
+    assert (result.candidates.parent / entry["sizes"]).is_file()

@@ -1,5 +1,5 @@
 # Written by spuds refine ota1 --sampler tpe --seed 1 --span 1.3, 40 trials. Do not edit.
-start = "build/size/ota1.toml"
+start = "@START@"
 trials = 40
 feasible = 6
 runs = 412

@@ -52,7 +52,7 @@ l = 4.0
 [device.start_pull]
 model = "pfet_01v8"
 fingers = 4
-l = 40.0
+l = 20.0
 
 [device.start_sense]
 model = "nfet_01v8"

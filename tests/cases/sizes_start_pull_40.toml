@@ -1,6 +1,8 @@
 # design/ota1/sizes.toml with the start-up pull-up at 40 um, a draw of legal mutations that stopped
 # the layout with "can't use empty string as operand of \"*\"": its two units filled two rows
-# and left one empty (tests/test_layout_bounds.py).
+# and left one empty. The kit's longest pfet_01v8 bin ends at 20.2 um, so ngspice found no model
+# for it, and the pull-up's greatest length is now 20 um: load must refuse this case
+# (tests/test_layout_bounds.py).
 
 block = "ota1"
 
