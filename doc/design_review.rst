@@ -390,10 +390,72 @@ A failed deck of `spuds tables` now ends the progress bar's line before the refu
 
 One weakness stays. A stand-in ngspice that never ends keeps `size-check` running, because runs are bounded by count and not by time, and no count bounds a program that never returns. The real ngspice ends every analysis by its own iteration limits.
 
+The refinement commands
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A review of 197d270 tried 127 cases against `spuds refine ota1` and `spuds claim ota1` as a new user would. Of them 105 were refused cleanly and 4 ran as they should, and 18 in 11 groups went wrong. The before column below is that review's record, not run again. The after column is what the commands printed on the tree of commit 6980f08, with the case's own folder left out of each path. Each case has its command line in tests/cases/refine_commands.toml, which tests/test_bad_inputs.py runs case by case. A refused case must give one line with exit status 1 and leave every file of its folder unchanged. In the table, B stands for `refine ota1 --workers 2 --corner tt --start start.toml --trials 1 --out R`.
+
+A study now records what its trials were judged by (the start, integrator and limits files by their SHA-256, the margins, corners, span, sampler, seed, kit, the headroom tables and the wiring estimate), and a run goes on from a study only with the same. Its journal is read and checked before Optuna opens it, because Optuna appends to a journal it cannot read. A lock file in each study folder and in each claim folder refuses a second run while the first holds it. Ctrl-C stops either command with one line, the ngspice runs in flight are killed, because ngspice in batch mode ignores SIGINT, and the forked workers of the headroom check leave SIGINT to their parent. A trial that a stop left unfinished is queued again with its own sizes when the command is started again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 24 44
+
+   * - Case
+     - Input
+     - Before (197d270)
+     - After
+   * - A
+     - `B --seed 4294967296` and `B --seed 99999999999999999999`
+     - ValueError traceback after 9 s of ngspice runs, an empty study.log and passives/ left behind
+     - (command line): --seed: must be a whole number from 0 to 4294967295, not 4294967296
+   * - B
+     - `claim --seed 99999999999999999999`
+     - the first candidate built and checked for saturation, because only round 2 reads the seed
+     - (command line): --seed: must be a whole number from 0 to 4294967295, not 99999999999999999999
+   * - C
+     - B on a study.log that is garbled, cut short, not a journal, or not text
+     - JSONDecodeError traceback, a create-study line appended to the journal, and for the cut one a FAIL of trial 0
+     - R/ota1-tpe-seed1-span1.3/study.log: line 91: is cut short ('{"op_code":6,...), so the study cannot go on from it; give another --out (and alike "is not a record of an Optuna journal", "is not an operation of an Optuna journal", "is not text")
+   * - D
+     - a finished study at tt, run again with `--corner ff_hot --start other.toml`
+     - exit 0, and candidates.toml named the new start while its trial 0 was the old start judged at tt only
+     - R/ota1-tpe-seed1-span1.3/study.log: options.start: the study's 2 trials were judged with start.toml (sha256 be1cd75a3c23), not other.toml (sha256 b41cf4942757); give another --out, or the options of the study (and alike for the corners and the integrator file)
+   * - E
+     - Ctrl-C during refine or claim
+     - 48 lines of traceback from the pool workers
+     - refine ota1: stopped by Ctrl-C in trial 0, with 0 of 2 trials finished; the same command goes on from R/ota1-tpe-seed1-span1.3, which runs trial 0 again with its sizes (exit status 130; the same line when the stop comes in the forked headroom check). For the claim: claim ota1: stopped by Ctrl-C in round 1, trial 3, at the stage ss_cold kit, 30 samples; the same command goes on from C, reading back the signoff runs that finished
+   * - F
+     - the same command after a Ctrl-C in trial 0
+     - exit 0 with 0 feasible trials and no candidate, the start never run again
+     - the start runs again as trial 1 (rerun of trial 0), then one drawn trial: 2 trials, 2 feasible, 0 failed, exit 0
+   * - G
+     - two runs into one study folder at once
+     - one marked the other's live trial failed, the other died with "Cannot tell a FAIL trial", and candidates.toml held 0 feasible trials
+     - R/ota1-tpe-seed1-span1.3: --out: is in use by process 16214 (spuds refine ota1 into R/ota1-tpe-seed1-span1.3), and a second run into it would corrupt it; wait for that run to end or give another --out
+   * - H
+     - `refine --out build/rel`, then claim on its candidates.toml
+     - sizes paths read as build/rel/build/rel/.../sizes.toml
+     - handled: every path of candidates.toml (start, folder, sizes) is given from the folder of the file and read the same way
+   * - I
+     - `claim --tables` naming an empty file or a folder without tables
+     - the project copy built, the candidate recorded as stopped at saturation, a record and a margins.toml with empty margins written, then a stop on build/size/ota1.toml
+     - empty.npz: --tables: is a file, not a folder of gm/ID tables, and T/nfet_01v8-tt--40C.npz: (file): does not exist; spuds tables writes it. A later round starts from the start of the candidates file.
+   * - J
+     - `claim --out design/claimrun` and `--out tests/cases`
+     - the project copied into itself until its paths reached 4092 characters (1334 files, 7.1 MB in design/), and tests/cases gained round-1/
+     - design/claimrun: --out: lies inside the project's own tree (design/claimrun), where the runs would be written among its sources; give a folder under build/ or outside the project (run from the project's top, and refine alike)
+   * - K
+     - `claim --claimed C/round-1/record.rst --out C`, and a candidate whose halved_ugf_mhz holds a string
+     - both accepted
+     - C/round-1/record.rst: --claimed: lies inside --out C, where the claim writes its runs and records, and candidates.toml: candidate[1].halved_ugf_mhz.-0.05: must be a ugf above 0 MHz, not '2.84 MHz'
+
+Both commands take `--integrators`, so another coefficient set runs without overwriting design/integrators.toml. The claim writes it into each project copy and gives it to each later search. A refine that has no trial left no longer runs the nine passive decks of the headroom check, and its CPU time is never printed as -0 s. On a terminal the search draws its progress bar, and elsewhere it prints none.
+
 Review of the sizing chain
 --------------------------
 
-One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2 and S4 came with the search stage of refinement, and S5 belongs to the adoption. M11 was measured on the layout of the crossing repair, M12 on the sizing commands of ef1d5f6, and M15 on a random draw of size mutations at 197d270.
+One review round read the plan for tables, sizing, refinement and adoption beside the current design. Rows S2 and S4 came with the search stage of refinement, and S5 belongs to the adoption. M11 was measured on the layout of the crossing repair, M12 on the sizing commands of ef1d5f6, M14 on the refinement commands of 197d270, and M15 on a random draw of size mutations at 197d270.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +489,10 @@ One review round read the plan for tables, sizing, refinement and adoption besid
      - Outputs of the sizing commands could replace their inputs, and inputs that the sizing cannot meet or ignores were accepted: `spuds size --out` on one of its own tables replaced it after a full run, `--runs` on the base file's folder overwrote the base, size-check overwrote its sizes input, a device given twice to `spuds tables` wrote a table that no reader takes, and load_integration_high_pf = 1e308 gave the same sizes as the default file. 23 of 182 cases were mishandled and 5 ended in a traceback.
      - One check before any run refuses an output that lies in or on an input and a run folder that holds one. Repeated devices, corners and temperatures of one table name are refused, and so is a given length below a device's least. Each field of the integrator file that the sizing reads is either what it sizes for or worked out again and compared. The tables are read before the first passive deck. The cases and their messages are in the table of the section on bad inputs.
      - tests/test_bad_inputs.py runs every case of tests/cases/sizing_commands.toml and requires the one-line refusal with every file unchanged, and holds each worked-out field just inside and just past its agreement of 1e-4.
+   * - M14
+     - Bad inputs of refine and claim (127 cases at 197d270): a seed above 2^32 - 1 traced back after 9 s of runs, a garbled journal traced back and was appended to, a study from another start was reused with exit 0, Ctrl-C printed 48 lines of traceback and the restart never ran the start again, two runs into one folder corrupted each other, candidates.toml paths were read relative to another folder, a claim with no tables wrote empty margins, and `claim --out design/claimrun` copied the project into itself. 18 of 127 cases went wrong in 11 groups.
+     - Every case is refused before anything is written or handled as the section on the refinement commands gives it: seeds inside numpy's range, journals checked before Optuna opens them, the study's options recorded and compared, a lock file in each run folder, Ctrl-C in one line with the unfinished trials queued again, paths given from the candidates file, run folders refused among the sources, and the tables read before the first build.
+     - tests/test_bad_inputs.py runs every case of tests/cases/refine_commands.toml, the Ctrl-C, restart and two-at-once cases in a process group of their own with stand-in ngspice, make and signoff, and requires one line, the exit status and every file unchanged. tests/test_refine.py requires a trial left running to run again, the options to be compared in both orders and the passive decks to run at the first check only.
    * - M15
      - A random draw of four size mutations of the hand sizing (seed 1227, `signoff run --only faults` at commit 197d270) set start_pull to L = 40 um, inside the bounds of spuds.sizes, and every run of that mutant stopped with "could not find a valid modelname". The longest pfet_01v8 bin of the kit's models ends at 20.2 um, and so do those of nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt. None of the four finds a bin at 20.2 um itself, since a bin holds its least length and not its greatest (ngspice-45 on a scratch deck, 20.199 um passes).
      - Every bound of spuds.sizes lies inside the kit's model bins, and start_pull is at most 20 um. A longer pull-up, if ever needed, is a series of devices. The bins of the four transistor models were read from the kit's continuous models: L from 0.15 um (0.35 um for pfet_01v8_lvt) to 20.2 um, W from 0.42 um to 1010 um a finger, with no holes between them. No other bound lay outside.
