@@ -818,7 +818,7 @@ def check_request(samples, workers, confirm, rounds, trials, seed, where="(comma
         raise InputError(where, "--seed", f"must be a whole number from 0 to {refine.SEED_MOST}, not {seed}")
 
 
-def read_tables(table_folder, candidates):
+def read_tables(table_folder, candidates, path="(candidates)"):
     """Every gm/ID table that the saturation stage reads, at the candidates' finger widths, which they all share."""
     folder = Path(table_folder)
     if not folder.is_dir():
@@ -826,8 +826,8 @@ def read_tables(table_folder, candidates):
     fingers = [tomllib.loads(candidate.text)["finger"] for candidate in candidates]
     for candidate, finger in zip(candidates, fingers):
         if finger != fingers[0]:
-            raise InputError(f"trial {candidate.trial}", "finger", f"{finger} differs from the {fingers[0]} of trial "
-                                                                   f"{candidates[0].trial}, and the tables hold one width a device")
+            raise InputError(path, f"trial {candidate.trial}: finger", f"{finger} differs from the {fingers[0]} of trial "
+                                                                       f"{candidates[0].trial}, and a table holds one width")
     lookups = size.Lookups(folder, fingers[0])
     size.load_tables(lookups)
     return lookups
@@ -854,7 +854,7 @@ def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST
     candidates = read_candidates(candidates_path)
     start = read_start(candidates_path) if rounds > 1 else None
     origin = described_origin(candidates_path)
-    lookups = read_tables(table_folder, candidates) if saturation_check else None
+    lookups = read_tables(table_folder, candidates, candidates_path) if saturation_check else None
     settings = Settings(samples, workers, Path(table_folder), tuple(signoff), tuple(ngspice), make=tuple(make),
                         limits=limits, saturation=saturation_check, integrators=Path(integrators), lookups=lookups)
     search = search or refine.refine
@@ -864,6 +864,9 @@ def claim(candidates_path=CANDIDATES, out=FOLDER, claimed=CLAIMED, samples=LEAST
         try:
             return rounds_of(candidates, candidates_path, origin, start, out, claimed, confirm, rounds, trials, seed,
                              table_folder, settings, search, log)
+        except Stopped as error:
+            raise Stopped(f"claim ota1: stopped in the search of round {settings.place.get('round')} ({error}); the same "
+                          f"claim command goes on from {out}") from None
         except KeyboardInterrupt:
             place = settings.place
             where = (f"in round {place['round']}" + (f", trial {place['trial']}" if "trial" in place else "")

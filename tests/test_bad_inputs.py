@@ -972,7 +972,7 @@ def test_refine_and_claim_case(tmp_path, capsys, monkeypatch, case):
     kind = case.get("kind", "refused")
     monkeypatch.setattr(refine, "Saturation", planted_module().Planted)
     if not case.get("real_tables"):
-        monkeypatch.setattr(claim, "read_tables", lambda table_folder, candidates: None)
+        monkeypatch.setattr(claim, "read_tables", lambda *arguments, **options: None)
     args = prepare(tmp_path, case, monkeypatch)
     if kind == "refused":
         before = digest(tmp_path)
@@ -1033,7 +1033,7 @@ def test_every_case_of_the_probe_is_listed():
 def test_a_second_claim_into_a_held_folder_is_refused(tmp_path, capsys, monkeypatch):
     args = prepare(tmp_path, {"candidates": [], "args": ["claim", "ota1", "--candidates", "{tmp}/candidates.toml", "--out",
                                                           "{tmp}/C", "--claimed", "{tmp}/claimed.toml"]}, monkeypatch)
-    monkeypatch.setattr(claim, "read_tables", lambda table_folder, candidates: None)
+    monkeypatch.setattr(claim, "read_tables", lambda *arguments, **options: None)
     with files.Lock(tmp_path / "C" / "claim.lock", "--out", "a claim").hold():
         before = digest(tmp_path)
         line = refused(capsys, args, f"C: --out: is in use by process {os.getpid()} (a claim)")

@@ -471,3 +471,34 @@ def test_confirmation_runs_at_the_corner_nearer_a_limit_in_either_order(cold, ho
 def test_a_worst_point_without_statistics_at_a_corner_fails():
     with pytest.raises(claim.ClaimError, match=re.escape("no statistic at ss_hot_lv dcm -50 mV")):
         claim.worst_point(claim.Assessment(1, 5.0, statistics=[stat("ugf", 4.5, corner="ss_cold")]))
+
+
+def test_candidates_of_other_finger_widths_are_refused_before_the_tables(tmp_path):
+    first = claim.Candidate(3, 4.9, START.read_text(), {})
+    other = claim.Candidate(7, 5.2, START.read_text().replace("[finger]\nnfet_01v8 = 2\n", "[finger]\nnfet_01v8 = 1\n", 1), {})
+    (tmp_path / "gmid").mkdir()
+    for pair, named in (((first, other), "trial 7: finger"), ((other, first), "trial 3: finger")):
+        with pytest.raises(InputError, match="differs from the") as error:
+            claim.read_tables(tmp_path / "gmid", list(pair), "candidates.toml")
+        assert error.value.field == named
+    with pytest.raises(InputError, match="does not exist"):
+        claim.read_tables(tmp_path / "none", [first], "candidates.toml")
+
+
+def test_a_stop_in_the_search_names_the_claim_and_its_round(tmp_path, monkeypatch):
+    from spuds.errors import Stopped
+    monkeypatch.setattr(claim, "LEAST_SAMPLES", 3)
+    shutil.copy(START, tmp_path / "sizes.toml")
+    path = tmp_path / "candidates.toml"
+    path.write_text((CASES / "claim_candidates.toml").read_text().replace("@SIZES@", str(tmp_path / "sizes.toml"))
+                    .replace("@FOLDER@", str(tmp_path / "refine")).replace("@START@", str(tmp_path / "sizes.toml")))
+    monkeypatch.setattr(claim, "assess", lambda candidate, folder, settings, log: claim.Assessment(candidate.trial, candidate.current,
+                                                                                                   stage="build", reason="planted"))
+
+    def stopped(*arguments, **options):
+        raise Stopped("refine ota1: stopped by Ctrl-C in trial 4")
+
+    with pytest.raises(Stopped) as error:
+        claim.claim(path, tmp_path / "out", tmp_path / "claimed.toml", samples=3, rounds=2, saturation_check=False,
+                    search=stopped, log=lambda line: None)
+    assert str(error.value).startswith("claim ota1: stopped in the search of round 2 (refine ota1: stopped by Ctrl-C in trial 4)")

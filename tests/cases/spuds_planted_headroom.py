@@ -24,7 +24,7 @@ class Planted(refine.Saturation):
 
 def plant():
     refine.Saturation = Planted
-    claim.read_tables = lambda table_folder, candidates: None
+    claim.read_tables = lambda *arguments, **options: None
 
 
 if __name__ == "__main__":
