@@ -50,6 +50,8 @@ def summary(outcomes, cpu_seconds):
         drawn_runs += start.runs
     feasible = [outcome for outcome in outcomes if outcome.feasible]
     return {"trials": len(outcomes), "feasible": len(feasible), "failed": sum(bool(outcome.failure) for outcome in outcomes),
+            "headroom_refused": refine.refusals(outcomes, "window", "saturation"),
+            "window_refused": refine.refusals(outcomes, "window"), "bounds_refused": refine.refusals(outcomes, "bounds"),
             "runs": sum(outcome.runs for outcome in outcomes), "cpu_seconds": cpu_seconds, "start_current": start.current,
             "runs_to_first_drawn_feasible": drawn_runs, "first_drawn_feasible": drawn,
             "runs_to_first_better": better_runs, "first_better": better,

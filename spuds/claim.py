@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benchrun, bias, cardview, files, refine, size, spec, tables
+from . import benchrun, bias, cardview, files, model, refine, size, spec, tables
 from . import sizes as sizing
 from .errors import InputError, Stopped, read_text, read_toml, shown
 
@@ -333,7 +333,7 @@ class Assessment:
     statistics: list = field(default_factory=list)
     misses: list = field(default_factory=list)  # nominal crossings and start-up
     startup: dict = field(default_factory=dict)  # (corner, vdd) to uA
-    saturation: object = None  # size.Headroom of the least margin
+    saturation: object = None  # model.Headroom of the least margin
     halved: list = field(default_factory=list)  # statistics of the halved pair's ugf at ss_cold
     halved_nominal: dict = field(default_factory=dict)  # dcm to MHz
     extracted: list = field(default_factory=list)  # nominal runs at EXTRACTED, both views
@@ -391,10 +391,10 @@ def assess(candidate, folder, settings, log=print):
         if settings.saturation:
             stage("saturation at every headroom corner")
             outcome.saturation = saturation(project / "design" / "ota1" / "sizes.toml", folder / "passives", settings)
-            if outcome.saturation.margin < size.SATURATION_MARGIN:
+            if outcome.saturation.margin < model.SATURATION_MARGIN:
                 item = outcome.saturation
                 outcome.reason = (f"saturation of {item.device} at {item.corner.name}: {item.margin * 1e3:.0f} mV against "
-                                  f"at least {size.SATURATION_MARGIN * 1e3:.0f} mV")
+                                  f"at least {model.SATURATION_MARGIN * 1e3:.0f} mV")
                 return outcome
 
         stage(f"{SAMPLED[0]} kit, {samples} samples")
@@ -444,7 +444,7 @@ def assess(candidate, folder, settings, log=print):
                                     [("dcm", DCM)], settings.signoff))
         outcome.halved, outcome.halved_nominal = halved(runs, limits, samples)
         outcome.holds, outcome.stage = True, "claimable"
-    except (ClaimError, size.SizeError, InputError, bias.RunError) as error:
+    except (ClaimError, model.SizeError, InputError, bias.RunError) as error:
         outcome.reason = f"failed run: {error}"
     return outcome
 
@@ -505,7 +505,7 @@ class Candidate:
 
 CANDIDATE_KEYS = {"trial", "current_ua", "folder", "sizes", "halved_ugf_mhz", "halved_folder", "saturation_mv", "run"}
 RUN_KEYS = {"bench", "condition", "view", "dcm", "figures"}
-TOP_KEYS = {"start", "trials", "feasible", "runs", "candidate"}
+TOP_KEYS = {"start", "trials", "feasible", "headroom_refused", "bounds_refused", "runs", "candidate"}
 
 
 def read_start(path):
@@ -828,8 +828,8 @@ def read_tables(table_folder, candidates, path="(candidates)"):
         if finger != fingers[0]:
             raise InputError(path, f"trial {candidate.trial}: finger", f"{finger} differs from the {fingers[0]} of trial "
                                                                        f"{candidates[0].trial}, and a table holds one width")
-    lookups = size.Lookups(folder, fingers[0])
-    size.load_tables(lookups)
+    lookups = model.Lookups(folder, fingers[0])
+    model.load_tables(lookups)
     return lookups
 
 
@@ -926,7 +926,7 @@ def rounds_of(candidates, candidates_path, origin, start, out, claimed, confirm,
     place.update({"stage": "bare schematic of the claimed trial"})
     folder = out / "claimed"
     sizes_path = Path(chosen.folder) / "project" / "design" / "ota1" / "sizes.toml"
-    bare = benchrun.run(sizes_path, size.conditions_by_name(), size.DCM, folder / "schematic", workers, settings.integrators,
+    bare = benchrun.run(sizes_path, size.conditions_by_name(), model.DCM, folder / "schematic", workers, settings.integrators,
                         ngspice=settings.ngspice, command=GENERATOR)
     failed = [record for record in bare if record.error]
     if failed:

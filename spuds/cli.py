@@ -132,7 +132,8 @@ def main(argv=None):
     command.add_argument("--workers", type=_workers, default=os.cpu_count(), help="parallel ngspice runs (default: one per core)")
     command.add_argument("--sampler", choices=refine.SAMPLERS, default="tpe", help="Optuna sampler (default: tpe)")
     command.add_argument("--start", type=_path, default=str(refine.START), help="sizes of the first trial (default: build/size/ota1.toml)")
-    command.add_argument("--corner", action="append", help=f"corner, repeated for more, the hardest first (default: {' '.join(refine.CORNERS)})")
+    command.add_argument("--corner", action="append",
+                         help=f"corner, repeated for more, run in the stages' own order (default: {' '.join(refine.CORNERS)})")
     command.add_argument("--out", type=_path, default=str(refine.FOLDER), help="study folder (default: build/refine/ota1)")
     command.add_argument("--span", type=_number, default=refine.SPAN,
                          help=f"each size from 1/span to span times the start's, 0 for the whole bounds (default: {refine.SPAN:g})")
@@ -239,6 +240,10 @@ def main(argv=None):
             print(f"{len(result.outcomes)} trials, {len(feasible)} feasible, "
                   f"{sum(bool(outcome.failure) for outcome in result.outcomes)} failed; {result.runs} ngspice runs, "
                   f"{result.seconds:.0f} s of ngspice CPU time in this run")
+            print(f"refused before any run: {refine.refusals(result.outcomes, 'window', 'saturation')} trials for headroom "
+                  f"({refine.refusals(result.outcomes, 'window')} with no vcm window, "
+                  f"{refine.refusals(result.outcomes, 'saturation')} short of the saturation margin), "
+                  f"{refine.refusals(result.outcomes, 'bounds')} for a branch outside its bounds")
             for outcome in refine.candidates(result.outcomes):
                 print(f"trial {outcome.number:4d}  worst-corner supply {outcome.current:.3f} uA  halved pair "
                       + ", ".join(f"{value:.2f}" for value in outcome.halved.values()) + f" MHz  {outcome.folder}")

@@ -1,11 +1,9 @@
 import hashlib
 import json
 import math
-import multiprocessing
 import os
 import re
 import resource
-import signal
 import sys
 import threading
 import time
@@ -13,7 +11,7 @@ import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benchrun, bias, files, size, spec, tables
+from . import benchrun, bias, files, model, size, spec, tables
 from . import sizes as sizing
 from .errors import InputError, Stopped, read_toml, shown
 
@@ -25,20 +23,26 @@ LIMITS = size.LIMITS
 GENERATOR = "spuds refine ota1"
 
 # CONDITIONS
-# ss_cold binds ugf and settling for every sizing so far, so it runs first and a trial that misses a row there stops.
-CORNERS = ("ss_cold", "tt", "ff_hot", "ss_hot_lv", "ss_hot_lv_low", "fs_hot_lv")
-CARD = ("ss_cold",)  # also run in the model-card resistor view
+# ss_cold binds ugf and settling and the hot 1.71 V crossings bind gain, so they run first, and a trial that misses a
+# row at one stage stops there.
+STAGES = (("ss_cold",), ("ss_hot_lv", "ss_hot_lv_low", "fs_hot_lv"), ("tt", "ff_hot"))
+CORNERS = sum(STAGES, ())
+CARD = ("ss_cold", "ss_hot_lv", "ss_hot_lv_low", "fs_hot_lv")  # run again in the model-card resistor view, last
 HALVED = "ss_cold"  # the halved pair's corner
-DCM = size.DCM
+DCM = model.DCM
 # Wiring of the extracted layout on each output beyond the schematic, calibrated on the extraction of the tool sizing
 # at ss_cold. It also stands in for the parasitics of the internal nodes, so the phase margin reads about 8 deg high.
 WIRING_PF = 0.14
 
 # SEARCH SPACE
-SIGNAL = ("pair", "tail", "pcas", "ncas", "sink")
-CORE = ("ref_n", "ref_nk", "ref_p")
-MIRRORS = ("rep_sink", "ncas_src", "sink_bias", "rep_pair", "rep_pcas")
-SEARCHED = SIGNAL + CORE + MIRRORS
+SIGNAL = ("pair", "pcas", "ncas", "sink")  # drawn from 1/span to span times the start's
+CORE = ("ref_n", "ref_nk", "ref_p")  # drawn over the whole bounds
+# Each mirrored branch is drawn as a ratio of its fingers to the device it is paired with and takes that device's
+# length, because a mirror between two lengths does not keep its W/L ratio.
+BRANCHES = {"tail": "ref_p", "ncas_src": "ref_p", "sink_bias": "sink", "rep_sink": "ref_n", "rep_pair": "pair",
+            "rep_pcas": "pcas"}
+DRAWN_RESISTORS = ("ref_po", "ref_nd")  # the level shifts and vcm are placed for each trial
+SEARCHED = SIGNAL + CORE + tuple(BRANCHES)
 LENGTH_STEP = 0.05  # um, ten times the layout grid
 # Each size is drawn from 1/1.3 to 1.3 times the start's. No drawn trial held every row in 49 over the whole bounds
 # (commit 1586b36) nor in 49 from half to twice the start's (commit 38aa560), with either sampler.
@@ -56,10 +60,22 @@ ROW = {figure: row for row, figure in FIGURE.items()}
 
 OFFSETS = ("dc_gain", "phase_margin")  # margins in dB and deg; the other rows' margins are factors
 FAILED_VIOLATION = 10.0  # the shortfall of every row that the sampler is told for a trial whose run failed
+# What the sampler is told of each trial, in this order: each row's shortfall in its limit's scale, the saturation
+# margin's in the margin's, the vcm window's in mV and a branch's count of fingers past its bound as a fraction of it.
+# A trial that was stopped before a check counts as holding it.
+CONSTRAINTS = (*size.ROWS, "saturation", "window", "bounds")
 
 
 class TrialFailed(Exception):
     """A trial whose sizes or runs gave no figure to judge, with its reason."""
+
+
+class OutOfBounds(Exception):
+    """A drawn ratio that gives a branch a count of fingers outside its bounds, by a fraction of the bound."""
+
+    def __init__(self, message, excess):
+        super().__init__(message)
+        self.excess = excess
 
 
 # START FILE
@@ -69,7 +85,8 @@ def grid_length(value):
 
 
 def read_start(path):
-    """The sizes to start from, refused when they lie off the search grid that the first trial must sit on."""
+    """The sizes to start from, refused when they lie off the search grid that the first trial must sit on, or when a
+    mirrored branch has another length than the device it is paired with."""
     sizes = sizing.load(path)
     for name in SEARCHED:
         entry = sizes["device"][name]
@@ -78,19 +95,46 @@ def read_start(path):
     if sizes["device"]["pair"]["fingers"] % PAIR_STEP:
         raise InputError(path, "device.pair.fingers", f"must be a multiple of {PAIR_STEP} for the search, not "
                                                       f"{sizes['device']['pair']['fingers']}")
+    for branch, partner in BRANCHES.items():
+        length, wanted = sizes["device"][branch]["l"], sizes["device"][partner]["l"]
+        if abs(length - wanted) > 1e-9:
+            raise InputError(path, f"device.{branch}.l", f"{length!r} um differs from the {wanted!r} um of {partner}, the "
+                                                         "device it mirrors, so the search cannot hold its ratio")
     return sizes
 
 
 def start_params(sizes):
     """The start as the parameters of a trial."""
     params = {}
-    for name in SEARCHED:
+    for name in SIGNAL + CORE:
         entry = sizes["device"][name]
         params[f"{name}.fingers"] = entry["fingers"]
         params[f"{name}.l"] = entry["l"]
-    for name in sizing.RESISTOR_NAMES:
+    for branch, partner in BRANCHES.items():
+        params[f"{branch}.ratio"] = sizes["device"][branch]["fingers"] / sizes["device"][partner]["fingers"]
+    for name in DRAWN_RESISTORS:
         params[f"{name}.segments"] = sizes["resistor"][name]["segments"]
     return params
+
+
+def sizes_of(params, start):
+    """The sizes that a trial's parameters give: each branch the whole count of fingers nearest its ratio times its
+    partner's, at its partner's length. A count outside the branch's bounds refuses the trial before any run."""
+    changes = {}
+    for name in SIGNAL + CORE:
+        changes[name] = {"fingers": params[f"{name}.fingers"], "l": grid_length(params[f"{name}.l"])}
+    for branch, partner in BRANCHES.items():
+        ratio, fingers = params[f"{branch}.ratio"], changes[partner]["fingers"]
+        count = round(ratio * fingers)
+        least, greatest = sizing.BOUNDS["device"][branch]["fingers"]
+        if not least <= count <= greatest:
+            excess = (count - greatest) / greatest if count > greatest else (least - count) / least
+            raise OutOfBounds(f"{branch}: {ratio:.4g} times the {fingers} fingers of {partner} gives {count}, outside the "
+                              f"{least} to {greatest} of its bounds", excess)
+        changes[branch] = {"fingers": count, "l": changes[partner]["l"]}
+    for name in DRAWN_RESISTORS:
+        changes[name] = {"segments": params[f"{name}.segments"]}
+    return model.changed(start, **changes)
 
 
 def around(value, bounds, span, step=1):
@@ -105,22 +149,32 @@ def around(value, bounds, span, step=1):
 
 
 def suggest(trial, start, span=SPAN):
-    """One trial's sizes: the start with every searched device and resistor count drawn from value/span to value*span
-    of the start's, inside the bounds, or from the whole bounds when span is 0."""
-    changes = {}
-    for name in SEARCHED:
+    """One trial's sizes: the signal path and the resistor counts from value/span to value*span of the start's, the
+    core over the whole bounds, and each branch's ratio from ratio/span to ratio*span of the start's, all inside the
+    bounds, or everything over the whole bounds when span is 0."""
+    params = {}
+    for name in SIGNAL + CORE:
         bounds, entry = sizing.BOUNDS["device"][name], start["device"][name]
         step = PAIR_STEP if name == "pair" else 1
-        fingers = trial.suggest_int(f"{name}.fingers", *around(entry["fingers"], bounds["fingers"], span, step), step=step)
+        reach = span if name in SIGNAL else 0
+        params[f"{name}.fingers"] = trial.suggest_int(f"{name}.fingers", *around(entry["fingers"], bounds["fingers"], reach, step),
+                                                      step=step)
         least, greatest = (round(value * LENGTH_STEP, 2) for value in
-                           around(entry["l"] / LENGTH_STEP, [value / LENGTH_STEP for value in bounds["l"]], span))
-        length = trial.suggest_float(f"{name}.l", least, greatest, step=LENGTH_STEP)
-        changes[name] = {"fingers": fingers, "l": grid_length(length)}
-    for name in sizing.RESISTOR_NAMES:
+                           around(entry["l"] / LENGTH_STEP, [value / LENGTH_STEP for value in bounds["l"]], reach))
+        params[f"{name}.l"] = trial.suggest_float(f"{name}.l", least, greatest, step=LENGTH_STEP)
+    for branch, partner in BRANCHES.items():
+        ratio = start["device"][branch]["fingers"] / start["device"][partner]["fingers"]
+        if span:
+            least, greatest = ratio / span, ratio * span
+        else:
+            own, other = sizing.BOUNDS["device"][branch]["fingers"], sizing.BOUNDS["device"][partner]["fingers"]
+            least, greatest = own[0] / other[1], own[1] / other[0]
+        params[f"{branch}.ratio"] = trial.suggest_float(f"{branch}.ratio", least, greatest, log=True)
+    for name in DRAWN_RESISTORS:
         entry = start["resistor"][name]
         bounds = sizing.BOUNDS["resistor"][entry["model"]]["segments"]
-        changes[name] = {"segments": trial.suggest_int(f"{name}.segments", *around(entry["segments"], bounds, span))}
-    return size._with(start, **changes)
+        params[f"{name}.segments"] = trial.suggest_int(f"{name}.segments", *around(entry["segments"], bounds, span))
+    return sizes_of(params, start)
 
 
 # JUDGING
@@ -199,6 +253,7 @@ class Outcome:
     failure: str = ""
     folder: str = ""
     saturation: float = math.nan  # V, the least margin over the headroom corners, when the tables were given
+    refused: str = ""  # "bounds", "window" or "saturation" for a trial refused before any run
 
 
 def halved_text(text):
@@ -219,52 +274,36 @@ def record_rows(records):
 
 
 class Saturation:
-    """The least saturation margin of a sizing at every headroom corner of spuds size, from the full gm/ID tables,
-    with the passives measured once for the start's segments and each core solved once."""
+    """Placement of the level shifts and vcm of a sizing, and its least saturation margin at every headroom corner of
+    spuds size, from the full gm/ID tables. The passives are measured for the start's segments at the first use, so
+    that a study with no trial left runs no deck."""
 
     def __init__(self, table_folder, start, folder, workers=1, kit="sky130A", ngspice=("ngspice",), integrators=INTEGRATORS,
                  limits_path=LIMITS, lookups=None):
         self.first = size.read_first(integrators, size.read_limits(limits_path))
         if lookups is None:
-            lookups = size.Lookups(table_folder, start["finger"], kit)
-            size.load_tables(lookups)
+            lookups = model.Lookups(table_folder, start["finger"], kit)
+            model.load_tables(lookups)
         self.lookups = lookups
-        self.corners = size.headroom_corners()
+        self.corners = model.headroom_corners()
         self.start, self.folder, self.workers, self.kit, self.ngspice = start, folder, workers, kit, ngspice
-        self.passives = self.references = None
+        self.model = None
 
     def measure(self):
-        """The passive decks, run at the first check only, so that a study with no trial left runs none."""
-        if self.passives is None:
-            self.passives = size.measure_passives(self.start, self.folder, self.workers, self.kit, ngspice=self.ngspice)
-            self.references = size.References(self.lookups, self.passives)
+        if self.model is None:
+            passives = model.measure_passives(self.start, self.folder, self.workers, self.kit, ngspice=self.ngspice)
+            self.model = model.Model(self.lookups, passives, self.first)
 
-    def part(self, sizes, corners):
-        return size.headroom(sizes, self.lookups, self.passives, self.first, corners, self.references)
+    def place(self, sizes):
+        """The sizes placed as spuds size places them, twice."""
+        self.measure()
+        for _ in range(2):
+            sizes = self.model.place(sizes, self.corners)
+        return sizes
 
     def __call__(self, sizes):
-        """The least margin, the corners shared among forked workers that inherit the loaded tables."""
-        global _SATURATION
         self.measure()
-        if self.workers == 1:
-            return size.least(self.part(sizes, self.corners))
-        _SATURATION = self
-        parts = [self.corners[index::self.workers] for index in range(self.workers)]
-        with multiprocessing.get_context("fork").Pool(self.workers, initializer=quiet) as pool:
-            found = pool.starmap(_saturation_part, [(sizes, part) for part in parts])
-        return size.least([item for items in found for item in items])
-
-
-_SATURATION = None  # the check that forked workers of Saturation inherit
-
-
-def quiet():
-    """A forked worker leaves Ctrl-C to the parent, which stops the pool, so that no worker prints a traceback."""
-    signal.signal(signal.SIGINT, signal.SIG_IGN)
-
-
-def _saturation_part(sizes, corners):
-    return _SATURATION.part(sizes, corners)
+        return model.least(self.model.headroom(sizes, self.corners))
 
 
 class Runner:
@@ -276,7 +315,11 @@ class Runner:
         self.start = read_start(start_path)
         self.conditions = conditions
         self.workers, self.integrators, self.kit, self.ngspice = workers, integrators, kit, ngspice
-        self.wiring, self.card, self.halved = wiring, [name for name in card if name in [c.name for c in conditions]], halved
+        self.wiring, self.halved = wiring, halved
+        chosen = {condition.name: condition for condition in conditions}
+        self.stages = [([chosen[name] for name in stage if name in chosen], "kit") for stage in STAGES]
+        self.stages.append(([chosen[name] for name in card if name in chosen], "card"))
+        self.stages = [(stage, view) for stage, view in self.stages if stage]
         self.margins = margins or {}
         self.saturation = saturation
         self.runs = 0
@@ -287,49 +330,69 @@ class Runner:
         self.runs += len(records)
         return records
 
-    def evaluate(self, number, sizes):
-        """Runs one trial and returns its outcome. A trial that misses a row at the first corner stops there."""
-        folder = self.folder / f"trial-{number:04d}"
-        runs_before = self.runs
+    def write(self, number, folder, sizes):
         text = size.render(sizes, self.integrators, None, self.start_path,
                            head=f"# Written by {GENERATOR} from {self.start_path}, trial {number}. Do not edit.")
-        outcome = Outcome(number, False, math.nan, 0, folder=str(folder))
-        try:
-            size.check_fixed(self.start, sizes)
-        except size.SizeError as error:
-            raise TrialFailed(str(error)) from None
         files.write_all([(folder / "sizes.toml", text, "trial sizes")])
         try:
             sizing.load(folder / "sizes.toml")
         except InputError as error:
             raise TrialFailed(f"{error.field}: {error.problem}") from None
+        return text
 
-        # HEADROOM
-        # The table check costs no ngspice run, so a trial that leaves a device out of saturation stops here.
+    def refused(self, outcome, reason, miss, gap):
+        """A trial refused before any run, with its shortfall as the sampler's graded constraint."""
+        outcome.refused, outcome.misses = reason, [miss]
+        return outcome, Verdict(math.nan, outcome.misses, {reason: gap}, [])
+
+    def evaluate(self, number, sizes):
+        """Runs one trial and returns its outcome. It is placed first, and a trial that misses a row at one stage stops
+        there."""
+        folder = self.folder / f"trial-{number:04d}"
+        runs_before = self.runs
+        outcome = Outcome(number, False, math.nan, 0, folder=str(folder))
+        try:
+            size.check_fixed(self.start, sizes)
+        except model.SizeError as error:
+            raise TrialFailed(str(error)) from None
+
+        # PLACEMENT AND HEADROOM
+        # Both read only the tables, so a trial with no window or out of saturation costs no ngspice run. The
+        # window's shortfall in mV is told to the sampler, so that it learns where the window closes.
         if self.saturation is not None:
+            failed = dict.fromkeys(CONSTRAINTS, FAILED_VIOLATION)
+            try:
+                sizes = self.saturation.place(sizes)
+            except model.NoRoom as error:
+                self.write(number, folder, sizes)
+                shortfall = error.shortfall * 1e3
+                return self.refused(outcome, "window", ("window", str(error), "", 0.0, shortfall, 0.0), shortfall)
+            except model.SizeError as error:
+                outcome.failure = f"placement: {error}"
+                return outcome, Verdict(math.nan, [], failed, [outcome.failure])
+            text = self.write(number, folder, sizes)
             try:
                 worst = self.saturation(sizes)
-            except size.SizeError as error:
+            except model.SizeError as error:
                 outcome.failure = f"saturation: {error}"
-                return outcome, Verdict(math.nan, [], {**{row: FAILED_VIOLATION for row in size.ROWS}, "saturation": FAILED_VIOLATION},
-                                        [outcome.failure])
+                return outcome, Verdict(math.nan, [], failed, [outcome.failure])
             outcome.saturation = worst.margin
-            gap = (size.SATURATION_MARGIN - worst.margin) / size.SATURATION_MARGIN
+            gap = (model.SATURATION_MARGIN - worst.margin) / model.SATURATION_MARGIN
             if gap > 0:
-                outcome.misses = [("saturation", worst.corner.name, worst.corner.view, worst.dcm, worst.margin,
-                                   size.SATURATION_MARGIN)]
-                return outcome, Verdict(math.nan, outcome.misses, {**{row: -math.inf for row in size.ROWS}, "saturation": gap}, [])
+                return self.refused(outcome, "saturation", ("saturation", worst.corner.name, worst.corner.view, worst.dcm,
+                                                            worst.margin, model.SATURATION_MARGIN), gap)
+        else:
+            text = self.write(number, folder, sizes)
 
-        first, rest = self.conditions[:1], self.conditions[1:]
-        records = self.bench(folder / "sizes.toml", folder, first)
-        verdict = judge(records, self.limits, self.margins)
-        if not verdict.failures and not verdict.misses:
-            records += self.bench(folder / "sizes.toml", folder, rest) if rest else []
-            cards = [condition for condition in self.conditions if condition.name in self.card]
-            records += self.bench(folder / "sizes.toml", folder, cards, "card") if cards else []
+        # NOMINAL STAGES
+        records = []
+        for conditions, view in self.stages:
+            records += self.bench(folder / "sizes.toml", folder, conditions, view)
             verdict = judge(records, self.limits, self.margins)
+            if verdict.failures or verdict.misses:
+                break
         if self.saturation is not None:
-            verdict.violations["saturation"] = (size.SATURATION_MARGIN - outcome.saturation) / size.SATURATION_MARGIN
+            verdict.violations["saturation"] = (model.SATURATION_MARGIN - outcome.saturation) / model.SATURATION_MARGIN
         outcome.records, outcome.misses, outcome.current = record_rows(records), verdict.misses, verdict.current
         outcome.runs = self.runs - runs_before
         if verdict.failures:
@@ -341,7 +404,8 @@ class Runner:
         if outcome.feasible:
             halved = folder / "halved"
             files.write_all([(halved / "sizes.toml", halved_text(text), "halved sizes")])
-            condition = [condition for condition in self.conditions if condition.name == self.halved][:1] or first
+            condition = [condition for condition in self.conditions if condition.name == self.halved][:1] or \
+                self.stages[0][0][:1]
             found = self.bench(halved / "sizes.toml", halved, condition, benches=("ac",))
             outcome.runs = self.runs - runs_before
             for record in found:
@@ -435,7 +499,7 @@ def outcome_of(frozen):
     return Outcome(frozen.number, bool(attrs.get("feasible")) and not failure, attrs.get("current", math.nan),
                    attrs.get("runs", 0), attrs.get("records", []),
                    {float(key): value for key, value in attrs.get("halved", {}).items()}, attrs.get("misses", []), failure,
-                   attrs.get("folder", ""), attrs.get("saturation", math.nan))
+                   attrs.get("folder", ""), attrs.get("saturation", math.nan), attrs.get("refused", ""))
 
 
 def check_request(trials, seed, workers, sampler_name, corners, span=SPAN, where="(command line)"):
@@ -497,8 +561,10 @@ def digest(path):
 
 
 def study_options(start, integrators, limits_path, margins, corners, span, sampler_name, seed, kit, table_folder):
-    """What every trial of a study is judged by. A study goes on only with the same, so that its trials compare."""
-    return {"start": [str(start), digest(start)], "integrators": [str(integrators), digest(integrators)],
+    """What every trial of a study is drawn from and judged by. A study goes on only with the same, so that its trials
+    compare."""
+    return {"start": [str(start), digest(start)], "parameters": sorted(start_params(read_start(start))),
+            "integrators": [str(integrators), digest(integrators)],
             "limits": [str(limits_path), digest(limits_path)],
             "margins": [str(margins), digest(margins)] if margins else ["none", ""],
             "corners": list(corners), "span": span, "sampler": sampler_name, "seed": seed, "kit": kit,
@@ -517,7 +583,7 @@ def check_options(found, options, trials, path):
             raise InputError(path, f"options.{key}", "is not recorded, so new trials would not compare with the study's; "
                                                      "give another --out")
         old = found[key]
-        if isinstance(value, list) and key != "corners":
+        if isinstance(value, list) and key not in ("corners", "parameters"):
             same, told = old[1] == value[1], (f"{old[0]} (sha256 {old[1][:12]})", f"{value[0]} (sha256 {value[1][:12]})")
         else:
             same, told = old == value, (shown(old), shown(value))
@@ -631,9 +697,11 @@ def search(trials, runner, study_folder, name, options, sampler_name, seed, span
             raise
 
     def judged(trial):
-        sizes = suggest(trial, runner.start, span)
         try:
-            outcome, verdict = runner.evaluate(trial.number, sizes)
+            outcome, verdict = runner.evaluate(trial.number, suggest(trial, runner.start, span))
+        except OutOfBounds as error:
+            outcome, verdict = runner.refused(Outcome(trial.number, False, math.nan, 0), "bounds",
+                                              ("bounds", str(error), "", 0.0, error.excess, 0.0), error.excess)
         except TrialFailed as error:
             trial.set_user_attr("failure", str(error))
             trial.set_user_attr("runs", 0)
@@ -641,13 +709,13 @@ def search(trials, runner, study_folder, name, options, sampler_name, seed, span
         for key, value in (("feasible", outcome.feasible), ("current", outcome.current), ("runs", outcome.runs),
                            ("records", outcome.records), ("halved", {f"{key:g}": value for key, value in outcome.halved.items()}),
                            ("misses", [list(miss) for miss in outcome.misses]), ("failure", outcome.failure),
-                           ("folder", outcome.folder), ("saturation", outcome.saturation),
-                           ("constraints", [max(value, -1.0) for value in verdict.violations.values()])):
+                           ("folder", outcome.folder), ("saturation", outcome.saturation), ("refused", outcome.refused),
+                           ("constraints", [max(verdict.violations.get(key, -math.inf), -1.0) for key in CONSTRAINTS])):
             trial.set_user_attr(key, value)
         if outcome.failure:
             # The sampler is told that a trial whose run failed lies far outside every row, so that it learns to
             # leave the region, while the study's record keeps the trial as failed with its reason.
-            trial.set_user_attr("constraints", [FAILED_VIOLATION] * len(verdict.violations))
+            trial.set_user_attr("constraints", [FAILED_VIOLATION] * len(CONSTRAINTS))
             return math.inf
         return outcome.current if math.isfinite(outcome.current) else math.inf
 
@@ -702,6 +770,11 @@ def _value(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
+def refusals(outcomes, *reasons):
+    """The count of trials refused before any run for one of the reasons."""
+    return sum(outcome.refused in reasons for outcome in outcomes)
+
+
 def relative(path, folder):
     """A path as the candidates file gives it, from the folder that holds the file."""
     return os.path.relpath(Path(path).resolve(), Path(folder).resolve())
@@ -714,6 +787,8 @@ def render_candidates(outcomes, sampler_name, seed, count, start, span, margins,
              "# Paths are given from the folder of this file.",
              f"start = {_value(relative(start, out))}", f"trials = {count}",
              f"feasible = {sum(outcome.feasible for outcome in outcomes)}",
+             f"headroom_refused = {refusals(outcomes, 'window', 'saturation')}  # no vcm window or short of saturation margin",
+             f"bounds_refused = {refusals(outcomes, 'bounds')}  # a branch's ratio outside its bounds",
              f"runs = {sum(outcome.runs for outcome in outcomes)}"]
     for outcome in picked:
         folder = relative(Path(study_folder) / f"trial-{outcome.number:04d}", out)

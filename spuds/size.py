@@ -2,15 +2,14 @@ import math
 import os
 import tempfile
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-from scipy.optimize import brentq
-
-from . import benchrun, bias, files, netlist, spec, tables
+from . import benchrun, bias, files, spec, tables
 from . import sizes as sizing
 from .errors import InputError, read_text, read_toml
+from .model import (CORE_RESISTORS, DCM, PROCESSES, STACK, SATURATION_MARGIN, Model, Lookups, SizeError, _device, changed,
+                    corner_of, evaluate, headroom_corners, least, load_tables, measure_passives, passive_folders, solve_side)
 
 ROOT = bias.ROOT
 INTEGRATORS = ROOT / "design" / "integrators.toml"
@@ -31,8 +30,6 @@ SETTLING_MISMATCH = {"tt": 7.4, "ss_cold": 7.4, "ff_hot": 7.4}  # times nominal;
 LAYOUT_WIRING_PF = 0.065
 # The halved pair must read below the ugf limit by 5 % on nominal devices (finding R6 of the plan's design review).
 HALVED_PAIR_ROOM = 0.05
-# Least |vds| - |vdsat| of every device that must saturate, over every headroom condition
-SATURATION_MARGIN = 0.05  # V
 
 # OPERATING CHOICES
 # The pair sits in moderate inversion at tt, where halving its width costs about 20 % of gm and its gate
@@ -54,7 +51,6 @@ FIXED_DEVICES = ("start_pull", "start_sense", "start_kick")
 FIXED_RESISTORS = ()
 FIXED_TABLES = ("finger", "switch", "capacitor")
 CORE = ("ref_n", "ref_nk", "ref_p", "rep_sink", "ncas_src")
-CORE_RESISTORS = ("ref_po", "ref_nd")
 
 # INTEGRATOR FILE
 # Fields of the first integrator that set what the sizing sizes for, and those it works out again and checks
@@ -73,24 +69,9 @@ AGREEMENT = 1e-4  # relative, the file holds six significant figures
 MIM_HIGH_BOUND = 1.5  # the widest capacitor corner that spuds spec takes
 
 # CONDITIONS
-PROCESSES = tables.CORNERS
-TEMPERATURES = tables.TEMPERATURES
-SUPPLIES = (1.71, 1.8, 1.89)  # V
-PASSIVES = ("nom", "high", "low")
-DCM = (-0.05, 0.0, 0.05)  # V, DAC common mode against the sensor's
 PREDICTED = ("tt", "ss_cold", "ff_hot", "ss_hot_lv", "ss_hot_lv_low", "fs_hot_lv")
 SIZING_CORNER = "ss_cold"
 ROWS = {"dc_gain": "min", "ugf": "min", "phase_margin": "min", "settling": "max", "supply_current": "max"}
-
-# PASSIVES
-SEGMENT_CURRENT = 0.5e-6  # A, near the bias currents
-# Start-up pull-up: no table reaches its length, so its current is the 4 um device's scaled by length
-START_TABLE_LENGTH = 4.0
-
-
-class SizeError(Exception):
-    """A sizing that cannot meet a target or a headroom check, naming the device, corner and figure."""
-
 
 class OverBound(SizeError):
     """A device that would need more fingers than its bound."""
@@ -210,511 +191,7 @@ def conditions_by_name(names=PREDICTED):
     return [found[name] for name in names]
 
 
-# TABLES
-
-class Lookups:
-    """The tables of every process and temperature, loaded once, with a count of reads."""
-
-    def __init__(self, folder=tables.FOLDER, widths=None, kit="sky130A"):
-        self.folder = Path(folder)
-        self.widths = widths or {}
-        self.kit = kit
-        self.loaded = {}
-        self.count = 0
-
-    def table(self, device, process, temperature):
-        key = (device, process, float(temperature))
-        if key not in self.loaded:
-            table = tables.load(device, process, float(temperature), self.folder, kit=self.kit)
-            wanted = self.widths.get(device)
-            if wanted is not None and abs(table.width - wanted) > 1e-9:
-                raise InputError(table.path, "width", f"is {table.width:g} um, but the sizes give {device} fingers of {wanted:g} um")
-            self.loaded[key] = table
-        return self.loaded[key]
-
-    def state(self, device, process, temperature, l, fingers, current, vds, vsb=0.0, name=""):
-        """The bias point of a device of whole fingers carrying a current: VGS found on the table's current curve."""
-        table = self.table(device, process, temperature)
-        least_vds, greatest_vds = table.axes["vds"][0], table.axes["vds"][-1]
-        least_vsb, greatest_vsb = table.axes["vsb"][0], table.axes["vsb"][-1]
-        read_vds = min(max(vds, least_vds), greatest_vds)
-        read_vsb = min(max(vsb, least_vsb), greatest_vsb)
-        vgs_axis = table.axes["vgs"]
-        self.count += 1
-        curve = table.currents(l, read_vds, read_vsb)
-        wanted = current / fingers
-        if not curve[0] < wanted < curve[-1]:
-            raise SizeError(f"{name or device}: {wanted * 1e6:.4g} uA a finger lies outside the {curve[0] * 1e6:.3g} to "
-                            f"{curve[-1] * 1e6:.3g} uA that the {table} table gives at L = {l:g} um")
-        logs = np.log(np.maximum(curve, 1e-30))
-        vgs = float(np.interp(math.log(wanted), logs, vgs_axis))
-        self.count += 1
-        read = table.point(l, vgs, read_vds, read_vsb)
-        return Device(name or device, device, l, fingers, current, vgs, vds, vsb,
-                      *(fingers * read[key] for key in ("gm", "gds", "gmbs", "cgs", "cgd", "cdd")), read["vdsat"])
-
-    def current(self, device, process, temperature, l, fingers, vgs, vds, vsb=0.0):
-        table = self.table(device, process, temperature)
-        read_vds = min(max(vds, table.axes["vds"][0]), table.axes["vds"][-1])
-        self.count += 1
-        return fingers * table.value("id", l, vgs, read_vds, vsb)
-
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    l: float
-    fingers: int
-    id: float
-    vgs: float
-    vds: float
-    vsb: float
-    gm: float
-    gds: float
-    gmbs: float
-    cgs: float
-    cgd: float
-    cdd: float
-    vdsat: float
-
-    @property
-    def margin(self):
-        return self.vds - self.vdsat
-
-
-# PASSIVES
-
-def passives_deck(segments, process, passives, kit="sky130A", pdk_root=None):
-    """Resistance of one segment of each resistor at each table temperature, and the MIM area capacitance."""
-    lines = [f"* resistor segments and MIM capacitance, {process}, res/cap {passives}",
-             *bias.model_lines(process, passives, kit, pdk_root)]
-    for name, (model, width, length) in segments.items():
-        cell = netlist.PREFIX + netlist.RESISTOR_CELLS[model]
-        size = f"l={length:g}" if model == "res_xhigh_po" else f"w={width:g} l={length:g}"
-        lines += [f"i{name} 0 n{name} {SEGMENT_CURRENT:g}", f"x{name} n{name} 0 0 {cell} {size}"]
-    lines += ["vsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}", "vmimarea mimarea 0 {sw_cap_mim_ca}",
-              "vmimgrow mimgrow 0 {sw_cap_mim_dw*1e6}", ".control"]
-    names = ["sheet", "mimarea", "mimgrow"]
-    for index, temperature in enumerate(TEMPERATURES):
-        lines += [f"option temp={temperature:g}", "op"]
-        for name in segments:
-            lines += [f"let r_{name}_{index} = v(n{name})/{SEGMENT_CURRENT:g}", f"print r_{name}_{index}"]
-            names.append(f"r_{name}_{index}")
-    lines += ["let sheet = v(sheet)", "let mimarea = v(mimarea)", "let mimgrow = v(mimgrow)", "print sheet mimarea mimgrow",
-              "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
-
-
-@dataclass
-class Passives:
-    resistance: dict  # (process, passives, view, temperature, resistor) to ohm a segment
-    mim: dict  # (process, passives) to (F/um^2, um added to each side)
-    segments: dict = field(default_factory=dict)  # resistor to the (model, w, l) of the segment measured
-
-    def covers(self, sizes):
-        return all(self.segments.get(name) == (entry["model"], entry["w"], entry["l"])
-                   for name, entry in sizes["resistor"].items())
-
-    def check(self, name, entry):
-        """A segment of another geometry than the one measured must be measured again, never read from these."""
-        measured = self.segments.get(name)
-        if measured is not None and measured != (entry["model"], entry["w"], entry["l"]):
-            raise SizeError(f"{name}: the passive decks measured a {measured[0]} segment of {measured[1]:g} by {measured[2]:g} um, "
-                            f"not the {entry['w']:g} by {entry['l']:g} um of these sizes, so they must run again")
-
-    def segment(self, corner, name):
-        return self.resistance[(corner.process, corner.passives, corner.view, float(corner.temperature), name)]
-
-    def capacitance(self, corner, side):
-        area, grow = self.mim[(corner.process, corner.passives)]
-        return area * (side + grow) ** 2
-
-
-def passive_folders():
-    return [f"passives-{process}-{passives}" for process in PROCESSES for passives in PASSIVES]
-
-
-def measure_passives(base, folder, workers=1, kit="sky130A", pdk_root=None, ngspice=("ngspice",)):
-    """Runs the passive decks, one for each process and passive corner, and gives both resistor views. The process
-    matters, because the kit's diffusion resistors follow the transistors' corner."""
-    segments = {name: (entry["model"], entry["w"], entry["l"]) for name, entry in base["resistor"].items()}
-    jobs, keys = [], []
-    for process in PROCESSES:
-        for passives in PASSIVES:
-            text, names = passives_deck(segments, process, passives, kit, pdk_root)
-            jobs.append((bias.run, (text, names, Path(folder) / f"passives-{process}-{passives}", ngspice,
-                                    f"passives deck {process} {passives}")))
-            keys.append((process, passives))
-    resistance, mim = {}, {}
-    for (process, passives), values in zip(keys, bias.parallel(jobs, workers)):
-        mim[(process, passives)] = (values["mimarea"], values["mimgrow"])
-        for index, temperature in enumerate(TEMPERATURES):
-            for name, (model, _, _) in segments.items():
-                ohms = values[f"r_{name}_{index}"]
-                if not ohms > 0:
-                    raise bias.RunError(f"passives deck: {name} reads {ohms:g} ohm at {temperature:g} C, {process}, "
-                                        f"res/cap {passives}")
-                resistance[(process, passives, "kit", temperature, name)] = ohms
-                factor = bias.card_factor(values["sheet"], temperature) if model == "res_xhigh_po" else 1.0
-                resistance[(process, passives, "card", temperature, name)] = ohms * factor
-    return Passives(resistance, mim, dict(segments))
-
-
-# CONDITION
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temperature: float
-    supply: float
-    passives: str
-    view: str = "kit"
-
-
-def corner_of(condition, view="kit"):
-    return Corner(condition.name, condition.process, condition.temperature, condition.supply, condition.passives, view)
-
-
-def headroom_corners():
-    """Every table corner at each supply and passive corner, in both resistor views."""
-    return [Corner(f"{process}_{temperature:g}C_{supply:g}V_{passives}_{view}", process, temperature, supply, passives, view)
-            for process in PROCESSES for temperature in TEMPERATURES for supply in SUPPLIES for passives in PASSIVES
-            for view in ("kit", "card")]
-
-
-# OPERATING POINT
-
-def _device(sizes, name):
-    entry = sizes["device"][name]
-    return entry["model"], entry["l"], entry["fingers"]
-
-
-def _resistor(sizes, passives, corner, name):
-    entry = sizes["resistor"][name]
-    passives.check(name, entry)
-    return entry["segments"] * passives.segment(corner, name)
-
-
-@dataclass
-class Bias:
-    corner: Corner
-    reference: float
-    nb: float
-    pb: float  # VSG of the reference mirror
-    branch_vicm: float  # replica sinks
-    branch_vbpc: float
-    ncas_source: float
-    start: float
-    vbcm: float
-    vbnc: float
-    vicm: float
-    vbpc: float
-    devices: dict = field(default_factory=dict)
-
-    @property
-    def bias_current(self):
-        return 2 * self.reference + self.branch_vicm + self.branch_vbpc + self.ncas_source + self.start
-
-
-def _diode(lookups, corner, model, l, fingers, current, name, vsb=0.0):
-    """A device whose gate is tied to its drain, found by updating vds to the vgs it gives."""
-    vgs = 0.6
-    for _ in range(3):
-        state = lookups.state(model, corner.process, corner.temperature, l, fingers, current, vgs, vsb, name)
-        vgs = state.vgs
-    return state
-
-
-def solve_reference(sizes, lookups, passives, corner):
-    """Current of the constant-gm reference: ref_n's VGS equals ref_nk's plus the drop across the resistor."""
-    process, temperature, vdd = corner.process, corner.temperature, corner.supply
-    n_model, n_l, n_f = _device(sizes, "ref_n")
-    k_model, k_l, k_f = _device(sizes, "ref_nk")
-    p_model, p_l, p_f = _device(sizes, "ref_p")
-    resistance = _resistor(sizes, passives, corner, "ref_po") + _resistor(sizes, passives, corner, "ref_nd")
-
-    def states(current):
-        ref_n = _diode(lookups, corner, n_model, n_l, n_f, current, "ref_n")
-        ref_p = _diode(lookups, corner, p_model, p_l, p_f, current, "ref_p")
-        drop = current * resistance
-        ref_nk = lookups.state(k_model, process, temperature, k_l, k_f, current, vdd - ref_p.vgs - drop, drop, "ref_nk")
-        return ref_n, ref_nk, ref_p, drop
-
-    def balance(log_current):
-        ref_n, ref_nk, _, drop = states(math.exp(log_current))
-        return ref_n.vgs - ref_nk.vgs - drop
-
-    low, high = math.log(2e-9), math.log(min(20e-6, 0.6 / resistance))
-    if not balance(low) > 0 > balance(high):
-        raise SizeError(f"ref_nk: the reference has no operating point between {math.exp(low) * 1e6:.3g} and "
-                        f"{math.exp(high) * 1e6:.3g} uA at {corner.name}")
-    reference = math.exp(brentq(balance, low, high, xtol=1e-6))
-    ref_n, ref_nk, ref_p, _ = states(reference)
-    return reference, ref_n, ref_nk, ref_p
-
-
-def solve_bias(sizes, lookups, passives, corner, references=None):
-    """The constant-gm reference, its mirrors and the replica levels."""
-    process, temperature, vdd = corner.process, corner.temperature, corner.supply
-    if references:
-        reference, ref_n, ref_nk, ref_p = references(sizes, corner)
-    else:
-        reference, ref_n, ref_nk, ref_p = solve_reference(sizes, lookups, passives, corner)
-    nb, pb = ref_n.vgs, ref_p.vgs
-
-    # START-UP PULL-UP
-    s_model, s_l, s_f = _device(sizes, "start_pull")
-    start = lookups.current(s_model, process, temperature, START_TABLE_LENGTH, s_f, min(vdd - nb, 1.8), vdd / 2) * \
-        START_TABLE_LENGTH / (2 * s_l)
-
-    # MIRRORS AND REPLICAS
-    rs_model, rs_l, rs_f = _device(sizes, "rep_sink")
-    cs_model, cs_l, cs_f = _device(sizes, "ncas_src")
-    sb_model, sb_l, sb_f = _device(sizes, "sink_bias")
-    rp_model, rp_l, rp_f = _device(sizes, "rep_pair")
-    rc_model, rc_l, rc_f = _device(sizes, "rep_pcas")
-    shift_tail = _resistor(sizes, passives, corner, "shift_tail")
-    shift_pair = _resistor(sizes, passives, corner, "shift_pair")
-    shift_ncas = _resistor(sizes, passives, corner, "shift_ncas")
-    vicm, vbpc, vbnc = vdd / 3, vdd / 3, vdd / 3
-    for _ in range(4):
-        branch_one = lookups.current(rs_model, process, temperature, rs_l, rs_f, nb, vicm)
-        branch_two = lookups.current(rs_model, process, temperature, rs_l, rs_f, nb, vbpc)
-        ncas_source = lookups.current(cs_model, process, temperature, cs_l, cs_f, pb, vdd - vbnc)
-        sink_bias = _diode(lookups, corner, sb_model, sb_l, sb_f, ncas_source, "sink_bias")
-        vbcm = sink_bias.vgs
-        vbnc = vbcm + ncas_source * shift_ncas
-        source_replica = vdd - (branch_one + branch_two) * shift_tail
-        rep_pair = _diode(lookups, corner, rp_model, rp_l, rp_f, branch_one, "rep_pair")
-        vicm = source_replica - rep_pair.vgs
-        pcas_source = source_replica - branch_two * shift_pair
-        rep_pcas = _diode(lookups, corner, rc_model, rc_l, rc_f, branch_two, "rep_pcas", vdd - pcas_source)
-        vbpc = pcas_source - rep_pcas.vgs
-    rep_sink_one = lookups.state(rs_model, process, temperature, rs_l, rs_f, branch_one, vicm, 0.0, "rep_sink")
-    rep_sink_two = lookups.state(rs_model, process, temperature, rs_l, rs_f, branch_two, vbpc, 0.0, "rep_sink")
-    ncas_src = lookups.state(cs_model, process, temperature, cs_l, cs_f, ncas_source, vdd - vbnc, 0.0, "ncas_src")
-    devices = {"ref_n": ref_n, "ref_nk": ref_nk, "ref_p": ref_p, "rep_sink_vicm": rep_sink_one, "rep_sink_vbpc": rep_sink_two,
-               "ncas_src": ncas_src, "sink_bias": sink_bias, "rep_pair": rep_pair, "rep_pcas": rep_pcas}
-    return Bias(corner, reference, nb, pb, branch_one, branch_two, ncas_source, start, vbcm, vbnc, vicm, vbpc, devices)
-
-
-@dataclass
-class Side:
-    out: float
-    tail: Device
-    pair: Device
-    pcas: Device
-    ncas: Device
-    sink: Device
-    tail_node: float
-    dn: float
-    sn: float
-
-    @property
-    def resistance(self):
-        pcas, pair, ncas, sink = self.pcas, self.pair, self.ncas, self.sink
-        up = 1 / pcas.gds + (1 / pair.gds) * (1 + (pcas.gm + pcas.gmbs) / pcas.gds)
-        down = 1 / ncas.gds + (1 / sink.gds) * (1 + (ncas.gm + ncas.gmbs) / ncas.gds)
-        return up * down / (up + down)
-
-
-SIDE_STEPS = 30
-SIDE_TOLERANCE = 1e-4  # V, node change between steps
-
-
-def solve_side(sizes, lookups, state, dcm, out):
-    """One side of the signal path with its output held at out and the inputs at vicm + dcm."""
-    corner = state.corner
-    process, temperature, vdd = corner.process, corner.temperature, corner.supply
-    t_model, t_l, t_f = _device(sizes, "tail")
-    p_model, p_l, p_f = _device(sizes, "pair")
-    c_model, c_l, c_f = _device(sizes, "pcas")
-    n_model, n_l, n_f = _device(sizes, "ncas")
-    s_model, s_l, s_f = _device(sizes, "sink")
-    # The replicas stand in for the pair and the PMOS cascode, so their levels start the search.
-    tail_node = state.vicm + dcm + state.devices["rep_pair"].vgs
-    dn = state.vbpc + state.devices["rep_pcas"].vgs
-    sn = state.vbnc - state.devices["sink_bias"].vgs
-    for _ in range(SIDE_STEPS):
-        last = (tail_node, dn, sn)
-        tail_current = lookups.current(t_model, process, temperature, t_l, t_f, state.pb, vdd - tail_node)
-        half = tail_current / 2
-        pair = lookups.state(p_model, process, temperature, p_l, p_f, half, tail_node - dn, 0.0, "pair")
-        tail_node = state.vicm + dcm + pair.vgs
-        # Near triode each cascode's source swings back by nearly as much as it moved, so those steps are halved.
-        pcas = lookups.state(c_model, process, temperature, c_l, c_f, half, dn - out, vdd - dn, "pcas")
-        dn = (dn + state.vbpc + pcas.vgs) / 2
-        ncas = lookups.state(n_model, process, temperature, n_l, n_f, half, out - sn, sn, "ncas")
-        sn = (sn + state.vbnc - ncas.vgs) / 2
-        if max(abs(new - old) for new, old in zip((tail_node, dn, sn), last)) < SIDE_TOLERANCE:
-            break
-    else:
-        raise SizeError(f"pair: the signal path at {corner.name} with the output at {out:.3f} V did not settle in "
-                        f"{SIDE_STEPS} steps")
-    pair = lookups.state(p_model, process, temperature, p_l, p_f, half, tail_node - dn, 0.0, "pair")
-    pcas = lookups.state(c_model, process, temperature, c_l, c_f, half, dn - out, vdd - dn, "pcas")
-    ncas = lookups.state(n_model, process, temperature, n_l, n_f, half, out - sn, sn, "ncas")
-    tail = lookups.state(t_model, process, temperature, t_l, t_f, tail_current, vdd - tail_node, 0.0, "tail")
-    sink = lookups.state(s_model, process, temperature, s_l, s_f, half, sn, 0.0, "sink")
-    return Side(out, tail, pair, pcas, ncas, sink, tail_node, dn, sn)
-
-
-# FIGURES
-
-@dataclass
-class Figures:
-    corner: Corner
-    dcm: float
-    gm: float
-    id: float
-    tail: float
-    supply: float
-    gain_db: float
-    ugf: float
-    pole: float
-    phase_margin: float
-    settling: float
-    vicm: float
-    margins: dict
-    halved_ugf: float
-
-
-def loads(first, sizes, passives, corner):
-    """Both bench loads of one side, every capacitor a MIM of the bench's size, in F."""
-    def mim(pf):
-        return passives.capacitance(corner, math.sqrt(pf * 1e-12 / 2e-15) - 0.15)
-
-    def own(name):
-        entry = sizes["capacitor"][name]
-        area, grow = passives.mim[(corner.process, corner.passives)]
-        return entry["units"] * area * (entry["w"] + grow) * (entry["l"] + grow)
-
-    ci, cs, cin, cw, cs2 = (mim(first[key]) for key in ("ci_pf", "cs_pf", "cin_pf", "wiring_pf", "next_cs_pf"))
-    integration = ci * (cs + cin) / (ci + cs + cin) + cw + own("cc") + own("cr")
-    sampling = ci * cin / (ci + cin) + cw + own("cc") + cs2
-    return integration, sampling
-
-
-def settling_error(slew, tau, kick, duration):
-    """Error against the step at the end of phase 2, the output slewing while far from its final value."""
-    distance = 1 + kick
-    if distance <= slew * tau:
-        return distance * math.exp(-duration / tau)
-    slewing = (distance - slew * tau) / slew
-    if slewing >= duration:
-        return distance - slew * duration
-    return slew * tau * math.exp(-(duration - slewing) / tau)
-
-
-def phase_margin(side, ugf):
-    """90 deg less the phase of the two cascode nodes at ugf."""
-    pcas, pair, ncas, sink = side.pcas, side.pair, side.ncas, side.sink
-    # The source junction of each cascode is taken equal to its drain junction.
-    upper = (pcas.gm + pcas.gmbs) / (2 * math.pi * (pair.cdd + pcas.cgs + pcas.cdd - pcas.cgd))
-    lower = (ncas.gm + ncas.gmbs) / (2 * math.pi * (sink.cdd + ncas.cgs + ncas.cdd - ncas.cgd))
-    return 90 - math.degrees(math.atan(ugf / upper)) - math.degrees(math.atan(ugf / lower)), min(upper, lower)
-
-
-def evaluate(sizes, lookups, passives, first, corner, dcm, state=None, wiring=0.0):
-    """Predicted figures of one corner and dcm, as the ac and settling benches measure them."""
-    state = state or solve_bias(sizes, lookups, passives, corner)
-    vcm = sizes["bench"]["vcm"]
-    swing = first["range_v"]
-    middle = solve_side(sizes, lookups, state, dcm, vcm)
-    high = solve_side(sizes, lookups, state, dcm, vcm + swing)
-    low = solve_side(sizes, lookups, state, dcm, vcm - swing)
-    gm = middle.pair.gm
-    gains = [gm * middle.resistance, gm * (high.resistance + low.resistance) / 2]
-    integration, sampling = loads(first, sizes, passives, corner)
-    own = middle.pcas.cdd + middle.ncas.cdd
-    ugf = gm / (2 * math.pi * (integration + own + wiring))
-    ugf_sampling = gm / (2 * math.pi * (sampling + own + wiring))
-    margin_integration, pole = phase_margin(middle, ugf)
-    margin_sampling, _ = phase_margin(middle, ugf_sampling)
-    tail = middle.tail.id
-    slew = tail / ((integration + own + wiring) * first["step_v"])
-    tau = spec.time_constant(first["beta_integration"], ugf)
-    error = settling_error(slew, tau, first["kick_ratio"], first["settle_time_ns"] * 1e-9)
-    halved = lookups.state(middle.pair.model, corner.process, corner.temperature, middle.pair.l, middle.pair.fingers // 2,
-                           middle.pair.id, middle.pair.vds, 0.0, "halved pair")
-    margins = {name: min(getattr(side, name).margin for side in (middle, high, low))
-               for name in ("tail", "pair", "pcas", "ncas", "sink")}
-    return Figures(corner, dcm, gm, middle.pair.id, tail, tail + state.bias_current, 20 * math.log10(min(gains)), ugf, pole,
-                   min(margin_integration, margin_sampling), 100 * error, state.vicm, margins,
-                   halved.gm / (2 * math.pi * (integration + own + wiring)))
-
-
-# HEADROOM
-
-STACK = ("tail", "pair", "pcas", "ncas", "sink")
-
-
-@dataclass
-class Headroom:
-    corner: Corner
-    dcm: float
-    out: float
-    device: str
-    margin: float
-
-
-def output_shift(state, side):
-    """Output common mode above vcm where the switched-capacitor loop rests: the sink gate level less vbcm."""
-    return side.sink.vgs - state.vbcm
-
-
-def headroom(sizes, lookups, passives, first, corners, references=None, swing=None, bias=None):
-    """The least saturation margin of each device at each corner, dcm and end of the output swing."""
-    vcm = sizes["bench"]["vcm"]
-    swing = first["range_v"] if swing is None else swing
-    found = []
-    for corner in corners:
-        state = bias(sizes, corner) if bias else solve_bias(sizes, lookups, passives, corner, references)
-        for name, device in state.devices.items():
-            found.append(Headroom(corner, 0.0, math.nan, name, device.margin))
-        for dcm in (DCM[0], DCM[-1]):
-            middle = solve_side(sizes, lookups, state, dcm, vcm)
-            shift = output_shift(state, middle)
-            for out in (vcm + shift - swing, vcm + shift + swing):
-                side = solve_side(sizes, lookups, state, dcm, out)
-                for name in STACK:
-                    found.append(Headroom(corner, dcm, out, name, getattr(side, name).margin))
-    return found
-
-
 # SIZING
-
-CORE_DEVICES = ("ref_n", "ref_nk", "ref_p")
-
-
-class References:
-    """The constant-gm core of each corner, solved once for each core that a sizing gives it."""
-
-    def __init__(self, lookups, passives):
-        self.lookups, self.passives = lookups, passives
-        self.solved = {}
-
-    def __call__(self, sizes, corner):
-        core = (corner, *(repr(sizes["device"][name]) for name in CORE_DEVICES),
-                *(repr(sizes["resistor"][name]) for name in CORE_RESISTORS))
-        if core not in self.solved:
-            self.solved[core] = solve_reference(sizes, self.lookups, self.passives, corner)
-        return self.solved[core]
-
-
-def _with(sizes, **changes):
-    """A copy of the sizes with some devices, resistors or bench levels changed."""
-    changed = {**sizes, "device": dict(sizes["device"]), "resistor": dict(sizes["resistor"]), "bench": dict(sizes["bench"])}
-    for name, values in changes.items():
-        if name == "bench":
-            changed["bench"].update(values)
-        else:
-            group = "resistor" if name in sizing.RESISTOR_NAMES else "device"
-            changed[group][name] = {**changed[group][name], **values}
-    return changed
-
 
 def fingers_for(lookups, model, corner, l, gm_id, current, name, vds=0.3):
     """Whole fingers that carry the current at this gm/ID, at least one."""
@@ -737,7 +214,7 @@ def signal_path(sizes, lookups, tt, half, lengths):
             raise OverBound(f"{name}: {fingers} fingers at L = {lengths[name]:g} um exceed the bound of "
                             f"{bounds[name]['fingers'][1]}")
         changes[name] = {"model": model, "l": lengths[name], "fingers": fingers}
-    return _with(sizes, **changes)
+    return changed(sizes, **changes)
 
 
 def replicas(sizes, half, branch):
@@ -745,7 +222,7 @@ def replicas(sizes, half, branch):
     def scaled(name):
         return max(1, round(sizes["device"][name]["fingers"] * branch / half))
 
-    return _with(sizes,
+    return changed(sizes,
                  rep_pair={"l": sizes["device"]["pair"]["l"], "fingers": scaled("pair")},
                  rep_pcas={"l": sizes["device"]["pcas"]["l"], "fingers": scaled("pcas")},
                  sink_bias={"l": sizes["device"]["sink"]["l"], "fingers": scaled("sink")})
@@ -754,25 +231,34 @@ def replicas(sizes, half, branch):
 @dataclass
 class Context:
     limits: dict
-    first: dict
-    lookups: Lookups
-    passives: Passives
-    references: References
+    model: Model
     predicted: list  # corners
     log: object = print
-    solved: dict = field(default_factory=dict)
+
+    @property
+    def lookups(self):
+        return self.model.lookups
+
+    @property
+    def passives(self):
+        return self.model.passives
+
+    @property
+    def first(self):
+        return self.model.first
+
+    @property
+    def references(self):
+        return self.model.references
 
     def corner(self, name):
         return next(corner for corner in self.predicted if corner.name == name)
 
     def bias(self, sizes, corner):
-        key = (corner, repr(sizes["device"]), repr(sizes["resistor"]))
-        if key not in self.solved:
-            self.solved[key] = solve_bias(sizes, self.lookups, self.passives, corner, self.references)
-        return self.solved[key]
+        return self.model.bias(sizes, corner)
 
     def figures(self, sizes, corner, dcm, wiring=0.0):
-        return evaluate(sizes, self.lookups, self.passives, self.first, corner, dcm, self.bias(sizes, corner), wiring)
+        return self.model.figures(sizes, corner, dcm, wiring)
 
 
 def wanted_ugf(limits, corner_name):
@@ -798,7 +284,7 @@ def trial(context, sizes, lengths, tail_fingers):
     fingers = max(PAIR_STEP, PAIR_STEP * round(fingers / PAIR_STEP))
     if fingers > sizing.BOUNDS["device"]["pair"]["fingers"][1]:
         return None
-    sized = _with(sizes, pair={"l": pair_l, "fingers": fingers}, tail={"l": ref_l, "fingers": tail_fingers})
+    sized = changed(sizes, pair={"l": pair_l, "fingers": fingers}, tail={"l": ref_l, "fingers": tail_fingers})
     try:
         sized = signal_path(sized, context.lookups, tt, half, lengths)
     except OverBound:
@@ -889,7 +375,7 @@ def choose_lengths(context, sizes, lengths, tail_fingers):
         if sized is None:
             raise SizeError(f"tail: {tail_fingers} fingers need a device beyond its bound of fingers at lengths "
                             f"{', '.join(f'{name} {value:g}' for name, value in lengths.items())} um")
-        sized = place(context, sized, context.predicted)
+        sized = context.model.place(sized, context.predicted)
         short, corner, dcm, gain, order = gain_shortfall(context, sized)
         if short <= 0:
             return lengths, sized
@@ -913,77 +399,11 @@ def shown(sizes):
     return ", ".join(f"{name} {sizes['device'][name]['fingers']}x{sizes['device'][name]['l']:g}" for name in STACK)
 
 
-def place(context, sizes, corners):
-    """Shift segments for the tail, pair and sink margins, then vcm in the middle of the output window."""
-    swing = context.first["range_v"]
-    names = {"tail": "shift_tail", "pair": "shift_pair", "sink": "shift_ncas"}
-    least, greatest = sizing.BOUNDS["resistor"]["res_xhigh_po"]["segments"]
-    for _ in range(6):
-        needed = {name: (least, None) for name in names.values()}
-        for corner in corners:
-            state = context.bias(sizes, corner)
-            currents = {"shift_tail": state.branch_vicm + state.branch_vbpc, "shift_pair": state.branch_vbpc,
-                        "shift_ncas": state.ncas_source}
-            for dcm in (DCM[0], DCM[-1]):
-                side = solve_side(sizes, context.lookups, state, dcm, sizes["bench"]["vcm"])
-                for device, resistor in names.items():
-                    step = currents[resistor] * context.passives.segment(corner, resistor)
-                    count = sizes["resistor"][resistor]["segments"] + (SATURATION_MARGIN - getattr(side, device).margin) / step
-                    if count > needed[resistor][0]:
-                        needed[resistor] = (count, (corner.name, dcm, device, getattr(side, device).margin))
-        changes = {}
-        for resistor, (count, where) in needed.items():
-            whole = max(least, math.ceil(count - 1e-6))
-            if whole > greatest:
-                corner, dcm, device, margin = where
-                raise SizeError(f"{device}: saturation margin {margin * 1e3:.0f} mV at {corner} with dcm = {dcm * 1e3:+.0f} mV "
-                                f"needs {whole} segments of {resistor}, more than {greatest}")
-            changes[resistor] = {"segments": whole}
-        unchanged = all(sizes["resistor"][name]["segments"] == change["segments"] for name, change in changes.items())
-        sizes = _with(sizes, **changes)
-        if unchanged:
-            break
-
-    # OUTPUT WINDOW
-    top, bottom = (math.inf, None), (-math.inf, None)
-    vcm = sizes["bench"]["vcm"]
-    for corner in corners:
-        state = context.bias(sizes, corner)
-        for dcm in (DCM[0], DCM[-1]):
-            middle = solve_side(sizes, context.lookups, state, dcm, vcm)
-            shift = output_shift(state, middle)
-            high = solve_side(sizes, context.lookups, state, dcm, vcm + shift + swing)
-            low = solve_side(sizes, context.lookups, state, dcm, vcm + shift - swing)
-            ceiling = high.dn - high.pcas.vdsat - SATURATION_MARGIN - shift - swing
-            floor = low.sn + low.ncas.vdsat + SATURATION_MARGIN - shift + swing
-            if ceiling < top[0]:
-                top = (ceiling, f"pcas at {corner.name} with dcm = {dcm * 1e3:+.0f} mV")
-            if floor > bottom[0]:
-                bottom = (floor, f"ncas at {corner.name} with dcm = {dcm * 1e3:+.0f} mV")
-    low_bound, high_bound = sizing.OUTPUT_WINDOW
-    lowest = max(bottom[0], low_bound + context.first["range_v"])
-    highest = min(top[0], high_bound - context.first["range_v"])
-    if lowest > highest:
-        raise SizeError(f"vcm: the output swing of {swing * 1e3:.0f} mV a side leaves no room: {bottom[1]} needs vcm of at "
-                        f"least {bottom[0]:.3f} V and {top[1]} at most {top[0]:.3f} V, margin {SATURATION_MARGIN * 1e3:.0f} mV")
-    return _with(sizes, bench={"vcm": round((lowest + highest) / 2 / 0.005) * 0.005})
-
-
 # RUN
-
-def least(found):
-    """The headroom check with the smallest margin. An empty list is never a pass."""
-    if not found:
-        raise SizeError("headroom: no margin was computed")
-    for item in found:
-        if not math.isfinite(item.margin):
-            raise SizeError(f"{item.device}: saturation margin {item.margin} at {item.corner.name} is not a number")
-    return min(found, key=lambda item: item.margin)
-
 
 def final_headroom(context, sizes, corners):
     """Every device that must saturate, at every headroom corner, refused below the margin with the worst named."""
-    found = headroom(sizes, context.lookups, context.passives, context.first, corners, context.references, bias=context.bias)
+    found = context.model.headroom(sizes, corners)
     worst = least(found)
     if worst.margin < SATURATION_MARGIN:
         where = "" if math.isnan(worst.out) else f" with dcm = {worst.dcm * 1e3:+.0f} mV and the output at {worst.out:.3f} V"
@@ -1031,14 +451,6 @@ def check_fixed(base, sizes, devices=FIXED_DEVICES, resistors=FIXED_RESISTORS):
             raise SizeError(f"{field_name}: is fixed, but the sizing changed it from {before} to {after}")
 
 
-def load_tables(lookups):
-    """Every table the sizing reads, so that a missing or broken one is refused before any work."""
-    for process in PROCESSES:
-        for temperature in TEMPERATURES:
-            for device in tables.DEVICES:
-                lookups.table(device, process, temperature)
-
-
 def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, out=OUT, limits_path=LIMITS, runs=RUNS,
          workers=1, kit="sky130A", pdk_root=None, ngspice=("ngspice",), log=print):
     """The sizes of OTA1 from the integrator specification and the gm/ID tables, written only when every check passes."""
@@ -1056,7 +468,7 @@ def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, ou
     lookups = Lookups(table_folder, base["finger"], kit)
     load_tables(lookups)
     passives = measure_passives(base, runs, workers, kit, pdk_root, ngspice)
-    context = Context(limits, first, lookups, passives, References(lookups, passives), predicted, log)
+    context = Context(limits, Model(lookups, passives, first), predicted, log)
 
     # CURRENT, THEN LENGTHS FOR GAIN, THEN THE CURRENT AGAIN FOR THOSE LENGTHS
     lengths = first_lengths(context)
@@ -1073,10 +485,9 @@ def size(integrators=INTEGRATORS, table_folder=tables.FOLDER, base_path=BASE, ou
     # HEADROOM OVER EVERY TABLE CORNER
     corners = headroom_corners()
     for _ in range(2):
-        sized = place(context, sized, corners)
+        sized = context.model.place(sized, corners)
     found = final_headroom(context, sized, corners)
-    stepped = headroom(sized, lookups, passives, first, corners, swing=first["range_v"] + first["step_v"] / 2,
-                       bias=context.bias)
+    stepped = context.model.headroom(sized, corners, swing=first["range_v"] + first["step_v"] / 2)
     figures = predictions(context, sized)
     check_targets(context, sized, figures)
 
@@ -1314,7 +725,7 @@ def second_simulation(sizes_path, folder, integrators=INTEGRATORS, table_folder=
     log(origin(sizes_path))
     passives = measure_passives(sizes, folder, workers, kit, pdk_root, ngspice)
     predicted = [corner_of(condition) for condition in conditions]
-    context = Context(limits, first, lookups, passives, References(lookups, passives), predicted, log)
+    context = Context(limits, Model(lookups, passives, first), predicted, log)
     figures = predictions(context, sizes)
     records = benchrun.run(sizes_path, conditions, DCM, folder, workers, integrators, kit=kit, ngspice=ngspice)
     matches = compare(figures, records)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spuds import bias, cardview, claim, files, loop, netlist, refine, rules, size, spec, tables
+from spuds import bias, cardview, claim, files, loop, model, netlist, refine, rules, size, spec, tables
 from spuds import sizes as sizing
 from spuds.cli import main
 from spuds.errors import InputError
@@ -427,8 +427,8 @@ def test_sizing_command_case(tmp_path, capsys, monkeypatch, case):
         (tmp_path / name).write_text(text + "\n")
     if "tables" in case:
         # The tables hold tt at 27 C only, so the sizing is told to read no other.
-        monkeypatch.setattr(size, "PROCESSES", ("tt",))
-        monkeypatch.setattr(size, "TEMPERATURES", (27.0,))
+        monkeypatch.setattr(model, "PROCESSES", ("tt",))
+        monkeypatch.setattr(model, "TEMPERATURES", (27.0,))
         sizing_tables(tmp_path / "T", **case["tables"])
     before = digest(tmp_path)
     args = [arg.format(tmp=tmp_path, cases=CASES, root=ROOT) for arg in case["args"]]
@@ -502,8 +502,8 @@ def test_default_integrator_file_passes_every_check():
 
 
 def test_size_check_says_what_it_checks_before_the_first_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(size, "PROCESSES", ("tt",))
-    monkeypatch.setattr(size, "TEMPERATURES", (27.0,))
+    monkeypatch.setattr(model, "PROCESSES", ("tt",))
+    monkeypatch.setattr(model, "TEMPERATURES", (27.0,))
     sizing_tables(tmp_path / "gmid")
     said = []
     with pytest.raises(bias.RunError, match="passives deck tt nom"):
@@ -985,9 +985,11 @@ def test_refine_and_claim_case(tmp_path, capsys, monkeypatch, case):
         path = tmp_path / "build" / "rel" / "candidates.toml"
         data = tomllib.loads(path.read_text())
         assert data["start"] == "../../start.toml"
-        assert sorted(entry["sizes"] for entry in data["candidate"]) == [f"{STUDY}/trial-000{number}/sizes.toml" for number in (0, 1)]
+        numbers = [entry["trial"] for entry in data["candidate"]]
+        assert 0 in numbers and [entry["sizes"] for entry in data["candidate"]] == [f"{STUDY}/trial-{number:04d}/sizes.toml"
+                                                                                    for number in numbers]
         found = {item.trial: item.text for item in claim.read_candidates(path)}
-        assert found == {number: (path.parent / STUDY / f"trial-000{number}" / "sizes.toml").read_text() for number in (0, 1)}
+        assert found == {number: (path.parent / STUDY / f"trial-{number:04d}" / "sizes.toml").read_text() for number in numbers}
         assert claim.read_start(path).resolve() == (tmp_path / "start.toml").resolve()
     elif kind == "interrupt":
         environment = {"PLANTED_HEADROOM_INTERRUPT": "1"} if case.get("headroom_interrupt") else {}
@@ -997,7 +999,7 @@ def test_refine_and_claim_case(tmp_path, capsys, monkeypatch, case):
         one_line(run_planted(tmp_path, args, "refine_ngspice_interrupt.sh"), 130, case["words"])
         done = run_planted(tmp_path, args, "refine_ngspice_figures.sh")
         assert done.returncode == 0 and done.stderr == "", done.stderr
-        assert "2 trials, 2 feasible, 0 failed" in done.stdout, done.stdout
+        assert done.stdout.startswith("2 trials, ") and " 0 failed;" in done.stdout, done.stdout
         import optuna
         study = optuna.load_study(study_name=STUDY, storage=refine.storage(tmp_path / "R" / STUDY))
         assert study.user_attrs["requeued"] == [0]
@@ -1021,7 +1023,7 @@ def test_refine_and_claim_case(tmp_path, capsys, monkeypatch, case):
         holder = int(re.search(r"is in use by process (\d+)", line).group(1))
         lock = (tmp_path / "R" / STUDY / "study.lock").read_text()
         assert lock.startswith(f"process {holder} ")
-        assert "2 trials, 2 feasible, 0 failed" in done.stdout
+        assert done.stdout.startswith("2 trials, ") and " 0 failed;" in done.stdout, done.stdout
 
 
 def test_every_case_of_the_probe_is_listed():

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import optuna
 import pytest
 
-from spuds import benchrun, refine, size
+from spuds import benchrun, model, refine, size
 from spuds import sizes as sizing
 from spuds.cli import main
 from spuds.errors import InputError
@@ -100,16 +100,21 @@ def test_halved_pair_generator_halves_only_the_pair(tmp_path):
 # SAMPLING
 
 def first_trials(seed, count=4, name="tpe"):
+    """The parameters of the first trials of a study, and the sizes of those whose ratios keep every branch inside
+    its bounds."""
     start = refine.read_start(START)
     study = optuna.create_study(sampler=refine.sampler(name, seed))
     study.enqueue_trial(refine.start_params(start))
     drawn = []
 
     def objective(trial):
-        sizes = refine.suggest(trial, start)
-        trial.set_user_attr("constraints", [0.0])
-        drawn.append(sizes)
-        return sizes["device"]["tail"]["fingers"]
+        try:
+            sizes = refine.suggest(trial, start)
+        except refine.OutOfBounds:
+            sizes = None
+        trial.set_user_attr("constraints", [0.0 if sizes else 1.0])
+        drawn.append((dict(trial.params), sizes))
+        return sizes["device"]["tail"]["fingers"] if sizes else 99
 
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     study.optimize(objective, n_trials=count)
@@ -119,12 +124,14 @@ def first_trials(seed, count=4, name="tpe"):
 def test_the_same_seed_gives_the_same_first_trials():
     first, again, other = first_trials(3), first_trials(3), first_trials(4)
     assert first == again
-    assert first[0] == other[0] == refine.read_start(START)
-    assert first[1:] != other[1:]
+    assert first[0] == other[0] and first[0][1] == refine.read_start(START)
+    assert [params for params, _ in first[1:]] != [params for params, _ in other[1:]]
 
 
 def test_drawn_sizes_lie_inside_the_bounds_with_the_pair_in_eights(tmp_path):
-    for index, sizes in enumerate(first_trials(5, count=12, name="random")):
+    built = [sizes for _, sizes in first_trials(5, count=40, name="random") if sizes]
+    assert len(built) > 3
+    for index, sizes in enumerate(built):
         assert sizes["device"]["pair"]["fingers"] % 8 == 0
         path = tmp_path / f"{index}.toml"
         path.write_text(size.render(sizes, size.INTEGRATORS, None, START, head="# a drawn trial"))
@@ -144,13 +151,63 @@ def test_the_drawn_range_spans_half_to_twice_inside_the_bounds(value, bounds, sp
     assert refine.around(value, bounds, span, step) == expected
 
 
-def test_every_drawn_size_lies_within_the_span_of_the_start():
+def test_every_drawn_size_lies_within_the_span_of_the_start_and_the_core_within_the_bounds():
     start = refine.read_start(START)
-    for sizes in first_trials(6, count=8, name="random"):
-        for name in refine.SEARCHED:
+    for params, sizes in first_trials(6, count=12, name="random"):
+        for name in refine.SIGNAL:
             for key in ("fingers", "l"):
-                ratio = sizes["device"][name][key] / start["device"][name][key]
+                ratio = params[f"{name}.{key}"] / start["device"][name][key]
                 assert 1 / refine.SPAN - 1e-9 <= ratio <= refine.SPAN + 1e-9, (name, key, ratio)
+        for name in refine.CORE:
+            bounds = sizing.BOUNDS["device"][name]
+            assert bounds["fingers"][0] <= params[f"{name}.fingers"] <= bounds["fingers"][1]
+            assert bounds["l"][0] - 1e-9 <= params[f"{name}.l"] <= bounds["l"][1] + 1e-9
+        for branch, partner in refine.BRANCHES.items():
+            ratio = params[f"{branch}.ratio"] / (start["device"][branch]["fingers"] / start["device"][partner]["fingers"])
+            assert 1 / refine.SPAN - 1e-9 <= ratio <= refine.SPAN + 1e-9, (branch, ratio)
+            if sizes:
+                assert sizes["device"][branch]["l"] == sizes["device"][partner]["l"]
+                assert sizes["device"][branch]["fingers"] == round(params[f"{branch}.ratio"] * sizes["device"][partner]["fingers"])
+
+
+# RATIOS
+
+def test_the_start_maps_to_its_draws_and_back():
+    start = refine.read_start(START)
+    params = refine.start_params(start)
+    assert params["tail.ratio"] == 31 / 4 and params["rep_pcas.ratio"] == 6 / 47 and "tail.fingers" not in params
+    assert refine.sizes_of(params, start) == start
+
+
+def test_twice_the_reference_keeps_every_branch_ratio():
+    start = refine.read_start(START)
+    params = {**refine.start_params(start), "ref_p.fingers": 8, "ref_n.fingers": 4}
+    sizes = refine.sizes_of(params, start)
+    for branch, partner in (("tail", "ref_p"), ("ncas_src", "ref_p"), ("rep_sink", "ref_n")):
+        assert sizes["device"][branch]["fingers"] == 2 * start["device"][branch]["fingers"]
+        assert sizes["device"][branch]["l"] == sizes["device"][partner]["l"]
+    assert refine.start_params(sizes)["tail.ratio"] == params["tail.ratio"]
+
+
+@pytest.mark.parametrize("ref_p, refused", [(8, False), (9, True)])
+def test_a_ratio_just_past_a_branch_bound_is_refused_with_its_excess(ref_p, refused):
+    # tail = 7.75 ref_p: 62 fingers at 8, 69.75 (70) at 9 against the bound of 64
+    start = refine.read_start(START)
+    params = {**refine.start_params(start), "ref_p.fingers": ref_p}
+    if not refused:
+        assert refine.sizes_of(params, start)["device"]["tail"]["fingers"] == 62
+        return
+    with pytest.raises(refine.OutOfBounds, match="tail: 7.75 times the 9 fingers of ref_p gives 70, outside the 1 to 64") as error:
+        refine.sizes_of(params, start)
+    assert error.value.excess == pytest.approx(6 / 64)
+
+
+def test_a_start_whose_branch_has_another_length_than_its_partner_is_refused(tmp_path):
+    path = tmp_path / "start.toml"
+    path.write_text(START.read_text().replace("[device.sink_bias]\nmodel = \"nfet_01v8\"\nfingers = 1\nl = 4",
+                                              "[device.sink_bias]\nmodel = \"nfet_01v8\"\nfingers = 1\nl = 2"))
+    with pytest.raises(InputError, match="device.sink_bias.l: 2 um differs from the 4 um of sink, the device it mirrors"):
+        refine.read_start(path)
 
 
 # INPUTS
@@ -199,7 +256,8 @@ def test_an_output_over_the_start_is_refused(tmp_path, capsys):
 def test_a_garbled_run_is_a_failed_trial(tmp_path):
     result = refine.refine(2, 1, 2, start=START, out=tmp_path / "refine", corners=("tt",), ngspice=fake("refine_ngspice_garbled.sh"),
                            progress=False, table_folder=None)
-    assert [bool(item.failure) for item in result.outcomes] == [True, True]
+    # A drawn trial whose ratios leave a branch outside its bounds is refused before any run.
+    assert result.outcomes[0].failure and all(item.failure or item.refused == "bounds" for item in result.outcomes)
     assert not any(item.feasible for item in result.outcomes)
     assert "ugf_mhz is not a number (five)" in result.outcomes[0].failure
     assert "[[candidate]]" not in result.candidates.read_text()
@@ -228,22 +286,23 @@ def test_a_trial_left_running_runs_again_and_the_count_goes_on(tmp_path):
     folder = tmp_path / "refine" / refine.study_name("tpe", 7)
     study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(folder))
     left = study.ask()
-    left.suggest_int("tail.fingers", 30, 32)
+    left.suggest_int("pcas.fingers", 37, 61)
     result = refine.refine(3, 7, 2, **options)
     assert [item.number for item in result.outcomes] == [0, 2, 3]
     study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(folder))
     rerun = study.trials[2]
-    assert rerun.user_attrs["rerun_of"] == 1 and rerun.params["tail.fingers"] == left.params["tail.fingers"]
+    assert rerun.user_attrs["rerun_of"] == 1 and rerun.params["pcas.fingers"] == left.params["pcas.fingers"]
     assert study.trials[1].state == optuna.trial.TrialState.FAIL and study.user_attrs["requeued"] == [1]
-    assert all(item.feasible and not item.failure for item in result.outcomes)
+    assert result.outcomes[0].feasible and not any(item.failure for item in result.outcomes)
 
 
 # SHORT FORM ON NGSPICE
 
 def test_short_search_keeps_a_feasible_start_and_a_failed_trial(tmp_path):
     # Three trials at tt with real ngspice, about a minute on two cores. The stand-in ngspice is the real one
-    # except in trial 2, where a deliberate test fault stops every run.
-    result = refine.refine(3, 1, 2, start=START, out=tmp_path / "refine", corners=("tt",),
+    # except in trial 2, where a deliberate test fault stops every run. Seed 5 draws trials 1 and 2 with every
+    # branch inside its bounds, so both reach their runs.
+    result = refine.refine(3, 5, 2, start=START, out=tmp_path / "refine", corners=("tt",),
                            ngspice=fake("refine_ngspice_trial_two_fails.sh"), progress=False, table_folder=None)
     start, drawn, failed = result.outcomes
     assert start.feasible and not start.failure, start.misses or start.failure
@@ -285,66 +344,84 @@ def test_a_bad_margins_file_is_refused_before_any_run(tmp_path, capsys):
 
 # HEADROOM OF THE SEARCH
 
-def least_margin(margin):
-    corner = size.Corner("ff_125C_1.71V_low_card", "ff", 125.0, 1.71, "low", "card")
-    return lambda sizes: size.Headroom(corner, 0.05, 0.84, "tail", margin)
+class Planted:
+    """Placement and the headroom check with their outcome planted in place of the tables: placement keeps the sizes
+    or finds no window short by shortfall V, and the check gives margin at one corner."""
+
+    def __init__(self, margin, shortfall=None):
+        self.margin, self.shortfall, self.placed = margin, shortfall, 0
+
+    def place(self, sizes):
+        self.placed += 1
+        if self.shortfall is not None:
+            raise model.NoRoom("vcm: planted, no room", self.shortfall)
+        return model.changed(sizes, bench={"vcm": 0.65})
+
+    def __call__(self, sizes):
+        corner = model.Corner("ff_125C_1.71V_low_card", "ff", 125.0, 1.71, "low", "card")
+        return model.Headroom(corner, 0.05, 0.84, "tail", self.margin)
 
 
 @pytest.mark.parametrize("margin, feasible", [(0.0501, True), (0.0499, False)])
 def test_a_trial_short_of_saturation_margin_stops_before_any_run(tmp_path, margin, feasible):
     runner = refine.Runner(START, tmp_path / "study", LIMITS, size.conditions_by_name(("tt",)), 2,
-                           ngspice=fake("refine_ngspice_figures.sh"), saturation=least_margin(margin))
+                           ngspice=fake("refine_ngspice_figures.sh"), saturation=Planted(margin))
     outcome, verdict = runner.evaluate(0, refine.read_start(START))
     assert outcome.feasible is feasible and outcome.saturation == margin
     assert (runner.runs > 0) is feasible
     assert verdict.violations["saturation"] == pytest.approx((0.05 - margin) / 0.05)
+    assert sizing.load(tmp_path / "study" / "trial-0000" / "sizes.toml")["bench"]["vcm"] == 0.65
     if not feasible:
         assert outcome.misses == [("saturation", "ff_125C_1.71V_low_card", "card", 0.05, margin, 0.05)]
+        assert outcome.refused == "saturation"
 
 
-class PlantedSaturation(refine.Saturation):
-    """The check's sharing among workers, with each corner's margin planted in place of the tables."""
-
-    def __init__(self, margins, workers):
-        self.corners, self.workers, self.margins = list(margins), workers, margins
-        self.passives = "planted"
-
-    def part(self, sizes, corners):
-        return [size.Headroom(corner, 0.0, math.nan, "tail", self.margins[corner]) for corner in corners]
+@pytest.mark.parametrize("shortfall", [0.001, 0.020])
+def test_a_trial_with_no_window_is_refused_with_its_shortfall_in_mv(tmp_path, shortfall):
+    runner = refine.Runner(START, tmp_path / "study", LIMITS, size.conditions_by_name(("tt",)), 2,
+                           ngspice=fake("refine_ngspice_figures.sh"), saturation=Planted(0.08, shortfall))
+    outcome, verdict = runner.evaluate(0, refine.read_start(START))
+    assert not outcome.feasible and runner.runs == 0 and outcome.refused == "window"
+    assert verdict.violations == {"window": pytest.approx(shortfall * 1e3)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("workers", [1, 3])
-def test_the_least_saturation_margin_is_found_whatever_the_sharing_and_order(order, workers):
-    corners = size.headroom_corners()[:7][::order]
-    margins = {corner: 0.1 + 0.01 * index for index, corner in enumerate(corners)}
-    margins[corners[4]] = 0.02
-    assert PlantedSaturation(margins, workers)({}).corner == corners[4]
+def test_the_least_saturation_margin_is_picked_in_either_order(order):
+    corners = model.headroom_corners()[:7][::order]
+    found = [model.Headroom(corner, 0.0, math.nan, "tail", 0.1 + 0.01 * index) for index, corner in enumerate(corners)]
+    found[4].margin = 0.02
+    assert model.least(found).corner == corners[4]
 
 
 # STOPS AND RESTARTS
 
 def test_the_passive_decks_run_at_the_first_check_only(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(size, "measure_passives", lambda *arguments, **options: calls.append(arguments) or "passives")
-    monkeypatch.setattr(size, "References", lambda lookups, passives: "references")
+    monkeypatch.setattr(model, "measure_passives", lambda *arguments, **options: calls.append(arguments) or "passives")
     check = refine.Saturation(None, refine.read_start(START), tmp_path / "passives", lookups="the tables")
-    assert calls == [] and not (tmp_path / "passives").exists()
+    assert calls == [] and check.model is None and not (tmp_path / "passives").exists()
     check.measure()
     check.measure()
-    assert len(calls) == 1 and check.passives == "passives"
+    assert len(calls) == 1 and check.model.passives == "passives"
 
 
-class Counted(PlantedSaturation):
-    """The planted check with a count of the passive measurements it was asked for."""
+class Counted(refine.Saturation):
+    """A planted check with a count of the passive measurements it was asked for."""
 
     measured = []
 
     def __init__(self, *arguments, **options):
-        super().__init__({corner: 0.08 for corner in size.headroom_corners()[:3]}, 1)
+        pass
 
     def measure(self):
         Counted.measured.append(1)
+
+    def place(self, sizes):
+        self.measure()
+        return sizes
+
+    def __call__(self, sizes):
+        return Planted(0.08)(sizes)
 
 
 def test_a_study_with_no_trial_left_measures_no_passives(tmp_path, monkeypatch, capsys):
@@ -353,9 +430,10 @@ def test_a_study_with_no_trial_left_measures_no_passives(tmp_path, monkeypatch, 
     options = {"start": START, "out": tmp_path / "refine", "corners": ("tt",), "ngspice": fake("refine_ngspice_figures.sh"),
                "progress": False, "table_folder": tmp_path / "gmid"}
     refine.refine(2, 7, 2, **options)
-    assert len(Counted.measured) == 2
+    placed = len(Counted.measured)
+    assert placed >= 1
     refine.refine(2, 7, 2, **options)
-    assert len(Counted.measured) == 2
+    assert len(Counted.measured) == placed
 
 
 def test_cpu_time_of_a_run_with_nothing_to_do_is_never_negative(tmp_path, monkeypatch, capsys):
@@ -373,8 +451,8 @@ def test_the_study_records_every_option_that_judges_its_trials(tmp_path):
                   progress=False, table_folder=None)
     study = optuna.load_study(study_name=refine.study_name("tpe", 7), storage=refine.storage(tmp_path / "refine" / refine.study_name("tpe", 7)))
     options = study.user_attrs["options"]
-    assert set(options) == {"start", "integrators", "limits", "margins", "corners", "span", "sampler", "seed", "kit", "headroom",
-                            "wiring_pf"}
+    assert set(options) == {"start", "parameters", "integrators", "limits", "margins", "corners", "span", "sampler", "seed", "kit",
+                            "headroom", "wiring_pf"}
     assert options["start"][1] == refine.digest(START) and options["corners"] == ["tt"] and options["headroom"] == "none"
 
 

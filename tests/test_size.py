@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spuds import benchrun, bias, netlist, size, tables
+from spuds import benchrun, bias, model, netlist, size, tables
 from spuds import sizes as sizing
 from spuds.errors import InputError
 
@@ -33,14 +33,18 @@ def small(tmp_path_factory):
 def passives(tmp_path_factory):
     # tt at nominal passives only: one passive deck of the fifteen
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(size, "PROCESSES", ("tt",))
-        patch.setattr(size, "PASSIVES", ("nom",))
-        return size.measure_passives(BASE, tmp_path_factory.mktemp("passives"))
+        patch.setattr(model, "PROCESSES", ("tt",))
+        patch.setattr(model, "PASSIVES", ("nom",))
+        return model.measure_passives(BASE, tmp_path_factory.mktemp("passives"))
 
 
 def context(small, passives, limits, log=lambda *a: None):
-    lookups = size.Lookups(small, BASE["finger"])
-    return size.Context(limits, FIRST, lookups, passives, size.References(lookups, passives), [TT], log=log)
+    lookups = model.Lookups(small, BASE["finger"])
+    return size.Context(limits, model.Model(lookups, passives, FIRST), [TT], log=log)
+
+
+def segment_ohms(sizes, passives, name):
+    return float(model._resistors(sizes, passives, model.Points([TT]), name)[0])
 
 
 def refusal(call, *arguments):
@@ -89,7 +93,7 @@ def test_gain_past_the_longest_lengths_is_refused_naming_device_and_figure(small
     tail = 16
     longest = {name: lengths[-1] for name, lengths in size.LENGTHS.items()}
     probe = context(small, passives, LIMITS)
-    placed = size.place(probe, size.trial(probe, BASE, longest, tail), [TT])
+    placed = probe.model.place(size.trial(probe, BASE, longest, tail), [TT])
     _, _, _, reached, order = size.gain_shortfall(probe, placed)
     limit = reached - size.GAIN_MISMATCH_DB["tt"]
 
@@ -100,42 +104,42 @@ def test_gain_past_the_longest_lengths_is_refused_naming_device_and_figure(small
     assert size.choose_lengths(inside, BASE, longest, tail)[0] == longest
 
 
-@pytest.mark.parametrize("model, name", [("pfet_01v8", "pair"), ("pfet_01v8_lvt", "pcas"), ("nfet_01v8", "sink")])
-def test_gm_id_past_the_greatest_peak_is_refused_naming_the_device(small, model, name):
-    lookups = size.Lookups(small, BASE["finger"])
-    table = lookups.table(model, "tt", 27.0)
+@pytest.mark.parametrize("device, name", [("pfet_01v8", "pair"), ("pfet_01v8_lvt", "pcas"), ("nfet_01v8", "sink")])
+def test_gm_id_past_the_greatest_peak_is_refused_naming_the_device(small, device, name):
+    lookups = model.Lookups(small, BASE["finger"])
+    table = lookups.table(device, "tt", 27.0)
     # fingers_for reads at vds = 0.3 V
     peaks = {float(l): table.peak_gm_id(l, 0.3)[0] for l in table.axes["l"]}
     top = max(peaks, key=peaks.get)
     past = peaks[top] * 1.001
     for l in (*peaks, 1.5):
         with pytest.raises(size.SizeError, match=rf"^{name}: gm/ID {re.escape(f'{past:g}')} S/A cannot be reached at L = {l:g} um"):
-            size.fingers_for(lookups, model, TT, l, past, 1e-6, name)
-    fingers = size.fingers_for(lookups, model, TT, top, peaks[top] * 0.999, 1e-6, name)
+            size.fingers_for(lookups, device, TT, l, past, 1e-6, name)
+    fingers = size.fingers_for(lookups, device, TT, top, peaks[top] * 0.999, 1e-6, name)
     assert isinstance(fingers, int) and fingers >= 1
 
 
 # WORST PICKS
 
 def margin(value, device="pair"):
-    return size.Headroom(TT, -0.05, 0.9, device, value)
+    return model.Headroom(TT, -0.05, 0.9, device, value)
 
 
 def test_least_picks_the_smaller_margin_in_either_order():
     small_margin, large_margin = margin(0.07, "pcas"), margin(0.12, "sink")
-    assert size.least([small_margin, large_margin]) is small_margin
-    assert size.least([large_margin, small_margin]) is small_margin
+    assert model.least([small_margin, large_margin]) is small_margin
+    assert model.least([large_margin, small_margin]) is small_margin
 
 
 def test_least_of_nothing_is_refused():
     with pytest.raises(size.SizeError, match="headroom: no margin was computed"):
-        size.least([])
+        model.least([])
 
 
 def test_least_refuses_a_margin_that_is_not_a_number():
     unknown, known = margin(math.nan, "tail"), margin(0.12)
-    assert refusal(size.least, [unknown, known])
-    assert refusal(size.least, [known, unknown])
+    assert refusal(model.least, [unknown, known])
+    assert refusal(model.least, [known, unknown])
 
 
 # TARGETS
@@ -149,7 +153,7 @@ TARGETS = {"ugf": (size.wanted_ugf(LIMITS, "tt"), 1), "gain_db": (size.wanted_ga
 def figures(**values):
     """Figures at tt with dcm = -50 mV, every one just inside its target unless given."""
     inside = {name: bound * (1 + sense * 1e-6) for name, (bound, sense) in TARGETS.items()}
-    return size.Figures(corner=TT, dcm=-0.05, gm=25e-6, id=1.9e-6, tail=3.8e-6, pole=90e6, vicm=0.57, margins={},
+    return model.Figures(corner=TT, dcm=-0.05, gm=25e-6, id=1.9e-6, tail=3.8e-6, pole=90e6, vicm=0.57, margins={},
                         halved_ugf=5e6, **{**inside, **values})
 
 
@@ -230,11 +234,11 @@ def test_missing_or_broken_table_is_refused_and_nothing_is_written(small, tmp_pa
     folder = tmp_path / "gmid"
     folder.mkdir()
     if broken == "empty":
-        bad, problem = folder / tables.table_name(tables.DEVICES[0], size.PROCESSES[0], size.TEMPERATURES[0]), "does not exist"
+        bad, problem = folder / tables.table_name(tables.DEVICES[0], model.PROCESSES[0], model.TEMPERATURES[0]), "does not exist"
     else:
         # The small tables hold tt at 27 C only, so the sizing is told to read no other.
-        monkeypatch.setattr(size, "PROCESSES", ("tt",))
-        monkeypatch.setattr(size, "TEMPERATURES", (27.0,))
+        monkeypatch.setattr(model, "PROCESSES", ("tt",))
+        monkeypatch.setattr(model, "TEMPERATURES", (27.0,))
         for path in small.glob("*.npz"):
             shutil.copy(path, folder)
         bad, problem = folder / "pfet_01v8-tt-27C.npz", "is truncated or not a table"
@@ -272,16 +276,16 @@ def test_made_up_kit_is_refused_in_one_line(tmp_path):
 
 def test_passive_decks_refuse_the_made_up_kit(tmp_path):
     with pytest.raises(InputError, match="kit nokit is not installed"):
-        size.measure_passives(BASE, tmp_path / "runs", kit="nokit")
+        model.measure_passives(BASE, tmp_path / "runs", kit="nokit")
     assert not (tmp_path / "runs").exists()
 
 
 # HAND CHECK
 
 def test_ugf_at_tt_by_hand(small, passives):
-    lookups = size.Lookups(small, BASE["finger"])
+    lookups = model.Lookups(small, BASE["finger"])
     predicted = size.evaluate(BASE, lookups, passives, FIRST, TT, 0.0)
-    state = size.solve_bias(BASE, lookups, passives, TT)
+    state = model.solve_bias(BASE, lookups, passives, TT)
     middle = size.solve_side(BASE, lookups, state, 0.0, BASE["bench"]["vcm"])
 
     # gm from the table at the pair's bias point
@@ -316,9 +320,9 @@ def test_ugf_at_tt_by_hand(small, passives):
 @pytest.mark.parametrize("fingers", [2, 4])
 def test_reference_follows_the_core_and_matches_an_operating_point(small, passives, tmp_path, fingers):
     # ref_n at 4 fingers halves K = ref_nk/ref_n from 16 to 8, and the reference falls by about a quarter
-    sizes = size._with(BASE, ref_n={"fingers": fingers})
-    lookups = size.Lookups(small, BASE["finger"])
-    solved = size.References(lookups, passives)(sizes, TT)[0]
+    sizes = model.changed(BASE, ref_n={"fingers": fingers})
+    lookups = model.Lookups(small, BASE["finger"])
+    solved = model.References(lookups, passives)(sizes, TT)[0]
 
     path = tmp_path / "sizes.toml"
     path.write_text(size.render(sizes, size.INTEGRATORS, small, size.BASE))
@@ -329,36 +333,36 @@ def test_reference_follows_the_core_and_matches_an_operating_point(small, passiv
 
 
 def test_reference_of_a_smaller_k_is_lower(small, passives):
-    lookups = size.Lookups(small, BASE["finger"])
-    references = size.References(lookups, passives)
+    lookups = model.Lookups(small, BASE["finger"])
+    references = model.References(lookups, passives)
     base = references(BASE, TT)[0]
-    halved = references(size._with(BASE, ref_n={"fingers": 4}), TT)[0]
+    halved = references(model.changed(BASE, ref_n={"fingers": 4}), TT)[0]
     assert 0.65 < halved / base < 0.85
     assert references(BASE, TT)[0] == base
 
 
 def test_passives_of_another_segment_are_refused(passives):
-    longer = size._with(BASE, ref_nd={"l": BASE["resistor"]["ref_nd"]["l"] + 1.0})
+    longer = model.changed(BASE, ref_nd={"l": BASE["resistor"]["ref_nd"]["l"] + 1.0})
     assert passives.covers(BASE) and not passives.covers(longer)
     with pytest.raises(size.SizeError, match="ref_nd: the passive decks measured a res_generic_nd segment of 0.42 by 27 um"):
-        size._resistor(longer, passives, TT, "ref_nd")
-    assert size._resistor(size._with(BASE, ref_nd={"segments": 8}), passives, TT, "ref_nd") == pytest.approx(
-        size._resistor(BASE, passives, TT, "ref_nd") / 2)
+        segment_ohms(longer, passives, "ref_nd")
+    assert segment_ohms(model.changed(BASE, ref_nd={"segments": 8}), passives, "ref_nd") == pytest.approx(
+        segment_ohms(BASE, passives, "ref_nd") / 2)
 
 
 def test_fixed_devices_are_the_start_up_branch_only():
     assert size.FIXED_DEVICES == ("start_pull", "start_sense", "start_kick") and size.FIXED_RESISTORS == ()
-    size.check_fixed(BASE, size._with(BASE, ref_n={"fingers": 4}, ref_nd={"segments": 8}))
+    size.check_fixed(BASE, model.changed(BASE, ref_n={"fingers": 4}, ref_nd={"segments": 8}))
     with pytest.raises(size.SizeError, match="device.start_kick: is fixed"):
-        size.check_fixed(BASE, size._with(BASE, start_kick={"fingers": 2}))
+        size.check_fixed(BASE, model.changed(BASE, start_kick={"fingers": 2}))
     with pytest.raises(size.SizeError, match="device.ref_n: is fixed"):
-        size.check_fixed(BASE, size._with(BASE, ref_n={"fingers": 4}), size.FIXED_DEVICES + size.CORE, size.CORE_RESISTORS)
+        size.check_fixed(BASE, model.changed(BASE, ref_n={"fingers": 4}), size.FIXED_DEVICES + size.CORE, size.CORE_RESISTORS)
 
 
 # WRITER
 
 def test_render_names_the_generator_and_loads_back(tmp_path):
-    sized = size._with(BASE, pair={"fingers": 24, "l": 1.5}, shift_pair={"segments": 9}, bench={"vcm": 0.735})
+    sized = model.changed(BASE, pair={"fingers": 24, "l": 1.5}, shift_pair={"segments": 9}, bench={"vcm": 0.735})
     text = size.render(sized, size.INTEGRATORS, tables.FOLDER, size.BASE)
     assert text.splitlines()[0] == ("# Written by spuds size ota1 from design/integrators.toml, the gm/ID tables in build/gmid "
                                     "and the fixed sizes of design/ota1/sizes.toml. Do not edit.")
