@@ -417,7 +417,7 @@ def roots(function, low, high, xtol, rtol=4 * np.finfo(float).eps, steps=100):
             return found
         fresh = active & (fpre != 0) & (fcur != 0) & (np.signbit(fpre) != np.signbit(fcur))
         xblk, fblk = np.where(fresh, xpre, xblk), np.where(fresh, fpre, fblk)
-        spre = scur = np.where(fresh, xcur - xpre, scur)
+        spre, scur = np.where(fresh, xcur - xpre, spre), np.where(fresh, xcur - xpre, scur)
         swap = active & (np.abs(fblk) < np.abs(fcur))
         xpre, xcur, xblk = np.where(swap, xcur, xpre), np.where(swap, xblk, xcur), np.where(swap, xcur, xblk)
         fpre, fcur, fblk = np.where(swap, fcur, fpre), np.where(swap, fblk, fcur), np.where(swap, fcur, fblk)
@@ -863,22 +863,38 @@ def place(sizes, lookups, passives, first, corners, bias):
         if unchanged:
             break
 
-    # OUTPUT WINDOW
+    found = window(sizes, lookups, first, points, bias)
+    if found.lowest > found.highest:
+        raise NoRoom(f"vcm: the output swing of {swing * 1e3:.0f} mV a side leaves no room: {found.bottom} needs vcm of at "
+                     f"least {found.floor:.3f} V and {found.top} at most {found.ceiling:.3f} V, margin "
+                     f"{SATURATION_MARGIN * 1e3:.0f} mV", found.lowest - found.highest)
+    return changed(sizes, bench={"vcm": round((found.lowest + found.highest) / 2 / 0.005) * 0.005})
+
+
+@dataclass
+class Window:
+    lowest: float  # V, the least vcm that every corner and the output bounds allow
+    highest: float
+    floor: float  # V, the least vcm that saturation allows, at the point named by bottom
+    ceiling: float
+    bottom: str
+    top: str
+
+
+def window(sizes, lookups, first, points, bias):
+    """The vcm that keeps both cascodes saturated at every corner and both ends of the output swing about where the
+    loop rests, inside the output bounds."""
+    swing = first["range_v"]
     state = bias(sizes, points)
-    corner, dcm, middle, shift, twice, swung = ends(sizes, lookups, state, swing)
+    corner, dcm, _, shift, twice, swung = ends(sizes, lookups, state, swing)
     low, high = np.arange(0, len(twice), 2), np.arange(1, len(twice), 2)
     ceiling = swung.dn[high] - swung.pcas.vdsat[high] - SATURATION_MARGIN - shift - swing
     floor = swung.sn[low] + swung.ncas.vdsat[low] + SATURATION_MARGIN - shift + swing
     top, bottom = int(np.argmin(ceiling)), int(np.argmax(floor))
     where = lambda device, point: f"{device} at {points.corners[corner[point]].name} with dcm = {dcm[point] * 1e3:+.0f} mV"
     low_bound, high_bound = sizing.OUTPUT_WINDOW
-    lowest = max(float(floor[bottom]), low_bound + swing)
-    highest = min(float(ceiling[top]), high_bound - swing)
-    if lowest > highest:
-        raise NoRoom(f"vcm: the output swing of {swing * 1e3:.0f} mV a side leaves no room: {where('ncas', bottom)} needs "
-                        f"vcm of at least {floor[bottom]:.3f} V and {where('pcas', top)} at most {ceiling[top]:.3f} V, margin "
-                        f"{SATURATION_MARGIN * 1e3:.0f} mV", lowest - highest)
-    return changed(sizes, bench={"vcm": round((lowest + highest) / 2 / 0.005) * 0.005})
+    return Window(max(float(floor[bottom]), low_bound + swing), min(float(ceiling[top]), high_bound - swing),
+                  float(floor[bottom]), float(ceiling[top]), where("ncas", bottom), where("pcas", top))
 
 
 # MODEL
@@ -913,3 +929,6 @@ class Model:
 
     def place(self, sizes, corners):
         return place(sizes, self.lookups, self.passives, self.first, corners, self.biases)
+
+    def window(self, sizes, corners):
+        return window(sizes, self.lookups, self.first, Points(corners), self.biases)
