@@ -395,7 +395,7 @@ The refinement commands
 
 A review of 197d270 tried 127 cases against `spuds refine ota1` and `spuds claim ota1` as a new user would. Of them 105 were refused cleanly and 4 ran as they should, and 18 in 11 groups went wrong. The before column below is that review's record, not run again. The after column is what the commands printed on the tree of commit 6980f08, with the case's own folder left out of each path. Each case has its command line in tests/cases/refine_commands.toml, which tests/test_bad_inputs.py runs case by case. A refused case must give one line with exit status 1 and leave every file of its folder unchanged. In the table, B stands for `refine ota1 --workers 2 --corner tt --start start.toml --trials 1 --out R`.
 
-A study now records what its trials were judged by (the start, integrator and limits files by their SHA-256, the margins, corners, span, sampler, seed, kit, the headroom tables and the wiring estimate), and a run goes on from a study only with the same. Its journal is read and checked before Optuna opens it, because Optuna appends to a journal it cannot read. A lock file in each study folder and in each claim folder refuses a second run while the first holds it. Ctrl-C stops either command with one line, the ngspice runs in flight are killed, because ngspice in batch mode ignores SIGINT, and the forked workers of the headroom check leave SIGINT to their parent. A trial that a stop left unfinished is queued again with its own sizes when the command is started again.
+A study now records what its trials were judged by (the start, integrator and limits files by their SHA-256, the margins, corners, span, sampler, seed, kit, the headroom tables and the wiring estimate), and a run goes on from a study only with the same. Its journal is read and checked before Optuna opens it, because Optuna appends to a journal it cannot read. A lock file in each study folder and in each claim folder refuses a second run while the first holds it. Ctrl-C stops either command with one line, and the ngspice runs in flight are killed, because ngspice in batch mode ignores SIGINT. At commit 6980f08 the headroom check forked workers, which were made to leave SIGINT to their parent. It runs in one process since the OTA1 model solves every corner at once. A trial that a stop left unfinished is queued again with its own sizes when the command is started again.
 
 .. list-table::
    :header-rows: 1
@@ -539,3 +539,26 @@ A review round sampled and extracted the first tool sizing and read the plan for
      - spuds size solved the reference current from the base file whatever sizes it was given and refused a change to the core, so with ref_n at 4 fingers (K from 16 to 8) the solver still returned the old current.
      - The reference is solved from the core of the sizes at hand and cached per core. The passive decks record the segment geometry they measured and refuse another, so a changed segment runs them again, while a changed count of segments does not. check_fixed keeps only the start-up devices, the CMFB switches and capacitors and the finger widths, and spuds size alone still copies the core, its mirrors and the reference resistors from its base file.
      - tests/test_size.py solves the reference at tt from the small tables with ref_n at 2 and 4 fingers and requires an ngspice operating point of each core (spuds.bias.operating_points on the netlist of those sizes) to confirm it within 3 %. At commit 18a5506 it read 0.4902 against 0.4905 uA at 2 fingers and 0.3597 against 0.3605 uA at 4 fingers (-0.21 %), 27 % lower. The search stage now checks the saturation margin of every trial at the 270 headroom corners from the full tables before its first run, and the claim stage checks each candidate again first, then runs startup.sp at 1.71 V and 1.8 V (OTA1 refinement note, section Claim). tests/test_refine.py plants a margin just either side of 50 mV.
+
+Review of the spread-aware search
+---------------------------------
+
+A review round read the plan for a search that samples its trials, after the first claim had claimed nothing. Rows V4 and V6 came with the OTA1 model and the placement of every trial (commit 0590d17). V1, V2, V3, V5 and V7 belong to the sampled search and claim and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - V4
+     - Trial 27 of the first claim missed the vcm window by 20 mV (ncas at ss, 125 C, 1.89 V needs vcm of at least 0.629 V and pcas at ss, 125 C, 1.71 V allows at most 0.609 V). Scored like a run that does not converge, such a trial gave TPE no gradient, and in a run of 49 trials over the whole bounds flat failures kept TPE in its random start-up.
+     - Every trial is placed by the OTA1 model before its first run (spuds/model.py, about 1.5 s for the 270 headroom corners on one core). A trial with no window is refused with the window's shortfall in mV, which the sampler is told as one of its constraints, beside the saturation margin's shortfall and a branch's count past its bound. The command prints the count of trials refused for headroom, and candidates.toml holds it (headroom_refused).
+     - tests/test_model.py places the start at tt 1 mV inside the window and refuses it 1 mV outside, with a shortfall of 1 mV. tests/test_refine.py refuses a planted trial with no window before any run and tells the sampler its shortfall in mV at 1 mV and 20 mV. `make refine` at commit 0590d17 refused 8 of 40 trials for no window, each before any run (OTA1 refinement note, section Benchmark).
+   * - V6
+     - sink_bias is fed by ncas_src and pairs with the sink, and the replicas are fed by rep_sink from ref_n. Doubling ref_p alone halves rep_pair's current density and takes about 31 mV (hand estimate at 125 C) from the tail's 38 to 49 mV margin at the hot card-view corners.
+     - The search draws each mirrored branch as a ratio of fingers to the device it is actually paired with (the tail and ncas_src to ref_p, sink_bias to the sink, rep_sink to ref_n, rep_pair to the pair, rep_pcas to pcas) and gives it that device's length. The core itself ranges over the whole bounds. A start whose branch has another length than its partner is refused.
+     - tests/test_refine.py maps the start to its draws and back, doubles ref_p and ref_n and requires each branch at twice its fingers, refuses a ratio just past a branch's bound with its excess, and builds the start with ref_p at twice its area and requires every branch current of an ngspice operating point at tt to stay within 2 % of the start's (0.51 % at most, xrefp2, when it was written). The ratios keep the currents, but 23 of 40 TPE trials of `make refine` were refused for a branch outside its bounds, because the core's whole bounds reach far past what the branches' bounds allow at the start's ratios.
+

@@ -6,22 +6,31 @@ OTA1 refinement
 Search
 ------
 
-The study starts from build/size/ota1.toml, which is enqueued as trial 0. Each later trial draws the fingers and length of every device of the signal path (pair, tail, pcas, ncas, sink), of the constant-gm core (ref_n, ref_nk, ref_p) and of its mirrors and replicas (rep_sink, ncas_src, sink_bias, rep_pair, rep_pcas), and the count of segments of every resistor. The pair is drawn in multiples of 8 fingers, lengths on a 0.05 um grid, and every size from 1/1.3 to 1.3 times the start's and inside the bounds of spuds.sizes (`--span`, 0 for the whole bounds). The start-up devices, the CMFB switches and capacitors, the finger widths and the segment geometry stay as in the start.
+The study starts from build/size/ota1.toml, which is enqueued as trial 0. Each later trial draws:
+
+- the fingers and length of every device of the signal path (pair, pcas, ncas, sink), from 1/1.3 to 1.3 times the start's (`--span`, 0 for the whole bounds), the pair in multiples of 8 fingers;
+- the fingers and length of the constant-gm core (ref_n, ref_nk, ref_p) over the whole bounds of spuds.sizes;
+- for each mirrored branch, the ratio of its fingers to the device it is paired with (the tail and ncas_src to ref_p, sink_bias to the sink, rep_sink to ref_n, rep_pair to the pair, rep_pcas to pcas), from 1/1.3 to 1.3 times the start's ratio. The branch takes the nearest whole count of fingers and its partner's length, because a mirror between two lengths does not keep its W/L ratio (design review, row V6). A count outside the branch's bounds refuses the trial before any run;
+- the counts of segments of the reference resistor (ref_po, ref_nd), within the span.
+
+Lengths lie on a 0.05 um grid. The level shifts (shift_tail, shift_pair, shift_ncas) and vcm are not drawn: every trial is placed by the OTA1 model as `spuds size` places it (OTA1 sizing note, section Model and placement), in about 1.5 s on one core. The start-up devices, the CMFB switches and capacitors, the finger widths and the segment geometry stay as in the start, and a start whose branch has another length than its partner is refused.
 
 Optuna's TPE sampler (multivariate, with the rows as constraints) or its random sampler (`--sampler random`) draws the trials with a fixed seed, and the run is limited by the count of trials only. The study is kept in a journal file in build/refine/ota1/ota1-SAMPLER-seedS-spanX/, so a stopped run goes on from its finished trials when it is started again. On a terminal a progress bar shows the trials done, the best feasible current so far and the ngspice runs.
 
-The study records what its trials were judged by: the start, integrator and limits files (by their SHA-256), the margins file, the corners, span, sampler, seed, kit, the table folder of the headroom check and the wiring estimate. A study whose journal is cut short or garbled, or whose trials were judged by other options, is refused in one line before anything is written, and so is a study made by a spuds that recorded no options. A lock file (study.lock) holds the folder while a run goes on, so that a second run into it is refused with the process that holds it. Ctrl-C stops the run with one line that names the trial it stopped in, and the ngspice runs in flight are killed, because ngspice in batch mode ignores SIGINT. When the command is started again, every trial that a stop left unfinished (failed by the Ctrl-C, or left running by a run that was killed) is queued once more with its own sizes before any new draw, so the start is never lost, and it gets a new trial number. The interrupted trial stays in the journal as failed and is not counted.
+The study records what its trials were drawn from and judged by: the start, integrator and limits files (by their SHA-256), the names of the drawn parameters, the margins file, the corners, span, sampler, seed, kit, the table folder of the headroom check and the wiring estimate. A study whose journal is cut short or garbled, or whose trials were judged by other options, is refused in one line before anything is written, and so is a study made by a spuds that recorded no options. A lock file (study.lock) holds the folder while a run goes on, so that a second run into it is refused with the process that holds it. Ctrl-C stops the run with one line that names the trial it stopped in, and the ngspice runs in flight are killed, because ngspice in batch mode ignores SIGINT. When the command is started again, every trial that a stop left unfinished (failed by the Ctrl-C, or left running by a run that was killed) is queued once more with its own sizes before any new draw, so the start is never lost, and it gets a new trial number. The interrupted trial stays in the journal as failed and is not counted.
 
 `--integrators` takes another integrator file, so another coefficient set is searched without overwriting design/integrators.toml.
 
-Each trial writes its sizes, schematic and bench values into its own folder and runs ac.sp and settle.sp through spuds/benchrun.py, one ngspice thread a run and W runs at a time:
+Each trial writes its placed sizes, schematic and bench values into its own folder and runs ac.sp and settle.sp through spuds/benchrun.py, one ngspice thread a run and W runs at a time. It stops at the first stage it misses:
 
-1. The saturation margin of every device at the 270 headroom corners of `spuds size`, from the full gm/ID tables (`--tables`, build/gmid by default). It needs no ngspice run, and a trial under 50 mV stops here. It was added with the claim stage, after the benchmark below, and took about 30 s a trial with the corners shared among six workers in the second search of the first claim (section First claim).
-2. ss_cold at dcm = -50 mV, 0 and +50 mV. ss_cold binds ugf and settling for every sizing so far, so a trial that misses a row there stops.
-3. tt, ff_hot, ss_hot_lv, ss_hot_lv_low and fs_hot_lv at the same three dcm values, and ss_cold again in the model-card resistor view.
-4. For a trial that holds every row, ac.sp at ss_cold on the halved pair: spuds.refine.halved_text halves the pair's fingers in a copy of the sizes file, and the adoption will write the fault's patch with it.
+1. Placement and the saturation margin of every device at the 270 headroom corners, from the full gm/ID tables (`--tables`, build/gmid by default). Neither needs an ngspice run. A trial that leaves no vcm window is refused with the window's shortfall in mV, and one under 50 mV of margin with its shortfall against 50 mV.
+2. ss_cold at dcm = -50 mV, 0 and +50 mV, where ugf and settling bind.
+3. The three crossing corners ss_hot_lv, ss_hot_lv_low and fs_hot_lv, where gain binds.
+4. tt and ff_hot.
+5. ss_cold and the three crossing corners again in the model-card resistor view.
+6. For a trial that holds every row, ac.sp at ss_cold on the halved pair: spuds.refine.halved_text halves the pair's fingers in a copy of the sizes file, and the adoption will write the fault's patch with it.
 
-A trial is feasible when every binding row (dc_gain, ugf, phase_margin, settling, supply_current) holds on nominal devices at every corner, dcm value and view. The objective is the supply current at the worst of them. A run that stops or prints no figure makes the trial failed, with the first such reason kept. The sampler is told that a failed trial misses every row by far, so that it leaves the region, and it never counts as feasible.
+A trial is feasible when every binding row (dc_gain, ugf, phase_margin, settling, supply_current) holds on nominal devices at every corner, dcm value and view. The objective is the supply current at the worst of them. The sampler is told each row's shortfall, the saturation margin's, the window's in mV and a branch's count past its bound, so that it learns where each closes. A run that stops or prints no figure, or a core with no operating point, makes the trial failed, with the first such reason kept. The sampler is told that a failed trial misses every row by far, and it never counts as feasible. The command prints the count of trials refused for headroom and for a branch's bounds, and candidates.toml holds both (headroom_refused, bounds_refused).
 
 Wiring estimate
 ---------------
@@ -36,7 +45,7 @@ build/refine/ota1/candidates.toml begins with a line that names the command, the
 Benchmark
 ---------
 
-`scripts/refine_benchmark.py --trials 40 --seed 1 --workers 4` runs the TPE and the random sampler side by side from the tool sizing, each in its own process with four ngspice runs at a time, and reads both studies back. The figures below are from that run at commit 67179f9 (build/refine/benchmark, outside CI). The first trial is the enqueued start in both, feasible at 8.079 uA, so the first feasible trial is counted among the drawn ones.
+`make refine` (`spuds refine ota1 --trials 40 --seed 1`, eight ngspice runs at a time) ran on the output of `make size` at commit 0590d17 in 1 min 49 s, as a new user would run it. `scripts/refine_benchmark.py --trials 40 --seed 1 --workers 2` then ran the TPE and the random sampler side by side at the same commit (build/refine/benchmark, outside CI), and its TPE study drew the same 40 trials as `make refine`. The first trial is the enqueued start in both, feasible at 8.758 uA (ss_hot_lv_low in the card view, dcm = -50 mV), so the first feasible trial is counted among the drawn ones.
 
 .. list-table::
    :header-rows: 1
@@ -46,55 +55,57 @@ Benchmark
      - TPE
      - random
      - random / TPE
+   * - refused before any run: no vcm window, short of saturation margin, a branch outside its bounds
+     - 8, 0, 23
+     - 0, 0, 30
+     -
+   * - failed: no operating point of the core or the signal path
+     - 6
+     - 8
+     -
    * - ngspice runs to the first feasible drawn trial
-     - 438 (trial 11)
-     - 810 (trial 25)
-     - 1.85
-   * - ngspice runs to the first feasible trial below the start's current
-     - 1053 (trial 27)
-     - 1059 (trial 35)
-     - 1.01
+     - 132 (trial 32)
+     - none in 40 trials
+     - none
    * - least worst-corner supply after 40 trials
-     - 7.987 uA
-     - 7.414 uA
-     - 0.93
-   * - feasible, failed
-     - 9, 2
-     - 6, 0
+     - 8.027 uA (trial 32)
+     - 8.758 uA (the start)
+     - 1.09
+   * - feasible
+     - 2
+     - 1
      -
    * - ngspice runs, their CPU time
-     - 1491, 8303 s
-     - 1194, 7264 s
+     - 132, 276 s
+     - 69, 151 s
      -
 
 .. image:: ota1_refine_history.png
 
-The plot (written by the same script) gives the least feasible current against the ngspice runs. TPE reaches a feasible drawn trial with about half the runs of random search, but in 40 trials it finds the lower current less well: random search drew trial 35 at 7.414 uA, 8.2 % below the start, where TPE's best is 1.1 % below. Both improvements came after about 1050 runs. One seed and 40 trials are too few to rank the samplers on the best current. A trial costs 6 runs when it misses at ss_cold and 45 when it is feasible, so TPE, which finds more feasible trials, spends more runs for the same count. The mean was 5.8 s of CPU time a run.
-
-The candidates' worst-corner currents, against 8.079 uA for the start (trial 0), with the halved pair's ugf at ss_cold on nominal devices at dcm = -50 mV, 0 and +50 mV:
+The plot (written by the same script) gives the least feasible current against the ngspice runs. The five candidates of `make refine` are only two, against 8.758 uA for the start (trial 0), with the halved pair's ugf at ss_cold on nominal devices at dcm = -50 mV, 0 and +50 mV:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 34 34
+   :widths: 16 34 34 16
 
-   * - Sampler
-     - Trial
+   * - Trial
      - Worst-corner supply (uA)
      - Halved pair (MHz)
-   * - TPE
-     - 27, 0, 11, 29, 24
-     - 7.987, 8.079, 8.248, 8.334, 8.383
-     - 4.00/3.97/3.83, 4.20/4.21/4.18, 4.12/4.12/4.05, 3.91/3.86/3.66, 4.17/4.17/4.05
-   * - random
-     - 35, 37, 0, 32, 31
-     - 7.414, 7.573, 8.079, 8.176, 8.489
-     - 4.22/4.22/4.19, 4.02/4.03/4.00, 4.20/4.21/4.18, 3.97/3.96/3.89, 5.00/5.00/4.94
+     - Saturation margin (mV)
+   * - 32
+     - 8.027
+     - 4.18/4.20/4.16
+     - 57.2
+   * - 0
+     - 8.758
+     - 4.20/4.21/4.18
+     - 51.8
 
-Of the infeasible drawn trials, 24 of 29 (TPE) and 20 of 34 (random) held every row at ss_cold and then missed the gain row, most often at ss_hot_lv_low, ss_hot_lv and fs_hot_lv, so ss_cold is the hardest corner for ugf and settling but not for gain, and a first stage that also ran those crossings would stop such trials after fewer runs.
+Trial 32 has ref_p at 6 fingers of 1.9 um, the tail at 48 fingers of 1.9 um (a ratio of 8.0 against the start's 7.75), ref_n at 2 fingers of 0.6 um and ref_nk at 28 fingers of 1.75 um, and placement gave it vcm = 0.65 V. It draws 8.4 % less than the start at the worst corner, and its least ugf is 4.35 MHz (ss_hot_lv) against the start's 4.54 MHz.
 
-Random trial 35 holds the gain row by only 0.49 dB on nominal devices (60.49 dB), and its least ugf is 4.10 MHz, so its margins are thinner than the start's (63.6 dB, 4.54 MHz). The claim stage decides whether any candidate holds at three standard deviations.
+Most of the 40 trials never reach a run. The core ranges over the whole bounds while its branches keep their ratios, so a ref_p above 8 fingers asks for more than the tail's 64 at the start's ratio of 7.75, and a ref_p or ref_n of one finger can leave ncas_src or rep_sink with none. 23 of the TPE trials and 30 of the random ones were refused for that, the ten random start-up trials of TPE among them. Of the failed trials, 3 (TPE) and 6 (random) drew a core with no operating point between 2 nA and 20 uA at some headroom corner, and the rest a current outside a table's curve or a signal path that did not settle. One seed and 40 trials are too few to rank the samplers.
 
-Two earlier runs of the same benchmark drew from wider ranges and found no feasible trial besides the start in 50 trials of either sampler. Over the whole bounds (commit 1586b36) 43 of the 49 drawn trials failed to settle or to find an operating point, and TPE then treated failed trials as absent, so it never left its random start-up and drew the same trials as random search. From half to twice the start's (commit 38aa560), with failed trials told to the sampler as missing every row, 12 (TPE) and 17 (random) of 49 failed, most of the others missed the gain row at ss_cold, and the two used 591 and 375 runs. Hence the span of 1.3.
+An earlier benchmark at commit 67179f9, before placement and the ratios, drew every size within 1.3 times the start's, ran the card view at ss_cold only and had no headroom check. There the start read 8.079 uA, TPE reached its first feasible drawn trial after 438 runs against 810 for random search, and the least currents after 40 trials were 7.987 uA (TPE) and 7.414 uA (random), in 1491 and 1194 runs. Two runs before that drew from wider ranges and found no feasible trial besides the start in 50 trials of either sampler (commits 1586b36 and 38aa560), hence the span of 1.3.
 
 Claim
 -----
@@ -217,7 +228,7 @@ The spread matches the review's 100 samples of the same sizing (log sigma 0.88, 
 
 The margins that round 1 fed back (build/claim/ota1/round-1/margins.toml) are those of the tool sizing, the only candidate sampled: 6.2 dB of gain, 0.36 deg of phase margin, a factor of 1.255 on ugf, 17.5 on the settling error and 1.102 on the supply current. Of the 40 trials of the second search (build/claim/ota1/round-2/search), 37 missed the headroom check before any run, the start missed the settling margin at ss_cold, and trial 32 missed ugf and settling there, in 12 ngspice runs. With no candidate, there was nothing to sample in round 2, and a third round with the same margins would search the same way, so the command stopped after two rounds.
 
-What stops the claim today is headroom, before the spread: most drawn sizes leave the tail or a cascode out of saturation at the hot 1.71 V corners. Placing the level shifts and vcm for each trial, as `spuds size` does (spuds.size.place), took 112 s on one core for trial 32 of the second search, in a scratch script at commit 34954e2, and for trial 27 it found no vcm window at all (ncas at ss, 125 C, 1.89 V needs at least 0.629 V and pcas at ss, 125 C, 1.71 V at most 0.609 V), so it is not yet part of the search. spuds:refine stays in signoff/pending with the tool sizing's figures.
+What stops the claim today is headroom, before the spread: most drawn sizes leave the tail or a cascode out of saturation at the hot 1.71 V corners. Placing the level shifts and vcm for each trial, as `spuds size` does (spuds.size.place), took 112 s on one core for trial 32 of the second search, in a scratch script at commit 34954e2, and for trial 27 it found no vcm window at all (ncas at ss, 125 C, 1.89 V needs at least 0.629 V and pcas at ss, 125 C, 1.71 V at most 0.609 V), so it was not then part of the search. Every trial is now placed before its first run (section Search), and a trial with no window is refused with its shortfall. No claim has run since, so spuds:refine stays in signoff/pending with the tool sizing's figures.
 
 When the study of round 2 was stopped and started again, its seeded sampler drew the first trials of its random start-up once more (trials 8 to 10 repeat trials 1 to 3), so a stopped search spends some trials on repeats. This run was made before interrupted trials were queued again (commit 34954e2), and the repeats of the random start-up are not changed by that.
 

@@ -32,7 +32,7 @@ Sizing
 5. Each shift resistor gets the least number of segments that gives its device (tail, pair, sink) the saturation margin at every headroom corner, and vcm is placed in the middle of what is left between the PMOS cascodes at the top and the NMOS cascodes at the bottom, rounded to 5 mV and kept inside the 0.4 V to 1.31 V window of spuds.sizes with the range about it.
 6. Every device that must saturate is checked at every headroom corner, the targets at the six corners, and the file is read back through spuds.sizes.load, which refuses any size outside the bounds. Only then is it written.
 
-Fixed: ref_n, ref_nk, ref_p and the reference resistor (ref_po, ref_nd), because the composite resistor cancels its first-order temperature coefficient at this ratio and ref_nd already has its greatest count of segments; the branch mirrors rep_sink and ncas_src; the start-up devices; the CMFB switches and capacitors; the finger widths, at which the tables were swept; the segment geometry of every resistor. All come from design/ota1/sizes.toml (`--base`). Of these, only the start-up devices, the CMFB switches and capacitors and the finger widths stay fixed in `spuds refine`, which searches the core, its mirrors and every resistor's count of segments. The reference is solved from the core of the sizes at hand, and the passive decks refuse a segment geometry they did not measure.
+Fixed: ref_n, ref_nk, ref_p and the reference resistor (ref_po, ref_nd), because the composite resistor cancels its first-order temperature coefficient at this ratio and ref_nd already has its greatest count of segments; the branch mirrors rep_sink and ncas_src; the start-up devices; the CMFB switches and capacitors; the finger widths, at which the tables were swept; the segment geometry of every resistor. All come from design/ota1/sizes.toml (`--base`). Of these, only the start-up devices, the CMFB switches and capacitors and the finger widths stay fixed in `spuds refine`, which draws the core over the whole bounds, each mirror as a ratio to the device it is paired with and the reference resistor's counts of segments, and places the level shifts and vcm of every trial as `spuds size` places them. The reference is solved from the core of the sizes at hand, and the passive decks refuse a segment geometry they did not measure.
 
 Targets and margins
 -------------------
@@ -97,6 +97,22 @@ fs_hot_lv      160        176        72         98         101
 Over the 270 headroom corners the least margin is 52 mV (PMOS cascodes at ss, 125 C, 1.71 V, res/cap high, kit view, dcm = -50 mV, output at 0.841 V). `spuds size ota1` read the 45 tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and -40 C, 27 C and 125 C, made 731,056 table lookups and took 222 s on one core of this machine, most of it in the 270 headroom corners.
 
 The halved pair reads 5.01 MHz at ss_cold with dcm = -50 mV on nominal devices (5.04 MHz at dcm = 0), above 4 MHz and far above the 3.80 MHz that HALVED_PAIR_ROOM asks for. The tail is set by settling with its 7.4-times margin, so ugf stands 11 % above its target with the wiring margin (5.40 MHz against 4.88 MHz) and 26 % above it without (6.13 MHz), and the halved pair of this sizing would not fail the ugf row on nominal devices. The choice between that and the settling margin is left to `spuds refine`.
+
+Model and placement
+-------------------
+
+The operating-point solver, the evaluation of a sizing at a corner, the headroom check and the placement of the level shifts and vcm are one module, spuds/model.py, which `spuds size`, `spuds refine` and `spuds claim` all call. spuds/size.py keeps the sizing method. The model solves a batch of corners at once: for each device length it interpolates every quantity of the tables in log L once, then reads all points of a batch trilinearly in VGS, VDS and VSB, as the tables' own interpolator reads them. The reference of every corner is found by Brent's method run on all corners together, each stepped as scipy's brentq steps it, and every point of the signal path stops stepping once its own nodes settle, so a corner reads the same in a batch as on its own. tests/test_model.py holds the batch reading against the tables' interpolator at random points (within 1e-9), the root finder against brentq (equal), the model's bias, evaluation, headroom and placement of tests/cases/refine_start.toml at tt against tests/cases/model_refine_start_tt.toml (written by tests/model_figures.py), and placement 1 mV inside and 1 mV outside the window.
+
+Placement of tests/cases/refine_start.toml at the 270 headroom corners, twice as `spuds size` places, on one core of this machine with nothing else running (the scratch timing script outside the repository, full tables of build/gmid):
+
+=======================  =================  ===============  ==========================================
+model                    placement          vcm              shift_tail, shift_pair, shift_ncas segments
+=======================  =================  ===============  ==========================================
+scalar, commit 224ed71   129.3 s            0.625 V          5, 10, 9
+batch, commit 0590d17    1.5 s              0.625 V          5, 10, 9
+=======================  =================  ===============  ==========================================
+
+That is 86 times faster. The batch model agreed with the scalar one within 1e-13 of each figure at 12 headroom corners (bias levels, sides at three outputs, the evaluation and every saturation margin), in a comparison outside the repository at commit fe746a9. `spuds size ota1` on the same 45 tables and one core took 4 min 44 s at commit 224ed71 and 17.7 s at commit 0590d17 (wall time), and both wrote the same sizes (tail 31x2, pair 16x1.5, pcas 47x2, vcm 0.625 V) and printed the same prediction and headroom tables. The two files differ in their first line only, which names the table folder from each checkout's own top.
 
 Second simulation
 -----------------

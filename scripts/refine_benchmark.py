@@ -72,7 +72,8 @@ def plot(histories, path, trials, seed, span):
         axes.step([runs for runs, _ in shown], [best for _, best in shown], where="post", label=name)
     axes.set_xlabel("ngspice runs")
     axes.set_ylabel("least feasible worst-corner supply (uA)")
-    axes.set_title(f"OTA1 search stage, {trials} trials, seed {seed}, each size within {span:g} times the start's", fontsize=10)
+    axes.set_title(f"OTA1 search stage, {trials} trials, seed {seed}, signal path and ratios within {span:g} times the start's",
+                   fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import optuna
 import pytest
 
-from spuds import benchrun, model, refine, size
+from spuds import benchrun, bias, model, netlist, refine, size
 from spuds import sizes as sizing
 from spuds.cli import main
 from spuds.errors import InputError
@@ -488,3 +488,23 @@ def test_candidate_paths_are_given_from_the_candidates_folder(tmp_path):
     entry = data["candidate"][0]
     assert entry["sizes"] == f"{refine.study_name('tpe', 7)}/trial-0000/sizes.toml"
     assert (result.candidates.parent / entry["sizes"]).is_file()
+
+
+def test_twice_the_reference_area_keeps_every_branch_current_in_an_operating_point(tmp_path):
+    # The second simulation of the ratio mapping: ref_p at twice its fingers carries the tail and ncas_src with it,
+    # so every branch current of an ngspice operating point at tt stays where the start's is.
+    start = refine.read_start(START)
+    doubled = refine.sizes_of({**refine.start_params(start), "ref_p.fingers": 2 * start["device"]["ref_p"]["fingers"]}, start)
+    assert doubled["device"]["tail"]["fingers"] == 2 * start["device"]["tail"]["fingers"]
+    condition = size.conditions_by_name(("tt",))[0]
+    currents = {}
+    for name, sizes in (("start", start), ("doubled", doubled)):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "sizes.toml").write_text(size.render(sizes, size.INTEGRATORS, None, START, head="# a ratio test"))
+        netlist.write(folder / "sizes.toml", folder / "ota1.spice")
+        point = bias.operating_points(folder / "ota1.spice", folder / "runs", (condition,), ("kit",), workers=2)[0]
+        currents[name] = {device.instance: abs(point.device(device.instance, "id")) for device in point.saturated()}
+    assert set(currents["start"]) == set(currents["doubled"]) and len(currents["start"]) > 15
+    for instance, value in currents["start"].items():
+        assert currents["doubled"][instance] == pytest.approx(value, rel=0.02), instance
