@@ -45,7 +45,7 @@ build/refine/ota1/candidates.toml begins with a line that names the command, the
 Benchmark
 ---------
 
-`make refine` (`spuds refine ota1 --trials 40 --seed 1`, eight ngspice runs at a time) ran on the output of `make size` at commit 0590d17 in 1 min 49 s, as a new user would run it. `scripts/refine_benchmark.py --trials 40 --seed 1 --workers 2` then ran the TPE and the random sampler side by side at the same commit (build/refine/benchmark, outside CI), and its TPE study drew the same 40 trials as `make refine`. The first trial is the enqueued start in both, feasible at 8.758 uA (ss_hot_lv_low in the card view, dcm = -50 mV), so the first feasible trial is counted among the drawn ones.
+`make refine` (`spuds refine ota1 --trials 40 --seed 1`, eight ngspice runs at a time) ran on the output of `make size` at commit 0590d17 in 1 min 49 s, as a new user would run it. `scripts/refine_benchmark.py --trials 40 --seed 1 --workers 2` then ran the TPE and the random sampler side by side at commit a0cb9d8, which changed only the plot's title (build/refine/benchmark, outside CI), and its TPE study drew the same 40 trials as `make refine`. The first trial is the enqueued start in both, feasible at 8.758 uA (ss_hot_lv_low in the card view, dcm = -50 mV), so the first feasible trial is counted among the drawn ones.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +76,8 @@ Benchmark
      - 1
      -
    * - ngspice runs, their CPU time
-     - 132, 276 s
-     - 69, 151 s
+     - 132, 349 s
+     - 69, 188 s
      -
 
 .. image:: ota1_refine_history.png

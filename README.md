@@ -40,7 +40,7 @@ Pass the tests (pytest, then the whole sign-off run):
 | integrator rules against a transistor-level transient at tt | `make rules` (`spuds rules ota1`) | build/rules |
 | sign-off | `make signoff` | build/signoff/ota1/report.json |
 
-doc/gmid_tables.rst describes the tables, their lookup, both comparisons and the benchmark, doc/ota1_sizing.rst the sizing, its margins and its prediction against the schematic, and doc/ota1_refine.rst both stages of refinement, the benchmark of the search against random search and the claim table. `spuds refine` and `spuds claim` take `--integrators` for another coefficient set, and a run stopped by Ctrl-C goes on when the same command is given again. design/ota1/sizes.toml is not yet the output of `spuds size`. The loop coefficients, clock, levels and capacitor estimates live in design/modulator.toml, and doc/integrator_rules.rst derives what `spuds spec` computes from them. The sizes and the output common mode vcm live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them. Every command checks all its inputs and outputs before it runs or writes anything, refuses a bad one in one line that names the file, the field and the value, and writes its outputs only once all of them can be written.
+doc/gmid_tables.rst describes the tables, their lookup, both comparisons and the benchmark, doc/ota1_sizing.rst the sizing, its margins, its prediction against the schematic and the OTA1 model (spuds/model.py) that size, refine and claim share, and doc/ota1_refine.rst both stages of refinement, the benchmark of the search against random search and the claim table. `spuds refine` and `spuds claim` take `--integrators` for another coefficient set, and a run stopped by Ctrl-C goes on when the same command is given again. design/ota1/sizes.toml is not yet the output of `spuds size`. The loop coefficients, clock, levels and capacitor estimates live in design/modulator.toml, and doc/integrator_rules.rst derives what `spuds spec` computes from them. The sizes and the output common mode vcm live in design/ota1/sizes.toml. Testbenches are plain ngspice decks in benches/. Generated files say in their first line which command wrote them. Every command checks all its inputs and outputs before it runs or writes anything, refuses a bad one in one line that names the file, the field and the value, and writes its outputs only once all of them can be written.
 
 ## Packages
 
