@@ -235,21 +235,11 @@ class Context:
     predicted: list  # corners
     log: object = print
 
-    @property
-    def lookups(self):
-        return self.model.lookups
-
-    @property
-    def passives(self):
-        return self.model.passives
-
-    @property
-    def first(self):
-        return self.model.first
-
-    @property
-    def references(self):
-        return self.model.references
+    def __getattr__(self, name):
+        # The tables, passives, integrator and references are the model's.
+        if name in ("lookups", "passives", "first", "references"):
+            return getattr(self.model, name)
+        raise AttributeError(name)
 
     def corner(self, name):
         return next(corner for corner in self.predicted if corner.name == name)
