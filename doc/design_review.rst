@@ -555,7 +555,7 @@ A review round read the plan for a search that samples its trials, after the fir
      - Covered by
    * - V4
      - Trial 27 of the first claim missed the vcm window by 20 mV (ncas at ss, 125 C, 1.89 V needs vcm of at least 0.629 V and pcas at ss, 125 C, 1.71 V allows at most 0.609 V). Scored like a run that does not converge, such a trial gave TPE no gradient, and in a run of 49 trials over the whole bounds flat failures kept TPE in its random start-up.
-     - Every trial is placed by the OTA1 model before its first run (spuds/model.py, about 1.5 s for the 270 headroom corners on one core). A trial with no window is refused with the window's shortfall in mV, which the sampler is told as one of its constraints, beside the saturation margin's shortfall and a branch's count past its bound. The command prints the count of trials refused for headroom, and candidates.toml holds it (headroom_refused).
+     - Every trial is placed by the OTA1 model before its first run (spuds/model.py, 1.5 s for the 270 headroom corners on one core at commit 0590d17, OTA1 sizing note, section Model and placement). A trial with no window is refused with the window's shortfall in mV, which the sampler is told as one of its constraints, beside the saturation margin's shortfall and a branch's count past its bound. The command prints the count of trials refused for headroom, and candidates.toml holds it (headroom_refused).
      - tests/test_model.py places the start at tt 1 mV inside the window and refuses it 1 mV outside, with a shortfall of 1 mV. tests/test_refine.py refuses a planted trial with no window before any run and tells the sampler its shortfall in mV at 1 mV and 20 mV. `make refine` at commit 0590d17 refused 8 of 40 trials for no window, each before any run (OTA1 refinement note, section Benchmark).
    * - V6
      - sink_bias is fed by ncas_src and pairs with the sink, and the replicas are fed by rep_sink from ref_n. Doubling ref_p alone halves rep_pair's current density and takes about 31 mV (hand estimate at 125 C) from the tail's 38 to 49 mV margin at the hot card-view corners.

@@ -13,7 +13,7 @@ The study starts from build/size/ota1.toml, which is enqueued as trial 0. Each l
 - for each mirrored branch, the ratio of its fingers to the device it is paired with (the tail and ncas_src to ref_p, sink_bias to the sink, rep_sink to ref_n, rep_pair to the pair, rep_pcas to pcas), from 1/1.3 to 1.3 times the start's ratio. The branch takes the nearest whole count of fingers and its partner's length, because a mirror between two lengths does not keep its W/L ratio (design review, row V6). A count outside the branch's bounds refuses the trial before any run;
 - the counts of segments of the reference resistor (ref_po, ref_nd), within the span.
 
-Lengths lie on a 0.05 um grid. The level shifts (shift_tail, shift_pair, shift_ncas) and vcm are not drawn: every trial is placed by the OTA1 model as `spuds size` places it (OTA1 sizing note, section Model and placement), in about 1.5 s on one core. The start-up devices, the CMFB switches and capacitors, the finger widths and the segment geometry stay as in the start, and a start whose branch has another length than its partner is refused.
+Lengths lie on a 0.05 um grid. The level shifts (shift_tail, shift_pair, shift_ncas) and vcm are not drawn: every trial is placed by the OTA1 model as `spuds size` places it (OTA1 sizing note, section Model and placement), in 1.5 s on one core for the tool sizing at commit 0590d17. The start-up devices, the CMFB switches and capacitors, the finger widths and the segment geometry stay as in the start, and a start whose branch has another length than its partner is refused.
 
 Optuna's TPE sampler (multivariate, with the rows as constraints) or its random sampler (`--sampler random`) draws the trials with a fixed seed, and the run is limited by the count of trials only. The study is kept in a journal file in build/refine/ota1/ota1-SAMPLER-seedS-spanX/, so a stopped run goes on from its finished trials when it is started again. On a terminal a progress bar shows the trials done, the best feasible current so far and the ngspice runs.
 

@@ -720,6 +720,8 @@ def search(trials, runner, study_folder, name, options, sampler_name, seed, span
         return outcome.current if math.isfinite(outcome.current) else math.inf
 
     def count(study_, frozen):
+        # A stop between trials must not name the trial that has just finished as the one to run again.
+        running.clear()
         finished.append(outcome_of(frozen))
         if bar:
             bar.show(len(finished), best(finished), runner.runs)
