@@ -9,7 +9,7 @@ OTA1 input-referred noise
 
 .param dcm = 0
 .param phase = 2 $ CMFB switches and load of this phase
-.param level = 0 $ output held at vcm + level*v1range per side
+.param level = 0 $ outputs held at level*v1range a side about the common mode where the CMFB rests
 .func mimside(c) {sqrt(c/2e-15) - 0.15}
 .csparam fband = {fs/(2*osr)}
 
@@ -45,9 +45,13 @@ vphi2b phi2b 0 {(2 - phase)*vdd}
 xdut vdd 0 inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc ota1
 
 * COMMON-MODE SERVO
+* It holds the outputs where the switched-capacitor CMFB rests. In phase 1 each Cr is charged to vcm - vbcm, and in
+* phase 2 it shares its charge with Cc, so in steady state the outputs' mean less cmc equals vcm - vbcm. The servo
+* drives cmc to that balance, with vbcm probed in the block (labelled in the layout). The charge that the switches
+* inject is not counted.
 * Both DC loops are bounded by tanh so that early Newton steps cannot drive the kit's resistor bodies out of range.
 * The servo output is scaled by the vdd node, not the parameter, so that it ramps with the supplies.
-bservo servo 0 v = 0.5*v(vdd)*(1 + tanh(1e3*(v(outp) + v(outn) - 2*v(vcm))/{vdd}))
+bservo servo 0 v = 0.5*v(vdd)*(1 + tanh(1e3*(v(outp) + v(outn) - 2*v(cmc) - 2*v(vcm) + 2*v(xdut.vbcm))/{vdd}))
 lservo servo cmc 1g
 
 * DIFFERENTIAL DC FEEDBACK
@@ -76,7 +80,7 @@ cacn acn inn 1u
 * An AC analysis keeps no DC node voltages, so these two copy the output errors of its operating point into its
 * result: v(ac) is 0 at DC and 1 in the AC analysis. The differential servo swings only 0.25 V, and under mismatch it
 * leaves the differential output up to 25 mV from its target (120 extracted samples), so that check allows 0.2 V.
-bcmerror cmerror 0 v = 0.5*(v(outp) + v(outn) - 2*v(vcm))*v(ac)
+bcmerror cmerror 0 v = 0.5*(v(outp) + v(outn) - 2*v(cmc) - 2*v(vcm) + 2*v(xdut.vbcm))*v(ac)
 bvderror vderror 0 v = (v(outp) - v(outn) - {2*level*v1range})*v(ac)
 
 * LOAD

@@ -3,7 +3,7 @@
 OTA1 operating point
 ====================
 
-We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), the CMFB switches in phase 2 and cmc driven by a servo of gain 10000, bounded by the rails, that holds the output common mode at vcm = 0.66 V.
+We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), the CMFB switches in phase 2 and cmc driven by a servo of gain 10000, bounded by the rails, that holds the outputs where the switched-capacitor CMFB rests: their mean less cmc equals vcm less vbcm (vcm = 0.66 V), the charge balance of Cr and Cc. The charge that the CMFB switches inject is not counted.
 
 The reference resistor is res_xhigh_po in series with res_generic_nd, and the level shifts are res_xhigh_po segments. ngspice drops the temperature coefficient of the res_xhigh_po body, so every figure is given in two views:
 
@@ -19,48 +19,50 @@ The conditions are the specification's corners, then the crossings of its ranges
 Currents
 --------
 
-==============  =======  ====  ========  =========  ===========  ========  ============
-condition       vdd (V)  view  ref (uA)  tail (uA)  supply (uA)  vicm (V)  probe (kOhm)
-==============  =======  ====  ========  =========  ===========  ========  ============
-tt              1.8      kit   0.491     3.819      5.586        0.574     73.55
-tt              1.8      card  0.492     3.826      5.597        0.574     73.18
-ss_cold         1.8      kit   0.399     3.118      4.508        0.485     84.57
-ss_cold         1.8      card  0.367     2.877      4.154        0.469     99.89
-ff_hot          1.8      kit   0.622     4.819      7.140        0.714     62.49
-ff_hot          1.8      card  0.668     5.117      7.605        0.751     49.71
-ss_hot_lv       1.71     kit   0.561     4.427      6.432        0.550     84.53
-ss_hot_lv       1.71     card  0.621     4.853      7.072        0.593     64.71
-ss_hot_lv_low   1.71     kit   0.719     5.642      8.195        0.548     62.49
-ss_hot_lv_low   1.71     card  0.782     6.047      8.821        0.584     49.71
-fs_hot_lv       1.71     kit   0.679     5.105      7.556        0.644     62.49
-fs_hot_lv       1.71     card  0.734     5.439      8.086        0.680     49.71
-ff_hot_lv       1.71     kit   0.619     4.793      7.067        0.630     62.49
-ff_hot_lv       1.71     card  0.665     5.084      7.525        0.666     49.71
-ff_hot_lv_high  1.71     kit   0.486     3.778      5.585        0.630     84.53
-ff_hot_lv_high  1.71     card  0.531     4.091      6.060        0.673     64.71
-sf_hot_lv       1.71     kit   0.662     5.356      7.742        0.533     62.49
-sf_hot_lv       1.71     card  0.715     5.719      8.297        0.570     49.71
-sf_hot_lv_high  1.71     kit   0.518     4.219      6.102        0.533     84.53
-sf_hot_lv_high  1.71     card  0.570     4.600      6.668        0.577     64.71
-fs_hot_lv_high  1.71     kit   0.531     4.006      5.944        0.646     84.53
-fs_hot_lv_high  1.71     card  0.584     4.366      6.493        0.688     64.71
-ss_cold_lv      1.71     kit   0.395     3.090      4.451        0.402     84.57
-ss_cold_lv      1.71     card  0.364     2.851      4.102        0.387     99.89
-ss_cold_lv_low  1.71     kit   0.514     3.992      5.758        0.398     62.51
-ss_cold_lv_low  1.71     card  0.478     3.734      5.376        0.384     72.62
-sf_cold_lv      1.71     kit   0.361     2.975      4.237        0.370     84.57
-sf_cold_lv      1.71     card  0.334     2.758      3.923        0.353     99.89
-sf_cold_lv_low  1.71     kit   0.468     3.823      5.456        0.367     62.51
-sf_cold_lv_low  1.71     card  0.437     3.590      5.115        0.352     72.62
-fs_cold_lv      1.71     kit   0.377     2.740      4.059        0.481     84.57
-fs_cold_lv      1.71     card  0.348     2.537      3.755        0.466     99.89
-fs_cold_lv_low  1.71     kit   0.488     3.544      5.247        0.478     62.51
-fs_cold_lv_low  1.71     card  0.456     3.326      4.916        0.464     72.62
-ff_cold_hv      1.89     kit   0.447     3.419      5.053        0.618     62.51
-ff_cold_hv      1.89     card  0.419     3.220      4.756        0.602     72.62
-ff_hot_hv       1.89     kit   0.624     4.845      7.218        0.799     62.49
-ff_hot_hv       1.89     card  0.671     5.149      7.690        0.837     49.71
-==============  =======  ====  ========  =========  ===========  ========  ============
+The outputs column gives their common mode, where the switched-capacitor CMFB rests.
+
+==============  =======  ====  ========  =========  ===========  ========  ===========  ============
+condition       vdd (V)  view  ref (uA)  tail (uA)  supply (uA)  vicm (V)  outputs (V)  probe (kOhm)
+==============  =======  ====  ========  =========  ===========  ========  ===========  ============
+tt              1.8      kit   0.491     3.819      5.586        0.574     0.682        73.55
+tt              1.8      card  0.492     3.826      5.597        0.574     0.682        73.18
+ss_cold         1.8      kit   0.399     3.118      4.508        0.485     0.674        84.57
+ss_cold         1.8      card  0.367     2.877      4.154        0.469     0.673        99.89
+ff_hot          1.8      kit   0.622     4.819      7.140        0.714     0.695        62.49
+ff_hot          1.8      card  0.668     5.117      7.605        0.751     0.695        49.71
+ss_hot_lv       1.71     kit   0.561     4.427      6.432        0.550     0.693        84.53
+ss_hot_lv       1.71     card  0.621     4.853      7.072        0.593     0.693        64.71
+ss_hot_lv_low   1.71     kit   0.719     5.642      8.195        0.548     0.694        62.49
+ss_hot_lv_low   1.71     card  0.782     6.047      8.821        0.584     0.694        49.71
+fs_hot_lv       1.71     kit   0.679     5.105      7.556        0.644     0.686        62.49
+fs_hot_lv       1.71     card  0.734     5.439      8.086        0.680     0.686        49.71
+ff_hot_lv       1.71     kit   0.619     4.793      7.067        0.630     0.695        62.49
+ff_hot_lv       1.71     card  0.665     5.084      7.525        0.666     0.694        49.71
+ff_hot_lv_high  1.71     kit   0.486     3.778      5.585        0.630     0.693        84.53
+ff_hot_lv_high  1.71     card  0.531     4.091      6.060        0.673     0.694        64.71
+sf_hot_lv       1.71     kit   0.662     5.356      7.742        0.533     0.703        62.49
+sf_hot_lv       1.71     card  0.715     5.719      8.297        0.570     0.703        49.71
+sf_hot_lv_high  1.71     kit   0.518     4.219      6.102        0.533     0.702        84.53
+sf_hot_lv_high  1.71     card  0.570     4.600      6.668        0.577     0.702        64.71
+fs_hot_lv_high  1.71     kit   0.531     4.006      5.944        0.646     0.684        84.53
+fs_hot_lv_high  1.71     card  0.584     4.366      6.493        0.688     0.685        64.71
+ss_cold_lv      1.71     kit   0.395     3.090      4.451        0.402     0.674        84.57
+ss_cold_lv      1.71     card  0.364     2.851      4.102        0.387     0.673        99.89
+ss_cold_lv_low  1.71     kit   0.514     3.992      5.758        0.398     0.674        62.51
+ss_cold_lv_low  1.71     card  0.478     3.734      5.376        0.384     0.674        72.62
+sf_cold_lv      1.71     kit   0.361     2.975      4.237        0.370     0.683        84.57
+sf_cold_lv      1.71     card  0.334     2.758      3.923        0.353     0.683        99.89
+sf_cold_lv_low  1.71     kit   0.468     3.823      5.456        0.367     0.684        62.51
+sf_cold_lv_low  1.71     card  0.437     3.590      5.115        0.352     0.683        72.62
+fs_cold_lv      1.71     kit   0.377     2.740      4.059        0.481     0.665        84.57
+fs_cold_lv      1.71     card  0.348     2.537      3.755        0.466     0.665        99.89
+fs_cold_lv_low  1.71     kit   0.488     3.544      5.247        0.478     0.666        62.51
+fs_cold_lv_low  1.71     card  0.456     3.326      4.916        0.464     0.666        72.62
+ff_cold_hv      1.89     kit   0.447     3.419      5.053        0.618     0.675        62.51
+ff_cold_hv      1.89     card  0.419     3.220      4.756        0.602     0.675        72.62
+ff_hot_hv       1.89     kit   0.624     4.845      7.218        0.799     0.695        62.49
+ff_hot_hv       1.89     card  0.671     5.149      7.690        0.837     0.695        49.71
+==============  =======  ====  ========  =========  ===========  ========  ===========  ============
 
 Headroom
 --------
@@ -70,44 +72,44 @@ Margins are \|vds\| - \|vdsat\| in mV, for a pair the worse side. The least colu
 ==============  =======  ====  ====  ====  ====  ====  ===========
 condition       vdd (V)  view  tail  pair  pcas  ncas  least
 ==============  =======  ====  ====  ====  ====  ====  ===========
-tt              1.8      kit   104   124   558   365   xtail (104)
-tt              1.8      card  104   123   559   365   xtail (104)
-ss_cold         1.8      kit   102   111   645   398   xtail (102)
-ss_cold         1.8      card  126   127   614   380   xtail (126)
-ff_hot          1.8      kit   97    132   453   328   xtail (97)
-ff_hot          1.8      card  49    100   521   365   xtail (49)
-ss_hot_lv       1.71     kit   132   152   306   277   xtail (132)
-ss_hot_lv       1.71     card  73    113   386   323   xtail (73)
-ss_hot_lv_low   1.71     kit   92    127   324   288   xtail (92)
-ss_hot_lv_low   1.71     card  42    94    391   326   xtail (42)
-fs_hot_lv       1.71     kit   86    134   339   287   xtail (86)
-fs_hot_lv       1.71     card  38    102   405   327   xtail (38)
-ff_hot_lv       1.71     kit   92    129   371   329   xtail (92)
-ff_hot_lv       1.71     card  45    98    437   366   xtail (45)
-ff_hot_lv_high  1.71     kit   128   152   352   318   xtail (128)
-ff_hot_lv_high  1.71     card  72    115   432   362   xtail (72)
-sf_hot_lv       1.71     kit   102   125   350   328   xtail (102)
-sf_hot_lv       1.71     card  53    92    418   363   xtail (53)
-sf_hot_lv_high  1.71     kit   140   149   330   319   xtail (140)
-sf_hot_lv_high  1.71     card  82    111   411   361   xtail (82)
-fs_hot_lv_high  1.71     kit   123   158   322   274   xtail (123)
-fs_hot_lv_high  1.71     card  66    120   401   323   xtail (66)
-ss_cold_lv      1.71     kit   95    107   566   401   xtail (95)
-ss_cold_lv      1.71     card  119   122   536   382   xtail (119)
-ss_cold_lv_low  1.71     kit   72    92    573   406   xtail (72)
-ss_cold_lv_low  1.71     card  94    106   546   390   xtail (94)
-sf_cold_lv      1.71     kit   106   106   575   436   xinp (106)
-sf_cold_lv      1.71     card  130   122   543   419   xinp (122)
-sf_cold_lv_low  1.71     kit   83    91    585   441   xtail (83)
-sf_cold_lv_low  1.71     card  105   105   556   426   xtail (105)
-fs_cold_lv      1.71     kit   89    115   571   387   xtail (89)
-fs_cold_lv      1.71     card  113   131   541   366   xtail (113)
-fs_cold_lv_low  1.71     kit   67    100   578   395   xtail (67)
-fs_cold_lv_low  1.71     card  88    115   551   377   xtail (88)
-ff_cold_hv      1.89     kit   86    105   756   428   xtail (86)
-ff_cold_hv      1.89     card  109   120   726   411   xtail (109)
-ff_hot_hv       1.89     kit   101   135   535   326   xtail (101)
-ff_hot_hv       1.89     card  53    102   604   363   xtail (53)
+tt              1.8      kit   104   124   536   386   xtail (104)
+tt              1.8      card  104   123   537   387   xtail (104)
+ss_cold         1.8      kit   102   111   631   412   xtail (102)
+ss_cold         1.8      card  126   127   601   393   xtail (126)
+ff_hot          1.8      kit   97    132   419   362   xtail (97)
+ff_hot          1.8      card  49    100   486   399   xtail (49)
+ss_hot_lv       1.71     kit   132   152   273   310   xtail (132)
+ss_hot_lv       1.71     card  73    113   353   356   xtail (73)
+ss_hot_lv_low   1.71     kit   92    127   290   322   xtail (92)
+ss_hot_lv_low   1.71     card  42    94    357   360   xtail (42)
+fs_hot_lv       1.71     kit   86    134   314   313   xtail (86)
+fs_hot_lv       1.71     card  38    102   379   353   xtail (38)
+ff_hot_lv       1.71     kit   92    129   337   364   xtail (92)
+ff_hot_lv       1.71     card  45    97    403   400   xtail (45)
+ff_hot_lv_high  1.71     kit   128   152   319   351   xtail (128)
+ff_hot_lv_high  1.71     card  72    115   398   396   xtail (72)
+sf_hot_lv       1.71     kit   102   125   307   371   xtail (102)
+sf_hot_lv       1.71     card  53    92    375   406   xtail (53)
+sf_hot_lv_high  1.71     kit   140   149   288   361   xtail (140)
+sf_hot_lv_high  1.71     card  82    110   369   403   xtail (82)
+fs_hot_lv_high  1.71     kit   123   158   298   299   xtail (123)
+fs_hot_lv_high  1.71     card  66    120   377   347   xtail (66)
+ss_cold_lv      1.71     kit   95    107   552   414   xtail (95)
+ss_cold_lv      1.71     card  119   122   523   396   xtail (119)
+ss_cold_lv_low  1.71     kit   72    92    559   421   xtail (72)
+ss_cold_lv_low  1.71     card  94    106   532   404   xtail (94)
+sf_cold_lv      1.71     kit   106   106   552   459   xinp (106)
+sf_cold_lv      1.71     card  130   122   521   442   xinp (122)
+sf_cold_lv_low  1.71     kit   83    91    561   464   xtail (83)
+sf_cold_lv_low  1.71     card  105   105   533   449   xtail (105)
+fs_cold_lv      1.71     kit   89    115   565   392   xtail (89)
+fs_cold_lv      1.71     card  113   131   535   371   xtail (113)
+fs_cold_lv_low  1.71     kit   67    100   572   402   xtail (67)
+fs_cold_lv_low  1.71     card  88    115   545   383   xtail (88)
+ff_cold_hv      1.89     kit   86    105   741   443   xtail (86)
+ff_cold_hv      1.89     card  109   120   711   426   xtail (109)
+ff_hot_hv       1.89     kit   101   135   501   361   xtail (101)
+ff_hot_hv       1.89     card  53    102   569   398   xtail (53)
 ==============  =======  ====  ====  ====  ====  ====  ===========
 
 Devices
@@ -130,12 +132,12 @@ xsup2   start_pull   0.041   0.041    3.9        3.9         0           0      
 xsus    start_sense  0.041   0.041    18.1       18.1        0           0            -54         -54
 xsuk    start_kick   0.000   0.000    30.4       30.4        89          89           173         173
 xtail   tail         3.819   3.826    12.9       12.9        84          83           **104**     **104**
-xinp    pair         1.910   1.913    13.0       13.0        73          72           124         123
-xinn    pair         1.910   1.913    13.0       13.0        73          72           124         123
-xpcn    pcas         1.910   1.913    14.0       14.0        133         133          558         559
-xpcp    pcas         1.910   1.913    14.0       14.0        133         133          558         559
-xncn    ncas         1.910   1.913    21.1       21.1        113         113          365         365
-xncp    ncas         1.910   1.913    21.1       21.1        113         113          365         365
+xinp    pair         1.910   1.913    13.0       13.0        72          72           124         123
+xinn    pair         1.910   1.913    13.0       13.0        72          72           124         123
+xpcn    pcas         1.910   1.913    14.0       14.0        132         132          536         537
+xpcp    pcas         1.910   1.913    14.0       14.0        132         132          536         537
+xncn    ncas         1.910   1.913    21.1       21.1        116         116          386         387
+xncp    ncas         1.910   1.913    21.1       21.1        116         116          386         387
 xskn    sink         1.910   1.913    19.8       19.8        143         143          155         155
 xskp    sink         1.910   1.913    19.8       19.8        143         143          155         155
 xrpair  rep_pair     0.246   0.247    15.2       15.2        421         421          857         857
@@ -163,10 +165,10 @@ xsuk    start_kick   0.000   0.000    29.0       30.4        16          22     
 xtail   tail         3.118   2.877    15.8       16.2        91          127          **102**     **126**
 xinp    pair         1.559   1.439    16.1       16.5        79          95           111         127
 xinn    pair         1.559   1.439    16.1       16.5        79          95           111         127
-xpcn    pcas         1.559   1.439    17.9       18.3        127         124          645         614
-xpcp    pcas         1.559   1.439    17.9       18.3        127         124          645         614
-xncn    ncas         1.559   1.439    24.4       24.6        116         113          398         380
-xncp    ncas         1.559   1.439    24.4       24.6        116         113          398         380
+xpcn    pcas         1.559   1.439    17.9       18.3        127         124          631         601
+xpcp    pcas         1.559   1.439    17.9       18.3        127         124          631         601
+xncn    ncas         1.559   1.439    24.4       24.6        118         115          412         393
+xncp    ncas         1.559   1.439    24.4       24.6        118         115          412         393
 xskn    sink         1.559   1.439    24.1       24.4        150         165          156         177
 xskp    sink         1.559   1.439    24.1       24.4        150         165          156         177
 xrpair  rep_pair     0.189   0.174    19.2       19.5        566         568          995         993
@@ -192,14 +194,14 @@ xsup2   start_pull   0.103   0.102    2.1        2.2         0           0      
 xsus    start_sense  0.103   0.102    14.7       14.4        0           0            -64         -66
 xsuk    start_kick   0.000   0.000    22.8       22.8        117         116          381         370
 xtail   tail         4.819   5.117    10.2       9.9         63          24           **97**      **49**
-xinp    pair         2.410   2.559    10.2       10.0        58          43           132         100
-xinn    pair         2.410   2.559    10.2       10.0        58          43           132         100
-xpcn    pcas         2.410   2.559    10.9       10.7        135         142          453         521
-xpcp    pcas         2.410   2.559    10.9       10.7        135         142          453         521
-xncn    ncas         2.410   2.559    17.2       17.0        100         106          328         365
-xncp    ncas         2.410   2.559    17.2       17.0        100         106          328         365
-xskn    sink         2.410   2.559    15.4       15.2        113         73           141         100
-xskp    sink         2.410   2.559    15.4       15.2        113         73           141         100
+xinp    pair         2.410   2.559    10.2       10.0        58          42           132         100
+xinn    pair         2.410   2.559    10.2       10.0        58          42           132         100
+xpcn    pcas         2.410   2.559    10.9       10.7        131         139          419         486
+xpcp    pcas         2.410   2.559    10.9       10.7        131         139          419         486
+xncn    ncas         2.410   2.559    17.2       17.0        106         111          362         399
+xncp    ncas         2.410   2.559    17.2       17.0        106         111          362         399
+xskn    sink         2.410   2.559    15.4       15.2        113         73           141         101
+xskp    sink         2.410   2.559    15.4       15.2        113         73           141         101
 xrpair  rep_pair     0.325   0.351    11.9       11.7        270         269          657         660
 xrsk1   rep_sink     0.325   0.351    16.6       16.5        164         167          633         668
 xrpcas  rep_pcas     0.332   0.359    10.6       10.2        75          69           212         197
@@ -223,14 +225,14 @@ xsup2   start_pull   0.047   0.045    3.0        3.0         0           0      
 xsus    start_sense  0.047   0.045    14.7       14.4        0           0            -70         -72
 xsuk    start_kick   0.000   0.000    22.8       22.8        93          90           240         224
 xtail   tail         4.427   4.853    9.9        9.6         88          38           **132**     **73**
-xinp    pair         2.213   2.427    10.1       9.8         74          53           152         113
-xinn    pair         2.213   2.427    10.1       9.8         74          53           152         113
-xpcn    pcas         2.213   2.427    11.8       11.4        101         116          306         386
-xpcp    pcas         2.213   2.427    11.8       11.4        101         116          306         386
-xncn    ncas         2.213   2.427    17.2       17.0        91          100          277         323
-xncp    ncas         2.213   2.427    17.2       17.0        91          100          277         323
-xskn    sink         2.213   2.427    15.5       15.2        155         114          192         142
-xskp    sink         2.213   2.427    15.5       15.2        155         114          192         142
+xinp    pair         2.213   2.427    10.1       9.8         74          52           152         113
+xinn    pair         2.213   2.427    10.1       9.8         74          52           152         113
+xpcn    pcas         2.213   2.427    11.8       11.4        93          111          273         353
+xpcp    pcas         2.213   2.427    11.8       11.4        93          111          273         353
+xncn    ncas         2.213   2.427    17.2       17.0        98          106          310         356
+xncp    ncas         2.213   2.427    17.2       17.0        98          106          310         356
+xskn    sink         2.213   2.427    15.5       15.2        156         114          193         142
+xskp    sink         2.213   2.427    15.5       15.2        156         114          193         142
 xrpair  rep_pair     0.278   0.309    11.8       11.6        301         299          684         689
 xrsk1   rep_sink     0.278   0.309    16.8       16.6        151         156          470         511
 xrpcas  rep_pcas     0.278   0.311    11.8       11.4        120         119          425         409
@@ -254,14 +256,14 @@ xsup2   start_pull   0.043   0.042    3.1        3.1         0           0      
 xsus    start_sense  0.043   0.042    14.0       13.7        0           0            -76         -78
 xsuk    start_kick   0.000   0.000    22.8       22.8        84          80           199         185
 xtail   tail         5.642   6.047    9.2        8.8         51          20           **92**      **42**
-xinp    pair         2.821   3.024    9.5        9.2         58          41           127         94
-xinn    pair         2.821   3.024    9.5        9.2         58          41           127         94
-xpcn    pcas         2.821   3.024    11.0       10.7        105         117          324         391
-xpcp    pcas         2.821   3.024    11.0       10.7        105         117          324         391
-xncn    ncas         2.821   3.024    16.7       16.6        93          100          288         326
-xncp    ncas         2.821   3.024    16.7       16.6        93          100          288         326
-xskn    sink         2.821   3.024    14.8       14.6        136         96           167         125
-xskp    sink         2.821   3.024    14.8       14.6        136         96           167         125
+xinp    pair         2.821   3.023    9.5        9.2         58          41           127         94
+xinn    pair         2.821   3.023    9.5        9.2         58          41           127         94
+xpcn    pcas         2.821   3.023    11.0       10.7        97          112          290         357
+xpcp    pcas         2.821   3.023    11.0       10.7        97          112          290         357
+xncn    ncas         2.821   3.023    16.7       16.6        100         106          322         360
+xncp    ncas         2.821   3.023    16.7       16.6        100         106          322         360
+xskn    sink         2.821   3.023    14.8       14.6        136         97           168         125
+xskp    sink         2.821   3.023    14.8       14.6        136         97           168         125
 xrpair  rep_pair     0.356   0.388    11.3       11.1        296         293          694         698
 xrsk1   rep_sink     0.356   0.388    16.4       16.2        155         159          463         496
 xrpcas  rep_pcas     0.356   0.390    11.0       10.7        121         120          426         412
@@ -287,10 +289,10 @@ xsuk    start_kick   0.000   0.000    22.8       22.9        97          94     
 xtail   tail         5.105   5.439    9.8        9.4         50          19           **86**      **38**
 xinp    pair         2.552   2.720    9.9        9.7         62          45           134         102
 xinn    pair         2.552   2.720    9.9        9.7         62          45           134         102
-xpcn    pcas         2.552   2.720    10.4       10.1        113         126          339         405
-xpcp    pcas         2.552   2.720    10.4       10.1        113         126          339         405
-xncn    ncas         2.552   2.720    17.0       16.9        93          100          287         327
-xncp    ncas         2.552   2.720    17.0       16.9        93          100          287         327
+xpcn    pcas         2.552   2.720    10.4       10.1        107         121          314         379
+xpcp    pcas         2.552   2.720    10.4       10.1        107         121          314         379
+xncn    ncas         2.552   2.720    17.0       16.9        98          105          313         353
+xncp    ncas         2.552   2.720    17.0       16.9        98          105          313         353
 xskn    sink         2.552   2.720    15.2       15.0        143         104          176         132
 xskp    sink         2.552   2.720    15.2       15.0        143         104          176         132
 xrpair  rep_pair     0.334   0.362    11.6       11.5        269         267          623         627
@@ -315,15 +317,15 @@ xsup1   start_pull   0.073   0.072    5.8        5.9         1182        1182   
 xsup2   start_pull   0.073   0.072    2.6        2.6         0           0            -300        -297
 xsus    start_sense  0.073   0.072    14.6       14.3        0           0            -68         -70
 xsuk    start_kick   0.000   0.000    22.8       22.8        103         101          292         281
-xtail   tail         4.793   5.084    10.2       9.9         59          22           **92**      **45**
-xinp    pair         2.396   2.542    10.3       10.0        57          41           129         98
-xinn    pair         2.396   2.542    10.3       10.0        57          41           129         98
-xpcn    pcas         2.396   2.542    11.0       10.7        123         134          371         437
-xpcp    pcas         2.396   2.542    11.0       10.7        123         134          371         437
-xncn    ncas         2.396   2.542    17.2       17.0        100         106          329         366
-xncp    ncas         2.396   2.542    17.2       17.0        100         106          329         366
-xskn    sink         2.396   2.542    15.4       15.2        111         72           139         99
-xskp    sink         2.396   2.542    15.4       15.2        111         72           139         99
+xtail   tail         4.793   5.084    10.2       9.9         58          22           **92**      **45**
+xinp    pair         2.396   2.542    10.3       10.0        57          41           129         97
+xinn    pair         2.396   2.542    10.3       10.0        57          41           129         97
+xpcn    pcas         2.396   2.542    10.9       10.7        116         129          337         403
+xpcp    pcas         2.396   2.542    10.9       10.7        116         129          337         403
+xncn    ncas         2.396   2.542    17.2       17.0        106         111          364         400
+xncp    ncas         2.396   2.542    17.2       17.0        106         111          364         400
+xskn    sink         2.396   2.542    15.4       15.2        112         72           140         100
+xskp    sink         2.396   2.542    15.4       15.2        112         72           140         100
 xrpair  rep_pair     0.321   0.346    11.9       11.7        271         269          656         659
 xrsk1   rep_sink     0.321   0.346    16.6       16.5        158         162          548         583
 xrpcas  rep_pcas     0.327   0.354    10.6       10.3        75          68           210         196
@@ -347,14 +349,14 @@ xsup2   start_pull   0.078   0.076    2.5        2.5         0           0      
 xsus    start_sense  0.078   0.076    15.3       15.0        0           0            -61         -64
 xsuk    start_kick   0.000   0.000    22.7       22.7        109         107          329         316
 xtail   tail         3.778   4.091    10.9       10.6        103         41           **128**     **72**
-xinp    pair         1.889   2.046    10.9       10.6        72          52           152         115
-xinn    pair         1.889   2.046    10.9       10.6        72          52           152         115
-xpcn    pcas         1.889   2.046    11.7       11.3        118         132          352         432
-xpcp    pcas         1.889   2.046    11.7       11.3        118         132          352         432
-xncn    ncas         1.889   2.046    17.6       17.4        98          105          318         362
-xncp    ncas         1.889   2.046    17.6       17.4        98          105          318         362
-xskn    sink         1.889   2.046    15.9       15.7        133         88           163         115
-xskp    sink         1.889   2.046    15.9       15.7        133         88           163         115
+xinp    pair         1.889   2.046    10.9       10.6        71          52           152         115
+xinn    pair         1.889   2.046    10.9       10.6        71          52           152         115
+xpcn    pcas         1.889   2.046    11.7       11.3        111         127          319         398
+xpcp    pcas         1.889   2.046    11.7       11.3        111         127          319         398
+xncn    ncas         1.889   2.046    17.6       17.4        104         110          351         396
+xncp    ncas         1.889   2.046    17.6       17.4        104         110          351         396
+xskn    sink         1.889   2.046    15.9       15.7        133         89           164         116
+xskp    sink         1.889   2.046    15.9       15.7        133         89           164         116
 xrpair  rep_pair     0.253   0.277    12.3       12.2        274         273          646         650
 xrsk1   rep_sink     0.253   0.277    16.9       16.8        154         158          553         595
 xrpcas  rep_pcas     0.257   0.284    11.4       11.0        76          68           210         193
@@ -378,14 +380,14 @@ xsup2   start_pull   0.052   0.051    2.9        3.0         0           0      
 xsus    start_sense  0.052   0.051    14.1       13.9        0           0            -74         -76
 xsuk    start_kick   0.000   0.000    22.7       22.7        91          88           234         221
 xtail   tail         5.356   5.719    9.7        9.4         64          26           **102**     **53**
-xinp    pair         2.678   2.860    9.8        9.6         56          40           125         92
-xinn    pair         2.678   2.860    9.8        9.6         56          40           125         92
-xpcn    pcas         2.678   2.860    11.5       11.2        114         125          350         418
-xpcp    pcas         2.678   2.860    11.5       11.2        114         125          350         418
-xncn    ncas         2.678   2.860    16.9       16.7        100         106          328         363
-xncp    ncas         2.678   2.860    16.9       16.7        100         106          328         363
-xskn    sink         2.678   2.860    15.0       14.8        105         65           133         93
-xskp    sink         2.678   2.860    15.0       14.8        105         65           133         93
+xinp    pair         2.678   2.860    9.8        9.6         56          39           125         92
+xinn    pair         2.678   2.860    9.8        9.6         56          39           125         92
+xpcn    pcas         2.678   2.860    11.5       11.2        105         119          307         375
+xpcp    pcas         2.678   2.860    11.5       11.2        105         119          307         375
+xncn    ncas         2.678   2.860    16.9       16.7        108         113          371         406
+xncp    ncas         2.678   2.860    16.9       16.7        108         113          371         406
+xskn    sink         2.678   2.860    15.0       14.8        105         66           133         94
+xskp    sink         2.678   2.860    15.0       14.8        105         66           133         94
 xrpair  rep_pair     0.345   0.374    11.6       11.4        301         299          727         730
 xrsk1   rep_sink     0.345   0.374    16.5       16.4        152         157          449         484
 xrpcas  rep_pcas     0.345   0.376    11.4       11.1        130         129          467         453
@@ -409,14 +411,14 @@ xsup2   start_pull   0.055   0.054    2.8        2.9         0           0      
 xsus    start_sense  0.055   0.054    14.8       14.5        0           0            -68         -70
 xsuk    start_kick   0.000   0.000    22.7       22.7        99          96           272         258
 xtail   tail         4.219   4.600    10.4       10.0        106         47           **140**     **82**
-xinp    pair         2.109   2.300    10.5       10.2        72          51           149         111
-xinn    pair         2.109   2.300    10.5       10.2        72          51           149         111
-xpcn    pcas         2.109   2.300    12.2       11.9        109         123          330         411
-xpcp    pcas         2.109   2.300    12.2       11.9        109         123          330         411
-xncn    ncas         2.109   2.300    17.3       17.2        99          106          319         361
-xncp    ncas         2.109   2.300    17.3       17.2        99          106          319         361
-xskn    sink         2.109   2.300    15.6       15.4        126         82           155         109
-xskp    sink         2.109   2.300    15.6       15.4        126         82           155         109
+xinp    pair         2.109   2.300    10.5       10.2        71          51           149         110
+xinn    pair         2.109   2.300    10.5       10.2        71          51           149         110
+xpcn    pcas         2.109   2.300    12.2       11.9        99          117          288         369
+xpcp    pcas         2.109   2.300    12.2       11.9        99          117          288         369
+xncn    ncas         2.109   2.300    17.4       17.2        106         112          361         403
+xncp    ncas         2.109   2.300    17.4       17.2        106         112          361         403
+xskn    sink         2.109   2.300    15.6       15.4        127         82           156         109
+xskp    sink         2.109   2.300    15.6       15.4        127         82           156         109
 xrpair  rep_pair     0.271   0.299    12.1       11.9        305         304          717         721
 xrsk1   rep_sink     0.271   0.299    16.8       16.7        149         154          455         497
 xrpcas  rep_pcas     0.271   0.301    12.1       11.7        127         127          467         450
@@ -440,12 +442,12 @@ xsup2   start_pull   0.067   0.065    2.6        2.6         0           0      
 xsus    start_sense  0.067   0.065    15.1       14.8        0           0            -64         -66
 xsuk    start_kick   0.000   0.000    22.8       22.8        104         102          297         282
 xtail   tail         4.006   4.366    10.5       10.2        89          35           **123**     **66**
-xinp    pair         2.003   2.183    10.6       10.3        77          57           158         120
-xinn    pair         2.003   2.183    10.6       10.3        77          57           158         120
-xpcn    pcas         2.003   2.183    11.2       10.8        110         125          322         401
-xpcp    pcas         2.003   2.183    11.2       10.8        110         125          322         401
-xncn    ncas         2.003   2.183    17.5       17.3        90          99           274         323
-xncp    ncas         2.003   2.183    17.5       17.3        90          99           274         323
+xinp    pair         2.003   2.183    10.6       10.3        77          56           158         120
+xinn    pair         2.003   2.183    10.6       10.3        77          56           158         120
+xpcn    pcas         2.003   2.183    11.2       10.8        104         121          298         377
+xpcp    pcas         2.003   2.183    11.2       10.8        104         121          298         377
+xncn    ncas         2.003   2.183    17.5       17.3        95          104          299         347
+xncp    ncas         2.003   2.183    17.5       17.3        95          104          299         347
 xskn    sink         2.003   2.183    15.7       15.5        161         121          202         150
 xskp    sink         2.003   2.183    15.7       15.5        161         121          202         150
 xrpair  rep_pair     0.262   0.289    12.1       11.9        273         272          613         617
@@ -473,12 +475,12 @@ xsuk    start_kick   0.000   0.000    34.2       31.4        2           1      
 xtail   tail         3.090   2.851    15.8       16.2        82          117          **95**      **119**
 xinp    pair         1.545   1.426    16.1       16.5        76          91           107         122
 xinn    pair         1.545   1.426    16.1       16.5        76          91           107         122
-xpcn    pcas         1.545   1.426    18.0       18.3        125         122          566         536
-xpcp    pcas         1.545   1.426    18.0       18.3        125         122          566         536
-xncn    ncas         1.545   1.426    24.4       24.6        116         114          401         382
-xncp    ncas         1.545   1.426    24.4       24.6        116         114          401         382
-xskn    sink         1.545   1.426    24.1       24.4        148         163          154         174
-xskp    sink         1.545   1.426    24.1       24.4        148         163          154         174
+xpcn    pcas         1.545   1.426    18.0       18.3        124         121          552         523
+xpcp    pcas         1.545   1.426    18.0       18.3        124         121          552         523
+xncn    ncas         1.545   1.426    24.4       24.6        118         115          414         396
+xncp    ncas         1.545   1.426    24.4       24.6        118         115          414         396
+xskn    sink         1.545   1.426    24.1       24.4        148         163          154         175
+xskp    sink         1.545   1.426    24.1       24.4        148         163          154         175
 xrpair  rep_pair     0.185   0.169    19.3       19.6        567         569          994         992
 xrsk1   rep_sink     0.185   0.169    26.2       26.5        140         138          357         343
 xrpcas  rep_pcas     0.189   0.172    18.0       18.4        128         126          705         710
@@ -504,10 +506,10 @@ xsuk    start_kick   0.000   0.000    37.4       36.8        9           6      
 xtail   tail         3.992   3.734    14.6       15.0        51          77           **72**      **94**
 xinp    pair         1.996   1.867    14.8       15.2        59          72           92          106
 xinn    pair         1.996   1.867    14.8       15.2        59          72           92          106
-xpcn    pcas         1.996   1.867    17.0       17.4        129         127          573         546
-xpcp    pcas         1.996   1.867    17.0       17.4        129         127          573         546
-xncn    ncas         1.996   1.867    23.8       24.0        118         116          406         390
-xncp    ncas         1.996   1.867    23.8       24.0        118         116          406         390
+xpcn    pcas         1.996   1.867    17.0       17.4        129         126          559         532
+xpcp    pcas         1.996   1.867    17.0       17.4        129         126          559         532
+xncn    ncas         1.996   1.867    23.8       24.0        120         118          421         404
+xncp    ncas         1.996   1.867    23.8       24.0        120         118          421         404
 xskn    sink         1.996   1.867    23.1       23.4        136         152          140         159
 xskp    sink         1.996   1.867    23.1       23.4        136         152          140         159
 xrpair  rep_pair     0.240   0.223    18.4       18.7        558         561          1001        999
@@ -535,12 +537,12 @@ xsuk    start_kick   0.000   0.000    38.8       37.9        0           0      
 xtail   tail         2.975   2.758    16.6       16.9        104         146          106         130
 xinp    pair         1.487   1.379    16.6       16.9        73          88           **106**     **122**
 xinn    pair         1.487   1.379    16.6       16.9        73          88           106         122
-xpcn    pcas         1.487   1.379    18.6       18.9        125         122          575         543
-xpcp    pcas         1.487   1.379    18.6       18.9        125         122          575         543
-xncn    ncas         1.487   1.379    24.5       24.7        120         117          436         419
-xncp    ncas         1.487   1.379    24.5       24.7        120         117          436         419
-xskn    sink         1.487   1.379    24.4       24.7        117         135          121         139
-xskp    sink         1.487   1.379    24.4       24.7        117         135          121         139
+xpcn    pcas         1.487   1.379    18.6       18.9        124         121          552         521
+xpcp    pcas         1.487   1.379    18.6       18.9        124         121          552         521
+xncn    ncas         1.487   1.379    24.5       24.7        122         120          459         442
+xncp    ncas         1.487   1.379    24.5       24.7        122         120          459         442
+xskn    sink         1.487   1.379    24.4       24.7        117         135          121         140
+xskp    sink         1.487   1.379    24.4       24.7        117         135          121         140
 xrpair  rep_pair     0.183   0.168    19.6       19.8        566         568          1033        1031
 xrsk1   rep_sink     0.183   0.168    26.4       26.6        136         133          325         310
 xrpcas  rep_pcas     0.187   0.171    18.5       18.8        129         127          756         761
@@ -564,14 +566,14 @@ xsup2   start_pull   0.003   0.003    14.3       14.1        1           1      
 xsus    start_sense  0.003   0.003    20.2       20.4        0           0            -47         -46
 xsuk    start_kick   0.000   0.000    39.0       39.0        4           2            0           -6
 xtail   tail         3.823   3.590    15.4       15.8        67          99           **83**      **105**
-xinp    pair         1.911   1.795    15.4       15.7        57          69           91          105
-xinn    pair         1.911   1.795    15.4       15.7        57          69           91          105
-xpcn    pcas         1.911   1.795    17.7       18.0        130         127          585         556
-xpcp    pcas         1.911   1.795    17.7       18.0        130         127          585         556
-xncn    ncas         1.911   1.795    23.9       24.1        122         120          441         426
-xncp    ncas         1.911   1.795    23.9       24.1        122         120          441         426
-xskn    sink         1.911   1.795    23.4       23.6        102         121          108         125
-xskp    sink         1.911   1.795    23.4       23.6        102         121          108         125
+xinp    pair         1.911   1.795    15.4       15.7        56          69           91          105
+xinn    pair         1.911   1.795    15.4       15.7        56          69           91          105
+xpcn    pcas         1.911   1.795    17.7       18.0        129         126          561         533
+xpcp    pcas         1.911   1.795    17.7       18.0        129         126          561         533
+xncn    ncas         1.911   1.795    23.9       24.1        124         122          464         449
+xncp    ncas         1.911   1.795    23.9       24.1        124         122          464         449
+xskn    sink         1.911   1.795    23.4       23.6        102         121          109         125
+xskp    sink         1.911   1.795    23.4       23.6        102         121          109         125
 xrpair  rep_pair     0.236   0.220    18.7       19.0        559         561          1039        1038
 xrsk1   rep_sink     0.236   0.220    25.7       25.9        139         136          319         306
 xrpcas  rep_pcas     0.241   0.224    17.6       17.9        134         133          759         764
@@ -595,12 +597,12 @@ xsup2   start_pull   0.007   0.007    10.6       10.4        0           0      
 xsus    start_sense  0.007   0.007    21.7       22.0        0           0            -43         -42
 xsuk    start_kick   0.000   0.000    13.1       17.3        1           1            -22         -14
 xtail   tail         2.740   2.537    16.9       17.2        79          118          **89**      **113**
-xinp    pair         1.370   1.269    16.9       17.3        83          98           115         131
-xinn    pair         1.370   1.269    16.9       17.3        83          98           115         131
-xpcn    pcas         1.370   1.269    16.8       17.2        135         132          571         541
-xpcp    pcas         1.370   1.269    16.8       17.2        135         132          571         541
-xncn    ncas         1.370   1.269    24.7       24.9        113         110          387         366
-xncp    ncas         1.370   1.269    24.7       24.9        113         110          387         366
+xinp    pair         1.370   1.269    16.9       17.3        82          98           115         131
+xinn    pair         1.370   1.269    16.9       17.3        82          98           115         131
+xpcn    pcas         1.370   1.269    16.8       17.2        135         132          565         535
+xpcp    pcas         1.370   1.269    16.8       17.2        135         132          565         535
+xncn    ncas         1.370   1.269    24.7       24.9        114         111          392         371
+xncp    ncas         1.370   1.269    24.7       24.9        114         111          392         371
 xskn    sink         1.370   1.269    24.7       24.9        161         173          172         195
 xskp    sink         1.370   1.269    24.7       24.9        161         173          172         195
 xrpair  rep_pair     0.174   0.160    19.7       20.0        532         534          930         927
@@ -628,10 +630,10 @@ xsuk    start_kick   0.000   0.000    12.6       5.9         1           0      
 xtail   tail         3.544   3.326    15.7       16.1        48          75           **67**      **88**
 xinp    pair         1.772   1.663    15.7       16.1        66          79           100         115
 xinn    pair         1.772   1.663    15.7       16.1        66          79           100         115
-xpcn    pcas         1.772   1.663    15.7       16.1        139         137          578         551
-xpcp    pcas         1.772   1.663    15.7       16.1        139         137          578         551
-xncn    ncas         1.772   1.663    24.1       24.3        116         113          395         377
-xncp    ncas         1.772   1.663    24.1       24.3        116         113          395         377
+xpcn    pcas         1.772   1.663    15.7       16.1        139         137          572         545
+xpcp    pcas         1.772   1.663    15.7       16.1        139         137          572         545
+xncn    ncas         1.772   1.663    24.1       24.3        117         114          402         383
+xncp    ncas         1.772   1.663    24.1       24.3        117         114          402         383
 xskn    sink         1.772   1.663    23.7       23.9        150         165          156         176
 xskp    sink         1.772   1.663    23.7       23.9        150         165          156         176
 xrpair  rep_pair     0.226   0.210    18.9       19.1        525         527          936         934
@@ -659,12 +661,12 @@ xsuk    start_kick   0.000   0.000    38.6       38.6        90          93     
 xtail   tail         3.419   3.220    16.4       16.7        76          115          **86**      **109**
 xinp    pair         1.709   1.610    16.2       16.5        66          79           105         120
 xinn    pair         1.709   1.610    16.2       16.5        66          79           105         120
-xpcn    pcas         1.709   1.610    16.6       16.9        145         142          756         726
-xpcp    pcas         1.709   1.610    16.6       16.9        145         142          756         726
-xncn    ncas         1.709   1.610    24.3       24.4        119         117          428         411
-xncp    ncas         1.709   1.610    24.3       24.4        119         117          428         411
-xskn    sink         1.709   1.610    23.9       24.2        121         139          126         144
-xskp    sink         1.709   1.610    23.9       24.2        121         139          126         144
+xpcn    pcas         1.709   1.610    16.6       16.9        144         142          741         711
+xpcp    pcas         1.709   1.610    16.6       16.9        144         142          741         711
+xncn    ncas         1.709   1.610    24.3       24.4        121         118          443         426
+xncp    ncas         1.709   1.610    24.3       24.4        121         118          443         426
+xskn    sink         1.709   1.610    23.9       24.2        121         140          126         144
+xskp    sink         1.709   1.610    23.9       24.2        121         140          126         144
 xrpair  rep_pair     0.231   0.216    19.1       19.3        519         521          974         973
 xrsk1   rep_sink     0.231   0.216    25.8       25.9        156         154          572         556
 xrpcas  rep_pcas     0.241   0.225    16.1       16.5        139         138          518         523
@@ -690,12 +692,12 @@ xsuk    start_kick   0.000   0.000    22.8       22.8        129         127    
 xtail   tail         4.845   5.149    10.2       9.9         68          27           **101**     **53**
 xinp    pair         2.423   2.574    10.2       10.0        60          44           135         102
 xinn    pair         2.423   2.574    10.2       10.0        60          44           135         102
-xpcn    pcas         2.423   2.574    10.9       10.7        142         148          535         604
-xpcp    pcas         2.423   2.574    10.9       10.7        142         148          535         604
-xncn    ncas         2.423   2.574    17.2       17.0        99          106          326         363
-xncp    ncas         2.423   2.574    17.2       17.0        99          106          326         363
-xskn    sink         2.423   2.574    15.4       15.2        114         74           142         101
-xskp    sink         2.423   2.574    15.4       15.2        114         74           142         101
+xpcn    pcas         2.423   2.574    10.9       10.7        140         146          501         569
+xpcp    pcas         2.423   2.574    10.9       10.7        140         146          501         569
+xncn    ncas         2.423   2.574    17.2       17.0        105         111          361         398
+xncp    ncas         2.423   2.574    17.2       17.0        105         111          361         398
+xskn    sink         2.423   2.574    15.4       15.2        114         74           142         102
+xskp    sink         2.423   2.574    15.4       15.2        114         74           142         102
 xrpair  rep_pair     0.330   0.355    11.8       11.7        270         269          657         661
 xrsk1   rep_sink     0.330   0.355    16.5       16.4        168         171          717         753
 xrpcas  rep_pcas     0.336   0.363    10.6       10.2        76          69           214         199

@@ -20,6 +20,8 @@ if {[catch {source $sizes_file} message]} {
 source layout/draw.tcl
 
 set ports {vdd vss inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc}
+# Inner nets that the benches probe, labelled on their trunks so that the extracted netlist keeps their names
+set probes {vbcm}
 set row_target [grid 55]
 
 # Least drawable sizes of the kit's generators, in um
@@ -508,16 +510,20 @@ proc trunk_positions {buses outside_nets outside} {
     return [list $positions $widths]
 }
 
-proc label_port {net x y} {
+proc label_net {net x y} {
     box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
     label $net c m3
+}
+
+proc label_port {net x y} {
+    label_net $net $x $y
     port make
 }
 
 # BUILD
 
 proc build {} {
-    global route ports netlist_file gds_file instances
+    global route ports probes netlist_file gds_file instances
     set instances [read_netlist $netlist_file]
     set blocks [floorplan]
 
@@ -544,6 +550,10 @@ proc build {} {
     set reach [trunks $buses $positions $widths]
     foreach port $ports {
         label_port $port [dict get $positions $port] [lindex [dict get $reach $port] 1]
+    }
+    foreach net $probes {
+        if {![dict exists $reach $net]} {error "inner net $net, which the benches probe, has no trunk to label"}
+        label_net $net [dict get $positions $net] [lindex [dict get $reach $net] 1]
     }
     select top cell
     puts "ota1 layout: [microns [box width]] um by [microns [box height]] um"

@@ -284,8 +284,10 @@ def deck(netlist_path, devices, condition, view, kit="sky130A", pdk_root=None, s
              "vphi2b phi2b 0 0",
              "",
              "* OUTPUT COMMON-MODE SERVO",
+             "* It holds the outputs where the switched-capacitor CMFB rests, their mean less cmc at vcm less vbcm.",
              "* Bounded by the rails, because an unbounded servo let the search rest with cmc near 1 kV at -40 C.",
-             f"bcmc cmc 0 v = {supply}/2*(1+tanh({2 * SERVO_GAIN / condition.supply:.6g}*((v(outp)+v(outn))/2-v(vcm))))",
+             f"bcmc cmc 0 v = {supply}/2*(1+tanh({2 * SERVO_GAIN / condition.supply:.6g}"
+             "*((v(outp)+v(outn))/2-v(cmc)-v(vcm)+v(xota.vbcm))))",
              "",
              "xota " + " ".join(schematic.PORTS) + " ota1",
              "",
@@ -494,6 +496,10 @@ class Point:
     def vicm(self):
         return self.values["v_vicm"]
 
+    @property
+    def output_cm(self):
+        return (self.values["v_outp"] + self.values["v_outn"]) / 2
+
     def saturated(self):
         return [device for device in self.devices if device.role != "switch" and device.role not in UNSATURATED_ROLES]
 
@@ -586,8 +592,9 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
     lines = [f".. Written by {command} from {Path(netlist_path).as_posix()}", "",
              "OTA1 operating point", "====================", "",
              "We hold OTA1 at its DC operating point with both inputs at vicm (a unity-gain VCVS from vicm), "
-             f"the CMFB switches in phase 2 and cmc driven by a servo of gain {SERVO_GAIN:g}, bounded by the rails, that holds the output "
-             f"common mode at vcm = {vcm():g} V.", "",
+             f"the CMFB switches in phase 2 and cmc driven by a servo of gain {SERVO_GAIN:g}, bounded by the rails, that holds the outputs "
+             f"where the switched-capacitor CMFB rests: their mean less cmc equals vcm less vbcm (vcm = {vcm():g} V), the charge "
+             "balance of Cr and Cc. The charge that the CMFB switches inject is not counted.", "",
              "The reference resistor is res_xhigh_po in series with res_generic_nd, and the level shifts are "
              "res_xhigh_po segments. ngspice drops the temperature coefficient of the res_xhigh_po body, so every "
              "figure is given in two views:", "",
@@ -603,12 +610,14 @@ def report(points, command="spuds bias ota1", netlist_path="cells/ota1.spice"):
              f"{tightest.view}).", "",
              "The conditions are the specification's corners, then the crossings of its ranges: those that CI runs "
              "(signoff/ota1.toml) and those of the crossing study (signoff/ota1_crossings.toml).", "",
-             "Currents", "--------", ""]
+             "Currents", "--------", "",
+             "The outputs column gives their common mode, where the switched-capacitor CMFB rests.", ""]
 
     rows = [[point.condition.name, f"{point.condition.supply:g}", point.view, f"{point.reference * 1e6:.3f}",
              f"{point.tail * 1e6:.3f}", f"{point.supply * 1e6:.3f}", f"{point.vicm:.3f}",
-             f"{point.values['vprobe'] / PROBE_CURRENT / 1e3:.2f}"] for point in points]
-    lines += _table(["condition", "vdd (V)", "view", "ref (uA)", "tail (uA)", "supply (uA)", "vicm (V)", "probe (kOhm)"], rows)
+             f"{point.output_cm:.3f}", f"{point.values['vprobe'] / PROBE_CURRENT / 1e3:.2f}"] for point in points]
+    lines += _table(["condition", "vdd (V)", "view", "ref (uA)", "tail (uA)", "supply (uA)", "vicm (V)", "outputs (V)",
+                     "probe (kOhm)"], rows)
 
     lines += ["Headroom", "--------", "",
               "Margins are \\|vds\\| - \\|vdsat\\| in mV, for a pair the worse side. The least column names the "

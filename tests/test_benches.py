@@ -31,7 +31,7 @@ TO_LATE = 5e-6 - 10e-9 - 505.5e-9  # from the step to one period before the end 
 NOMINAL = dict(gm=20e-6, rout=100e6, fp2=20e6, fp1=20e6, rin=50e3, rhigh=1e15, rlow=1e15, rmid=1e15, idd=3e-6)
 
 
-def run(tmp_path, deck, deck_edit=None, extra="", **standin):
+def run(tmp_path, deck, deck_edit=None, extra="", standin_edit=None, **standin):
     """Run a bench on the stand-in and return (exit code, figures, output)."""
     text = (BENCHES / deck).read_text()
     assert ".include ../cells/ota1.spice\n" in text
@@ -44,7 +44,12 @@ def run(tmp_path, deck, deck_edit=None, extra="", **standin):
     overrides = extra + "".join(f".param standin_{name} = {value}\n" for name, value in standin.items())
     body = body.replace("\n.end\n", "\n" + overrides + ".end\n")
     (tmp_path / deck).write_text(f"{title}\n.lib {MODELS} tt\n{body}")
-    shutil.copy(STANDIN, tmp_path / "ota1_standin.spice")
+    standin_text = STANDIN.read_text()
+    if standin_edit:
+        old, new = standin_edit
+        assert old in standin_text
+        standin_text = standin_text.replace(old, new)
+    (tmp_path / "ota1_standin.spice").write_text(standin_text)
     shutil.copy(BENCHES / "ota1_values.spice", tmp_path / "ota1_values.spice")
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
@@ -147,6 +152,26 @@ def test_ac_worse_margin_of_the_two_loads(tmp_path, fp2, fp1):
     worse, other = (1, 2) if fp1 < fp2 else (2, 1)
     assert figures["phase_margin_deg"] == pytest.approx(margin(worse, fp2=fp2, fp1=fp1), abs=0.5)
     assert figures["phase_margin_deg"] < margin(other, fp2=fp2, fp1=fp1) - 2
+
+
+# The switched-capacitor CMFB rests where the outputs' mean less cmc equals vcm less vbcm. In the stand-in the
+# outputs' mean is vcm less (cmc - 0.6 V), so a vbcm 0.4 V low puts the rest 0.2 V above vcm, where both outputs sit
+# above vcm + 0.1 V and both load resistors act at the middle level. A rest at vcm loads one side at each range end.
+@pytest.mark.parametrize("vbcm, both_loaded", [(0.6, False), (0.2, True)])
+def test_ac_holds_the_outputs_where_the_cmfb_rests(tmp_path, vbcm, both_loaded):
+    changes = dict(rhigh=100e6, rlow=100e6)
+    code, figures, output = run(tmp_path, "ac.sp", vbcm=vbcm, **changes)
+    assert code == 0, output
+    one_side = hand_ac(**changes)["dc_gain_db"]
+    both = 20 * math.log10(abs(gain(1.0, 2, 0, rmid=100e6)))
+    assert both < one_side - 3
+    assert figures["dc_gain_db"] == pytest.approx(both if both_loaded else one_side, abs=0.05)
+
+
+def test_ac_refuses_a_block_without_vbcm(tmp_path):
+    edit = ("vvbcm vbcm vss {standin_vbcm}\n", "")
+    code, figures, output = run(tmp_path, "ac.sp", standin_edit=edit)
+    refused(code, figures, output, ["dc_gain_db", "ugf_mhz", "phase_margin_deg"])
 
 
 def test_ac_refuses_an_inverted_gain(tmp_path):

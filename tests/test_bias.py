@@ -146,6 +146,19 @@ def test_seeded_deck_sets_nodes_and_plain_deck_does_not():
     assert ".nodeset" not in plain
 
 
+def test_servo_holds_the_outputs_where_the_cmfb_rests():
+    devices = bias.transistors(NETLIST)
+    text, _ = bias.deck(NETLIST, devices, TT, "kit")
+    servo = [line for line in text.splitlines() if line.startswith("bcmc cmc 0 v = ")]
+    assert len(servo) == 1
+    assert "*((v(outp)+v(outn))/2-v(cmc)-v(vcm)+v(xota.vbcm))))" in servo[0]
+
+
+def test_output_common_mode_is_the_mean_of_the_outputs():
+    values = {"v_outp": 0.885, "v_outn": 0.445}
+    assert bias.Point(TT, "kit", values, []).output_cm == pytest.approx(0.665)
+
+
 def test_empty_condition_list_is_refused(tmp_path):
     with pytest.raises(ValueError, match="no condition"):
         bias.operating_points(NETLIST, tmp_path / "bias", [], ("kit",))

@@ -13,6 +13,7 @@
 .param standin_ineg = 1 $ output current limit while inp is below inn
 .param standin_vicm = 0.5
 .param standin_cmc = 0.6 $ cmc that puts the output common mode at vcm
+.param standin_vbcm = {standin_cmc} $ vbcm, the level of cmc at which the CMFB rests with the outputs at vcm
 .param standin_idd = 3u
 .param standin_sense = 1 $ -1 inverts the gain
 
@@ -50,5 +51,6 @@ bmidn outn common i = v(outn, common)*(1 + tanh((v(outn, vcm) + 0.1)/0.01))*(1 +
 * COMMON MODE
 rcmc cmc cmcrest 1g
 vcmc cmcrest vss {standin_cmc}
+vvbcm vbcm vss {standin_vbcm}
 bcommon common vss v = v(vcm) - (v(cmc) - {standin_cmc})
 .ends ota1
