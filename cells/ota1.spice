@@ -22,7 +22,7 @@ xrsk1 vicm nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 xrpcas vbpc vbpc pr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=4
 xrsk2 vbpc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 xncsrc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=2
-xsinkb vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
+xsinkb vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 xrref_po1 rs rm vss sky130_fd_pr__res_xhigh_po_0p35 l=10.6
 xrref_nd1 rm ref_nd_1 vss sky130_fd_pr__res_generic_nd w=0.42 l=27
 xrref_nd2 ref_nd_1 ref_nd_2 vss sky130_fd_pr__res_generic_nd w=0.42 l=27
@@ -61,8 +61,7 @@ xrshift_ncas6 shift_ncas_5 shift_ncas_6 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas7 shift_ncas_6 shift_ncas_7 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas8 shift_ncas_7 shift_ncas_8 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xrshift_ncas9 shift_ncas_8 shift_ncas_9 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
-xrshift_ncas10 shift_ncas_9 shift_ncas_10 vss sky130_fd_pr__res_xhigh_po_0p35 l=15
-xrshift_ncas11 shift_ncas_10 vbcm vss sky130_fd_pr__res_xhigh_po_0p35 l=15
+xrshift_ncas10 shift_ncas_9 vbcm vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrp rbp rap sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -36,9 +36,9 @@ Bias:
 - The start-up branch is a pull-up of two long pfet_01v8 (gate at nb) against xsus (gate at nb). While the reference is off, nb is at ground, node su rises, and xsuk drives current from pb into nb. Once the reference runs, xsus holds su low. The pull-up draws 13 nA to 102 nA in operation.
 - The replica branch sets vicm and vbpc. Its current flows from vdd through the shift_tail segments to node sr, which stands in for the tail node. From sr one branch goes through xrpair, a diode-connected copy of one input device at the pair's current density, to vicm and a mirror sink. The other goes through the shift_pair segments to node pr, which stands in for the pair's drains, and through xrpcas, a diode-connected copy of the cascodes, to vbpc and a mirror sink. The tail then sees the drop across shift_tail, and the pair the drop across shift_pair, whatever the corner does to VSG.
 - The drops are I R across res_xhigh_po with I proportional to kT/q over the reference resistor, so they rise with temperature as the saturation voltages of devices in moderate inversion do. We use resistor drops where the plan had a scaled tail device, because a tail replica carrying a mirrored current in series with a mirror sink leaves its own VSD undefined.
-- The NMOS cascode bias takes a mirrored current through the shift_ncas segments into the diode xsinkb, so vbnc sits one resistor drop above the sink's own gate level vbcm.
+- The NMOS cascode bias takes a mirrored current through the shift_ncas segments into the diode xsinkb, so vbnc sits one resistor drop above the sink's own gate level vbcm. xsinkb is one finger of the sinks, at their length and their current per finger, so vbcm is the gate level that the sinks need with the outputs at vcm.
 
-CMFB: Cc from each output to cmc senses the output common mode. In phase 1 each Cr is charged between vcm and vbcm, and in phase 2 it is placed across Cc. Every switch is a transmission gate of nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35), and the CMFB draws no static current. The MIM bottom plates face the outputs and vcm. Standard-threshold gates of minimum size barely conduct at ss -40 C at the output levels, and their mismatch then turned the output swing into a slow common-mode error (see Mismatch at every corner).
+CMFB: Cc from each output to cmc senses the output common mode. In phase 1 each Cr is charged between vcm and vbcm, and in phase 2 it is placed across Cc. In steady state the two share one charge, so the loop rests where the outputs' mean less cmc equals vcm less vbcm, and with cmc at vbcm the outputs sit at vcm. Every switch is a transmission gate of nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35), and the CMFB draws no static current. The MIM bottom plates face the outputs and vcm. Standard-threshold gates of minimum size barely conduct at ss -40 C at the output levels, and their mismatch then turned the output swing into a slow common-mode error (see Mismatch at every corner).
 
 Sizes
 -----
@@ -60,7 +60,7 @@ xrpair       rep_pair      pfet_01v8      2        1       replica of one input 
 xrpcas       rep_pcas      pfet_01v8_lvt  4        2       replica of one cascode
 xrsk1, 2     rep_sink      nfet_01v8      1        2       replica sinks
 xncsrc       ncas_src      pfet_01v8      2        2       NMOS cascode bias source
-xsinkb       sink_bias     nfet_01v8      1        2       vbcm
+xsinkb       sink_bias     nfet_01v8      1        4       vbcm, one finger of the sinks
 xsup1, 2     start_pull    pfet_01v8      1        20      start-up pull-up
 xsus, xsuk   start_sense   nfet_01v8      1        1       start-up sense and kick
 ===========  ============  =============  =======  ======  ==============================
@@ -72,7 +72,7 @@ ref_po         res_xhigh_po   1          0.35 x 10.6 reference
 ref_nd         res_generic_nd 16         0.42 x 27   reference
 shift_tail     res_xhigh_po   5          0.35 x 15   tail margin
 shift_pair     res_xhigh_po   7          0.35 x 15   pair margin
-shift_ncas     res_xhigh_po   11         0.35 x 15   NMOS cascode bias
+shift_ncas     res_xhigh_po   10         0.35 x 15   NMOS cascode bias
 =============  =============  =========  ==========  ========
 
 Cc and Cr are one cap_mim_m3_1 unit of 4.85 um by 4.85 um (50 fF) per side each. The CMFB switches are one finger of nfet_01v8_lvt (0.42 um by 0.15 um) and of pfet_01v8_lvt (0.84 um by 0.35 um) each.
@@ -130,7 +130,7 @@ The mend
 - shift_pair has seven segments (one more) and shift_ncas twelve (two more), so the pair and the sinks gain about 30 mV and 60 mV of headroom at ff_hot from the PMOS and NMOS cascodes, which had the most. shift_tail has five (one fewer), which hands about 30 mV more to the PMOS cascodes at the top of the range and takes 60 mV of the tail's.
 - The tail has 32 fingers (four more), for the low-current samples.
 
-The mend was also tried on the crossing cases that missed on the first sizing, with the nominal devices in the kit's resistor view, through a scratch configuration that adds them as corners (`signoff sim CONFIG ac --samples 0 --at dcm=-0.05,0,0.05`, and settle for ss -40 C). The crossing study with both resistor views, its repair and its rows in CI are in the crossings note (OTA1 at the crossings). Its repair moved vcm to 0.66 V and resized the NMOS cascodes, the sinks and shift_ncas, and the sizes above are those of the repair.
+The mend was also tried on the crossing cases that missed on the first sizing, with the nominal devices in the kit's resistor view, through a scratch configuration that adds them as corners (`signoff sim CONFIG ac --samples 0 --at dcm=-0.05,0,0.05`, and settle for ss -40 C). The crossing study with both resistor views, its repair and its rows in CI are in the crossings note (OTA1 at the crossings). Its repair moved vcm to 0.66 V and resized the NMOS cascodes, the sinks and shift_ncas. The sizes above are those of the repair, except that xsinkb has the sinks' length and shift_ncas 10 segments, so that the CMFB rests with the outputs at vcm (design review, row X5).
 
 ================================  ==========================  ==========================
 case                              first sizing                after the mend
@@ -164,7 +164,7 @@ Each attempt was built and extracted, then run with `signoff sim signoff/ota1.to
 Headroom
 --------
 
-The tail has the least saturation margin at nearly every condition of the operating-point note (OTA1 operating point, section Headroom): 102 mV at ss_cold, 104 mV at tt and 97 mV at ff_hot in the kit view, and 49 mV at ff_hot in the card view, where the resistor drops that set it shrink with the card's coefficient. At the crossings it falls to 38 mV (fs_hot_lv, card view). The pair follows with 92 mV to 158 mV, and a difference of -50 mV between the DAC and the sensor common modes takes 50 mV of it. The PMOS cascodes have 371 mV at ff_hot with 1.71 V in the kit view with the outputs at vcm, so an output at the top of the range (0.885 V) leaves them about 145 mV there, and 306 mV at ss_hot_lv, about 80 mV at the top. The crossings note gives the gain and the other rows at every crossing in both views.
+The tail has the least saturation margin at nearly every condition of the operating-point note (OTA1 operating point, section Headroom): 102 mV at ss_cold, 104 mV at tt and 97 mV at ff_hot in the kit view, and 49 mV at ff_hot in the card view, where the resistor drops that set it shrink with the card's coefficient. At the crossings it falls to 38 mV (fs_hot_lv, card view). The pair follows with 91 mV to 158 mV, and a difference of -50 mV between the DAC and the sensor common modes takes 50 mV of it. The note holds the outputs where the CMFB rests, at 0.651 V to 0.670 V over its conditions. The PMOS cascodes have 371 mV at ff_hot with 1.71 V in the kit view, so an output at the top of the range (0.885 V) leaves them about 145 mV there, and 307 mV at ss_hot_lv, about 80 mV at the top. The crossings note gives the gain and the other rows at every crossing in both views.
 
 Start-up
 --------

@@ -237,9 +237,9 @@ Fingers x length in um of design/ota1/sizes.toml (found by stepping runs) and of
      - same
    * - sink_bias
      - nfet_01v8
-     - 1 x 2
      - 1 x 4
-     - The sinks' length, so that cmc rests at vbcm when the outputs sit at vcm.
+     - 1 x 4
+     - same: the sinks' length, so that cmc rests at vbcm when the outputs sit at vcm
    * - ref_po
      - res_xhigh_po
      - 1 segments
@@ -262,7 +262,7 @@ Fingers x length in um of design/ota1/sizes.toml (found by stepping runs) and of
      - the least count that gives its device 50 mV at every headroom corner
    * - shift_ncas
      - res_xhigh_po
-     - 11 segments
+     - 10 segments
      - 9 segments
      - the least count that gives its device 50 mV at every headroom corner
    * - vcm
@@ -271,7 +271,7 @@ Fingers x length in um of design/ota1/sizes.toml (found by stepping runs) and of
      - 0.625 V
      - the middle of the window left at every headroom corner
 
-The tool's sizing draws 5.48 uA at tt against 5.59 uA for today's (OTA1 operating point), with a wider pair and wider PMOS cascodes. vcm moves from 0.66 V to 0.625 V: with 50 mV of margin at every headroom corner, the PMOS cascodes at ss, 125 C and 1.71 V leave the top of the window below 0.63 V, and the window of spuds.sizes (0.4 V plus the 0.225 V range) sets its bottom at 0.625 V. Today's sizing keeps 38 mV at its least (tail, fs_hot_lv, card view) with the outputs at vcm alone (OTA1 operating point, `spuds bias ota1` in CI), so it would not pass this check.
+The tool's sizing draws 5.48 uA at tt against 5.59 uA for today's (OTA1 operating point), with a wider pair and wider PMOS cascodes. vcm moves from 0.66 V to 0.625 V: with 50 mV of margin at every headroom corner, the PMOS cascodes at ss, 125 C and 1.71 V leave the top of the window below 0.63 V, and the window of spuds.sizes (0.4 V plus the 0.225 V range) sets its bottom at 0.625 V. Today's sizing keeps 38 mV at its least (tail, fs_hot_lv, card view) with the outputs at their common mode alone (OTA1 operating point, `spuds bias ota1` in CI), so it would not pass this check.
 
 Open items
 ----------
