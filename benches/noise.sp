@@ -23,9 +23,10 @@ OTA1 input-referred noise
 .options noopiter gminsteps=0 reltol=1e-4
 * The ramp crosses a fold where the bias reference starts (about a fifth of the supplies at tt, a third at ss_cold),
 * and the step across it converges only where Newton's method lands on the far side. The output pins below make that
-* landing likely, and itl2 gives each step 400 Newton iterations: with pins a hundred times weaker, 12 of 78
-* schematic runs failed at the default, and all 12 found their operating points at 400.
-.options itl2=400
+* landing likely, and itl2 gives each step 2000 Newton iterations: with pins a hundred times weaker, 12 of 78
+* schematic runs failed at the default, and all 12 found their operating points at 400. With the servo on the CMFB's
+* rest, 3 of 57 schematic runs at the crossings failed at 400 (sf at -40 C and 1.71 V), and all 3 passed at 2000.
+.options itl2=2000
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -48,10 +49,11 @@ xdut vdd 0 inp inn outp outn vcm vicm phi1 phi1b phi2 phi2b cmc ota1
 * It holds the outputs where the switched-capacitor CMFB rests. In phase 1 each Cr is charged to vcm - vbcm, and in
 * phase 2 it shares its charge with Cc, so in steady state the outputs' mean less cmc equals vcm - vbcm. The servo
 * drives cmc to that balance, with vbcm probed in the block (labelled in the layout). The charge that the switches
-* inject is not counted.
+* inject is not counted. The term cmc - vbcm comes in with the supply ramp, as the output pins below go out, because
+* with it whole from the start the schematic at ss_cold lost the operating point of the lower range end.
 * Both DC loops are bounded by tanh so that early Newton steps cannot drive the kit's resistor bodies out of range.
 * The servo output is scaled by the vdd node, not the parameter, so that it ramps with the supplies.
-bservo servo 0 v = 0.5*v(vdd)*(1 + tanh(1e3*(v(outp) + v(outn) - 2*v(cmc) - 2*v(vcm) + 2*v(xdut.vbcm))/{vdd}))
+bservo servo 0 v = 0.5*v(vdd)*(1 + tanh(1e3*(v(outp) + v(outn) - 2*v(vcm) - 2*v(ramp)*(v(cmc) - v(xdut.vbcm)))/{vdd}))
 lservo servo cmc 1g
 
 * DIFFERENTIAL DC FEEDBACK

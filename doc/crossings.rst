@@ -100,7 +100,7 @@ The repair
 - The NMOS cascodes are 4 fingers at L = 1 um (were 2 at 0.5 um), the same W/L with a higher gm/gds, and the sinks are 8 fingers at L = 4 um (were 4 at 2 um), the same W/L with about twice the output resistance. The output resistance of the NMOS half then adds to the gain at both range ends.
 - shift_ncas has 11 segments (was 12), which hands one segment's drop from the sinks to the NMOS cascodes for the lower range.
 
-Topology, bias scheme and the PMOS side are unchanged.
+Topology, bias scheme and the PMOS side are unchanged. The benches of the repair held the outputs' mean at vcm. The CMFB rests where the outputs' mean less cmc equals vcm less vbcm, so xsinkb has since taken the sinks' length and shift_ncas 10 segments, and the outputs rest at vcm (design review, row X5).
 
 Attempts
 ~~~~~~~~
@@ -114,64 +114,62 @@ Each attempt was built and extracted and run with `signoff sim signoff/ota1_cros
 #. vcm 0.67 V, shift_ncas 11 segments, NMOS cascodes 4 fingers at 1 um: 61.0 dB and 61.2 dB, ugf unchanged.
 #. The fifth with sinks of 8 fingers at 4 um: 61.8 dB and 62.0 dB. With sinks of 4 fingers at 3 um: 61.4 dB and 61.3 dB. With the pair at L = 1.5 um instead: 62.8 dB and 63.5 dB, but the ugf at ss_cold fell to 4.41 MHz nominal. Rejected for the ugf.
 #. The sixth with vcm 0.66 V: 62.3 dB and 62.2 dB. With vcm 0.68 V: 61.2 dB and 61.7 dB, with vcm 0.65 V: 62.5 dB and 62.3 dB, and with shift_ncas 10 segments and vcm 0.67 V: 62.0 dB and 61.6 dB. The design takes vcm 0.66 V, the flat middle of this range.
-#. The seventh with the replica sinks at 2 fingers of 4 um, to cut their mismatch (see Over the samples): 54.0 dB in the kit view at ss_hot_lv, because the longer mirror moves the replica current and with it every drop. Rejected.
+#. The seventh with the replica sinks at 2 fingers of 4 um, to cut their mismatch (design review, row X4): 54.0 dB in the kit view at ss_hot_lv, because the longer mirror moves the replica current and with it every drop. Rejected.
 
 After the repair
 ----------------
 
-Design of commit 6c51dc9, run on its extracted layout with `make crossings`.
+Design of commit dbd377e, run on its extracted layout with `make crossings`, with the benches holding the outputs where the CMFB rests.
 
 ==============  =====================================  ====  ==============  =======  ================  ==================  =================
 case            process, supply, temperature, R and C  view  dc_gain_db      ugf_mhz  phase_margin_deg  settling_error_pct  supply_current_ua
 ==============  =====================================  ====  ==============  =======  ================  ==================  =================
-tt              tt, 1.8 V, 27 C, nominal               kit   71.1/74.1/75.5  5.56     77.0              0.0021              5.61
-                                                       card  71.0/74.1/75.5  5.56     77.0              0.0020              5.62
-ss_cold         ss, 1.8 V, -40 C, high                 kit   71.5/75.4/77.1  4.94     80.3              0.0132              4.45
-                                                       card  73.3/76.3/77.6  4.71     80.5              0.0260              4.09
-ff_hot          ff, 1.8 V, 125 C, low                  kit   67.6/70.0/71.3  6.22     73.1              0.0016              7.27
-                                                       card  64.8/68.2/70.0  6.34     72.7              0.0026              7.77
-ss_hot_lv       ss, 1.71 V, 125 C, high                kit   63.2/65.6/67.0  4.48     78.4              0.0110              6.39
-                                                       card  64.8/68.2/69.9  4.72     78.0              0.0068              7.05
-ss_hot_lv_low   ss, 1.71 V, 125 C, low                 kit   62.3/65.4/67.0  6.58     74.8              0.0017              8.16
-                                                       card  62.2/66.4/68.6  6.75     74.5              0.0023              8.82
-fs_hot_lv       fs, 1.71 V, 125 C, low                 kit   63.0/66.1/67.8  6.43     72.1              0.0023              7.73
-                                                       card  62.7/66.7/68.8  6.59     71.7              0.0032              8.32
-ff_hot_lv       ff, 1.71 V, 125 C, low                 kit   65.3/68.3/69.9  6.18     73.1              0.0020              7.20
-                                                       card  63.3/67.3/69.3  6.29     72.7              0.0030              7.70
-ff_hot_lv_high  ff, 1.71 V, 125 C, high                kit   66.9/69.3/70.6  4.21     77.1              0.0204              5.68
-                                                       card  65.9/69.2/70.8  4.38     76.7              0.0134              6.18
-sf_hot_lv       sf, 1.71 V, 125 C, low                 kit   64.8/67.8/69.4  6.43     75.3              0.0016              7.66
-                                                       card  63.2/67.4/69.5  6.57     75.1              0.0024              8.24
-sf_hot_lv_high  sf, 1.71 V, 125 C, high                kit   66.2/68.5/69.8  4.38     78.7              0.0142              6.03
-                                                       card  65.8/69.2/70.9  4.58     78.4              0.0091              6.60
-fs_hot_lv_high  fs, 1.71 V, 125 C, high                kit   64.1/66.6/68.0  4.38     76.4              0.0134              6.08
-                                                       card  65.3/68.6/70.2  4.59     75.9              0.0085              6.66
-ss_cold_lv      ss, 1.71 V, -40 C, high                kit   70.8/75.1/76.8  4.90     80.3              0.0158              4.39
-                                                       card  72.6/75.9/77.3  4.67     80.5              0.0306              4.04
-ss_cold_lv_low  ss, 1.71 V, -40 C, low                 kit   68.3/73.7/75.9  7.18     77.5              0.0012              5.69
-                                                       card  70.5/74.7/76.6  6.96     77.7              0.0010              5.31
-sf_cold_lv      sf, 1.71 V, -40 C, high                kit   70.2/74.8/76.7  4.78     80.7              0.0231              4.15
-                                                       card  72.2/75.7/77.2  4.57     80.8              0.0428              3.83
-sf_cold_lv_low  sf, 1.71 V, -40 C, low                 kit   67.8/73.4/75.7  7.01     78.1              0.0015              5.36
-                                                       card  70.1/74.6/76.5  6.82     78.2              0.0013              5.01
-fs_cold_lv      fs, 1.71 V, -40 C, high                kit   71.8/75.5/77.0  4.79     78.1              0.0175              4.19
-                                                       card  73.5/76.3/77.6  4.57     78.4              0.0343              3.87
-fs_cold_lv_low  fs, 1.71 V, -40 C, low                 kit   69.4/74.1/76.1  7.03     74.3              0.0014              5.41
-                                                       card  71.4/75.2/76.8  6.83     74.6              0.0013              5.06
-ff_cold_hv      ff, 1.89 V, -40 C, low                 kit   70.0/74.4/76.1  6.97     75.5              0.0013              5.18
-                                                       card  72.1/75.5/77.0  6.77     75.8              0.0013              4.87
-ff_hot_hv       ff, 1.89 V, 125 C, low                 kit   68.6/70.7/71.8  6.25     73.1              0.0014              7.35
-                                                       card  65.5/68.7/70.3  6.38     72.7              0.0023              7.85
+tt              tt, 1.8 V, 27 C, nominal               kit   71.0/74.1/75.4  5.56     77.0              0.0020              5.61
+                                                       card  71.0/74.0/75.4  5.56     77.0              0.0020              5.62
+ss_cold         ss, 1.8 V, -40 C, high                 kit   71.5/75.3/76.9  4.94     80.3              0.0131              4.45
+                                                       card  73.3/76.2/77.5  4.71     80.5              0.0259              4.09
+ff_hot          ff, 1.8 V, 125 C, low                  kit   67.7/70.1/71.3  6.22     73.1              0.0015              7.27
+                                                       card  65.0/68.6/70.3  6.34     72.7              0.0025              7.77
+ss_hot_lv       ss, 1.71 V, 125 C, high                kit   63.3/65.7/67.1  4.48     78.4              0.0110              6.39
+                                                       card  64.8/68.2/69.9  4.72     78.0              0.0066              7.05
+ss_hot_lv_low   ss, 1.71 V, 125 C, low                 kit   62.2/65.4/67.0  6.58     74.8              0.0015              8.16
+                                                       card  62.2/66.4/68.6  6.75     74.5              0.0021              8.82
+fs_hot_lv       fs, 1.71 V, 125 C, low                 kit   63.0/66.1/67.8  6.43     72.1              0.0019              7.73
+                                                       card  62.8/66.9/68.9  6.59     71.7              0.0028              8.32
+ff_hot_lv       ff, 1.71 V, 125 C, low                 kit   65.3/68.3/69.9  6.18     73.1              0.0018              7.20
+                                                       card  63.6/67.6/69.6  6.29     72.7              0.0028              7.70
+ff_hot_lv_high  ff, 1.71 V, 125 C, high                kit   66.9/69.3/70.6  4.21     77.1              0.0202              5.68
+                                                       card  66.1/69.4/71.0  4.38     76.7              0.0132              6.18
+sf_hot_lv       sf, 1.71 V, 125 C, low                 kit   64.8/67.8/69.3  6.43     75.3              0.0015              7.66
+                                                       card  63.3/67.5/69.6  6.57     75.1              0.0022              8.24
+sf_hot_lv_high  sf, 1.71 V, 125 C, high                kit   66.2/68.5/69.8  4.38     78.7              0.0141              6.03
+                                                       card  65.8/69.3/70.9  4.58     78.4              0.0089              6.60
+fs_hot_lv_high  fs, 1.71 V, 125 C, high                kit   64.1/66.6/68.0  4.38     76.4              0.0128              6.08
+                                                       card  65.3/68.6/70.3  4.59     75.9              0.0081              6.66
+ss_cold_lv      ss, 1.71 V, -40 C, high                kit   70.7/74.9/76.7  4.90     80.3              0.0157              4.39
+                                                       card  72.6/75.8/77.3  4.67     80.5              0.0305              4.04
+ss_cold_lv_low  ss, 1.71 V, -40 C, low                 kit   68.2/73.5/75.7  7.18     77.5              0.0011              5.69
+                                                       card  70.4/74.6/76.4  6.96     77.7              0.0010              5.31
+sf_cold_lv      sf, 1.71 V, -40 C, high                kit   70.2/74.7/76.5  4.78     80.7              0.0230              4.15
+                                                       card  72.1/75.6/77.1  4.57     80.8              0.0428              3.83
+sf_cold_lv_low  sf, 1.71 V, -40 C, low                 kit   67.7/73.3/75.6  7.01     78.1              0.0014              5.36
+                                                       card  70.0/74.5/76.3  6.82     78.2              0.0012              5.01
+fs_cold_lv      fs, 1.71 V, -40 C, high                kit   71.7/75.3/76.8  4.79     78.1              0.0175              4.19
+                                                       card  73.4/76.2/77.5  4.57     78.4              0.0343              3.87
+fs_cold_lv_low  fs, 1.71 V, -40 C, low                 kit   69.3/73.9/75.8  7.03     74.3              0.0013              5.41
+                                                       card  71.3/75.0/76.6  6.83     74.6              0.0012              5.06
+ff_cold_hv      ff, 1.89 V, -40 C, low                 kit   69.9/74.2/75.9  6.97     75.5              0.0013              5.18
+                                                       card  72.0/75.4/76.8  6.77     75.8              0.0012              4.87
+ff_hot_hv       ff, 1.89 V, 125 C, low                 kit   68.7/70.7/71.8  6.25     73.1              0.0013              7.35
+                                                       card  65.8/69.0/70.6  6.38     72.7              0.0022              7.86
 ==============  =====================================  ====  ==============  =======  ================  ==================  =================
 
-Every case meets every row in both views. The least gain is 62.3 dB at ss_hot_lv_low with dcm = -50 mV in the kit view and 62.2 dB in the card view, the least ugf 4.21 MHz at ff_hot_lv_high (kit), and the worst settling 0.043 % at sf_cold_lv (card). The supply current peaks at 8.82 uA at ss_hot_lv_low in the card view, where the low resistors and the card's coefficient both raise the reference current.
+Every case meets every row in both views. The least gain is 62.2 dB at ss_hot_lv_low with dcm = -50 mV in the kit view (62.24 dB) and in the card view (62.20 dB), the least ugf 4.21 MHz at ff_hot_lv_high (kit), and the worst settling 0.043 % at sf_cold_lv (card). The supply current peaks at 8.82 uA at ss_hot_lv_low in the card view, where the low resistors and the card's coefficient both raise the reference current.
 
 Over the samples
 ~~~~~~~~~~~~~~~~
 
-The repair adds fingers on the NMOS side, so the extracted netlist lists its devices differently and the 20 mismatch samples of CI are new draws. `signoff run signoff/ota1.toml -j 6` on the repaired design passed every row (SIGNOFF PASS). Its worst samples lie at ss_cold with dcm = -50 mV, all in sample 16: gain 63.2 dB, ugf 4.05 MHz and settling 0.097 %, against 65.6 dB, 4.33 MHz and 0.094 % over the draws of the design before the repair. At ff_hot with dcm = -50 mV the least gain over the samples is 64.9 dB (64.4 dB before).
-
-Sample 16 is a case of the pair's headroom, not of the repair. An operating point of its saved ac.sp deck with one output at the top of the range shows the replica sink xrsk2 carrying 25 % less than on the nominal devices. The drop across shift_pair is 24 % smaller, the cascode nodes sit 93 mV higher while the tail node rises by 43 mV, and the pair keeps 12 mV to 31 mV of margin (62 mV to 65 mV nominal). The pair's VSD is the replica current times shift_pair, and the one-finger replica sink is the least-matched device that sets that current. Longer replica sinks (attempt 7) moved the nominal drops too far, so this stays a thin spot of the design, listed in the design review.
+`signoff run signoff/ota1.toml -j 6` on commit dbd377e passed every row over the 20 samples of CI at tt, ss_cold and ff_hot (OTA1 note, section Results). The crossings run no samples in CI. Outside it, `signoff sim signoff/ota1.toml ac --corner ss_hot_lv,ss_hot_lv_low,fs_hot_lv --samples 20 --at dcm=-0.05,0,0.05` on the same commit gave 180 runs, of which 21 read under 60 dB: 17 of the 60 at dcm = -50 mV, 3 at dcm = 0 and 1 at dcm = +50 mV. Taking each sample at its least over the three dcm values, 6 of 20 samples miss at ss_hot_lv (least 55.5 dB, sample 11), 7 at ss_hot_lv_low (56.5 dB, sample 9) and 4 at fs_hot_lv (57.5 dB, sample 9), the least of each at dcm = -50 mV. The gain row therefore does not hold over mismatch across the specification's ranges, and this stays open in signoff/pending as spuds:crossing_mismatch.
 
 Rows in CI
 ----------
@@ -182,5 +180,5 @@ Not covered
 -----------
 
 - In CI the card view runs only at ss_hot_lv_low with dcm = -50 mV (tests/test_card_view_crossing.py), because signoff cannot include a model ahead of the kit's. Every other card-view figure comes from this study.
-- The crossings run with the nominal devices. Only the three corners of CI run the mismatch samples.
+- The crossings run with the nominal devices. Only the three corners of CI run the mismatch samples in CI, and the three hot crossings of CI miss over their samples outside it (Over the samples).
 - The tail keeps 38 mV at fs_hot_lv and 42 mV at ss_hot_lv_low in the card view at dcm = 0 (OTA1 operating point), so at dcm = +50 mV it sits about 10 mV into triode there, by the 50 mV that dcm takes from it. The rows hold at those points (the card-view table above), but the tail's current then follows the input common mode.

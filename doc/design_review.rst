@@ -189,6 +189,10 @@ ac.sp and settle.sp ran at sixteen crossings of the specification's ranges and a
      - Over the new draws of the repaired design, sample 16 at ss_cold with dcm = -50 mV reads 63.2 dB, 4.05 MHz and 0.097 %, because its one-finger replica sink xrsk2 carries 25 % less than nominal, the shift_pair drop shrinks with it and the pair keeps 12 mV to 31 mV.
      - None. Longer replica sinks moved the nominal drops and cost 9 dB at ss_hot_lv.
      - The binding rows and the dcm rows over the samples in CI hold, with 1.4 % of margin on the ugf and 2.7 % on settling. Not mended.
+   * - X5
+     - The benches held the outputs at vcm; the CMFB rests up to 35 mV above, because xsinkb was shorter than the sinks.
+     - xsinkb at the sinks' length, shift_ncas 10 segments.
+     - ac.sp and noise.sp hold the CMFB's rest.
 
 Survivors of the size draw
 --------------------------

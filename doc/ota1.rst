@@ -38,7 +38,7 @@ Bias:
 - The drops are I R across res_xhigh_po with I proportional to kT/q over the reference resistor, so they rise with temperature as the saturation voltages of devices in moderate inversion do. We use resistor drops where the plan had a scaled tail device, because a tail replica carrying a mirrored current in series with a mirror sink leaves its own VSD undefined.
 - The NMOS cascode bias takes a mirrored current through the shift_ncas segments into the diode xsinkb, so vbnc sits one resistor drop above the sink's own gate level vbcm. xsinkb is one finger of the sinks, at their length and their current per finger, so vbcm is the gate level that the sinks need with the outputs at vcm.
 
-CMFB: Cc from each output to cmc senses the output common mode. In phase 1 each Cr is charged between vcm and vbcm, and in phase 2 it is placed across Cc. In steady state the two share one charge, so the loop rests where the outputs' mean less cmc equals vcm less vbcm, and with cmc at vbcm the outputs sit at vcm. Every switch is a transmission gate of nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35), and the CMFB draws no static current. The MIM bottom plates face the outputs and vcm. Standard-threshold gates of minimum size barely conduct at ss -40 C at the output levels, and their mismatch then turned the output swing into a slow common-mode error (see Mismatch at every corner).
+CMFB: Cc from each output to cmc senses the output common mode. In phase 1 each Cr is charged between vcm and vbcm, and in phase 2 it is placed across Cc. In steady state the two share one charge, so the loop rests where the outputs' mean less cmc equals vcm less vbcm, and with cmc at vbcm the outputs sit at vcm. The operating-point note puts the outputs' mean at 0.651 V to 0.670 V over its conditions on the schematic. In the transient of settle.sp on the extracted layout of commit dbd377e, nominal devices and dcm = 0, it reads 0.6595 V to 0.6615 V at the end of the last phase 2 before the first step at tt, ss_cold, ff_hot and the three crossings of CI, within 1 mV of that balance (scratch measures added to copies of the decks that `make crossings` saved). The widest gap between the two is at fs_hot_lv, 0.651 V on the schematic against 0.660 V on the extracted layout, which ac.sp's own operating points there repeat (scratch op added to copies of its decks); its cause was not traced. Every switch is a transmission gate of nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35), and the CMFB draws no static current. The MIM bottom plates face the outputs and vcm. Standard-threshold gates of minimum size barely conduct at ss -40 C at the output levels, and their mismatch then turned the output swing into a slow common-mode error (see Mismatch at every corner).
 
 Sizes
 -----
@@ -174,21 +174,21 @@ The start-up branch was checked by taking xsuk out of a copy of the schematic wr
 Results
 -------
 
-These are the figures of `signoff run signoff/ota1.toml -j 6` on the extracted layout of the sizes above, the design of commit 6c51dc9 after the crossing repair (SIGNOFF PASS), read from the logs of its runs. Every binding row runs 20 mismatch samples at tt, ss_cold and ff_hot, and the own rows add the nominal devices at each corner, the crossings ss_hot_lv, ss_hot_lv_low and fs_hot_lv, and the two ends of dcm, the DAC common mode less the sensor's, nominal at every corner and over the 20 samples at ss_cold and ff_hot. Each cell gives the worst of the samples, then the nominal figure in parentheses.
+These are the figures of `signoff run signoff/ota1.toml -j 6` on the extracted layout of the sizes above, the design of commit dbd377e, whose benches hold the outputs where the CMFB rests (SIGNOFF PASS), read from the values of its runs. Every binding row runs 20 mismatch samples at tt, ss_cold and ff_hot, and the own rows add the nominal devices at each corner, the crossings ss_hot_lv, ss_hot_lv_low and fs_hot_lv, and the two ends of dcm, the DAC common mode less the sensor's, nominal at every corner and over the 20 samples at ss_cold and ff_hot. Each cell gives the worst of the samples, then the nominal figure in parentheses.
 
 ==================  =========  ==============  ==============  ==============  ======================  ======================
 figure              limit      tt              ss_cold         ff_hot          ss_cold, dcm -50/+50    ff_hot, dcm -50/+50
 ==================  =========  ==============  ==============  ==============  ======================  ======================
-dc_gain_db          >= 60      72.0 (74.1)     72.2 (75.4)     68.5 (70.0)     63.2 / 75.7             64.9 / 69.8
-ugf_mhz             >= 4       5.05 (5.64)     4.39 (5.03)     5.78 (6.30)     4.05 / 4.32             5.57 / 5.70
-phase_margin_deg    >= 60      76.8 (77.0)     80.2 (80.4)     72.9 (73.1)     80.4 / 80.2             73.2 / 72.8
-settling_error_pct  <= 0.1     0.0042 (0.0016) 0.046 (0.010)   0.0019 (0.0010) 0.097 / 0.057           0.0054 / 0.0014
-supply_current_ua   <= 10      6.27 (5.59)     5.10 (4.43)     7.94 (7.24)     5.12 / 5.08             7.96 / 7.90
-input_noise_uvrms   <= 5 (*)   (26.6)          (25.0)          (28.6)
+dc_gain_db          >= 60      72.6 (74.1)     73.2 (75.3)     67.8 (70.1)     65.8 / 75.7             65.8 / 68.5
+ugf_mhz             >= 4       5.13 (5.64)     4.48 (5.03)     5.84 (6.30)     4.25 / 4.46             5.68 / 5.81
+phase_margin_deg    >= 60      76.9 (77.0)     80.3 (80.4)     73.0 (73.1)     80.4 / 80.2             73.2 / 72.9
+settling_error_pct  <= 0.1     0.0043 (0.0015) 0.044 (0.010)   0.0015 (0.0009) 0.079 / 0.043           0.0038 / 0.0013
+supply_current_ua   <= 10      6.10 (5.59)     4.93 (4.43)     7.76 (7.24)     4.95 / 4.90             7.78 / 7.71
+input_noise_uvrms   <= 5 (*)   (26.6)          (24.9)          (28.6)
 ==================  =========  ==============  ==============  ==============  ======================  ======================
 
-(*) A stretch row, unmet. Flicker noise dominates, and chopping is a later step. The crossing repair took it from 36.5 uVrms to 41.7 uVrms down to 25.0 uVrms to 28.6 uVrms, most likely through the sinks, whose gate area it made four times larger. No breakdown of the noise by device was run. At the three crossings in CI it reads 29.9 uVrms to 31.7 uVrms. The sqnr stretch row has no bench yet.
+(*) A stretch row, unmet. Flicker noise dominates, and chopping is a later step. The crossing repair took it from 36.5 uVrms to 41.7 uVrms down to about 25 uVrms to 29 uVrms, most likely through the sinks, whose gate area it made four times larger. No breakdown of the noise by device was run. At the three crossings in CI it reads 29.9 uVrms to 31.7 uVrms. The sqnr stretch row has no bench yet.
 
-The repair changed the device list of the extracted netlist, so these samples are other draws than those of the mismatch repair. The worst samples at ss_cold with dcm = -50 mV are all sample 16, whose one-finger replica sink leaves the pair 12 mV to 31 mV of margin (OTA1 at the crossings, section Over the samples). The supply current over the samples spans 4.98 uA to 6.27 uA at tt, 3.82 uA to 5.10 uA at ss_cold and 6.61 uA to 7.94 uA at ff_hot. After a 10 ms supply ramp (startup.sp) the supply current is at least 4.37 uA (ss_cold at 1.71 V), and 6.37 uA to 8.12 uA at the three crossings in CI. DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 83 devices and 13 ports, and extraction adds 1103 fF of wiring capacitance in all. The cell is 58.5 um by 218.7 um (12784 um2).
+The mend of the CMFB's rest took one segment from shift_ncas and changed the device list of the extracted netlist, so these samples are other draws than those of the crossing repair. The least ugf and the worst settling lie at ss_cold with dcm = -50 mV in sample 16 (4.25 MHz, 0.079 %), and the least gain there in sample 6 (65.8 dB). The supply current over the samples spans 5.05 uA to 6.10 uA at tt, 3.90 uA to 4.93 uA at ss_cold and 6.68 uA to 7.76 uA at ff_hot. At the three crossings in CI, with the nominal devices, the least gain is 63.3 dB at ss_hot_lv, 62.2 dB at ss_hot_lv_low and 63.0 dB at fs_hot_lv, all at dcm = -50 mV. After a 10 ms supply ramp (startup.sp) the supply current is at least 4.37 uA (ss_cold at 1.71 V), and 6.37 uA to 8.20 uA at the three crossings in CI. DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 82 devices and 13 ports, and extraction adds 1101 fF of wiring capacitance in all. The cell is 58.5 um by 218.7 um (12784 um2).
 
-The half_input_pair fault is caught by the binding ugf row: 3.49 MHz at ss_cold sample 20, with 8 of its 60 values below 4 MHz (3.51 MHz at sample 5 before the crossing repair). On the nominal devices the halved pair keeps 3.98 MHz at ss_cold and 3.94 MHz and 3.92 MHz at the two dcm ends, and 4.51 MHz at tt (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0 --at dcm=-0.05,0,0.05` on a copy of commit fb62eba with the fault's patch applied; 4.00 MHz, 3.96 MHz and 3.94 MHz on commit a2894df before the crossing repair). That is a loss of 21 % against a nominal margin of 26 %, so the nominal rows only just see it, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.
+The half_input_pair fault is caught by the binding ugf row: 3.59 MHz at ss_cold sample 19, with 14 of its 60 values below 4 MHz. On the nominal devices the halved pair keeps 3.98 MHz at ss_cold and 3.94 MHz and 3.92 MHz at the two dcm ends, and 4.51 MHz at tt (`signoff sim signoff/ota1.toml ac --corner ss_cold,tt --samples 0 --at dcm=-0.05,0,0.05` on a copy of commit fb62eba with the fault's patch applied; 4.00 MHz, 3.96 MHz and 3.94 MHz on commit a2894df before the crossing repair). That is a loss of 21 % against a nominal margin of 26 %, so the nominal rows only just see it, and the rule of keeping the ugf margin at ss_cold 5 points below the predicted loss no longer holds for the nominal devices. The refinement step must weigh it when it is built.

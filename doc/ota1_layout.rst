@@ -15,7 +15,7 @@ Floorplan
 
 The blocks are stacked from the bottom, each centred on the axis and each in its own
 guard ring. The table gives them for the current sizes, as ``make layout`` prints them
-at commit 5fafae3.
+at commit dbd377e.
 
 ============ ================================= ========== ===== ================
 block        devices                           ring net   lines  size (um)
@@ -23,7 +23,7 @@ block        devices                           ring net   lines  size (um)
 capacitors   xccp, xccn, xcrp, xcrn            none       1     31.6 x 10.7
 switches_p   xs1np to xs4pp                    vdd        1     15.1 x 11.4
 switches_n   xs1nn to xs4pn                    vss        1     13.1 x 10.9
-sinks        xskn, xskp, xsinkb                vss        2     51.8 x 15.5
+sinks        xskn, xskp, xsinkb                vss        2     53.8 x 15.5
 cascodes_n   xncn, xncp                        vss        1     18.8 x 10.0
 cascodes_p   xpcn, xpcp, xrpcas                vdd        4     55.2 x 29.1
 pair         xinp, xinn                        tail       2     18.8 x 13.1
@@ -32,7 +32,7 @@ mirror_p     xtail, xrefp1, xrefp2, xncsrc     vdd        3     44.6 x 15.6
 start_p      xsup1, xsup2                      vdd        1     43.6 x 7.0
 mirror_n     xrefn, xrefk, xrsk1, xrsk2        vss        2     58.2 x 15.0
 start_n      xsus, xsuk                        vss        1     9.6 x 8.5
-resistors    all res_xhigh_po, res_generic_nd  vss        1     48.9 x 36.5
+resistors    all res_xhigh_po, res_generic_nd  vss        1     48.2 x 36.5
 ============ ================================= ========== ===== ================
 
 The order keeps the low-impedance internal nodes short: the pair sits under its PMOS

@@ -15,7 +15,7 @@ The operating point is worked out from the tables alone, node by node, in the wa
 
 From that operating point the prediction takes gm of the pair, the output resistance of the two cascodes in parallel, the load of the bench at the corner's MIM capacitance plus the drain capacitances of both cascodes, and the two non-dominant poles at dn and sn, with the source junction of each cascode taken equal to its drain junction:
 
-- DC gain: gm times the output resistance, the least of the output at vcm and the mean of both sides with the outputs at vcm plus and minus range_v (as ac.sp holds them).
+- DC gain: gm times the output resistance, the least of the output at vcm and the mean of both sides with the outputs at vcm plus and minus range_v. ac.sp holds the outputs about where the CMFB rests instead; the headroom check below follows that rest, and the gain here does not.
 - ugf: gm over 2 pi times the phase-2 load (Ci in series with Cs and Cin, plus Cw, Cc and Cr).
 - Phase margin: 90 deg less the phase of both poles at ugf, the worse of the phase-2 and phase-1 loads.
 - Settling error: the output starts 1 + k steps from its final value, slews at I_tail over the load while further than the slew rate times tau, then settles with tau = 1/(2 pi beta ugf) (Integrator rules, section Unity-gain frequency), read at the end of the 490 ns phase.
