@@ -18,7 +18,7 @@ phi1, phi1b, phi2, phi2b   input      the two non-overlapping 1 MHz phases and t
 cmc                        test       CMFB control node, open in use, driven only by the AC and noise benches
 =========================  =========  ==========================================================================
 
-The OTA inputs rest at vicm + (Vdac,cm - Vin,cm), because Cs1 samples the sensor with its top plate at vicm and then moves its bottom plate to the DAC level. The DAC levels must therefore be centred on the sensor's common mode, and the two may differ by at most 50 mV either way. The benches take this difference as the parameter dcm and are run at both ends of it. vicm itself is not a fixed level: it follows the pair's VSG, from 0.39 V at ss_cold with 1.71 V to 0.75 V at ff_hot (OTA1 operating point, section Currents).
+The OTA inputs rest at vicm + (Vdac,cm - Vin,cm), because Cs1 samples the sensor with its top plate at vicm and then moves its bottom plate to the DAC level. The DAC levels must therefore be centred on the sensor's common mode, and the two may differ by at most 50 mV either way. The benches take this difference as the parameter dcm and are run at both ends of it. vicm itself is not a fixed level: it follows the pair's VSG, from 0.39 V at ss_cold with 1.71 V to 0.75 V at ff_hot (OTA1 operating point, section Currents). The settling row holds with the first integrator's switches built as transmission gates of nfet_01v8_lvt (2 um by 0.15 um) and pfet_01v8_lvt (4 um by 0.35 um), as in settle.sp. With minimum nfet_01v8 and pfet_01v8 gates the first integrator fails the settling row at ss_cold.
 
 Circuit
 -------
