@@ -190,9 +190,9 @@ ac.sp and settle.sp ran at sixteen crossings of the specification's ranges and a
      - None. Longer replica sinks moved the nominal drops and cost 9 dB at ss_hot_lv.
      - The binding rows and the dcm rows over the samples in CI hold, with 1.4 % of margin on the ugf and 2.7 % on settling. Not mended.
    * - X5
-     - The benches held the outputs at vcm; the CMFB rests up to 35 mV above, because xsinkb was shorter than the sinks.
+     - Benches held the outputs at vcm; the CMFB rested up to 35 mV above (operating-point note, 79faf46), xsinkb being shorter than the sinks.
      - xsinkb at the sinks' length, shift_ncas 10 segments.
-     - ac.sp and noise.sp hold the CMFB's rest.
+     - ac.sp, noise.sp; tests/test_benches.py.
 
 Survivors of the size draw
 --------------------------

@@ -15,6 +15,7 @@ from spuds.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+PROBES = ("vbcm",)  # inner nets that ac.sp and noise.sp probe, labelled by layout/ota1.tcl
 FAULT = ROOT / "tests" / "faults" / "half_input_pair.patch"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
@@ -62,9 +63,15 @@ def gds_structures(path):
 
 
 # BUILD IN A COPY
-def build(sizes_path, folder):
+def build(sizes_path, folder, edit=None):
     """Write the Tcl sizes and the schematic from one sizes file, and run the layout in a copy of layout/."""
     shutil.copytree(ROOT / "layout", folder / "layout")
+    if edit:
+        old, new = edit
+        script = folder / "layout" / "ota1.tcl"
+        text = script.read_text()
+        assert text.count(old) == 1
+        script.write_text(text.replace(old, new))
     tcl.write(sizes_path, folder / "build" / "layout" / "ota1_sizes.tcl")
     netlist.write(sizes_path, folder / "cells" / "ota1.spice")
     return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "layout/ota1.tcl"], cwd=folder,
@@ -79,8 +86,8 @@ def check_layout(done, folder):
     structures = gds_structures(gds)
     referenced = set().union(*(references for references, _ in structures.values()))
     assert set(structures) - referenced == {"ota1"}
-    missing = set(netlist.PORTS) - structures["ota1"][1]
-    assert not missing, f"ports without a label: {sorted(missing)}"
+    missing = (set(netlist.PORTS) | set(PROBES)) - structures["ota1"][1]
+    assert not missing, f"ports or probed nets without a label: {sorted(missing)}"
 
 
 def check_clean_and_matched(folder):
@@ -112,6 +119,14 @@ def test_layout_is_clean_and_matches(tmp_path, case):
     done = build(CASES / f"sizes_{case}.toml", tmp_path)
     check_layout(done, tmp_path)
     check_clean_and_matched(tmp_path)
+
+
+# A net that the benches probe must be labelled on its trunk; one without a trunk stops the build.
+def test_probed_net_without_a_trunk_stops_the_build(tmp_path):
+    done = build(ROOT / "design/ota1/sizes.toml", tmp_path, edit=("set probes {vbcm}", "set probes {vbcm nonet}"))
+    assert done.returncode != 0
+    assert "inner net nonet, which the benches probe, has no trunk to label" in done.stdout + done.stderr
+    assert not (tmp_path / "build" / "gds" / "ota1.gds").exists()
 
 
 def test_width_of_five_digits_builds(tmp_path):
